@@ -1,0 +1,49 @@
+PDK = ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK PDK_ROOT
+
+MAGIC_RC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
+SIZES = design/ldo.sizes.tcl
+
+.PHONY: all views cells test signoff check lock extract pass-tran clean
+
+# MAIN JOB
+all: views
+
+views: build/layout/ldo_pass.mag build/cells/ldo_pass.spice
+
+build/layout/ldo_pass.mag: layout/pass_array.tcl layout/leaf/pass_finger.mag $(SIZES) kilda/sizes.tcl
+	$(MAGIC) layout/pass_array.tcl < /dev/null
+
+build/cells/ldo_pass.spice: cells/ldo_pass.tcl $(SIZES) kilda/sizes.tcl
+	tclsh cells/ldo_pass.tcl $(SIZES) $@
+
+# committed schematic, held to the built one by signoff's rebuilt check
+cells: build/cells/ldo_pass.spice
+	cp build/cells/ldo_pass.spice cells/ldo_pass.spice
+
+# CHECKS
+test:
+	tclsh tests/run.tcl
+
+signoff: views
+	signoff run signoff/ldo.toml
+
+check: test signoff
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# STUDIES
+extract: views
+	signoff extract signoff/ldo.toml ldo_pass
+
+pass-tran: extract
+	rm -rf build/pass_tran && mkdir -p build/pass_tran
+	cp doc/pass/tran_extracted.sp build/extracted/ldo_pass.spice build/pass_tran/
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/pass_tran/
+	cd build/pass_tran && /usr/bin/time -f "elapsed %e s" ngspice -b tran_extracted.sp
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The review of the plan found 14 faults by working cases of the specification by hand, and no limit of the specification was eased to close them. We keep them below with the case that fails, the grade the review gives it, the fix in the plan and the test or run that must show it. At present only the pass device exists. The leaf ``layout/leaf/pass_finger.mag`` is tiled by ``layout/pass_array.tcl`` into ``ldo_pass``, 256 fingers of ``sg13_hv_pmos`` with W=200u and L=0.45u, and ``signoff run signoff/ldo.toml`` checks it for drc, lvs and pex. Every other check in the table is marked "not run yet", with the stage that brings it in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - PSRR at 10 kHz, 50 mA and 1 uF. The output pole is at 72 kHz, so vout is not an AC ground at 10 kHz and the lag-lead returned to vout acts as a Miller capacitor. Loop gain at 10 kHz is then the plateau β·A_mid, about 32 dB instead of the assumed 50 dB, and the hand model gives about 34 dB of rejection at every load.
+     - blocks ``psrr_10k``
+     - T(f) and PSRR(f) come from one network, with no single-pole shortcut below the output pole. The lag-lead is evaluated returned to vout and to vin. Returned to vin it gave 49 dB of loop gain at 10 kHz and 51 to 62 dB of rejection for a 60 to 80 dB amplifier.
+     - not run yet: unit test of the network model at 50 mA, 1 uF and 10 kHz against an ngspice AC run of the same ideal network (equation library), and the psrr bench at 50 mA, 1 uF and ss_hot on the schematic (benches)
+   * - 2
+     - The PSRR budget of the plan does not close. With k = 0.97 and g_ds = 30 mS, 9 Ohm and 50 dB give 58.2 dB. While T is large the rejection is A(f)·β / ((1 − k) + g_ds/gm), which is 52 to 56 dB at the values in the plan.
+     - blocks ``psrr_10k``
+     - A single bound, (1 − k) + g_ds/gm_pass below 0.04 at tt and 0.033 at ss_hot, sets the pass L and the amplifier gain. Gain boosting is brought forward if the folded cascode cannot meet it.
+     - not run yet: unit test at k = 0.97 and g_ds = 30 mS expecting less than 60 dB (equation library), and the psrr bench compared with the k from the sizer (benches)
+   * - 3
+     - Phase margin at 10 mA and 50 mA with 1 uF is 12 to 25 degrees by hand. The buffer pole needs gm_buf of 1.45 mS at 10 mA (73 uA) and 3.8 mS at 50 mA (240 uA), but a 1:500 to 1:1000 copy over the floor supplies only 15 to 30 uA and 55 to 110 uA. The R_z·C_a pole (R_z about 1 to 1.8 MOhm, C_a 0.2 to 0.3 pF) lands at 0.35 to 0.9 MHz.
+     - blocks ``phase_margin``
+     - The buffer is sized at 10 mA, the load that binds. The adaptive copy is scaled after the sense mirror and also feeds the amplifier tail. The R_z·C_a and buffer poles are part of the PM prediction, and the sizer fails when any pole is below twice the UGF.
+     - not run yet: unit test with a pole ratio just below 2 (sizer), and the loop bench at 10 mA and 50 mA with 1 uF at ss_hot and ff_cold on the schematic against the predicted PM (benches)
+   * - 4
+     - Cff has no good node. At the pass gate behind a 400 Ohm buffer, 3 pF moves k at 1 MHz only from 0.203 to 0.209. At the amplifier output it adds 1 to 3 pF to C_a, and PM at 1 mA with 1 uF falls to 19 to 30 degrees.
+     - blocks ``psrr_1m`` or ``phase_margin``
+     - The network model places and sizes Cff, and its capacitance is always counted in C_a. The plateau is built at a lower impedance where needed.
+     - not run yet: psrr and loop benches with and without Cff (benches)
+   * - 5
+     - The planted faults may not fail. With Cff removed and the bias floor halved, PSRR at 1 MHz stays at 30.4 to 32 dB, because the loop still gives 8 dB at 1 MHz and the floor is under 5 % of the buffer current at 50 mA. With C_C cut to a quarter, PM stays near 59 degrees at 1 mA with 4.7 uF and is unchanged at 10 mA and 50 mA.
+     - breaks sign-off (faults check)
+     - The sizer predicts both faults before any layout. A fault that a sound design cannot catch stays listed with its measured margin, and the design is not weakened to catch it.
+     - not run yet: sizer report of both faults at every corner (sizer), and ``signoff run --only faults`` on the first layout (faults)
+   * - 6
+     - Quiescent current taken as vin current less load current reaches 73 to 223 uA at 50 mA with the adaptive copy. A 1.2/0 resistor load at 0 mA crashes ngspice, and a nominal load current turns a 2 mV offset into 83 uA at 50 mA.
+     - blocks ``quiescent``, breaks sign-off
+     - The locked row holds 0 mA and 1 mA only, and ground current at 10 mA and 50 mA is the stretch row ``ground_current``. No load element is placed at 0 mA, and both currents are measured rather than taken as nominal.
+     - not run yet: dc bench at 0, 1, 10 and 50 mA printing ``iq_ua`` and ``ground_ua`` at every corner (benches)
+   * - 7
+     - After the fixes for finding 3 the quiescent total at 1 mA is about 47 uA, only 3 uA under the row.
+     - degrades
+     - The sizer prints the quiescent current branch by branch and stops with an error above 50 uA.
+     - not run yet: unit test just past 50 uA (sizer), and the dc bench (benches)
+   * - 8
+     - If ibias arrives late at start-up, the PMOS follower has no pull-up. The pass gate sits near 1 V and vout rises towards vin (3.0 to 3.6 V) on a 1.2 V VCO supply, and at 3.6 V the pass device sees the full 3.6 V.
+     - hazard to the load
+     - A clamp holds the pass gate at vin until bias current flows. The startup bench applies vin, ibias and vref in every order, and our own device-stress check holds the hv devices to the kit rating.
+     - not run yet: startup bench with ibias delayed by 20 us, and the stress figure printed by every transient bench (benches)
+   * - 9
+     - A pending row for an option not yet built, such as ``ldo:spec:gain_boost``, covers nothing. signoff then adds a failing item and CI fails. The project also cannot attach an out-of-reach record to a locked row.
+     - breaks sign-off (CI and release)
+     - Parts not yet built go into ``signoff/pending`` as ``brief:`` rows, which signoff does not read, and ``ldo:`` rows name only a check that fails now. ``out_of_reach`` is added to a locked row by the owner of the specification after three recorded attempts.
+     - ``signoff run signoff/ldo.toml`` prints no pending item as failing
+   * - 10
+     - A single planted fault that removes both the guard ring and the Kelvin sense route is caught by the guard-ring message alone. A broken Kelvin check would then pass unseen.
+     - degrades the layout check
+     - Two fault entries, each with its own ``says`` message.
+     - not run yet: both entries in the faults check (faults)
+   * - 11
+     - Magic writes rppd without EXTBlock (111/0), so DRC and LVS fail on every resistor.
+     - breaks sign-off
+     - The GDS step adds 111/0 over each rppd body, and resistors are drawn with ``bar 0``.
+     - not run yet, comes with the rppd leaf cell: drc and lvs on the rppd leaf, and a case that fails without 111/0 (layout check)
+   * - 12
+     - The undershoot rule ΔI/(A_mid·β·gm_pass) uses the gm at 1 mA for a 49 mA step. The gate moves only about 0.23 V, and the droop is set by loop delay and gate slew instead.
+     - degrades the prediction
+     - The sizer predicts undershoot from loop delay and gate slew, and the loadstep bench decides.
+     - not run yet: loadstep bench at ss_hot with 1 uF compared with the prediction (benches)
+   * - 13
+     - CI time. About 500 devices at 1.2 ms per device per simulated microsecond, 42 transients with 4.7 uF tails of about 100 us, 40 Monte Carlo samples on the AC and DC benches and six faults add up to 84 to 139 core-minutes. That is 42 to 70 minutes on two cores, against a limit of 60 minutes.
+     - breaks sign-off (CI)
+     - The pass device is 256 fingers of 200 um. Monte Carlo runs on the DC output row only. Line-step and start-up rows run in CI at the four corners of load and C_out, and ``make sweep`` runs the full set. The first extracted run is timed and the budget recomputed.
+     - run time of each signoff group from ``report.json``, first figures in ``README.md``
+   * - 14
+     - The pass width sized at ss and 85 C is 46 to 55 mm, so W·L·Cox is 103 to 123 pF, while the plan uses 110 to 125 pF.
+     - degrades
+     - The pass sizing sweep (``doc/pass/sweep_ss.sp``) at ss, 85 C, VSG = \|VTH\| + 150 mV and L = 0.45u gives Cgg = 0.234 pF per 200 um finger. That is about 60 pF for 256 fingers in saturation, roughly half of W·L·Cox. The sizer will take the pole budgets from this modelled Cgg.
+     - not run yet: sizer output compared with the modelled Cgg (sizer)

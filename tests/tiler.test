@@ -1,0 +1,76 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set cases tests/cases/sizes
+set out build/tests/tiler
+file mkdir $out
+
+proc tile {sizes name} {
+    global env out
+    set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set env(KILDA_SIZES) $sizes
+    set env(KILDA_LAYOUT) $out/$name
+    set env(PDK) ihp-sg13g2
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $rc layout/pass_array.tcl < /dev/null 2>@1
+    } output options]
+    unset env(KILDA_SIZES) env(KILDA_LAYOUT)
+    set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
+    return [list $code $output]
+}
+
+proc refusal {result} {
+    lassign $result code output
+    return [list $code [lindex [regexp -inline {pass_array: [^\n]*} $output] 0]]
+}
+
+proc uses {path} {
+    set channel [open $path r]
+    set count [regexp -all -line {^use pass_finger } [read $channel]]
+    close $channel
+    return $count
+}
+
+# REFUSALS
+foreach {name file message} {
+    missing-file nothing_here.tcl "does not exist"
+    fingers-missing no_fingers.tcl "has no pass(fingers)"
+    fingers-zero zero.tcl "must be at least 1, not 0"
+    fingers-negative negative.tcl "must be at least 1, not -4"
+    fingers-fraction fraction.tcl "must be a whole number, not '2.5'"
+    fingers-word word.tcl "must be a whole number, not 'many'"
+    garbled garbled.tcl "could not be read"
+    other-length other_length.tcl "but the leaf is drawn at W=200 L=0.45"
+} {
+    test tiler-$name "the tiler refuses $file" -body {
+        lassign [refusal [tile $cases/$file $name]] code line
+        list $code [string match "*$message*" $line]
+    } -result {1 1}
+    test tiler-$name-writes-nothing "no layout is left after $file" -body {
+        file exists $out/$name/ldo_pass.mag
+    } -result 0
+}
+
+# ARRAYS
+test tiler-four {four fingers tile into one group} -body {
+    lassign [tile $cases/four.tcl four] code output
+    list $code [uses $out/four/ldo_pass.mag] [regexp {4 fingers in 1 groups} $output]
+} -result {0 4 1}
+
+test tiler-two-groups {33 fingers need a second group with an n-tap column} -body {
+    lassign [tile $cases/two_groups.tcl two_groups] code output
+    list $code [uses $out/two_groups/ldo_pass.mag] [regexp {33 fingers in 2 groups} $output]
+} -result {0 33 1}
+
+test tiler-ports {every port is labelled in the top cell} -body {
+    set channel [open $out/four/ldo_pass.mag r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {line name} [regexp -all -inline -line {^rlabel \S+ [-\d ]+ (\S+)$} $text] {
+        lappend names $name
+    }
+    lsort $names
+} -result {gate vin vout vss}
+
+cleanupTests

@@ -1,0 +1,46 @@
+# KILDA
+
+KILDA sizes, draws and signs off a PMOS low-dropout regulator on IHP SG13G2.
+It is written in Tcl and drives ngspice, Magic and the kit's KLayout decks.
+The first product is one LDO (vin 3.0 V to 3.6 V, vout 1.2 V, 1 mA to 50 mA,
+−40 C to 85 C) that feeds a VCO from a rail with switching ripple on it. The
+next release adds the npn13G2 bandgap that feeds its reference.
+
+The specification is `signoff/ldo.limits.toml`, a locked copy that is never
+edited here. What is not built or not met yet is listed in `signoff/pending`.
+
+## Status
+
+Only the pass device is built so far: `ldo_pass`, 256 fingers of
+sg13_hv_pmos (W = 200 um, L = 0.45 um), drawn as one hand-drawn finger
+(`layout/leaf/pass_finger.mag`) tiled by `layout/pass_array.tcl`. Its sizing
+and layout are described in `doc/pass_sizing.rst`, and the review findings of
+the plan are tracked in `doc/design_review.rst`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off (DRC, LVS, extraction, specification, faults) |
+| Magic 8.3 | leaf cells, tiling, extraction |
+| ngspice 45 | sizing sweeps and benches |
+| KLayout, Netgen | run by signoff for DRC and LVS |
+| Tcl 8.6 with tcllib | KILDA itself and its tests (tcltest) |
+| Python 3, GNU make, rsync | build and lock |
+| IHP SG13G2 PDK | under `$PDK_ROOT`, with `PDK=ihp-sg13g2` |
+
+Only a last line of SIGNOFF PASS from `signoff run signoff/ldo.toml` is signed
+off. SIGNOFF OPEN means that everything that fails is on the pending list.
+
+## Commands
+
+    make          build the views from the sizes (layout and schematic of ldo_pass)
+    make check    run the tests, then signoff run signoff/ldo.toml
+    make test     the tcltest files under tests/, ending with "N passed, N failed"
+    make cells    refresh the committed schematic cells/ldo_pass.spice
+    make lock     copy the locked specification from the shared lock
+    make extract  signoff extract of ldo_pass into build/extracted/
+    make pass-tran  time a 30 us transient of the extracted pass array
+
+CI runs `.ci/run`, which installs missing tools, calls `make check` and prints
+`signoff/pending`.
