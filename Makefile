@@ -14,7 +14,9 @@ all: views
 views: build/layout/ldo_pass.mag build/cells/ldo_pass.spice
 
 build/layout/ldo_pass.mag: layout/pass_array.tcl layout/leaf/pass_finger.mag $(SIZES) kilda/sizes.tcl
-	$(MAGIC) layout/pass_array.tcl < /dev/null
+	@mkdir -p build/layout
+	$(MAGIC) layout/pass_array.tcl < /dev/null > build/layout/pass_array.out 2>&1 || { cat build/layout/pass_array.out; exit 1; }
+	@tail -n 1 build/layout/pass_array.out
 
 build/cells/ldo_pass.spice: cells/ldo_pass.tcl $(SIZES) kilda/sizes.tcl
 	tclsh cells/ldo_pass.tcl $(SIZES) $@

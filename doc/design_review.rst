@@ -80,5 +80,5 @@ The review of the plan found 14 faults by working cases of the specification by 
    * - 14
      - The pass width sized at ss and 85 C is 46 to 55 mm, so W·L·Cox is 103 to 123 pF, while the plan uses 110 to 125 pF.
      - degrades
-     - The pass sizing sweep (``doc/pass/sweep_ss.sp``) at ss, 85 C, VSG = \|VTH\| + 150 mV and L = 0.45u gives Cgg = 0.234 pF per 200 um finger. That is about 60 pF for 256 fingers in saturation, roughly half of W·L·Cox. The sizer will take the pole budgets from this modelled Cgg.
+     - The pass sizing sweep (``doc/pass/sweep_ss.sp``) at ss, 85 C, VSG = \|VTH\| + 150 mV and L = 0.45u gives a gate capacitance of 0.300 pF per 200 um finger, counting PSP's cgg and both overlap capacitances. That is about 77 pF for 256 fingers in saturation. In the triode region, for example with the gate pulled down at start-up, it rises towards the full W·L·Cox plus overlap. The sizer will take the pole budgets from the modelled value at each operating point.
      - not run yet: sizer output compared with the modelled Cgg (sizer)

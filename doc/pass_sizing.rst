@@ -13,7 +13,8 @@ Sizing sweep
 ``doc/pass/sweep_ss.sp`` runs one 200 um finger at ss, 85 C. For each L it
 moves the gate until |VSG| = |VTH| + 150 mV, using the model's own VTH at that
 bias, and prints the finger current, gm/gds, gm/ID, the number of fingers for
-60 mA and Cgg of one finger. It is run from ``build/sweep/`` beside a copy of the
+60 mA and the gate capacitance of one finger. PSP reports cgg without the
+overlap capacitances, so the deck adds cgsol and cgdol to it. It is run from ``build/sweep/`` beside a copy of the
 kit's ``.spiceinit`` with ``ngspice -b sweep_ss.sp``.
 
 .. list-table:: ss, 85 C, |VSG| = |VTH| + 150 mV, |VDS| = 1.8 V, W = 200 um
@@ -32,42 +33,42 @@ kit's ``.spiceinit`` with ``ngspice -b sweep_ss.sp``.
      - 155
      - 8.54
      - 229.4
-     - 0.205
+     - 0.270
    * - 0.45
      - 0.629
      - 234.7
      - 205
      - 8.41
      - 255.7
-     - 0.234
+     - 0.300
    * - 0.50
      - 0.637
      - 212.9
      - 260
      - 8.32
      - 281.9
-     - 0.264
+     - 0.329
    * - 0.60
      - 0.646
      - 178.8
      - 385
      - 8.20
      - 335.6
-     - 0.322
+     - 0.387
    * - 0.80
      - 0.656
      - 133.5
      - 671
      - 8.09
      - 449.5
-     - 0.438
+     - 0.503
    * - 1.00
      - 0.661
      - 105.4
      - 975
      - 8.05
      - 569.4
-     - 0.554
+     - 0.619
 
 Choice of L
 -----------
@@ -82,8 +83,8 @@ without loop action. The table gives g_ds/gm at the 60 mA point:
 
 The bound is dominated by (1 − k), which the gate buffer and the amplifier set.
 Going from 0.45 um to 0.60 um buys 0.0023 of the 0.033 budget and costs 31 %
-more fingers and nearly twice the gate capacitance (about 108 pF in place of
-60 pF), which lowers the buffer pole that already binds the phase margin at
+more fingers and 1.7 times the gate capacitance (about 130 pF in place of
+77 pF in saturation), which lowers the buffer pole that already binds the phase margin at
 10 mA and 50 mA. It also raises the CI simulation time, which grows with the
 finger count. We therefore take L = 0.45 um and 256 fingers (51.2 mm), and keep
 g_ds/gm = 0.005 as the pass device's share of the bound. If the study finds k

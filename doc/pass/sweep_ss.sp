@@ -24,7 +24,7 @@ foreach l 0.40u 0.45u 0.50u 0.60u 0.80u 1.00u
   let id = abs(@n.xm.nsg13_hv_pmos[ids])
   let gm = @n.xm.nsg13_hv_pmos[gm]
   let gds = @n.xm.nsg13_hv_pmos[gds]
-  let cgg = @n.xm.nsg13_hv_pmos[cgg]
+  let cgg = @n.xm.nsg13_hv_pmos[cgg] + @n.xm.nsg13_hv_pmos[cgsol] + @n.xm.nsg13_hv_pmos[cgdol]
   let vth = abs(@n.xm.nsg13_hv_pmos[vth])
   let vsg = 3.0 - vgate
   let gain = gm / gds

@@ -44,3 +44,27 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 CI runs `.ci/run`, which installs missing tools, calls `make check` and prints
 `signoff/pending`.
+
+## CI budget
+
+The first figures were measured on a clean clone of commit acab510 with
+`HOME=$(mktemp -d) bash .ci/run`, on an 8-core machine. CI is planned for two
+cores, so the wall times below are lower bounds there.
+
+| group | what ran | time |
+|---|---|---|
+| drc | kit KLayout deck on ldo_pass | 39.9 s |
+| lvs | Magic extraction and Netgen on ldo_pass | 138.4 s |
+| pex | extracted netlist of ldo_pass (shares the extraction) | 133.4 s |
+| lock, rebuilt, spec, lef, goals, faults | nothing to simulate yet | 0 s |
+| whole `.ci/run` | tests and sign-off | 142 s |
+
+The group times come from `build/signoff/ldo/report.json`. The groups ran side
+by side, so the whole run took about as long as lvs.
+
+`make pass-tran` times one 30 us transient (`doc/pass/tran_extracted.sp`) of
+the extracted pass array, 256 devices with `set num_threads=1`, on the same
+commit. It took 10.4 s, which is 1.35 ms per device per simulated microsecond,
+close to the 1.2 ms that the plan assumed. At that rate a 100 us transient of
+the full LDO (about 300 devices) would take about 40 s on one core. That is an
+extrapolation from this run, not a measurement of the LDO.
