@@ -6,12 +6,23 @@ MAGIC_RC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 SIZES = design/ldo.sizes.tcl
 
-.PHONY: all views cells test signoff check lock extract pass-tran clean
+GMID_TABLES = $(foreach device,sg13_hv_pmos sg13_hv_nmos,$(foreach corner,tt ss ff,$(device).$(corner).tsv))
+
+.PHONY: all views gmid gmid-update cells test signoff check lock extract pass-tran clean
 
 # MAIN JOB
 all: views
 
-views: build/layout/ldo_pass.mag build/cells/ldo_pass.spice
+views: gmid build/layout/ldo_pass.mag build/cells/ldo_pass.spice
+
+# gm/ID tables, one ngspice run per corner, held to the committed ones by rebuilt
+gmid: $(addprefix build/gmid/tables/,$(GMID_TABLES))
+
+build/gmid/tables/sg13_hv_pmos.%.tsv build/gmid/tables/sg13_hv_nmos.%.tsv: kilda/gmid.tcl bin/kilda
+	KILDA_GMID=build/gmid/tables bin/kilda gmid $*
+
+gmid-update: gmid
+	cp $(addprefix build/gmid/tables/,$(GMID_TABLES)) tests/cases/gmid/
 
 build/layout/ldo_pass.mag: layout/pass_array.tcl layout/leaf/pass_finger.mag $(SIZES) kilda/sizes.tcl
 	@mkdir -p build/layout

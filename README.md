@@ -17,6 +17,23 @@ sg13_hv_pmos (W = 200 um, L = 0.45 um), drawn as one hand-drawn finger
 and layout are described in `doc/pass_sizing.rst`, and the review findings of
 the plan are tracked in `doc/design_review.rst`.
 
+## gm/ID tables
+
+`bin/kilda gmid` (kilda/gmid.tcl) writes one ngspice control script per
+corner, which reads `cornerMOShv.lib` once and sweeps sg13_hv_pmos and
+sg13_hv_nmos (W = 10 um) over eight lengths from the kit minimum to 4 um,
+|VGS| from 0 to 3.3 V in 50 mV steps and |VDS| of 0.3, 1.0 and 1.8 V, with VSB
+= 0. The corners are tt at 25 C, ss at 85 C and ff at −40 C. Each row holds
+gm/ID, ID/W, gm/gds, Cgg/W, Cgs/W and Cgd/W at its VGS, with the overlap
+capacitances (PSP's cgsol and cgdol) added to the gate capacitances.
+
+The six tables are in `tests/cases/gmid/`, 1,608 rows each and 676 kB in all.
+One run of the generator took 80 s on one core for the three corners in
+series, and `make gmid` 92 s (run on this machine while writing the tables).
+`kilda::gmid::lookup` interpolates a table at an L, a VDS and a gm/ID, and
+`tests/gmid.test` checks one point of every column against a separate ngspice
+operating point at half the table's width, and Cgg against an AC run.
+
 ## Tools
 
 | tool | use |
@@ -34,7 +51,9 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 ## Commands
 
-    make          build the views from the sizes (layout and schematic of ldo_pass)
+    make          build the views: gm/ID tables, layout and schematic of ldo_pass
+    make gmid     rebuild the gm/ID tables into build/gmid/tables/
+    make gmid-update  copy the rebuilt tables over the committed ones
     make check    run the tests, then signoff run signoff/ldo.toml
     make test     the tcltest files under tests/, ending with "N passed, N failed"
     make cells    refresh the committed schematic cells/ldo_pass.spice
