@@ -16,17 +16,17 @@ The review of the plan found 14 faults by working cases of the specification by 
      - PSRR at 10 kHz, 50 mA and 1 uF. The output pole is at 72 kHz, so vout is not an AC ground at 10 kHz and the lag-lead returned to vout acts as a Miller capacitor. Loop gain at 10 kHz is then the plateau β·A_mid, about 32 dB instead of the assumed 50 dB, and the hand model gives about 34 dB of rejection at every load.
      - blocks ``psrr_10k``
      - T(f) and PSRR(f) come from one network, with no single-pole shortcut below the output pole. The lag-lead is evaluated returned to vout and to vin. Returned to vin it gave 49 dB of loop gain at 10 kHz and 51 to 62 dB of rejection for a 60 to 80 dB amplifier.
-     - not run yet: unit test of the network model at 50 mA, 1 uF and 10 kHz against an ngspice AC run of the same ideal network (equation library), and the psrr bench at 50 mA, 1 uF and ss_hot on the schematic (benches)
+     - ``tests/network.test`` compares the network model with an ngspice AC run of the same ideal network (``tests/cases/network_check.sp``) at 50 mA and 1 uF, and they agree within 0.1 dB, 0.5 degrees and 1 %. With the lag-lead to vout the loop gain at 10 kHz is 31.5 dB, and returned to vin it is 47.6 dB. The psrr bench at 50 mA, 1 uF and ss_hot on the schematic is not run yet (benches).
    * - 2
      - The PSRR budget of the plan does not close. With k = 0.97 and g_ds = 30 mS, 9 Ohm and 50 dB give 58.2 dB. While T is large the rejection is A(f)·β / ((1 − k) + g_ds/gm), which is 52 to 56 dB at the values in the plan.
      - blocks ``psrr_10k``
      - A single bound, (1 − k) + g_ds/gm_pass below 0.04 at tt and 0.033 at ss_hot, sets the pass L and the amplifier gain. Gain boosting is brought forward if the folded cascode cannot meet it.
-     - not run yet: unit test at k = 0.97 and g_ds = 30 mS expecting less than 60 dB (equation library), and the psrr bench compared with the k from the sizer (benches)
+     - ``psrr-review-case`` in ``tests/equations.test`` gives 58.2 dB at k = 0.97 and g_ds = 30 mS, below 60 dB. The psrr bench compared with the k from the sizer is not run yet (benches).
    * - 3
      - Phase margin at 10 mA and 50 mA with 1 uF is 12 to 25 degrees by hand. The buffer pole needs gm_buf of 1.45 mS at 10 mA (73 uA) and 3.8 mS at 50 mA (240 uA), but a 1:500 to 1:1000 copy over the floor supplies only 15 to 30 uA and 55 to 110 uA. The R_z·C_a pole (R_z about 1 to 1.8 MOhm, C_a 0.2 to 0.3 pF) lands at 0.35 to 0.9 MHz.
      - blocks ``phase_margin``
      - The buffer is sized at 10 mA, the load that binds. The adaptive copy is scaled after the sense mirror and also feeds the amplifier tail. The R_z·C_a and buffer poles are part of the PM prediction, and the sizer fails when any pole is below twice the UGF.
-     - not run yet: unit test with a pole ratio just below 2 (sizer), and the loop bench at 10 mA and 50 mA with 1 uF at ss_hot and ff_cold on the schematic against the predicted PM (benches)
+     - ``pole-ratio-just-below-two`` in ``tests/equations.test`` refuses a ratio of 1.99. The loop bench at 10 mA and 50 mA with 1 uF at ss_hot and ff_cold on the schematic, against the predicted PM, is not run yet (benches).
    * - 4
      - Cff has no good node. At the pass gate behind a 400 Ohm buffer, 3 pF moves k at 1 MHz only from 0.203 to 0.209. At the amplifier output it adds 1 to 3 pF to C_a, and PM at 1 mA with 1 uF falls to 19 to 30 degrees.
      - blocks ``psrr_1m`` or ``phase_margin``
@@ -71,7 +71,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - The undershoot rule ΔI/(A_mid·β·gm_pass) uses the gm at 1 mA for a 49 mA step. The gate moves only about 0.23 V, and the droop is set by loop delay and gate slew instead.
      - degrades the prediction
      - The sizer predicts undershoot from loop delay and gate slew, and the loadstep bench decides.
-     - not run yet: loadstep bench at ss_hot with 1 uF compared with the prediction (benches)
+     - ``kilda::equations::undershoot`` takes the loop delay 1/(2π·UGF) plus the gate's slew time, and ``undershoot-hand-case`` checks it at 49 mA, 1 uF, 1 MHz, 77 pF, 0.23 V and 300 uA (10.7 mV). The loadstep bench at ss_hot with 1 uF compared with the prediction is not run yet (benches).
    * - 13
      - CI time. About 500 devices at 1.2 ms per device per simulated microsecond, 42 transients with 4.7 uF tails of about 100 us, 40 Monte Carlo samples on the AC and DC benches and six faults add up to 84 to 139 core-minutes. That is 42 to 70 minutes on two cores, against a limit of 60 minutes.
      - breaks sign-off (CI)

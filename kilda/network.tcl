@@ -1,0 +1,233 @@
+namespace eval kilda::network {
+    variable pi 3.14159265358979
+    # every value a network needs, in SI units
+    variable names {
+        gm_pass gds_pass cgs_pass cgd_pass
+        g_buf g_bias
+        gm_ea r_ea c_a
+        r_z c_c lag_return
+        c_ff ff_node
+        r_top r_bottom
+        c_out r_esr l_esl r_load
+    }
+}
+
+# COMPLEX ARITHMETIC
+proc kilda::network::cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc kilda::network::csub {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc kilda::network::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc kilda::network::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} { error "network: division by zero" }
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+proc kilda::network::cabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+proc kilda::network::cphase {a} { expr {atan2([lindex $a 1], [lindex $a 0]) * 180.0 / $kilda::network::pi} }
+
+# PARAMETERS
+proc kilda::network::check {params} {
+    variable names
+    if {[llength $params] % 2} { error "network: parameters must be name-value pairs" }
+    foreach name $names {
+        if {![dict exists $params $name]} { error "network: parameter $name is missing" }
+        set value [dict get $params $name]
+        switch -- $name {
+            lag_return {
+                if {$value ni {vout vin}} { error "network: lag_return must be vout or vin, not '$value'" }
+            }
+            ff_node {
+                if {$value ni {gate amplifier}} { error "network: ff_node must be gate or amplifier, not '$value'" }
+            }
+            default {
+                if {![string is double -strict $value]} { error "network: $name must be a number, not '$value'" }
+                if {$value < 0} { error "network: $name must not be negative, not $value" }
+            }
+        }
+    }
+    foreach name {r_ea r_top r_bottom r_load c_out gm_pass g_buf} {
+        if {[dict get $params $name] <= 0} { error "network: $name must be above zero" }
+    }
+}
+
+# NODAL SOLUTION
+# Unknown nodes: a (amplifier output), g (pass gate), out, fb (divider tap).
+# vin is a driven node. The amplifier's transconductance is controlled either
+# by fb (closed loop) or by a separate test voltage (loop broken at its input,
+# which draws no current, so the break is exact).
+proc kilda::network::solve {params freq vin_ac test_ac closed} {
+    variable pi
+    set w [expr {2.0 * $pi * $freq}]
+    set index {a 0 g 1 out 2 fb 3}
+    for {set i 0} {$i < 4} {incr i} {
+        for {set j 0} {$j < 4} {incr j} { set y($i,$j) {0.0 0.0} }
+        set rhs($i) {0.0 0.0}
+    }
+
+    # admittance between two nodes; "in" is vin and "0" is ground
+    set stamp {{n1 n2 admittance} {
+        upvar y y rhs rhs index index vin vin
+        foreach {node other sign} [list $n1 $n2 1 $n2 $n1 1] {
+            if {![dict exists $index $node]} { continue }
+            set i [dict get $index $node]
+            set y($i,$i) [kilda::network::cadd $y($i,$i) $admittance]
+            if {[dict exists $index $other]} {
+                set j [dict get $index $other]
+                set y($i,$j) [kilda::network::csub $y($i,$j) $admittance]
+            } elseif {$other eq "in"} {
+                set rhs($i) [kilda::network::cadd $rhs($i) [kilda::network::cmul $admittance $vin]]
+            }
+        }
+    }}
+    set vin [list $vin_ac 0.0]
+
+    dict with params {}
+    set jw [list 0.0 $w]
+    set cap {{c} { upvar jw jw; kilda::network::cmul $jw [list $c 0.0] }}
+
+    # amplifier output: r_ea and c_a to vin
+    apply $stamp a in [list [expr {1.0 / $r_ea}] 0.0]
+    apply $stamp a in [apply $cap $c_a]
+
+    # lag-lead: r_z in series with c_c, to vout or to vin
+    if {$c_c > 0} {
+        set series [cadd [list $r_z 0.0] [cdiv {1.0 0.0} [apply $cap $c_c]]]
+        set return_node [expr {$lag_return eq "vout" ? "out" : "in"}]
+        apply $stamp a $return_node [cdiv {1.0 0.0} $series]
+    }
+
+    # feed-forward capacitor from vin
+    if {$c_ff > 0} {
+        apply $stamp [expr {$ff_node eq "gate" ? "g" : "a"}] in [apply $cap $c_ff]
+    }
+
+    # source follower: g_buf (va - vg) into g, drawing nothing from a
+    set i [dict get $index g]
+    set j [dict get $index a]
+    set y($i,$i) [cadd $y($i,$i) [list $g_buf 0.0]]
+    set y($i,$j) [csub $y($i,$j) [list $g_buf 0.0]]
+    if {$g_bias > 0} { apply $stamp g in [list $g_bias 0.0] }
+
+    # pass device
+    apply $stamp g in [apply $cap $cgs_pass]
+    apply $stamp g out [apply $cap $cgd_pass]
+    if {$gds_pass > 0} { apply $stamp out in [list $gds_pass 0.0] }
+    # gm_pass (vin - vg) flows into out
+    set i [dict get $index out]
+    set rhs($i) [cadd $rhs($i) [cmul [list $gm_pass 0.0] $vin]]
+    set j [dict get $index g]
+    set y($i,$j) [cadd $y($i,$j) [list $gm_pass 0.0]]
+
+    # output capacitor with ESR and ESL, load and divider
+    set branch [cadd [list $r_esr [expr {$w * $l_esl}]] [cdiv {1.0 0.0} [apply $cap $c_out]]]
+    apply $stamp out 0 [cdiv {1.0 0.0} $branch]
+    apply $stamp out 0 [list [expr {1.0 / $r_load}] 0.0]
+    apply $stamp out fb [list [expr {1.0 / $r_top}] 0.0]
+    apply $stamp fb 0 [list [expr {1.0 / $r_bottom}] 0.0]
+
+    # amplifier transconductance, gm_ea times its input, into a
+    set a [dict get $index a]
+    if {$closed} {
+        set f [dict get $index fb]
+        set y($a,$f) [csub $y($a,$f) [list $gm_ea 0.0]]
+    } else {
+        set rhs($a) [cadd $rhs($a) [list [expr {$gm_ea * $test_ac}] 0.0]]
+    }
+
+    # Gaussian elimination with partial pivoting
+    set n 4
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
+            if {[cabs $y($r,$k)] > [cabs $y($pivot,$k)]} { set pivot $r }
+        }
+        if {[cabs $y($pivot,$k)] == 0} { error "network: singular at $freq Hz" }
+        if {$pivot != $k} {
+            for {set c 0} {$c < $n} {incr c} {
+                set t $y($k,$c); set y($k,$c) $y($pivot,$c); set y($pivot,$c) $t
+            }
+            set t $rhs($k); set rhs($k) $rhs($pivot); set rhs($pivot) $t
+        }
+        for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
+            set factor [cdiv $y($r,$k) $y($k,$k)]
+            for {set c $k} {$c < $n} {incr c} {
+                set y($r,$c) [csub $y($r,$c) [cmul $factor $y($k,$c)]]
+            }
+            set rhs($r) [csub $rhs($r) [cmul $factor $rhs($k)]]
+        }
+    }
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set sum $rhs($k)
+        for {set c [expr {$k + 1}]} {$c < $n} {incr c} {
+            set sum [csub $sum [cmul $y($k,$c) $v($c)]]
+        }
+        set v($k) [cdiv $sum $y($k,$k)]
+    }
+    return [dict create a $v(0) g $v(1) out $v(2) fb $v(3)]
+}
+
+# FIGURES AT ONE FREQUENCY
+# T is the return ratio at the amplifier input, so it is positive at low
+# frequency. k is the gate's share of the vin ripple with the loop broken.
+proc kilda::network::at {params freq} {
+    check $params
+    if {![string is double -strict $freq] || $freq <= 0} { error "network: frequency must be above zero, not '$freq'" }
+    set broken [solve $params $freq 0.0 1.0 0]
+    set loop [cmul {-1.0 0.0} [dict get $broken fb]]
+    set quiet [solve $params $freq 1.0 0.0 0]
+    set closed [solve $params $freq 1.0 0.0 1]
+    set ripple [cabs [dict get $closed out]]
+    return [dict create t $loop t_db [expr {20.0 * log10([cabs $loop])}] t_deg [cphase $loop] \
+        k [cabs [dict get $quiet g]] psrr_db [expr {-20.0 * log10($ripple)}]]
+}
+
+# WHOLE-LOOP FIGURES
+# The sweep runs from 1 Hz to 1 GHz at 40 points a decade. The phase is
+# unwrapped along the sweep, the unity-gain frequency is the first crossing of
+# |T| = 1, refined by bisection, and PM is 180 degrees plus the phase there.
+proc kilda::network::figures {params} {
+    check $params
+    set points {}
+    set phase_offset 0.0
+    set last_phase {}
+    for {set i 0} {$i <= 360} {incr i} {
+        set freq [expr {pow(10.0, $i / 40.0)}]
+        set point [at $params $freq]
+        set phase [dict get $point t_deg]
+        if {$last_phase ne ""} {
+            while {$phase + $phase_offset - $last_phase > 180.0} { set phase_offset [expr {$phase_offset - 360.0}] }
+            while {$phase + $phase_offset - $last_phase < -180.0} { set phase_offset [expr {$phase_offset + 360.0}] }
+        }
+        set last_phase [expr {$phase + $phase_offset}]
+        lappend points [list $freq [dict get $point t_db] $last_phase]
+    }
+    set gain_db [lindex $points 0 1]
+    set ugf {}
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points [expr {$i - 1}]] f1 g1 p1
+        lassign [lindex $points $i] f2 g2 p2
+        if {$g1 >= 0 && $g2 < 0} {
+            set low $f1
+            set high $f2
+            for {set step 0} {$step < 40} {incr step} {
+                set middle [expr {sqrt($low * $high)}]
+                if {[dict get [at $params $middle] t_db] >= 0} { set low $middle } else { set high $middle }
+            }
+            set ugf [expr {sqrt($low * $high)}]
+            set raw [dict get [at $params $ugf] t_deg]
+            set unwrapped [expr {$raw + 360.0 * round(($p1 - $raw) / 360.0)}]
+            set pm [expr {180.0 + $unwrapped}]
+            break
+        }
+    }
+    if {$ugf eq ""} { error "network: |T| never falls through 1 between 1 Hz and 1 GHz" }
+    if {$gain_db < 0} { error "network: the loop gain is below 1 at 1 Hz" }
+    return [dict create gain_db $gain_db ugf_hz $ugf pm_deg $pm \
+        psrr10k_db [dict get [at $params 1e4] psrr_db] psrr1m_db [dict get [at $params 1e6] psrr_db] \
+        t10k_db [dict get [at $params 1e4] t_db] k1m [dict get [at $params 1e6] k]]
+}

@@ -1,0 +1,113 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [pwd] kilda network.tcl]
+
+# the review's case: 50 mA, 1 uF, lag-lead returned to vout, beta A_mid = 40
+set review {
+    gm_pass 0.45 gds_pass 2.1e-3 cgs_pass 70e-12 cgd_pass 8e-12
+    g_buf 8.2e-3 g_bias 1e-5
+    gm_ea 80e-6 r_ea 100e6 c_a 0.3e-12
+    r_z 1e6 c_c 60e-12 lag_return vout
+    c_ff 0 ff_node gate
+    r_top 120e3 r_bottom 120e3
+    c_out 1e-6 r_esr 0.01 l_esl 0.5e-9 r_load 24
+}
+
+proc within {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# SECOND SIMULATION
+# tests/cases/network_check.sp holds the same ideal network, three times over:
+# loop broken at the amplifier input, loop broken with vin driven, loop closed.
+proc ngspice_figures {} {
+    global env
+    set dir build/tests/network
+    file mkdir $dir
+    file copy -force tests/cases/network_check.sp $dir
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b network_check.sp 2>@1} output]
+    cd $here
+    if {$status} { error "ngspice failed on network_check.sp: $output" }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^figure (\S+) (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    foreach name {gain_db t10k_db ugf_hz pm_deg k1m psrr10k_db psrr1m_db} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "network_check.sp printed no figure $name"
+        }
+    }
+    return $figures
+}
+
+set simulated [ngspice_figures]
+set model [kilda::network::figures $review]
+
+foreach {figure tolerance kind} {
+    gain_db 0.1 dB
+    t10k_db 0.1 dB
+    pm_deg 0.5 deg
+    psrr10k_db 0.1 dB
+    psrr1m_db 0.1 dB
+} {
+    test check-$figure "$figure of the model against ngspice within $tolerance $kind" -body {
+        within [dict get $model $figure] [dict get $simulated $figure] $tolerance
+    } -result 1
+}
+
+test check-ugf_hz {the unity-gain frequency against ngspice within 1 %} -body {
+    within [dict get $model ugf_hz] [dict get $simulated ugf_hz] [expr {0.01 * [dict get $simulated ugf_hz]}]
+} -result 1
+
+test check-k1m {the gate's share of the ripple at 1 MHz within 0.01} -body {
+    within [dict get $model k1m] [dict get $simulated k1m] 0.01
+} -result 1
+
+# REVIEW CASES
+test review-plateau {loop gain at 10 kHz with the lag-lead to vout is the plateau, near 32 dB} -body {
+    set gain [dict get $model t10k_db]
+    list [within $gain 32 2.0] [expr {$gain < 40}]
+} -result {1 1}
+
+test review-return-to-vin {the same network returned to vin gains over 10 dB at 10 kHz} -body {
+    set vin_model [kilda::network::figures [dict replace $review lag_return vin]]
+    expr {[dict get $vin_model t10k_db] - [dict get $model t10k_db] > 10}
+} -result 1
+
+test check-tells-returns-apart {the vin return against the vout deck would fail the 0.1 dB window} -body {
+    set vin_model [kilda::network::figures [dict replace $review lag_return vin]]
+    within [dict get $vin_model t10k_db] [dict get $simulated t10k_db] 0.1
+} -result 0
+
+test check-sense {the loop is negative feedback: T is near 0 degrees at 1 Hz, not near 180} -body {
+    set point [kilda::network::at $review 1.0]
+    list [expr {[lindex [dict get $point t] 0] > 0}] [expr {abs([dict get $point t_deg]) < 45}]
+} -result {1 1}
+
+
+# REFUSED PARAMETERS
+foreach {name change message} {
+    missing-gm {gm_pass} "network: parameter gm_pass is missing"
+    garbled-cap {c_out 1uF} "network: c_out must be a number, not '1uF'"
+    negative-esr {r_esr -0.01} "network: r_esr must not be negative, not -0.01"
+    wrong-return {lag_return vss} "network: lag_return must be vout or vin, not 'vss'"
+    zero-load {r_load 0} "network: r_load must be above zero"
+} {
+    test refuse-$name "refuses $change" -body {
+        if {[llength $change] == 1} {
+            set params [dict remove $review $change]
+        } else {
+            set params [dict replace $review {*}$change]
+        }
+        kilda::network::at $params 1e4
+    } -returnCodes error -result $message
+}
+
+test refuse-frequency {a zero frequency is refused} -body {
+    kilda::network::at $review 0
+} -returnCodes error -result "network: frequency must be above zero, not '0'"
+
+cleanupTests
