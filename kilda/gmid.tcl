@@ -10,7 +10,7 @@ namespace eval kilda::gmid {
         sg13_hv_pmos {polarity -1 lengths {0.40 0.45 0.60 0.80 1.00 1.50 2.00 4.00}}
         sg13_hv_nmos {polarity 1 lengths {0.45 0.50 0.60 0.80 1.00 1.50 2.00 4.00}}
     }
-    variable vds_values {0.3 1.0 1.8}
+    variable vds_values {0.3 1.2 2.4}
     variable vgs_step 0.05
     variable vgs_max 3.3
     variable width_um 10
@@ -274,6 +274,67 @@ proc kilda::gmid::lookup {curves l_um vds gm_id} {
             set key [list [format %.2f $l] [format %.2f $v]]
             if {![dict exists $curves $key]} { error "the table has no curve at L=$l VDS=$v" }
             set at($l,$v) [curve_at [dict get $curves $key] $gm_id]
+        }
+    }
+    set low [blend $at($l1,$v1) $at($l1,$v2) $tv]
+    set high [blend $at($l2,$v1) $at($l2,$v2) $tv]
+    return [blend $low $high $tl]
+}
+
+# Interpolates one curve at a VGS or at an ID/W, both of which rise along the
+# curve. ID/W is interpolated in log, the other columns linearly.
+proc kilda::gmid::curve_by {curve column value} {
+    set position [lsearch -exact {vgs gm_id id_w} $column]
+    if {$column ni {vgs id_w}} { error "a curve can be read by vgs or id_w, not '$column'" }
+    set logscale [expr {$column eq "id_w"}]
+    if {$logscale && $value <= 0} { error "ID/W must be above zero, not $value" }
+    set first [lindex $curve 0 $position]
+    set last [lindex $curve end $position]
+    if {$value < $first || $value > $last} {
+        error "$column $value is outside the table's $first to $last"
+    }
+    for {set i 0} {$i < [llength $curve] - 1} {incr i} {
+        set a [lindex $curve $i]
+        set b [lindex $curve [expr {$i + 1}]]
+        set va [lindex $a $position]
+        set vb [lindex $b $position]
+        if {$value >= $va && $value <= $vb} {
+            if {$va == $vb} {
+                set t 0.0
+            } elseif {$logscale} {
+                set t [expr {(log($value) - log($va)) / (log($vb) - log($va))}]
+            } else {
+                set t [expr {double($value - $va) / ($vb - $va)}]
+            }
+            set result {}
+            foreach name {vgs gm_id id_w gm_gds cgg_w cgs_w cgd_w} x $a y $b {
+                if {$name eq "id_w"} {
+                    dict set result $name [expr {exp(log($x) + $t * (log($y) - log($x)))}]
+                } else {
+                    dict set result $name [expr {$x + $t * ($y - $x)}]
+                }
+            }
+            return $result
+        }
+    }
+    error "$column $value is not reached monotonically in the table"
+}
+
+# Same as lookup, at a VGS or an ID/W in place of a gm/ID.
+proc kilda::gmid::lookup_by {curves l_um vds column value} {
+    set lengths {}
+    set drains {}
+    foreach key [dict keys $curves] {
+        lappend lengths [lindex $key 0]
+        lappend drains [lindex $key 1]
+    }
+    lassign [bracket $lengths $l_um "L"] l1 l2 tl
+    lassign [bracket $drains $vds "VDS"] v1 v2 tv
+    foreach l [list $l1 $l2] {
+        foreach v [list $v1 $v2] {
+            set key [list [format %.2f $l] [format %.2f $v]]
+            if {![dict exists $curves $key]} { error "the table has no curve at L=$l VDS=$v" }
+            set at($l,$v) [curve_by [dict get $curves $key] $column $value]
         }
     }
     set low [blend $at($l1,$v1) $at($l1,$v2) $tv]

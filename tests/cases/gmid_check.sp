@@ -1,11 +1,11 @@
-gm/ID table check point, one device of each polarity at tt, W=5u L=1u, |VGS|=|VDS|=1.0 V
+gm/ID table check point, one device of each polarity at tt, W=5u L=1u, |VGS|=1.0 V, |VDS|=1.2 V
 .lib cornerMOShv.lib mos_tt
 .temp 25
 vgn gn 0 dc 1.0 ac 1
-vdn dn 0 1.0
+vdn dn 0 1.2
 xn dn gn 0 0 sg13_hv_nmos w=5u l=1u ng=1
 vgp gp 0 dc -1.0 ac 1
-vdp dp 0 -1.0
+vdp dp 0 -1.2
 xp dp gp 0 0 sg13_hv_pmos w=5u l=1u ng=1
 .control
 set num_threads=1

@@ -22,14 +22,15 @@ the plan are tracked in `doc/design_review.rst`.
 `bin/kilda gmid` (kilda/gmid.tcl) writes one ngspice control script per
 corner, which reads `cornerMOShv.lib` once and sweeps sg13_hv_pmos and
 sg13_hv_nmos (W = 10 um) over eight lengths from the kit minimum to 4 um,
-|VGS| from 0 to 3.3 V in 50 mV steps and |VDS| of 0.3, 1.0 and 1.8 V, with VSB
+|VGS| from 0 to 3.3 V in 50 mV steps and |VDS| of 0.3, 1.2 and 2.4 V, with VSB
 = 0. The corners are tt at 25 C, ss at 85 C and ff at −40 C. Each row holds
 gm/ID, ID/W, gm/gds, Cgg/W, Cgs/W and Cgd/W at its VGS, with the overlap
 capacitances (PSP's cgsol and cgdol) added to the gate capacitances.
 
-The six tables are in `tests/cases/gmid/`, 1,608 rows each and 676 kB in all.
-One run of the generator took 80 s on one core for the three corners in
-series, and `make gmid` 92 s (run on this machine while writing the tables).
+The six tables are in `tests/cases/gmid/`, 1,608 rows each and 673 kB in all.
+`make gmid` took 35 s for the three corners in series, one ngspice process at
+a time (timed with `time make gmid` on this machine after the change to three
+VDS values; the rebuilt tables were byte-equal to the committed ones).
 `kilda::gmid::lookup` interpolates a table at an L, a VDS and a gm/ID, and
 `tests/gmid.test` checks one point of every column against a separate ngspice
 operating point at half the table's width, and Cgg against an AC run.
