@@ -8,12 +8,12 @@ SIZES = design/ldo.sizes.tcl
 
 GMID_TABLES = $(foreach device,sg13_hv_pmos sg13_hv_nmos,$(foreach corner,tt ss ff,$(device).$(corner).tsv))
 
-.PHONY: all views gmid gmid-update cells test signoff check lock extract pass-tran clean
+.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran clean
 
 # MAIN JOB
 all: views
 
-views: gmid build/layout/ldo_pass.mag build/cells/ldo_pass.spice
+views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice
 
 # gm/ID tables, one ngspice run per corner, held to the committed ones by rebuilt
 gmid: $(addprefix build/gmid/tables/,$(GMID_TABLES))
@@ -23,6 +23,18 @@ build/gmid/tables/sg13_hv_pmos.%.tsv build/gmid/tables/sg13_hv_nmos.%.tsv: kilda
 
 gmid-update: gmid
 	cp $(addprefix build/gmid/tables/,$(GMID_TABLES)) tests/cases/gmid/
+
+# sizes and the sizer's report from the specification, the choices and the
+# committed tables, held to the committed ones by rebuilt
+SIZER = bin/kilda kilda/sizer.tcl kilda/network.tcl kilda/equations.tcl kilda/spec.tcl kilda/gmid.tcl kilda/sizes.tcl
+build/design/ldo.sizes.tcl: $(SIZER) design/ldo.choices.tcl signoff/ldo.limits.toml $(addprefix tests/cases/gmid/,$(GMID_TABLES))
+	@mkdir -p build/design
+	bin/kilda size $@ build/design/sizer_report.txt > build/design/size.out || { cat build/design/size.out; exit 1; }
+	@tail -n 1 build/design/size.out
+
+sizes: build/design/ldo.sizes.tcl
+	cp build/design/ldo.sizes.tcl $(SIZES)
+	cp build/design/sizer_report.txt doc/sizer_report.txt
 
 build/layout/ldo_pass.mag: layout/pass_array.tcl layout/leaf/pass_finger.mag $(SIZES) kilda/sizes.tcl
 	@mkdir -p build/layout

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the plan found 14 faults by working cases of the specification by hand, and no limit of the specification was eased to close them. We keep them below with the case that fails, the grade the review gives it, the fix in the plan and the test or run that must show it. At present only the pass device exists. The leaf ``layout/leaf/pass_finger.mag`` is tiled by ``layout/pass_array.tcl`` into ``ldo_pass``, 256 fingers of ``sg13_hv_pmos`` with W=200u and L=0.45u, and ``signoff run signoff/ldo.toml`` checks it for drc, lvs and pex. Every other check in the table is marked "not run yet", with the stage that brings it in parentheses.
+The review of the plan found 14 faults by working cases of the specification by hand, and no limit of the specification was eased to close them. We keep them below with the case that fails, the grade the review gives it, the fix in the plan and the test or run that must show it. At present the pass device and the sizer exist. The leaf ``layout/leaf/pass_finger.mag`` is tiled by ``layout/pass_array.tcl`` into ``ldo_pass``, 256 fingers of ``sg13_hv_pmos`` with W=200u and L=0.45u, and ``signoff run signoff/ldo.toml`` checks it for drc, lvs and pex. The sizer (``doc/sizer.rst``) predicts every loop figure from the network model, and its figures below come from ``doc/sizer_report.txt`` as written by ``make sizes``. Every other check in the table is marked "not run yet", with the stage that brings it in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,17 @@ The review of the plan found 14 faults by working cases of the specification by 
      - Phase margin at 10 mA and 50 mA with 1 uF is 12 to 25 degrees by hand. The buffer pole needs gm_buf of 1.45 mS at 10 mA (73 uA) and 3.8 mS at 50 mA (240 uA), but a 1:500 to 1:1000 copy over the floor supplies only 15 to 30 uA and 55 to 110 uA. The R_z·C_a pole (R_z about 1 to 1.8 MOhm, C_a 0.2 to 0.3 pF) lands at 0.35 to 0.9 MHz.
      - blocks ``phase_margin``
      - The buffer is sized at 10 mA, the load that binds. The adaptive copy is scaled after the sense mirror and also feeds the amplifier tail. The R_z·C_a and buffer poles are part of the PM prediction, and the sizer fails when any pole is below twice the UGF.
-     - ``pole-ratio-just-below-two`` in ``tests/equations.test`` refuses a ratio of 1.99. The loop bench at 10 mA and 50 mA with 1 uF at ss_hot and ff_cold on the schematic, against the predicted PM, is not run yet (benches).
+     - ``pole-ratio-just-below-two`` in ``tests/equations.test`` and ``judge-buffer-ratio-below-two`` and ``judge-rz-ratio-below-two`` in ``tests/sizer.test`` refuse a ratio of 1.99. The sized design has least ratios of 2.56 (buffer) and 2.40 (R_z·C_a) at ff_cold, 50 mA, 1 uF, and a worst predicted PM of 50.4 degrees at ss_hot, 1 mA, 4.7 uF. The binding load turned out to be 50 mA, not 10 mA, so the adaptive copy to the buffer is sized at every load. The loop bench at 10 mA and 50 mA with 1 uF at ss_hot and ff_cold on the schematic, against the predicted PM, is not run yet (benches).
    * - 4
      - Cff has no good node. At the pass gate behind a 400 Ohm buffer, 3 pF moves k at 1 MHz only from 0.203 to 0.209. At the amplifier output it adds 1 to 3 pF to C_a, and PM at 1 mA with 1 uF falls to 19 to 30 degrees.
      - blocks ``psrr_1m`` or ``phase_margin``
      - The network model places and sizes Cff, and its capacitance is always counted in C_a. The plateau is built at a lower impedance where needed.
-     - not run yet: psrr and loop benches with and without Cff (benches)
+     - The sizer's Cff study (``doc/sizer.rst``) gives less than 0.1 dB of change in the worst PSRR at 1 MHz from 0 to 3 pF at the pass gate, and a worst PM of 11 degrees with 1.2 pF at the amplifier output. Cff is kept at the pass gate (1.81 pF). The psrr and loop benches with and without Cff are not run yet (benches).
    * - 5
      - The planted faults may not fail. With Cff removed and the bias floor halved, PSRR at 1 MHz stays at 30.4 to 32 dB, because the loop still gives 8 dB at 1 MHz and the floor is under 5 % of the buffer current at 50 mA. With C_C cut to a quarter, PM stays near 59 degrees at 1 mA with 4.7 uF and is unchanged at 10 mA and 50 mA.
      - breaks sign-off (faults check)
      - The sizer predicts both faults before any layout. A fault that a sound design cannot catch stays listed with its measured margin, and the design is not weakened to catch it.
-     - not run yet: sizer report of both faults at every corner (sizer), and ``signoff run --only faults`` on the first layout (faults)
+     - The sizer reports both faults at every corner. C_C cut to a quarter gives a worst PM of 27.4 degrees (ss_hot, 1 mA, 4.7 uF), so it is predicted to be caught with 17.6 degrees to spare. Cff removed with the buffer floor halved leaves a worst PSRR at 1 MHz of 53.3 dB (ff_cold, 10 mA, 1 uF), 23.3 dB above the row, so it is predicted not to be caught. ``signoff run --only faults`` on the first layout is not run yet (faults).
    * - 6
      - Quiescent current taken as vin current less load current reaches 73 to 223 uA at 50 mA with the adaptive copy. A 1.2/0 resistor load at 0 mA crashes ngspice, and a nominal load current turns a 2 mV offset into 83 uA at 50 mA.
      - blocks ``quiescent``, breaks sign-off
@@ -46,7 +46,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - After the fixes for finding 3 the quiescent total at 1 mA is about 47 uA, only 3 uA under the row.
      - degrades
      - The sizer prints the quiescent current branch by branch and stops with an error above 50 uA.
-     - not run yet: unit test just past 50 uA (sizer), and the dc bench (benches)
+     - ``judge-quiescent-past-limit`` and ``judge-quiescent-at-no-load`` in ``tests/sizer.test`` fail 50.1 uA at 1 mA and at 0 mA. The sized design predicts 36.0 uA at tt and 36.8 uA at ff_cold at 1 mA, with the adaptive copies counted. The dc bench is not run yet (benches).
    * - 8
      - If ibias arrives late at start-up, the PMOS follower has no pull-up. The pass gate sits near 1 V and vout rises towards vin (3.0 to 3.6 V) on a 1.2 V VCO supply, and at 3.6 V the pass device sees the full 3.6 V.
      - hazard to the load
@@ -71,7 +71,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - The undershoot rule ΔI/(A_mid·β·gm_pass) uses the gm at 1 mA for a 49 mA step. The gate moves only about 0.23 V, and the droop is set by loop delay and gate slew instead.
      - degrades the prediction
      - The sizer predicts undershoot from loop delay and gate slew, and the loadstep bench decides.
-     - ``kilda::equations::undershoot`` takes the loop delay 1/(2π·UGF) plus the gate's slew time, and ``undershoot-hand-case`` checks it at 49 mA, 1 uF, 1 MHz, 77 pF, 0.23 V and 300 uA (10.7 mV). The loadstep bench at ss_hot with 1 uF compared with the prediction is not run yet (benches).
+     - ``kilda::equations::undershoot`` takes the loop delay 1/(2π·UGF) plus the gate's slew time, and ``undershoot-hand-case`` checks it at 49 mA, 1 uF, 1 MHz, 77 pF, 0.23 V and 300 uA (10.7 mV). The sizer predicts 161 mV at ss_hot with 1 uF, a factor of three over the row, because the delay term uses the 1 mA unity-gain frequency for the whole edge (``doc/sizer.rst``). The loadstep bench at ss_hot with 1 uF compared with the prediction is not run yet (benches).
    * - 13
      - CI time. About 500 devices at 1.2 ms per device per simulated microsecond, 42 transients with 4.7 uF tails of about 100 us, 40 Monte Carlo samples on the AC and DC benches and six faults add up to 84 to 139 core-minutes. That is 42 to 70 minutes on two cores, against a limit of 60 minutes.
      - breaks sign-off (CI)
@@ -80,5 +80,5 @@ The review of the plan found 14 faults by working cases of the specification by 
    * - 14
      - The pass width sized at ss and 85 C is 46 to 55 mm, so W·L·Cox is 103 to 123 pF, while the plan uses 110 to 125 pF.
      - degrades
-     - The pass sizing sweep (``doc/pass/sweep_ss.sp``) at ss, 85 C, VSG = \|VTH\| + 150 mV and L = 0.45u gives a gate capacitance of 0.300 pF per 200 um finger, counting PSP's cgg and both overlap capacitances. That is about 77 pF for 256 fingers in saturation. In the triode region, for example with the gate pulled down at start-up, it rises towards the full W·L·Cox plus overlap. The sizer will take the pole budgets from the modelled value at each operating point.
-     - not run yet: sizer output compared with the modelled Cgg (sizer)
+     - The pass sizing sweep (``doc/pass/sweep_ss.sp``) at ss, 85 C, VSG = \|VTH\| + 150 mV and L = 0.45u gives a gate capacitance of 0.300 pF per 200 um finger, counting PSP's cgg and both overlap capacitances. That is about 77 pF for 256 fingers in saturation. In the triode region, for example with the gate pulled down at start-up, it rises towards the full W·L·Cox plus overlap. The sizer takes the pole budgets from the modelled value at each operating point.
+     - The sizer reads Cgs and Cgd of the pass device from the ss, tt and ff tables at each load, and the buffer pole in ``doc/sizer_report.txt`` uses their sum with the sense device's Cgg.

@@ -10,6 +10,8 @@ namespace eval kilda::network {
         r_top r_bottom
         c_out r_esr l_esl r_load
     }
+    # optional, zero when left out
+    variable optional {g_a_vss}
 }
 
 # COMPLEX ARITHMETIC
@@ -33,9 +35,13 @@ proc kilda::network::cphase {a} { expr {atan2([lindex $a 1], [lindex $a 0]) * 18
 # PARAMETERS
 proc kilda::network::check {params} {
     variable names
+    variable optional
     if {[llength $params] % 2} { error "network: parameters must be name-value pairs" }
-    foreach name $names {
-        if {![dict exists $params $name]} { error "network: parameter $name is missing" }
+    foreach name [concat $names $optional] {
+        if {![dict exists $params $name]} {
+            if {$name in $optional} { continue }
+            error "network: parameter $name is missing"
+        }
         set value [dict get $params $name]
         switch -- $name {
             lag_return {
@@ -86,6 +92,7 @@ proc kilda::network::solve {params freq vin_ac test_ac closed} {
     }}
     set vin [list $vin_ac 0.0]
 
+    set g_a_vss 0.0
     dict with params {}
     set jw [list 0.0 $w]
     set cap {{c} { upvar jw jw; kilda::network::cmul $jw [list $c 0.0] }}
@@ -93,6 +100,8 @@ proc kilda::network::solve {params freq vin_ac test_ac closed} {
     # amplifier output: r_ea and c_a to vin
     apply $stamp a in [list [expr {1.0 / $r_ea}] 0.0]
     apply $stamp a in [apply $cap $c_a]
+    # NMOS half of the amplifier's output resistance
+    if {$g_a_vss > 0} { apply $stamp a 0 [list $g_a_vss 0.0] }
 
     # lag-lead: r_z in series with c_c, to vout or to vin
     if {$c_c > 0} {
@@ -186,6 +195,12 @@ proc kilda::network::at {params freq} {
         k [cabs [dict get $quiet g]] psrr_db [expr {-20.0 * log10($ripple)}]]
 }
 
+# return ratio alone, for the sweeps
+proc kilda::network::loop_at {params freq} {
+    set loop [cmul {-1.0 0.0} [dict get [solve $params $freq 0.0 1.0 0] fb]]
+    return [dict create t_db [expr {20.0 * log10([cabs $loop])}] t_deg [cphase $loop]]
+}
+
 # WHOLE-LOOP FIGURES
 # The sweep runs from 1 Hz to 1 GHz at 40 points a decade. The phase is
 # unwrapped along the sweep, the unity-gain frequency is the first crossing of
@@ -197,7 +212,7 @@ proc kilda::network::figures {params} {
     set last_phase {}
     for {set i 0} {$i <= 360} {incr i} {
         set freq [expr {pow(10.0, $i / 40.0)}]
-        set point [at $params $freq]
+        set point [loop_at $params $freq]
         set phase [dict get $point t_deg]
         if {$last_phase ne ""} {
             while {$phase + $phase_offset - $last_phase > 180.0} { set phase_offset [expr {$phase_offset - 360.0}] }
@@ -216,10 +231,10 @@ proc kilda::network::figures {params} {
             set high $f2
             for {set step 0} {$step < 40} {incr step} {
                 set middle [expr {sqrt($low * $high)}]
-                if {[dict get [at $params $middle] t_db] >= 0} { set low $middle } else { set high $middle }
+                if {[dict get [loop_at $params $middle] t_db] >= 0} { set low $middle } else { set high $middle }
             }
             set ugf [expr {sqrt($low * $high)}]
-            set raw [dict get [at $params $ugf] t_deg]
+            set raw [dict get [loop_at $params $ugf] t_deg]
             set unwrapped [expr {$raw + 360.0 * round(($p1 - $raw) / 360.0)}]
             set pm [expr {180.0 + $unwrapped}]
             break
@@ -227,7 +242,9 @@ proc kilda::network::figures {params} {
     }
     if {$ugf eq ""} { error "network: |T| never falls through 1 between 1 Hz and 1 GHz" }
     if {$gain_db < 0} { error "network: the loop gain is below 1 at 1 Hz" }
+    set low [at $params 1e4]
+    set high [at $params 1e6]
     return [dict create gain_db $gain_db ugf_hz $ugf pm_deg $pm \
-        psrr10k_db [dict get [at $params 1e4] psrr_db] psrr1m_db [dict get [at $params 1e6] psrr_db] \
-        t10k_db [dict get [at $params 1e4] t_db] k1m [dict get [at $params 1e6] k]]
+        psrr10k_db [dict get $low psrr_db] psrr1m_db [dict get $high psrr_db] \
+        t10k_db [dict get $low t_db] k10k [dict get $low k] k1m [dict get $high k]]
 }

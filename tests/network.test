@@ -110,4 +110,25 @@ test refuse-frequency {a zero frequency is refused} -body {
     kilda::network::at $review 0
 } -returnCodes error -result "network: frequency must be above zero, not '0'"
 
+# AMPLIFIER OUTPUT SPLIT BETWEEN VIN AND VSS
+test split-output-same-loop {half of r_ea moved to vss leaves T unchanged, since both rails are AC ground for T} -body {
+    set split [dict merge $review [dict create r_ea 100e6 g_a_vss 1e-8]]
+    set joined [dict merge $review [dict create r_ea 50e6]]
+    set differences {}
+    foreach freq {10 1e4 1e6} {
+        lappend differences [expr {abs([dict get [kilda::network::at $split $freq] t_db] - [dict get [kilda::network::at $joined $freq] t_db]) < 1e-9}]
+    }
+    set differences
+} -result {1 1 1}
+
+test split-output-lowers-k {tying part of the amplifier output to vss lowers k at 10 Hz} -body {
+    set split [dict merge $review [dict create r_ea 100e6 g_a_vss 1e-8 c_c 0]]
+    set joined [dict merge $review [dict create r_ea 50e6 c_c 0]]
+    expr {[dict get [kilda::network::at $split 10] k] < [dict get [kilda::network::at $joined 10] k]}
+} -result 1
+
+test split-output-garbled {a g_a_vss that is not a number is an error} -body {
+    kilda::network::at [dict merge $review {g_a_vss x}] 1e4
+} -returnCodes error -result {network: g_a_vss must be a number, not 'x'}
+
 cleanupTests

@@ -1,0 +1,67 @@
+# REFERENCE
+set ref(vref) 0.6
+set ref(vout) 1.2
+set ref(ibias) 2e-6            ;# drawn out of the ibias pin
+
+# PASS DEVICE
+set pass(w_um) 200             ;# one finger of layout/leaf/pass_finger.mag
+set pass(l_um) 0.45            ;# from the PSRR bound, doc/pass_sizing.rst
+set pass(margin) 1.2           ;# sized for the largest load plus 20 %
+set pass(overdrive) 0.15       ;# at ss_hot
+set pass(overdrive_tt) {0.10 0.15}
+set pass(vth_ss) 0.629         ;# model VTH at 85 C, doc/pass/sweep_ss.sp
+set pass(vth_tt) 0.618         ;# model VTH at 25 C, doc/pass/check_tt.sp
+
+# BIAS MIRRORS
+# One unit carries 1 uA at the gm/ID below at tt. Every mirror is built of
+# whole units so that the ratios survive layout.
+set bias(unit) 1e-6
+set bias(l_um) 2.0
+set bias(gm_id) 10
+set bias(cascode_l_um) 4.0     ;# diodes that set ncas and pcas
+set bias(headroom) 0.3         ;# VDS left on the sinks and the top mirror
+
+# ERROR AMPLIFIER
+set amp(input_l_um) 2.0
+set amp(input_gm_id) 18
+set amp(tail_floor) 8          ;# units
+set amp(fold) 1                ;# units per side above the input current
+set amp(cascode_l_um) 1.0
+set amp(cascode_gm_id) 15
+set amp(wiring) 0.05e-12        ;# routing and R_z body on the amplifier output
+
+# GATE BUFFER
+set buffer(l_um) 0.45
+set buffer(gm_id) 16           ;# at 10 mA and tt
+set buffer(floor) 8            ;# units
+set buffer(ratio) 3            ;# buffer pole over the unity-gain frequency at 10 mA
+
+# ADAPTIVE BIAS
+set adapt(ratio) 800           ;# pass to sense device
+set adapt(units) 16            ;# units of the sense diode and of the pa diode
+set adapt(tail) 2              ;# tail copy in those units, even
+
+# COMPENSATION
+set comp(amid_beta) 16         ;# beta gm_EA R_z at tt, 1 mA
+set comp(zero_hz) 13e3
+set comp(return) vin           ;# vin or vout, from doc/lag_return.rst
+set comp(cmim_um) 20           ;# side of one square cap_cmim tile
+
+# FEED-FORWARD
+set ff(node) gate              ;# gate or amplifier
+set ff(c) 2e-12
+
+# DIVIDER
+set divider(current) 5e-6
+set divider(w_um) 0.5          ;# rppd unit, drawn with bar 0
+set divider(l_um) 20
+set divider(dummies) 2         ;# one at each end of the string
+
+# START-UP CLAMP
+set clamp(keeper_stack) 6      ;# series PMOS, gates on vss, L 4 um each
+set clamp(keeper_w_um) 0.3
+set clamp(switch_l_um) 0.45
+
+# OUTPUT CAPACITOR
+set cout(esr) 0.01
+set cout(esl) 0.5e-9

@@ -1,0 +1,663 @@
+namespace eval kilda::sizer {
+    variable pi 3.14159265358979
+    # rppd sheet resistance and cap_cmim area scale of cornerRES.lib and cornerCAP.lib
+    variable rppd_sheet {typ 260.0 wcs 286.0 bcs 234.0}
+    variable cmim_scale {typ 1.0 wcs 1.1 bcs 0.9}
+    variable cmim_area 1.5e-15       ;# F/um2
+    variable cmim_edge 40e-18        ;# F/um
+    variable rppd_widening 0.006     ;# um
+    variable least_ratio 2.0
+}
+
+# CHOICES
+proc kilda::sizer::choice {choices block key} {
+    if {![dict exists $choices $block $key]} { error "design choices have no ${block}($key)" }
+    set value [dict get $choices $block $key]
+    return $value
+}
+
+proc kilda::sizer::number {choices block key} {
+    set value [choice $choices $block $key]
+    if {![string is double -strict $value]} { error "design choice ${block}($key) is '$value', not a number" }
+    return [expr {double($value)}]
+}
+
+proc kilda::sizer::whole {choices block key} {
+    set value [choice $choices $block $key]
+    if {![string is integer -strict $value] || $value < 1} { error "design choice ${block}($key) is '$value', not a whole number above zero" }
+    return $value
+}
+
+# TABLES AND OPERATING POINTS
+proc kilda::sizer::tables {dir processes} {
+    set tables {}
+    foreach process $processes {
+        foreach device {pmos nmos} {
+            set path [file join $dir sg13_hv_$device.$process.tsv]
+            dict set tables $process $device [kilda::gmid::load_table $path]
+        }
+    }
+    return $tables
+}
+
+# Table VDS points run from 0.3 V to 2.4 V. A bias outside that range is
+# read at the nearest end, which is noted in the report.
+proc kilda::sizer::clamp_vds {vds} { expr {min(2.4, max(0.3, $vds))} }
+
+# small-signal values of one device at a current, W in um
+proc kilda::sizer::op {tables process device l_um vds current w_um} {
+    if {$current <= 0} { error "operating point of $device needs a current above zero" }
+    set curves [dict get $tables $process $device]
+    set row [kilda::gmid::lookup_by $curves $l_um [clamp_vds $vds] id_w [expr {$current / ($w_um * 1e-6)}]]
+    set gm [expr {[dict get $row gm_id] * $current}]
+    set w [expr {$w_um * 1e-6}]
+    return [dict create vgs [dict get $row vgs] gm_id [dict get $row gm_id] gm $gm \
+        gds [expr {$gm / [dict get $row gm_gds]}] \
+        cgg [expr {[dict get $row cgg_w] * $w}] cgs [expr {[dict get $row cgs_w] * $w}] \
+        cgd [expr {[dict get $row cgd_w] * $w}]]
+}
+
+# width for a current at a gm/ID
+proc kilda::sizer::width {tables process device l_um vds current gm_id} {
+    set row [kilda::gmid::lookup [dict get $tables $process $device] $l_um [clamp_vds $vds] $gm_id]
+    return [expr {$current / [dict get $row id_w] * 1e6}]
+}
+
+# width for a current at a VGS
+proc kilda::sizer::width_at_vgs {tables process device l_um vds current vgs} {
+    set row [kilda::gmid::lookup_by [dict get $tables $process $device] $l_um [clamp_vds $vds] vgs $vgs]
+    return [expr {$current / [dict get $row id_w] * 1e6}]
+}
+
+proc kilda::sizer::round_um {value} { expr {round($value * 100.0) / 100.0} }
+
+# PASSIVES
+# body only; the heads add about 16 Ohm to a 0.5 um by 20 um unit in ngspice
+proc kilda::sizer::rppd_unit {w_um l_um corner_res} {
+    variable rppd_sheet
+    variable rppd_widening
+    set sheet [dict get $rppd_sheet $corner_res]
+    return [expr {$sheet * $l_um / ($w_um + $rppd_widening)}]
+}
+
+proc kilda::sizer::cmim_tile {side_um corner_cap} {
+    variable cmim_scale
+    variable cmim_area
+    variable cmim_edge
+    return [expr {[dict get $cmim_scale $corner_cap] * $cmim_area * $side_um * $side_um + $cmim_edge * 4.0 * $side_um}]
+}
+
+# SIZING
+# Returns the sizes as a dictionary of blocks, each a dictionary of values.
+proc kilda::sizer::size {spec choices tables} {
+    variable pi
+    set vout [number $choices ref vout]
+    set vref [number $choices ref vref]
+    set beta [expr {$vref / $vout}]
+    set loads [lsort -real -unique [concat [kilda::spec::at $spec loop_gain iload] [kilda::spec::at $spec quiescent iload]]]
+    set largest [lindex $loads end]
+    set corners [kilda::spec::corners $spec]
+    set ss [corner_named $corners ss]
+    set tt [corner_named $corners tt]
+
+    # pass device, sized at ss
+    set finger_w [number $choices pass w_um]
+    set pass_l [number $choices pass l_um]
+    set vds_ss [expr {[dict get $ss vdd] - $vout}]
+    set vgs_ss [expr {[number $choices pass vth_ss] + [number $choices pass overdrive]}]
+    set sized_current [expr {[number $choices pass margin] * $largest}]
+    set finger_current [expr {[dict get [kilda::gmid::lookup_by [dict get $tables ss pmos] $pass_l $vds_ss vgs $vgs_ss] id_w] * $finger_w * 1e-6}]
+    # fingers come in mirrored pairs that share a drain column
+    set fingers [expr {2 * int(ceil($sized_current / $finger_current / 2.0))}]
+    set pass_w [expr {$fingers * $finger_w}]
+    set vds_tt [expr {[dict get $tt vdd] - $vout}]
+    set vgs_tt [dict get [kilda::gmid::lookup_by [dict get $tables tt pmos] $pass_l $vds_tt id_w [expr {$largest / ($pass_w * 1e-6)}]] vgs]
+    set overdrive_tt [expr {$vgs_tt - [number $choices pass vth_tt]}]
+    lassign [choice $choices pass overdrive_tt] low high
+    if {$overdrive_tt < $low || $overdrive_tt > $high} {
+        error "pass device: overdrive at tt and [format %g $largest] A is [format %.3f $overdrive_tt] V, outside $low to $high V"
+    }
+    dict set sizes pass [dict create fingers $fingers w_um $finger_w l_um $pass_l \
+        finger_current_ss $finger_current overdrive_tt $overdrive_tt]
+
+    # bias units
+    set unit [number $choices bias unit]
+    set bias_l [number $choices bias l_um]
+    set bias_gm_id [number $choices bias gm_id]
+    set unit_p [round_um [width $tables tt pmos $bias_l 0.9 $unit $bias_gm_id]]
+    set unit_n [round_um [width $tables tt nmos $bias_l [number $choices bias headroom] $unit $bias_gm_id]]
+    set reference [expr {int(round([number $choices ref ibias] / $unit))}]
+    dict set sizes bias [dict create unit $unit l_um $bias_l unit_p_um $unit_p unit_n_um $unit_n reference $reference]
+
+    # amplifier
+    set tail_floor [whole $choices amp tail_floor]
+    if {$tail_floor % 2} { error "design choice amp(tail_floor) must be even, not $tail_floor" }
+    set fold [whole $choices amp fold]
+    set half [expr {$tail_floor / 2 * $unit}]
+    set input_l [number $choices amp input_l_um]
+    set input_w [round_um [width $tables tt pmos $input_l 1.0 $half [number $choices amp input_gm_id]]]
+    set cascode_l [number $choices amp cascode_l_um]
+    set cascode_gm_id [number $choices amp cascode_gm_id]
+    set ncas_w [round_um [width $tables tt nmos $cascode_l 0.9 [expr {$fold * $unit}] $cascode_gm_id]]
+    set pcas_w [round_um [width $tables tt pmos $cascode_l 0.9 [expr {$fold * $unit}] $cascode_gm_id]]
+
+    # cascode bias diodes: VGS of the cascode plus the headroom of the device below
+    set headroom [number $choices bias headroom]
+    set bias_cascode_l [number $choices bias cascode_l_um]
+    set ncas_vgs [expr {[dict get [op $tables tt nmos $cascode_l 0.9 [expr {$fold * $unit}] $ncas_w] vgs] + $headroom}]
+    set pcas_vgs [expr {[dict get [op $tables tt pmos $cascode_l 0.9 [expr {$fold * $unit}] $pcas_w] vgs] + $headroom}]
+    set ncas_diode [round_um [width_at_vgs $tables tt nmos $bias_cascode_l $ncas_vgs $unit $ncas_vgs]]
+    set pcas_diode [round_um [width_at_vgs $tables tt pmos $bias_cascode_l $pcas_vgs $unit $pcas_vgs]]
+    foreach {name value} [list ncas $ncas_diode pcas $pcas_diode] {
+        if {$value < 0.3} { error "bias: the $name diode comes out [format %.3f $value] um wide, below 0.3 um; lengthen bias(cascode_l_um)" }
+    }
+    dict set sizes amp [dict create tail_floor $tail_floor fold $fold input_w_um $input_w input_l_um $input_l \
+        sink_units [expr {$tail_floor / 2 + $fold}] cascode_l_um $cascode_l ncas_w_um $ncas_w pcas_w_um $pcas_w \
+        mirror_units $fold ncas_diode_w_um $ncas_diode pcas_diode_w_um $pcas_diode bias_cascode_l_um $bias_cascode_l \
+        ncas_v $ncas_vgs pcas_v $pcas_vgs]
+
+    # adaptive bias: sense device and the unit of its copies, about 3 uA a unit at 10 mA
+    set ratio [whole $choices adapt ratio]
+    set tail_copies [whole $choices adapt tail]
+    if {$tail_copies % 2} { error "design choice adapt(tail) must be even, not $tail_copies" }
+    set sense_w [round_um [expr {$pass_w / $ratio}]]
+    set sense_units [whole $choices adapt units]
+    if {$tail_copies > $sense_units} { error "design choice adapt(tail) must not exceed adapt(units)" }
+    dict set sizes adapt [dict create ratio $ratio sense_w_um $sense_w sense_l_um $pass_l units $sense_units tail $tail_copies]
+
+    # divider
+    set div_w [number $choices divider w_um]
+    set div_l [number $choices divider l_um]
+    set unit_r [rppd_unit $div_w $div_l typ]
+    set per_side [expr {max(1, int(round($vout / (2.0 * [number $choices divider current] * $unit_r))))}]
+    dict set sizes divider [dict create units $per_side w_um $div_w l_um $div_l dummies [whole $choices divider dummies] unit_ohm $unit_r]
+
+    # start-up clamp
+    dict set sizes clamp [dict create keeper_stack [whole $choices clamp keeper_stack] keeper_w_um [number $choices clamp keeper_w_um] \
+        keeper_l_um 4.0 switch_l_um [number $choices clamp switch_l_um]]
+
+    # compensation from the mid-band gain and the lag-lead zero at tt, 1 mA
+    set gm_ea [dict get [op $tables tt pmos $input_l 1.0 [expr {$half + [adaptive_tail $sizes 1e-3 $unit] / 2.0}] $input_w] gm]
+    set r_z [expr {[number $choices comp amid_beta] / ($beta * $gm_ea)}]
+    set rz_units [expr {max(1, int(round($r_z / $unit_r)))}]
+    set r_z [expr {$rz_units * $unit_r}]
+    set c_c [expr {1.0 / (2.0 * $pi * $r_z * [number $choices comp zero_hz])}]
+    set side [number $choices comp cmim_um]
+    set tile [cmim_tile $side typ]
+    set cc_tiles [expr {max(1, int(round($c_c / $tile)))}]
+    set return [choice $choices comp return]
+    if {$return ni {vin vout}} { error "design choice comp(return) must be vin or vout, not '$return'" }
+    dict set sizes comp [dict create rz_units $rz_units cc_tiles $cc_tiles tile_um $side return $return \
+        r_z $r_z c_c [expr {$cc_tiles * $tile}] tile_f $tile]
+
+    set ff_node [choice $choices ff node]
+    if {$ff_node ni {gate amplifier}} { error "design choice ff(node) must be gate or amplifier, not '$ff_node'" }
+    set ff_tiles [expr {max(1, int(round([number $choices ff c] / $tile)))}]
+    dict set sizes ff [dict create node $ff_node tiles $ff_tiles c [expr {$ff_tiles * $tile}]]
+
+    # gate buffer: width from its gm/ID at 10 mA, then the adaptive copy that
+    # holds its pole at buffer(ratio) times the unity-gain frequency at every load
+    set buffer_l [number $choices buffer l_um]
+    set floor [whole $choices buffer floor]
+    dict set sizes buffer [dict create l_um $buffer_l w_um 1000.0 floor $floor adaptive 0]
+    set target [number $choices buffer ratio]
+    set needed {}
+    foreach corner $corners {
+        foreach load [kilda::spec::at $spec loop_gain iload] {
+            foreach c_out [kilda::spec::at $spec loop_gain cout] {
+                set params [network_params $sizes $spec $choices $tables $corner $load $c_out]
+                dict set params g_buf 10.0
+                set ugf [dict get [kilda::network::figures [network_only $params]] ugf_hz]
+                set c_gate [expr {[dict get $params cgs_pass] + [dict get $params cgd_pass]}]
+                lappend needed [list $corner $load [expr {$target * 2.0 * $pi * $ugf * $c_gate}] [dict get $params gate_v]]
+            }
+        }
+    }
+    set at_ten 0.0
+    foreach item $needed {
+        lassign $item corner load g_need
+        if {abs($load - 0.01) < 1e-9} { set at_ten [expr {max($at_ten, $g_need)}] }
+    }
+    if {$at_ten == 0} { error "gate buffer: the loop rows have no 10 mA load to size it at" }
+    set buffer_w [round_um [width $tables tt pmos $buffer_l 2.0 [expr {$at_ten / [number $choices buffer gm_id]}] [number $choices buffer gm_id]]]
+    set adaptive 0
+    foreach item $needed {
+        lassign $item corner load g_need gate_v
+        set current [current_for_gm $tables [dict get $corner process] $buffer_l $gate_v $buffer_w $g_need]
+        set copy_current [expr {$load / $ratio / $sense_units}]
+        set adaptive [expr {max($adaptive, int(ceil(($current - $floor * $unit) / $copy_current)))}]
+    }
+
+    # start-up switch in the follower's drain, sized for twice the 50 mA current at the ncas bias
+    set largest_buffer [expr {$floor * $unit + double($adaptive) / $sense_units * $largest / $ratio}]
+    set switch_w [round_um [width_at_vgs $tables ss nmos [number $choices clamp switch_l_um] 0.3 [expr {2.0 * $largest_buffer}] $ncas_vgs]]
+    dict set sizes buffer [dict create l_um $buffer_l w_um $buffer_w floor $floor adaptive $adaptive]
+    dict set sizes clamp switch_w_um $switch_w
+    return $sizes
+}
+
+# current at which a device of width w reaches a transconductance, by bisection
+proc kilda::sizer::current_for_gm {tables process l_um vds w_um gm} {
+    set low 1e-9
+    set high 1e-2
+    if {[dict get [op $tables $process pmos $l_um $vds $high $w_um] gm] < $gm} {
+        error "gate buffer: [format %.3g $gm] S is out of reach of [format %.1f $w_um] um"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[dict get [op $tables $process pmos $l_um $vds $middle $w_um] gm] < $gm} { set low $middle } else { set high $middle }
+    }
+    return $high
+}
+
+proc kilda::sizer::corner_named {corners process} {
+    foreach corner $corners {
+        if {[dict get $corner process] eq $process} { return $corner }
+    }
+    error "specification has no corner with process $process"
+}
+
+proc kilda::sizer::adaptive_tail {sizes load unit} {
+    set a [dict get $sizes adapt]
+    return [expr {double([dict get $a tail]) / [dict get $a units] * $load / [dict get $a ratio]}]
+}
+
+# CURRENTS
+# Branch currents at one corner and load. Mirror ratios are taken as exact,
+# so only the divider and the keeper move with the corner.
+proc kilda::sizer::branches {sizes choices tables corner load} {
+    set unit [dict get $sizes bias unit]
+    set ratio [dict get $sizes adapt ratio]
+    set sense [expr {$load / $ratio}]
+    set vout [number $choices ref vout]
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+    set unit_r [rppd_unit [dict get $sizes divider w_um] [dict get $sizes divider l_um] $res]
+    set divider [expr {$vout / (2.0 * [dict get $sizes divider units] * $unit_r)}]
+    set clamp [dict get $sizes clamp]
+    set keeper_row [kilda::gmid::lookup_by [dict get $tables [dict get $corner process] pmos] 4.0 1.2 vgs [expr {min(3.3, [dict get $corner vdd])}]]
+    set keeper [expr {[dict get $keeper_row id_w] * [dict get $clamp keeper_w_um] * 1e-6 / [dict get $clamp keeper_stack]}]
+    return [dict create \
+        reference [expr {[dict get $sizes bias reference] * $unit}] \
+        bias_branches [expr {3 * $unit}] \
+        amplifier [expr {([dict get $sizes amp tail_floor] + 2 * [dict get $sizes amp fold]) * $unit}] \
+        amplifier_adaptive [expr {double([dict get $sizes adapt tail]) / [dict get $sizes adapt units] * $sense}] \
+        buffer_floor [expr {[dict get $sizes buffer floor] * $unit}] \
+        buffer_adaptive [expr {double([dict get $sizes buffer adaptive]) / [dict get $sizes adapt units] * $sense}] \
+        keeper $keeper \
+        sense [expr {2.0 * $sense}] \
+        divider $divider]
+}
+
+proc kilda::sizer::total {branches} {
+    set sum 0.0
+    foreach {name value} $branches { set sum [expr {$sum + $value}] }
+    return $sum
+}
+
+# NETWORK PARAMETERS AT ONE POINT
+proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} {
+    set process [dict get $corner process]
+    set vdd [dict get $corner vdd]
+    set vout [number $choices ref vout]
+    set unit [dict get $sizes bias unit]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+    set currents [branches $sizes $choices $tables $corner $load]
+
+    # pass device and sense device
+    set pass_w [expr {[dict get $sizes pass fingers] * [dict get $sizes pass w_um]}]
+    set pass_l [dict get $sizes pass l_um]
+    set pass [op $tables $process pmos $pass_l [expr {$vdd - $vout}] [expr {$load + [dict get $currents divider]}] $pass_w]
+    set sense_current [expr {max(1e-9, $load / [dict get $sizes adapt ratio])}]
+    set sense [op $tables $process pmos $pass_l [expr {$vdd - 0.7}] $sense_current [dict get $sizes adapt sense_w_um]]
+    set gate_v [expr {$vdd - [dict get $pass vgs]}]
+
+    # follower and its pull-up
+    set buffer_current [expr {[dict get $currents buffer_floor] + [dict get $currents buffer_adaptive] + [dict get $currents keeper]}]
+    set follower [op $tables $process pmos [dict get $sizes buffer l_um] $gate_v $buffer_current [dict get $sizes buffer w_um]]
+    set pull_up [op $tables $process pmos [dict get $sizes bias l_um] [dict get $follower vgs] $unit [dict get $sizes bias unit_p_um]]
+    set g_bias [expr {[dict get $pull_up gds] * $buffer_current / $unit}]
+
+    # amplifier
+    set half [expr {([dict get $sizes amp tail_floor] * $unit + [dict get $currents amplifier_adaptive]) / 2.0}]
+    set fold [expr {[dict get $sizes amp fold] * $unit}]
+    set input [op $tables $process pmos [dict get $sizes amp input_l_um] 1.0 $half [dict get $sizes amp input_w_um]]
+    set sink_unit [op $tables $process nmos [dict get $sizes bias l_um] 0.3 $unit [dict get $sizes bias unit_n_um]]
+    set sink_gds [expr {[dict get $sink_unit gds] * ($half + $fold) / $unit}]
+    set ncas [op $tables $process nmos [dict get $sizes amp cascode_l_um] 0.9 $fold [dict get $sizes amp ncas_w_um]]
+    set pcas [op $tables $process pmos [dict get $sizes amp cascode_l_um] 0.9 $fold [dict get $sizes amp pcas_w_um]]
+    set top [op $tables $process pmos [dict get $sizes bias l_um] 0.3 $unit [dict get $sizes bias unit_p_um]]
+    set top_gds [expr {[dict get $top gds] * [dict get $sizes amp mirror_units]}]
+    set r_up [expr {[dict get $pcas gm] / [dict get $pcas gds] / $top_gds}]
+    set r_down [expr {[dict get $ncas gm] / [dict get $ncas gds] / ($sink_gds + [dict get $input gds])}]
+
+    # capacitance on the amplifier output
+    set tile [cmim_tile [dict get $sizes comp tile_um] $cap]
+    set c_ff [expr {[dict get $sizes ff tiles] * $tile}]
+    set follower_gain [expr {[dict get $follower gm] / ([dict get $follower gm] + [dict get $follower gds] + $g_bias)}]
+    set c_a [expr {[dict get $follower cgd] + (1.0 - $follower_gain) * [dict get $follower cgs] \
+        + [dict get $ncas cgd] + [dict get $pcas cgd] + [number $choices amp wiring]}]
+    if {[dict get $sizes ff node] eq "amplifier"} { set c_a [expr {$c_a + $c_ff}] }
+
+    set unit_r [rppd_unit [dict get $sizes divider w_um] [dict get $sizes divider l_um] $res]
+    set r_side [expr {[dict get $sizes divider units] * $unit_r}]
+    return [dict create \
+        gm_pass [dict get $pass gm] gds_pass [dict get $pass gds] \
+        cgs_pass [expr {[dict get $pass cgs] + [dict get $sense cgg]}] cgd_pass [dict get $pass cgd] \
+        g_buf [expr {[dict get $follower gm] + [dict get $follower gds]}] g_bias $g_bias \
+        gm_ea [dict get $input gm] r_ea $r_up g_a_vss [expr {1.0 / $r_down}] c_a $c_a \
+        r_z [expr {[dict get $sizes comp rz_units] * $unit_r}] \
+        c_c [expr {[dict get $sizes comp cc_tiles] * $tile}] lag_return [dict get $sizes comp return] \
+        c_ff $c_ff ff_node [dict get $sizes ff node] \
+        r_top $r_side r_bottom $r_side \
+        c_out $c_out r_esr [number $choices cout esr] l_esl [number $choices cout esl] \
+        r_load [expr {$load > 0 ? $vout / $load : 1e12}] \
+        gate_v $gate_v pass_vgs [dict get $pass vgs] tail [expr {2.0 * $half}]]
+}
+
+# only the names the network reads
+proc kilda::sizer::network_only {params} {
+    set result {}
+    foreach name [concat $kilda::network::names $kilda::network::optional] {
+        dict set result $name [dict get $params $name]
+    }
+    return $result
+}
+
+# PREDICTIONS AT ONE POINT
+proc kilda::sizer::predict {sizes spec choices tables corner load c_out} {
+    variable pi
+    set params [network_params $sizes $spec $choices $tables $corner $load $c_out]
+    set figures [kilda::network::figures [network_only $params]]
+    set ugf [dict get $figures ugf_hz]
+    set c_gate [expr {[dict get $params cgs_pass] + [dict get $params cgd_pass]}]
+    dict set figures buffer_ratio [expr {[dict get $params g_buf] / (2.0 * $pi * $c_gate) / $ugf}]
+    dict set figures rz_ratio [expr {1.0 / (2.0 * $pi * [dict get $params r_z] * [dict get $params c_a]) / $ugf}]
+    dict set figures output_pole_hz [expr {[dict get $params gm_pass] / (2.0 * $pi * $c_out)}]
+    dict set figures tail_ua [expr {[dict get $params tail] * 1e6}]
+    dict set figures g_buf_ms [expr {[dict get $params g_buf] * 1e3}]
+    dict set figures gm_pass_ms [expr {[dict get $params gm_pass] * 1e3}]
+    dict set figures share [expr {(1.0 - [dict get $figures k10k]) + [dict get $params gds_pass] / [dict get $params gm_pass]}]
+    return [list $figures $params]
+}
+
+# Undershoot for the 1 mA to 50 mA step from the loop delay at 1 mA and the
+# slew of the amplifier output over the gate's swing.
+proc kilda::sizer::undershoot {sizes spec choices tables corner c_out light heavy} {
+    lassign [predict $sizes $spec $choices $tables $corner $light $c_out] figures params
+    set high [network_params $sizes $spec $choices $tables $corner $heavy $c_out]
+    set swing [expr {[dict get $high pass_vgs] - [dict get $params pass_vgs]}]
+    return [kilda::equations::undershoot step [expr {$heavy - $light}] c_out $c_out \
+        ugf_hz [dict get $figures ugf_hz] c_gate [dict get $params c_a] gate_swing $swing \
+        i_slew [dict get $params tail]]
+}
+
+# EVALUATION OVER CORNERS, LOADS AND OUTPUT CAPACITORS
+# One record per point: corner, load, c_out and the figures. Loads without a
+# loop row (0 mA) carry the quiescent current only.
+proc kilda::sizer::evaluate {sizes spec choices tables} {
+    set loop_loads [kilda::spec::at $spec loop_gain iload]
+    set loads [lsort -real -unique [concat $loop_loads [kilda::spec::at $spec quiescent iload]]]
+    set couts [kilda::spec::at $spec loop_gain cout]
+    set light [lindex [lsort -real $loop_loads] 0]
+    set heavy [lindex [lsort -real $loop_loads] end]
+    set records {}
+    foreach corner [kilda::spec::corners $spec] {
+        foreach load $loads {
+            set branches [branches $sizes $choices $tables $corner $load]
+            set base [dict create corner [dict get $corner name] load $load iq [total $branches] branches $branches]
+            if {$load ni $loop_loads} {
+                lappend records [dict merge $base {c_out {}}]
+                continue
+            }
+            foreach c_out $couts {
+                lassign [predict $sizes $spec $choices $tables $corner $load $c_out] figures
+                set record [dict merge $base [dict create c_out $c_out] $figures]
+                if {$load == $light} {
+                    dict set record undershoot_mv [expr {1e3 * [undershoot $sizes $spec $choices $tables $corner $c_out $light $heavy]}]
+                }
+                lappend records $record
+            }
+        }
+    }
+    return $records
+}
+
+# the design with one change, for the planted faults and the return study
+proc kilda::sizer::variant {sizes name} {
+    switch -- $name {
+        design { }
+        cc_quarter { dict set sizes comp cc_tiles [expr {max(1, int(round([dict get $sizes comp cc_tiles] / 4.0)))}] }
+        cff_floor {
+            dict set sizes ff tiles 0
+            dict set sizes buffer floor [expr {[dict get $sizes buffer floor] / 2}]
+        }
+        return_vin { dict set sizes comp return vin }
+        return_vout { dict set sizes comp return vout }
+        default {
+            if {![regexp {^ff_(gate|amplifier)_([0-9]+)$} $name -> node tiles]} { error "no variant $name" }
+            dict set sizes ff node $node
+            dict set sizes ff tiles $tiles
+        }
+    }
+    return $sizes
+}
+
+# JUDGEMENT
+proc kilda::sizer::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# The rows the sizer holds the prediction to, with the figure each one reads.
+proc kilda::sizer::enforced {} {
+    return {
+        loop_gain gain_db min
+        phase_margin pm_deg min
+        psrr_10k psrr10k_db min
+        psrr_1m psrr1m_db min
+    }
+}
+
+# predicted and printed, but decided by the loadstep bench
+proc kilda::sizer::printed {} {
+    return {undershoot undershoot_mv max}
+}
+
+proc kilda::sizer::point_name {record} {
+    set text "[dict get $record corner] [format %g [expr {[dict get $record load] * 1e3}]] mA"
+    if {[dict get $record c_out] ne ""} { append text " [format %g [expr {[dict get $record c_out] * 1e6}]] uF" }
+    return $text
+}
+
+# Returns a list of errors, empty when every row and rule is met.
+proc kilda::sizer::judge {records spec} {
+    variable least_ratio
+    set errors {}
+    set quiescent_loads [kilda::spec::at $spec quiescent iload]
+    set quiescent_max [kilda::spec::limit $spec quiescent max]
+    foreach record $records {
+        if {![dict exists $record corner]} { error "sizer: a record has no corner" }
+        foreach key {load iq} {
+            if {![dict exists $record $key] || ![finite [dict get $record $key]]} {
+                error "sizer: a record has no usable $key"
+            }
+        }
+        set where [point_name $record]
+        foreach load $quiescent_loads {
+            set iq_ua [expr {round([dict get $record iq] * 1e12) / 1e6}]
+            if {abs([dict get $record load] - $load) < 1e-12 && $iq_ua > $quiescent_max} {
+                lappend errors "quiescent: [format %.1f $iq_ua] uA at $where, above [format %g $quiescent_max] uA ([branch_text [dict get $record branches]])"
+            }
+        }
+        if {[dict get $record c_out] eq ""} { continue }
+        foreach {key block} {buffer_ratio "gate buffer" rz_ratio "compensation R_z C_a"} {
+            set ratio [dict get $record $key]
+            if {![finite $ratio]} { error "sizer: $key at $where is '$ratio'" }
+            if {$ratio < $least_ratio} {
+                lappend errors "$block: pole at [format %.2f $ratio] times the unity-gain frequency at $where, below $least_ratio"
+            }
+        }
+        foreach {row figure side} [enforced] {
+            if {![dict exists $record $figure]} { continue }
+            set value [dict get $record $figure]
+            if {![finite $value]} { error "sizer: $figure at $where is '$value'" }
+            set limit [kilda::spec::limit $spec $row $side]
+            if {($side eq "min" && $value < $limit) || ($side eq "max" && $value > $limit)} {
+                lappend errors "$row: predicted [format %.2f $value] at $where, limit $side $limit"
+            }
+        }
+    }
+    return $errors
+}
+
+proc kilda::sizer::branch_text {branches} {
+    set parts {}
+    foreach {name value} $branches { lappend parts "$name [format %.1f [expr {$value * 1e6}]]" }
+    return [join $parts ", "]
+}
+
+# worst value of a figure over the records that carry it, with its point
+proc kilda::sizer::worst {records figure side} {
+    set best {}
+    foreach record $records {
+        if {![dict exists $record $figure]} { continue }
+        set value [dict get $record $figure]
+        if {![finite $value]} { error "sizer: $figure at [point_name $record] is '$value'" }
+        if {$best eq "" || ($side eq "min" && $value < [lindex $best 0]) || ($side eq "max" && $value > [lindex $best 0])} {
+            set best [list $value [point_name $record]]
+        }
+    }
+    if {$best eq ""} { error "sizer: no record carries $figure" }
+    return $best
+}
+
+# REPORT
+proc kilda::sizer::table {records} {
+    set lines {}
+    lappend lines [format "%-8s %6s %6s %7s %8s %6s %7s %7s %6s %6s %6s %6s %8s %7s" \
+        corner mA uF gain_dB ugf_kHz pm_deg psrr10k psrr1m k10k k1m buffer rz_ca under_mV iq_uA]
+    foreach record $records {
+        set load [format %g [expr {[dict get $record load] * 1e3}]]
+        set iq [format %.1f [expr {[dict get $record iq] * 1e6}]]
+        if {[dict get $record c_out] eq ""} {
+            lappend lines [format "%-8s %6s %6s %7s %8s %6s %7s %7s %6s %6s %6s %6s %8s %7s" \
+                [dict get $record corner] $load - - - - - - - - - - - $iq]
+            continue
+        }
+        set under -
+        if {[dict exists $record undershoot_mv]} { set under [format %.1f [dict get $record undershoot_mv]] }
+        lappend lines [format "%-8s %6s %6s %7.1f %8.1f %6.1f %7.1f %7.1f %6.3f %6.3f %6.2f %6.2f %8s %7s" \
+            [dict get $record corner] $load [format %g [expr {[dict get $record c_out] * 1e6}]] \
+            [dict get $record gain_db] [expr {[dict get $record ugf_hz] / 1e3}] [dict get $record pm_deg] \
+            [dict get $record psrr10k_db] [dict get $record psrr1m_db] [dict get $record k10k] [dict get $record k1m] \
+            [dict get $record buffer_ratio] [dict get $record rz_ratio] $under $iq]
+    }
+    return [join $lines \n]
+}
+
+proc kilda::sizer::worst_lines {records spec} {
+    set lines {}
+    foreach {row figure side} [concat [enforced] [printed]] {
+        lassign [worst $records $figure $side] value where
+        set limit [kilda::spec::limit $spec $row $side]
+        set met [expr {($side eq "min" && $value >= $limit) || ($side eq "max" && $value <= $limit) ? "met" : "MISSED"}]
+        if {$row in [printed]} { append met " (prediction only, the loadstep bench decides)" }
+        lappend lines [format "  %-13s worst %8.2f at %-20s limit %s %g  %s" $row $value $where $side $limit $met]
+    }
+    foreach {figure label} {buffer_ratio "gate buffer" rz_ratio "R_z C_a"} {
+        lassign [worst $records $figure min] value where
+        lappend lines [format "  %-13s least pole ratio %.2f at %s" $label $value $where]
+    }
+    set iq_records {}
+    foreach record $records {
+        if {[dict get $record load] in [kilda::spec::at $spec quiescent iload]} { lappend iq_records $record }
+    }
+    lassign [worst $iq_records iq max] value where
+    lappend lines [format "  %-13s worst %8.2f uA at %-14s limit max %g" quiescent [expr {$value * 1e6}] $where [kilda::spec::limit $spec quiescent max]]
+    return $lines
+}
+
+# SIZES FILE
+proc kilda::sizer::sizes_text {sizes records choices_path spec_path} {
+    set lines [list "# generated by 'bin/kilda size' (kilda/sizer.tcl) from $spec_path and $choices_path, do not edit"]
+    foreach block {pass bias amp buffer adapt comp ff divider clamp} {
+        lappend lines "" "# [string toupper $block]"
+        dict for {key value} [dict get $sizes $block] {
+            if {[string is double -strict $value] && ![string is integer -strict $value]} { set value [format %.6g $value] }
+            lappend lines "set ${block}($key) $value"
+        }
+    }
+    lappend lines "" "# PREDICTIONS"
+    foreach record $records {
+        if {[dict get $record c_out] eq ""} {
+            set key "[dict get $record corner],[format %g [dict get $record load]],dc"
+            lappend lines "set predict($key,iq_ua) [format %.4g [expr {[dict get $record iq] * 1e6}]]"
+            continue
+        }
+        set key "[dict get $record corner],[format %g [dict get $record load]],[format %g [dict get $record c_out]]"
+        foreach figure {gain_db ugf_hz pm_deg psrr10k_db psrr1m_db undershoot_mv} {
+            if {[dict exists $record $figure]} { lappend lines "set predict($key,$figure) [format %.4g [dict get $record $figure]]" }
+        }
+        lappend lines "set predict($key,iq_ua) [format %.4g [expr {[dict get $record iq] * 1e6}]]"
+    }
+    return "[join $lines \n]\n"
+}
+
+# MAIN
+proc kilda::sizer::run {spec_path choices_path tables_dir sizes_path report_path} {
+    set spec [kilda::spec::load $spec_path]
+    set choices [kilda::sizes::load $choices_path]
+    set processes {}
+    foreach corner [kilda::spec::corners $spec] { lappend processes [dict get $corner process] }
+    set tables [tables $tables_dir [lsort -unique $processes]]
+    set sizes [size $spec $choices $tables]
+
+    set report {}
+    set records [evaluate $sizes $spec $choices $tables]
+    lappend report "# generated by 'bin/kilda size' (kilda/sizer.tcl) from $spec_path and $choices_path, do not edit" "" \
+        "Lag-lead returned to [dict get $sizes comp return], Cff [dict get $sizes ff tiles] tiles at the [dict get $sizes ff node]" "" \
+        [table $records] "" "Worst figures" {*}[worst_lines $records $spec] "" "Quiescent branches (uA)"
+    foreach record $records {
+        if {[dict get $record load] in [kilda::spec::at $spec quiescent iload] && [dict get $record c_out] in [list {} [lindex [kilda::spec::at $spec loop_gain cout] 0]]} {
+            lappend report "  [format %-16s [lrange [point_name $record] 0 2]] [branch_text [dict get $record branches]]"
+        }
+    }
+
+    set other [expr {[dict get $sizes comp return] eq "vin" ? "vout" : "vin"}]
+    set study [evaluate [variant $sizes return_$other] $spec $choices $tables]
+    lappend report "" "Study: lag-lead returned to $other" "" [table $study] "" "Worst figures" {*}[worst_lines $study $spec]
+
+    lappend report "" "Study: Cff node and size, worst over every corner, load and C_out" ""
+    lappend report [format "  %-10s %6s %8s %12s %10s" node tiles pF psrr1m_dB pm_deg]
+    foreach node {gate amplifier} {
+        foreach tiles {0 2 3 5} {
+            set trial [evaluate [variant $sizes ff_${node}_$tiles] $spec $choices $tables]
+            lappend report [format "  %-10s %6d %8.2f %12.2f %10.2f" $node $tiles [expr {$tiles * [dict get $sizes comp tile_f] * 1e12}] \
+                [lindex [worst $trial psrr1m_db min] 0] [lindex [worst $trial pm_deg min] 0]]
+        }
+    }
+
+    foreach {fault row figure} {cc_quarter phase_margin pm_deg cff_floor psrr_1m psrr1m_db} {
+        set faulted [evaluate [variant $sizes $fault] $spec $choices $tables]
+        lassign [worst $faulted $figure min] value where
+        set limit [kilda::spec::limit $spec $row min]
+        set verdict [expr {$value < $limit ? "caught, [format %.2f [expr {$limit - $value}]] below the limit" : "NOT caught, [format %.2f [expr {$value - $limit}]] above the limit"}]
+        lappend report "" "Fault $fault: worst $row [format %.2f $value] at $where, limit min $limit, $verdict" "" [table $faulted]
+    }
+
+    set errors [judge $records $spec]
+    set text "[join $report \n]\n"
+    if {[llength $errors]} { append text "\nErrors\n  [join $errors "\n  "]\n" }
+    file mkdir [file dirname $report_path]
+    set channel [open $report_path w]
+    puts -nonewline $channel $text
+    close $channel
+    if {[llength $errors]} {
+        error "the sizes miss [llength $errors] rules, first: [lindex $errors 0] (report in $report_path)"
+    }
+    file mkdir [file dirname $sizes_path]
+    set channel [open $sizes_path w]
+    puts -nonewline $channel [sizes_text $sizes $records $choices_path $spec_path]
+    close $channel
+    return $text
+}

@@ -1,0 +1,183 @@
+package require tcltest
+namespace import ::tcltest::*
+foreach name {sizes gmid equations network spec sizer} { source [file join [pwd] kilda $name.tcl] }
+
+set spec [kilda::spec::load signoff/ldo.limits.toml]
+set choices [kilda::sizes::load design/ldo.choices.tcl]
+set tables [kilda::sizer::tables tests/cases/gmid {tt ss ff}]
+
+# a loop point that meets every rule, and the same point changed
+proc record {args} {
+    set base {
+        corner tt load 0.01 c_out 1e-6 iq 3e-5 branches {divider 5e-6}
+        gain_db 90.0 pm_deg 60.0 psrr10k_db 65.0 psrr1m_db 40.0 undershoot_mv 20.0
+        buffer_ratio 3.0 rz_ratio 3.0
+    }
+    return [dict merge $base $args]
+}
+
+proc changed {block key value} {
+    set copy $::choices
+    dict set copy $block $key $value
+    return $copy
+}
+
+proc errors_for {args} { kilda::sizer::judge [list [record {*}$args]] $::spec }
+
+# JUDGEMENT, EACH RULE AT AND JUST PAST ITS LIMIT
+test judge-sound {a point inside every limit gives no error} -body {
+    errors_for
+} -result {}
+
+test judge-buffer-ratio-at-two {a buffer pole at twice the unity-gain frequency passes} -body {
+    errors_for buffer_ratio 2.0
+} -result {}
+
+test judge-buffer-ratio-below-two {a buffer pole at 1.99 times the unity-gain frequency fails, naming the block} -body {
+    errors_for buffer_ratio 1.99
+} -match glob -result {{gate buffer: pole at 1.99 times the unity-gain frequency at tt 10 mA 1 uF, below 2.0}}
+
+test judge-rz-ratio-below-two {an R_z C_a pole at 1.99 times the unity-gain frequency fails, naming the block} -body {
+    errors_for rz_ratio 1.99
+} -match glob -result {{compensation R_z C_a: pole at 1.99 *}}
+
+test judge-quiescent-at-limit {50.0 uA at 1 mA passes} -body {
+    errors_for load 1e-3 iq 50.0e-6
+} -result {}
+
+test judge-quiescent-past-limit {50.1 uA at 1 mA fails with the branch table} -body {
+    errors_for load 1e-3 iq 50.1e-6
+} -match glob -result {{quiescent: 50.1 uA at tt 1 mA 1 uF, above 50 uA (divider 5.0)}}
+
+test judge-quiescent-at-no-load {50.1 uA at 0 mA fails too} -body {
+    kilda::sizer::judge [list [dict create corner tt load 0.0 c_out {} iq 50.1e-6 branches {divider 5e-6}]] $::spec
+} -match glob -result {{quiescent: 50.1 uA at tt 0 mA, above 50 uA*}}
+
+test judge-quiescent-heavy-load {a large current at 10 mA is not a quiescent row} -body {
+    errors_for load 0.01 iq 400e-6
+} -result {}
+
+test judge-loop-gain {69.99 dB of loop gain fails, 70 passes} -body {
+    list [llength [errors_for gain_db 70.0]] [errors_for gain_db 69.99]
+} -match glob -result {0 {{loop_gain: predicted 69.99 *}}}
+
+test judge-phase-margin {44.99 degrees fails, 45 passes} -body {
+    list [llength [errors_for pm_deg 45.0]] [errors_for pm_deg 44.99]
+} -match glob -result {0 {{phase_margin: predicted 44.99 *}}}
+
+test judge-psrr-10k {59.99 dB at 10 kHz fails, 60 passes} -body {
+    list [llength [errors_for psrr10k_db 60.0]] [errors_for psrr10k_db 59.99]
+} -match glob -result {0 {{psrr_10k: predicted 59.99 *}}}
+
+test judge-psrr-1m {29.99 dB at 1 MHz fails, 30 passes} -body {
+    list [llength [errors_for psrr1m_db 30.0]] [errors_for psrr1m_db 29.99]
+} -match glob -result {0 {{psrr_1m: predicted 29.99 *}}}
+
+test judge-undershoot-printed {an undershoot past the row is printed, not an error} -body {
+    errors_for undershoot_mv 80.0
+} -result {}
+
+test judge-garbled-figure {a figure that is not a number is an error} -body {
+    errors_for pm_deg nan
+} -returnCodes error -match glob -result {sizer: pm_deg at tt 10 mA 1 uF is 'nan'}
+
+test judge-missing-current {a point without its quiescent current is an error} -body {
+    kilda::sizer::judge [list [dict remove [record] iq]] $::spec
+} -returnCodes error -result {sizer: a record has no usable iq}
+
+# WORST OF A SET
+test worst-min-both-orders {the least value is found in either order} -body {
+    list [kilda::sizer::worst [list [record pm_deg 50.0] [record pm_deg 47.0 corner ss_hot]] pm_deg min] \
+         [kilda::sizer::worst [list [record pm_deg 47.0 corner ss_hot] [record pm_deg 50.0]] pm_deg min]
+} -result {{47.0 {ss_hot 10 mA 1 uF}} {47.0 {ss_hot 10 mA 1 uF}}}
+
+test worst-max-both-orders {the greatest value is found in either order} -body {
+    list [kilda::sizer::worst [list [record undershoot_mv 10.0] [record undershoot_mv 30.0 corner ff_cold]] undershoot_mv max] \
+         [kilda::sizer::worst [list [record undershoot_mv 30.0 corner ff_cold] [record undershoot_mv 10.0]] undershoot_mv max]
+} -result {{30.0 {ff_cold 10 mA 1 uF}} {30.0 {ff_cold 10 mA 1 uF}}}
+
+test worst-none {a figure no record carries is an error} -body {
+    kilda::sizer::worst [list [record]] dip_db min
+} -returnCodes error -result {sizer: no record carries dip_db}
+
+# WHOLE RUNS
+test run-nokit {a specification naming an unknown kit stops the sizer} -body {
+    kilda::sizer::run tests/cases/spec/nokit.toml design/ldo.choices.tcl tests/cases/gmid build/tests/sizer/nokit.tcl build/tests/sizer/nokit.txt
+} -returnCodes error -match glob -result {*unknown kit 'nokit'*}
+
+test run-missing-spec {a missing specification stops the sizer} -body {
+    kilda::sizer::run tests/cases/spec/absent.toml design/ldo.choices.tcl tests/cases/gmid build/tests/sizer/absent.tcl build/tests/sizer/absent.txt
+} -returnCodes error -match glob -result {specification * does not exist}
+
+test run-garbled-spec {a garbled specification stops the sizer} -body {
+    kilda::sizer::run tests/cases/spec/garbled.toml design/ldo.choices.tcl tests/cases/gmid build/tests/sizer/garbled.tcl build/tests/sizer/garbled.txt
+} -returnCodes error -match glob -result {*could not be read*}
+
+test choice-missing {a design choice left out is an error naming it} -body {
+    kilda::sizer::size $spec [dict remove $choices amp] $tables
+} -returnCodes error -match glob -result {design choices have no amp(*)}
+
+test choice-odd-tail {an odd tail floor cannot be split between the sinks} -body {
+    kilda::sizer::size $spec [changed amp tail_floor 7] $tables
+} -returnCodes error -result {design choice amp(tail_floor) must be even, not 7}
+
+test choice-bad-return {a lag-lead return other than vin or vout is an error} -body {
+    kilda::sizer::size $spec [changed comp return gate] $tables
+} -returnCodes error -result {design choice comp(return) must be vin or vout, not 'gate'}
+
+# CHECKS AGAINST HAND CALCULATION AND NGSPICE
+test pass-fingers-hand {the pass count matches the sweep of doc/pass_sizing.rst: 60 mA over 234.7 uA a finger} -body {
+    set sizes [kilda::sizer::size $spec $choices $tables]
+    set hand [expr {2 * int(ceil(60e-3 / 234.7e-6 / 2.0))}]
+    list [dict get $sizes pass fingers] $hand
+} -result {256 256}
+
+test loop-gain-hand {the DC loop gain at tt, 10 mA is the product of the stage gains within 0.5 dB} -body {
+    set sizes [kilda::sizer::size $spec $choices $tables]
+    set corner [lindex [kilda::spec::corners $spec] 0]
+    set params [kilda::sizer::network_params $sizes $spec $choices $tables $corner 0.01 1e-6]
+    dict with params {}
+    set r_amp [expr {1.0 / (1.0 / $r_ea + $g_a_vss)}]
+    set follower [expr {$g_buf / ($g_buf + $g_bias)}]
+    set r_out [expr {1.0 / ($gds_pass + 1.0 / $r_load + 1.0 / ($r_top + $r_bottom))}]
+    set hand [expr {20.0 * log10($gm_ea * $r_amp * $follower * $gm_pass * $r_out * $r_bottom / ($r_top + $r_bottom))}]
+    set model [dict get [kilda::network::figures [kilda::sizer::network_only $params]] gain_db]
+    expr {abs($model - $hand) < 0.5 ? "agree" : "model $model hand $hand"}
+} -result agree
+
+proc ngspice_passives {} {
+    global env
+    set dir build/tests/passives
+    file mkdir $dir
+    file copy -force tests/cases/passives_check.sp $dir
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b passives_check.sp 2>@1} output]
+    cd $here
+    if {$status} { error "ngspice failed on passives_check.sp: $output" }
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(rppd_ohm|cmim_f) (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    foreach name {rppd_ohm cmim_f} {
+        if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+            error "passives_check.sp printed no $name"
+        }
+    }
+    return $values
+}
+
+test passives-ngspice {one rppd unit and one cmim tile agree with ngspice within 1 %} -body {
+    set simulated [ngspice_passives]
+    set r [kilda::sizer::rppd_unit 0.5 20 typ]
+    set c [kilda::sizer::cmim_tile 20 typ]
+    list [expr {abs($r / [dict get $simulated rppd_ohm] - 1.0) < 0.01}] [expr {abs($c / [dict get $simulated cmim_f] - 1.0) < 0.01}]
+} -result {1 1}
+
+test passives-corners {the wcs rppd is higher and the bcs lower than typical} -body {
+    set typ [kilda::sizer::rppd_unit 0.5 20 typ]
+    list [expr {[kilda::sizer::rppd_unit 0.5 20 wcs] > $typ}] [expr {[kilda::sizer::rppd_unit 0.5 20 bcs] < $typ}]
+} -result {1 1}
+
+cleanupTests

@@ -11,11 +11,14 @@ edited here. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Status
 
-Only the pass device is built so far: `ldo_pass`, 256 fingers of
-sg13_hv_pmos (W = 200 um, L = 0.45 um), drawn as one hand-drawn finger
-(`layout/leaf/pass_finger.mag`) tiled by `layout/pass_array.tcl`. Its sizing
-and layout are described in `doc/pass_sizing.rst`, and the review findings of
-the plan are tracked in `doc/design_review.rst`.
+The pass device is drawn and signed off for DRC, LVS and extraction:
+`ldo_pass`, 256 fingers of sg13_hv_pmos (W = 200 um, L = 0.45 um), one
+hand-drawn finger (`layout/leaf/pass_finger.mag`) tiled by
+`layout/pass_array.tcl` from the finger count in `design/ldo.sizes.tcl`. The
+sizer sizes the rest of the LDO, but its schematic and layout are not built
+yet. The pass device is described in `doc/pass_sizing.rst`, the sizer in
+`doc/sizer.rst`, and the review findings of the plan are tracked in
+`doc/design_review.rst`.
 
 ## gm/ID tables
 
@@ -35,6 +38,22 @@ VDS values; the rebuilt tables were byte-equal to the committed ones).
 `tests/gmid.test` checks one point of every column against a separate ngspice
 operating point at half the table's width, and Cgg against an AC run.
 
+## Sizer
+
+`bin/kilda size` reads the specification through Python's `tomllib`, the
+hand-written choices in `design/ldo.choices.tcl` and the gm/ID tables, and
+writes `design/ldo.sizes.tcl` with W, L, finger, unit and tile counts for every
+block and the predicted figures at every corner, load and C_out. Its report,
+`doc/sizer_report.txt`, holds the predictions from the loop network model, the
+quiescent current branch by branch, the study of the lag-lead's return and of
+Cff, and the two planted compensation faults. `make` rebuilds both into
+`build/design/`, and signoff's rebuilt check holds them to the committed files.
+The sizer stops with an error naming the block or row when a pole is below
+twice the unity-gain frequency, when the quiescent current is above the
+specification's 50 uA, or when a predicted loop gain, phase margin or PSRR
+misses its row. One run takes about 27 s on one core. The design and its
+figures are described in `doc/sizer.rst` and `doc/lag_return.rst`.
+
 ## Tools
 
 | tool | use |
@@ -52,7 +71,8 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 ## Commands
 
-    make          build the views: gm/ID tables, layout and schematic of ldo_pass
+    make          build the views: gm/ID tables, sizes, layout and schematic of ldo_pass
+    make sizes    run the sizer and copy the sizes and its report into the repository
     make gmid     rebuild the gm/ID tables into build/gmid/tables/
     make gmid-update  copy the rebuilt tables over the committed ones
     make check    run the tests, then signoff run signoff/ldo.toml
