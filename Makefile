@@ -8,12 +8,12 @@ SIZES = design/ldo.sizes.tcl
 
 GMID_TABLES = $(foreach device,sg13_hv_pmos sg13_hv_nmos,$(foreach corner,tt ss ff,$(device).$(corner).tsv))
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran clean
+.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep clean
 
 # MAIN JOB
 all: views
 
-views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice
+views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice
 
 # gm/ID tables, one ngspice run per corner, held to the committed ones by rebuilt
 gmid: $(addprefix build/gmid/tables/,$(GMID_TABLES))
@@ -44,9 +44,13 @@ build/layout/ldo_pass.mag: layout/pass_array.tcl layout/leaf/pass_finger.mag $(S
 build/cells/ldo_pass.spice: cells/ldo_pass.tcl $(SIZES) kilda/sizes.tcl
 	tclsh cells/ldo_pass.tcl $(SIZES) $@
 
-# committed schematic, held to the built one by signoff's rebuilt check
-cells: build/cells/ldo_pass.spice
+build/cells/ldo.spice: bin/kilda kilda/netlist.tcl kilda/sizes.tcl $(SIZES)
+	bin/kilda netlist $(SIZES) $@
+
+# committed schematics, held to the built ones by signoff's rebuilt check
+cells: build/cells/ldo_pass.spice build/cells/ldo.spice
 	cp build/cells/ldo_pass.spice cells/ldo_pass.spice
+	cp build/cells/ldo.spice cells/ldo.spice
 
 # CHECKS
 test:
@@ -61,6 +65,18 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # STUDIES
+# every bench at every load and C_out at the three corners, on the schematic
+SWEEP_LOADS = 1m,10m,50m
+SWEEP_COUTS = 1u,4.7u
+sweep: views
+	@mkdir -p build/sweep
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/ldo.toml loop psrr --corner $$corner --schematic --samples 0 \
+	    --at iload=$(SWEEP_LOADS) --at cout=$(SWEEP_COUTS) --out build/sweep/ac_$$corner || exit 1; \
+	  signoff sim signoff/ldo.toml dc --corner $$corner --schematic --samples 0 \
+	    --at iload=0,$(SWEEP_LOADS) --out build/sweep/dc_$$corner || exit 1; \
+	done
+
 extract: views
 	signoff extract signoff/ldo.toml ldo_pass
 

@@ -40,6 +40,8 @@ set buffer(ratio) 3            ;# buffer pole over the unity-gain frequency at 1
 set adapt(ratio) 800           ;# pass to sense device
 set adapt(units) 16            ;# units of the sense diode and of the pa diode
 set adapt(tail) 2              ;# tail copy in those units, even
+set adapt(filter_hz) 50e3      ;# low-pass ahead of the adaptive pull-ups
+set adapt(filter_tiles) 17
 
 # COMPENSATION
 set comp(amid_beta) 16         ;# beta gm_EA R_z at tt, 1 mA

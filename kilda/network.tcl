@@ -11,7 +11,7 @@ namespace eval kilda::network {
         c_out r_esr l_esl r_load
     }
     # optional, zero when left out
-    variable optional {g_a_vss}
+    variable optional {g_a_vss g_adapt tau_adapt}
 }
 
 # COMPLEX ARITHMETIC
@@ -93,6 +93,8 @@ proc kilda::network::solve {params freq vin_ac test_ac closed} {
     set vin [list $vin_ac 0.0]
 
     set g_a_vss 0.0
+    set g_adapt 0.0
+    set tau_adapt 0.0
     dict with params {}
     set jw [list 0.0 $w]
     set cap {{c} { upvar jw jw; kilda::network::cmul $jw [list $c 0.0] }}
@@ -121,6 +123,10 @@ proc kilda::network::solve {params freq vin_ac test_ac closed} {
     set y($i,$i) [cadd $y($i,$i) [list $g_buf 0.0]]
     set y($i,$j) [csub $y($i,$j) [list $g_buf 0.0]]
     if {$g_bias > 0} { apply $stamp g in [list $g_bias 0.0] }
+    # adaptive pull-up behind its low-pass, g_adapt / (1 + jw tau) from vin
+    if {$g_adapt > 0} {
+        apply $stamp g in [cdiv [list $g_adapt 0.0] [list 1.0 [expr {$w * $tau_adapt}]]]
+    }
 
     # pass device
     apply $stamp g in [apply $cap $cgs_pass]

@@ -163,7 +163,8 @@ proc kilda::sizer::size {spec choices tables} {
     set sense_w [round_um [expr {$pass_w / $ratio}]]
     set sense_units [whole $choices adapt units]
     if {$tail_copies > $sense_units} { error "design choice adapt(tail) must not exceed adapt(units)" }
-    dict set sizes adapt [dict create ratio $ratio sense_w_um $sense_w sense_l_um $pass_l units $sense_units tail $tail_copies]
+    dict set sizes adapt [dict create ratio $ratio sense_w_um $sense_w sense_l_um $pass_l units $sense_units tail $tail_copies \
+        filter_units 1 filter_tiles 1]
 
     # divider
     set div_w [number $choices divider w_um]
@@ -185,6 +186,12 @@ proc kilda::sizer::size {spec choices tables} {
     set side [number $choices comp cmim_um]
     set tile [cmim_tile $side typ]
     set cc_tiles [expr {max(1, int(round($c_c / $tile)))}]
+    # low-pass between the pa diode and the adaptive pull-ups
+    set filter_tiles [whole $choices adapt filter_tiles]
+    set filter_r [expr {1.0 / (2.0 * $pi * [number $choices adapt filter_hz] * $filter_tiles * $tile)}]
+    dict set sizes adapt filter_tiles $filter_tiles
+    dict set sizes adapt filter_units [expr {max(1, int(round($filter_r / $unit_r)))}]
+
     set return [choice $choices comp return]
     if {$return ni {vin vout}} { error "design choice comp(return) must be vin or vout, not '$return'" }
     dict set sizes comp [dict create rz_units $rz_units cc_tiles $cc_tiles tile_um $side return $return \
@@ -201,32 +208,38 @@ proc kilda::sizer::size {spec choices tables} {
     set floor [whole $choices buffer floor]
     dict set sizes buffer [dict create l_um $buffer_l w_um 1000.0 floor $floor adaptive 0]
     set target [number $choices buffer ratio]
-    set needed {}
+
+    # width from the ideal-buffer unity-gain frequency at 10 mA
+    set at_ten 0.0
     foreach corner $corners {
-        foreach load [kilda::spec::at $spec loop_gain iload] {
-            foreach c_out [kilda::spec::at $spec loop_gain cout] {
-                set params [network_params $sizes $spec $choices $tables $corner $load $c_out]
-                dict set params g_buf 10.0
-                set ugf [dict get [kilda::network::figures [network_only $params]] ugf_hz]
-                set c_gate [expr {[dict get $params cgs_pass] + [dict get $params cgd_pass]}]
-                lappend needed [list $corner $load [expr {$target * 2.0 * $pi * $ugf * $c_gate}] [dict get $params gate_v]]
-            }
+        foreach c_out [kilda::spec::at $spec loop_gain cout] {
+            set params [network_params $sizes $spec $choices $tables $corner 0.01 $c_out]
+            dict set params g_buf 10.0
+            set ugf [dict get [kilda::network::figures [network_only $params]] ugf_hz]
+            set c_gate [expr {[dict get $params cgs_pass] + [dict get $params cgd_pass]}]
+            set at_ten [expr {max($at_ten, $target * 2.0 * $pi * $ugf * $c_gate)}]
         }
     }
-    set at_ten 0.0
-    foreach item $needed {
-        lassign $item corner load g_need
-        if {abs($load - 0.01) < 1e-9} { set at_ten [expr {max($at_ten, $g_need)}] }
-    }
-    if {$at_ten == 0} { error "gate buffer: the loop rows have no 10 mA load to size it at" }
     set buffer_w [round_um [width $tables tt pmos $buffer_l 2.0 [expr {$at_ten / [number $choices buffer gm_id]}] [number $choices buffer gm_id]]]
-    set adaptive 0
-    foreach item $needed {
-        lassign $item corner load g_need gate_v
-        set current [current_for_gm $tables [dict get $corner process] $buffer_l $gate_v $buffer_w $g_need]
-        set copy_current [expr {$load / $ratio / $sense_units}]
-        set adaptive [expr {max($adaptive, int(ceil(($current - $floor * $unit) / $copy_current)))}]
+    dict set sizes buffer w_um $buffer_w
+
+    # The adaptive copy loads the gate as well as feeding the follower, so
+    # the least copy that holds the pole ratio is searched on the network.
+    set low 0
+    set high 400
+    if {[least_buffer_ratio [dict set sizes buffer adaptive $high] $spec $choices $tables] < $target} {
+        error "gate buffer: even $high adaptive units leave the buffer pole under $target times the unity-gain frequency"
     }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[least_buffer_ratio [dict set sizes buffer adaptive $middle] $spec $choices $tables] >= $target} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set adaptive $high
+    dict set sizes buffer adaptive $adaptive
 
     # start-up switch in the follower's drain, sized for twice the 50 mA current at the ncas bias
     set largest_buffer [expr {$floor * $unit + double($adaptive) / $sense_units * $largest / $ratio}]
@@ -236,18 +249,17 @@ proc kilda::sizer::size {spec choices tables} {
     return $sizes
 }
 
-# current at which a device of width w reaches a transconductance, by bisection
-proc kilda::sizer::current_for_gm {tables process l_um vds w_um gm} {
-    set low 1e-9
-    set high 1e-2
-    if {[dict get [op $tables $process pmos $l_um $vds $high $w_um] gm] < $gm} {
-        error "gate buffer: [format %.3g $gm] S is out of reach of [format %.1f $w_um] um"
+proc kilda::sizer::least_buffer_ratio {sizes spec choices tables} {
+    set least {}
+    foreach corner [kilda::spec::corners $spec] {
+        foreach load [kilda::spec::at $spec loop_gain iload] {
+            foreach c_out [kilda::spec::at $spec loop_gain cout] {
+                set ratio [dict get [lindex [predict $sizes $spec $choices $tables $corner $load $c_out] 0] buffer_ratio]
+                if {$least eq "" || $ratio < $least} { set least $ratio }
+            }
+        }
     }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[dict get [op $tables $process pmos $l_um $vds $middle $w_um] gm] < $gm} { set low $middle } else { set high $middle }
-    }
-    return $high
+    return $least
 }
 
 proc kilda::sizer::corner_named {corners process} {
@@ -316,7 +328,12 @@ proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} 
     set buffer_current [expr {[dict get $currents buffer_floor] + [dict get $currents buffer_adaptive] + [dict get $currents keeper]}]
     set follower [op $tables $process pmos [dict get $sizes buffer l_um] $gate_v $buffer_current [dict get $sizes buffer w_um]]
     set pull_up [op $tables $process pmos [dict get $sizes bias l_um] [dict get $follower vgs] $unit [dict get $sizes bias unit_p_um]]
+    # The adaptive pull-up follows the sense device, whose gate is the pass
+    # gate, so it loads the gate like a conductance to vin.
+    set g_adapt [expr {double([dict get $sizes buffer adaptive]) / [dict get $sizes adapt units] * [dict get $sense gm]}]
     set g_bias [expr {[dict get $pull_up gds] * $buffer_current / $unit}]
+    set tau_adapt [expr {[dict get $sizes adapt filter_units] * [rppd_unit [dict get $sizes divider w_um] [dict get $sizes divider l_um] $res] \
+        * [dict get $sizes adapt filter_tiles] * [cmim_tile [dict get $sizes comp tile_um] $cap]}]
 
     # amplifier
     set half [expr {([dict get $sizes amp tail_floor] * $unit + [dict get $currents amplifier_adaptive]) / 2.0}]
@@ -345,6 +362,7 @@ proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} 
         gm_pass [dict get $pass gm] gds_pass [dict get $pass gds] \
         cgs_pass [expr {[dict get $pass cgs] + [dict get $sense cgg]}] cgd_pass [dict get $pass cgd] \
         g_buf [expr {[dict get $follower gm] + [dict get $follower gds]}] g_bias $g_bias \
+        g_adapt $g_adapt tau_adapt $tau_adapt \
         gm_ea [dict get $input gm] r_ea $r_up g_a_vss [expr {1.0 / $r_down}] c_a $c_a \
         r_z [expr {[dict get $sizes comp rz_units] * $unit_r}] \
         c_c [expr {[dict get $sizes comp cc_tiles] * $tile}] lag_return [dict get $sizes comp return] \
@@ -371,7 +389,7 @@ proc kilda::sizer::predict {sizes spec choices tables corner load c_out} {
     set figures [kilda::network::figures [network_only $params]]
     set ugf [dict get $figures ugf_hz]
     set c_gate [expr {[dict get $params cgs_pass] + [dict get $params cgd_pass]}]
-    dict set figures buffer_ratio [expr {[dict get $params g_buf] / (2.0 * $pi * $c_gate) / $ugf}]
+    dict set figures buffer_ratio [expr {([dict get $params g_buf] + [dict get $params g_bias]) / (2.0 * $pi * $c_gate) / $ugf}]
     dict set figures rz_ratio [expr {1.0 / (2.0 * $pi * [dict get $params r_z] * [dict get $params c_a]) / $ugf}]
     dict set figures output_pole_hz [expr {[dict get $params gm_pass] / (2.0 * $pi * $c_out)}]
     dict set figures tail_ua [expr {[dict get $params tail] * 1e6}]

@@ -131,4 +131,20 @@ test split-output-garbled {a g_a_vss that is not a number is an error} -body {
     kilda::network::at [dict merge $review {g_a_vss x}] 1e4
 } -returnCodes error -result {network: g_a_vss must be a number, not 'x'}
 
+# ADAPTIVE PULL-UP BEHIND A LOW-PASS
+test adapt-low-frequency {well below the corner the filtered pull-up acts as its conductance} -body {
+    set filtered [dict merge $review {g_adapt 2e-3 tau_adapt 1e-3}]
+    set plain [dict merge $review [dict create g_bias [expr {1e-5 + 2e-3}]]]
+    expr {abs([dict get [kilda::network::at $filtered 0.01] t_db] - [dict get [kilda::network::at $plain 0.01] t_db]) < 0.01}
+} -result 1
+
+test adapt-high-frequency {well above the corner the filtered pull-up drops out} -body {
+    set filtered [dict merge $review {g_adapt 2e-3 tau_adapt 1e-3}]
+    expr {abs([dict get [kilda::network::at $filtered 1e6] t_db] - [dict get [kilda::network::at $review 1e6] t_db]) < 0.01}
+} -result 1
+
+test adapt-garbled {a tau_adapt that is not a number is an error} -body {
+    kilda::network::at [dict merge $review {g_adapt 1e-3 tau_adapt slow}] 1e4
+} -returnCodes error -result {network: tau_adapt must be a number, not 'slow'}
+
 cleanupTests

@@ -132,13 +132,13 @@ test pass-fingers-hand {the pass count matches the sweep of doc/pass_sizing.rst:
     list [dict get $sizes pass fingers] $hand
 } -result {256 256}
 
-test loop-gain-hand {the DC loop gain at tt, 10 mA is the product of the stage gains within 0.5 dB} -body {
+test loop-gain-hand {the DC loop gain at tt, 10 mA is the product of the stage gains, the adaptive pull-up loading the follower, within 0.5 dB} -body {
     set sizes [kilda::sizer::size $spec $choices $tables]
     set corner [lindex [kilda::spec::corners $spec] 0]
     set params [kilda::sizer::network_params $sizes $spec $choices $tables $corner 0.01 1e-6]
     dict with params {}
     set r_amp [expr {1.0 / (1.0 / $r_ea + $g_a_vss)}]
-    set follower [expr {$g_buf / ($g_buf + $g_bias)}]
+    set follower [expr {$g_buf / ($g_buf + $g_bias + $g_adapt)}]
     set r_out [expr {1.0 / ($gds_pass + 1.0 / $r_load + 1.0 / ($r_top + $r_bottom))}]
     set hand [expr {20.0 * log10($gm_ea * $r_amp * $follower * $gm_pass * $r_out * $r_bottom / ($r_top + $r_bottom))}]
     set model [dict get [kilda::network::figures [kilda::sizer::network_only $params]] gain_db]

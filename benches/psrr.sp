@@ -1,0 +1,51 @@
+KILDA ldo supply rejection, AC from vin, with Tian runs for the unity-gain frequency
+vin vin 0 dc {vdd} ac 1
+vref vref 0 dc 0.6
+ib ibias 0 dc 2u
+xdut vin 0 vout sense vref ibias ldo
+
+* output capacitor with ESR and ESL, resistive load
+cout vout cout_esr {cout}
+resr cout_esr cout_esl 10m
+lesl cout_esl 0 0.5n
+rload vout 0 {1.2/iload}
+
+* Tian probe, silent in the rejection run
+vprobe sense vout dc 0 ac 0
+iprobe 0 sense dc 0 ac 0
+
+.control
+set num_threads=1
+ac dec 20 1 1e9
+alter @vin[acmag] = 0
+alter @vprobe[acmag] = 1
+ac dec 20 1 1e9
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 1 1e9
+setplot ac2
+let tian = -1 / (1 - 1 / (2 * (i(vprobe) * ac3.v(sense) - v(sense) * ac3.i(vprobe)) + v(sense) + ac3.i(vprobe)))
+let tdb = db(tian)
+meas ac ugf when tdb=0 fall=1
+setplot ac1
+let rejection = -db(v(vout))
+meas ac psrr10k_db find rejection at=1e4
+meas ac psrr1m_db find rejection at=1e6
+
+* dip: rejection at the window's edges less the least inside it
+let low = ac2.ugf / 3
+let high = ac2.ugf * 3
+meas ac edge_low find rejection at=$&low
+meas ac edge_high find rejection at=$&high
+meas ac inside min rejection from=$&low to=$&high
+let edge = edge_low
+if edge_high < edge_low
+  let edge = edge_high
+end
+let dip = edge - inside
+if dip < 0
+  let dip = 0
+end
+echo "dip_db = $&dip"
+.endc
+.end
