@@ -36,13 +36,16 @@ devices are thick oxide.
      - pair 124.09 um by 2 um, tail 8 units, sinks 5 units, fold 1 unit a side
    * - gate buffer
      - PMOS follower with pull-up from the bias and the adaptive copy
-     - 150.84 um by 0.45 um, floor 8 units, adaptive 59 units of the copy
+     - 151.87 um by 0.45 um, floor 8 units, adaptive 82 units of the copy
    * - adaptive bias
      - sense PMOS (gate on the pass gate), NMOS diode, PMOS diode
      - sense 64 um by 0.45 um (1:800), 16 units a diode, tail copy 2 units
+   * - adaptive filter
+     - rppd units in series from the pa diode to the pull-up gates, cap_cmim tiles to vin
+     - 30 units (about 308 kOhm) and 17 tiles (10.3 pF), a pole at 50 kHz
    * - compensation
      - R_z of rppd units, C_C of cap_cmim tiles, returned to vin
-     - 42 units (about 432 kOhm), 46 tiles of 20 um (27.7 pF)
+     - 43 units (about 442 kOhm), 46 tiles of 20 um (27.7 pF)
    * - feed-forward
      - Cff of cap_cmim tiles from vin to the pass gate
      - 3 tiles (1.81 pF)
@@ -51,7 +54,7 @@ devices are thick oxide.
      - 12 units a side, about 4.9 uA at tt
    * - start-up clamp
      - NMOS switch in the follower's drain, gate on ncas; PMOS keeper from vin to the pass gate, gates on vss
-     - switch 44.19 um by 0.45 um, keeper 6 in series of 0.3 um by 4 um
+     - switch 60.84 um by 0.45 um, keeper 6 in series of 0.3 um by 4 um
 
 The clamp works by taking the follower's path to vss away. Until the bias
 current flows, ncas is at 0 V, the switch is off, and the keeper holds the
@@ -74,6 +77,14 @@ Sizing rules
   network with an ideal buffer at every corner, load and C_out, and raises
   the adaptive copy until the buffer pole sits at three times the unity-gain
   frequency at each point. The binding point is 50 mA with 1 uF.
+- The adaptive pull-up follows the sense device, whose gate is the pass
+  gate, so it acts on the loop as a conductance from the pass gate to vin.
+  A low-pass of rppd units and cap_cmim tiles (``adapt(filter_hz)`` in the
+  choices, 50 kHz) sits between the pa diode and the pull-up gates, and the
+  network model stamps the conductance through that pole, g_adapt / (1 + jωτ).
+  The first network model left this path out; it was added while the
+  schematic was first simulated, and the comparison of the model with the
+  benches at every point is still to come (``brief:compare``).
 - C_a is counted from the tables: the follower's Cgd, its Cgs times one minus
   its gain, the two cascode drains, Cff when it sits there, and 50 fF for
   routing and the R_z body. The last figure is an estimate until extraction.
@@ -96,38 +107,39 @@ Predicted figures
      - where
      - limit
    * - loop_gain
-     - 91.4 dB
+     - 84.1 dB
      - ss_hot, 50 mA, 4.7 uF
      - 70 dB min
    * - phase_margin
-     - 50.4 deg
+     - 47.6 deg
      - ss_hot, 1 mA, 4.7 uF
      - 45 deg min
    * - psrr_10k
-     - 64.7 dB
-     - ss_hot, 1 mA, 4.7 uF
+     - 63.4 dB
+     - ss_hot, 10 mA, 4.7 uF
      - 60 dB min
    * - psrr_1m
-     - 53.7 dB
+     - 55.8 dB
      - ff_cold, 10 mA, 1 uF
      - 30 dB min
    * - quiescent
-     - 36.8 uA
+     - 38.6 uA
      - ff_cold, 1 mA
      - 50 uA max
    * - undershoot
-     - 161 mV
+     - 206 mV
      - ss_hot, 1 uF
      - 50 mV max
 
-The least pole ratios are 2.56 for the buffer and 2.40 for R_z·C_a, both at
-ff_cold with 50 mA and 1 uF. At 1 mA the quiescent current is 36.0 uA at tt.
+The least pole ratios are 3.02 for the buffer and 2.34 for R_z·C_a, both at
+ff_cold with 50 mA and 1 uF. At 1 mA the quiescent current is 37.8 uA at tt.
 The largest branches are the amplifier (10 uA), the buffer floor (8 uA), the
-divider (4.4 uA to 5.4 uA) and the adaptive copy to the buffer (4.6 uA).
+adaptive copy to the buffer (6.4 uA), the divider (4.4 uA to 5.4 uA) and the
+sense device (2.5 uA).
 
-The undershoot prediction misses the row by a factor of three. It is the
+The undershoot prediction misses the row by a factor of four. It is the
 delay form of ``kilda::equations::undershoot``: the whole 49 mA step is drawn
-from C_out for 1/(2π·UGF) at the 1 mA unity-gain frequency (48 kHz to 89 kHz
+from C_out for 1/(2π·UGF) at the 1 mA unity-gain frequency (38 kHz to 72 kHz
 with 1 uF). It ignores that the loop speeds up as the pass current rises during
 the 1 us edge, so it is an upper bound. The loadstep bench decides the row and
 the comparison of the two is run with that bench.
@@ -138,16 +150,16 @@ Feed-forward capacitor
 The report's Cff study varies the node and the size. At the pass gate, behind
 the follower, Cff changes the worst PSRR at 1 MHz by less than 0.1 dB from
 none to 3 pF. At the amplifier output, 1.2 pF drops the worst phase margin to
-11 degrees. We keep 1.81 pF at the pass gate as the plan asks, where it costs
-0.04 degrees. The rejection at 1 MHz comes from the loop and from k near the
+19 degrees. We keep 1.81 pF at the pass gate as the plan asks, where it costs
+0.01 degrees. The rejection at 1 MHz comes from the loop and from k near the
 output pole, not from Cff.
 
 Planted compensation faults
 ---------------------------
 
-- C_C cut to a quarter (12 tiles): the worst phase margin falls to 27.4
-  degrees at ss_hot, 1 mA, 4.7 uF, 17.6 degrees under the row, so the fault
+- C_C cut to a quarter (12 tiles): the worst phase margin falls to 30.7
+  degrees at ss_hot, 1 mA, 4.7 uF, 14.3 degrees under the row, so the fault
   is predicted to be caught by ``phase_margin``.
-- Cff removed with the buffer floor halved: the worst PSRR at 1 MHz is 53.3
-  dB at ff_cold, 10 mA, 1 uF, 23.3 dB above the row, so the fault is predicted
+- Cff removed with the buffer floor halved: the worst PSRR at 1 MHz is 55.5
+  dB at ff_cold, 10 mA, 1 uF, 25.5 dB above the row, so the fault is predicted
   not to be caught by ``psrr_1m``. The design is not changed to catch it.

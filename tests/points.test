@@ -1,0 +1,45 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [pwd] kilda points.tcl]
+
+set cases tests/cases/points
+
+# POINT COUNT
+test points-exact {two loop points printed, two asked for} -body {
+    kilda::points::check $cases/two_loop.txt loop 2
+} -result 2
+
+test points-one-short {two printed, three asked for, fails} -body {
+    kilda::points::check $cases/two_loop.txt loop 3
+} -returnCodes error -match glob -result {*2 points of loop printed, 3 asked for}
+
+test points-one-over {two printed, one asked for, fails} -body {
+    kilda::points::check $cases/two_loop.txt loop 1
+} -returnCodes error -match glob -result {*2 points of loop printed, 1 asked for}
+
+test points-other-bench {lines of another bench are not counted} -body {
+    kilda::points::check $cases/two_loop.txt psrr 2
+} -returnCodes error -match glob -result {*0 points of psrr printed, 2 asked for}
+
+test points-figures {each point keeps its conditions and figures} -body {
+    lindex [kilda::points::parse [read [open $cases/two_loop.txt]] loop] 1
+} -result {loop ss_hot {cout=1u iload=50m} {gain_db 73.057 ugf_hz 8.6143e+05 phase_ugf -48.979 pm_deg 131.02}}
+
+# BAD INPUT
+test points-no-number {a figure without a number fails} -body {
+    kilda::points::check $cases/no_number.txt loop 2
+} -returnCodes error -match glob -result {no number in 'ugf_hz=failed'*}
+
+test points-garbled {a point line without figures fails} -body {
+    kilda::points::check $cases/garbled.txt loop 2
+} -returnCodes error -match glob -result {garbled point line*}
+
+test points-missing-file {a missing output file fails} -body {
+    kilda::points::check $cases/none.txt loop 2
+} -returnCodes error -match glob -result {no output file*}
+
+test points-bad-count {a count that is not a positive integer fails} -body {
+    kilda::points::check $cases/two_loop.txt loop 1.5
+} -returnCodes error -match glob -result {*not a positive integer}
+
+cleanupTests

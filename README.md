@@ -15,8 +15,12 @@ The pass device is drawn and signed off for DRC, LVS and extraction:
 `ldo_pass`, 256 fingers of sg13_hv_pmos (W = 200 um, L = 0.45 um), one
 hand-drawn finger (`layout/leaf/pass_finger.mag`) tiled by
 `layout/pass_array.tcl` from the finger count in `design/ldo.sizes.tcl`. The
-sizer sizes the rest of the LDO, but its schematic and layout are not built
-yet. The pass device is described in `doc/pass_sizing.rst`, the sizer in
+sizer sizes the rest of the LDO, and `bin/kilda netlist` types its schematic
+`cells/ldo.spice` from the sizes. The loop, psrr and dc benches judge that
+schematic at the three corners in `signoff run`; every binding row they cover
+is met on the schematic. The LDO's layout, the transient benches (loadstep,
+linestep, startup) and the bandgap are not built yet, so the LDO is not signed
+off. The pass device is described in `doc/pass_sizing.rst`, the sizer in
 `doc/sizer.rst`, and the review findings of the plan are tracked in
 `doc/design_review.rst`.
 
@@ -54,6 +58,40 @@ specification's 50 uA, or when a predicted loop gain, phase margin or PSRR
 misses its row. One run takes about 27 s on one core. The design and its
 figures are described in `doc/sizer.rst` and `doc/lag_return.rst`.
 
+## Schematic and benches
+
+`bin/kilda netlist` (kilda/netlist.tcl) writes `cells/ldo.spice` from
+`design/ldo.sizes.tcl`: subcircuit `ldo` with ports vin, vss, vout, vsense,
+vref, ibias, built of kit devices only (sg13_hv_pmos, sg13_hv_nmos, rppd,
+cap_cmim) and the pass array, one instance per unit and no `m=`. `make`
+rebuilds it into `build/cells/`, and signoff's rebuilt check holds the
+committed file to it.
+
+The benches in `benches/` take `{vdd}`, `{iload}` and `{cout}` from the rows.
+C_out has 10 mOhm ESR and 0.5 nH ESL, and the load is a resistor of
+1.2 V / iload.
+
+| bench | runs | prints |
+|---|---|---|
+| `loop.sp` | Tian probe between vout and vsense, a voltage and a current AC run | `gain_db` at 1 Hz, `ugf_hz`, `pm_deg` |
+| `psrr.sp` | AC from vin, plus the two Tian runs for the unity-gain frequency | `psrr10k_db`, `psrr1m_db`, `dip_db` |
+| `dc.sp` | operating point, ammeters on the output and sense pins, no load at 0 mA | `iq_ua`, `ground_ua`, `vout_v` |
+
+Each bench holds a `.nodeset` for the operating point: at −40 C ngspice's
+gmin and source stepping do not converge on this netlist without it. The
+point it reaches at tt, −40 C and 1 mA is within 0.02 uA and 0.02 mV of a
+`dc temp` continuation from 25 C (`nodeset-equals-continuation` in
+`tests/ldo_netlist.test`).
+`tests/cases/tian_check.sp` checks the Tian computation on an ideal two-pole
+loop against the same loop broken with a 1 GH inductor and a 1 GF capacitor
+(`tian-against-lc` in `tests/ldo_netlist.test`).
+
+`make sweep` runs every bench at every load and C_out at the three corners,
+and `make review` the runs that `doc/design_review.rst` names. Both keep a
+run only when `bin/kilda points` finds every point asked for printed with
+numbers. `doc/sweep_schematic.txt` holds the points of one `make sweep` on the
+commit that adds it.
+
 ## Tools
 
 | tool | use |
@@ -71,13 +109,15 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 ## Commands
 
-    make          build the views: gm/ID tables, sizes, layout and schematic of ldo_pass
+    make          build the views: gm/ID tables, sizes, ldo_pass layout and schematic, ldo schematic
     make sizes    run the sizer and copy the sizes and its report into the repository
     make gmid     rebuild the gm/ID tables into build/gmid/tables/
     make gmid-update  copy the rebuilt tables over the committed ones
     make check    run the tests, then signoff run signoff/ldo.toml
     make test     the tcltest files under tests/, ending with "N passed, N failed"
-    make cells    refresh the committed schematic cells/ldo_pass.spice
+    make cells    refresh the committed schematics cells/ldo_pass.spice and cells/ldo.spice
+    make sweep    every bench at every load and C_out at the three corners, on the schematic
+    make review   the design review's loop, psrr and dc runs (doc/design_review.rst)
     make lock     copy the locked specification from the shared lock
     make extract  signoff extract of ldo_pass into build/extracted/
     make pass-tran  time a 30 us transient of the extracted pass array
