@@ -39,13 +39,16 @@ set buffer(ratio) 3            ;# buffer pole over the unity-gain frequency at 1
 # ADAPTIVE BIAS
 set adapt(ratio) 800           ;# pass to sense device
 set adapt(units) 16            ;# units of the sense diode and of the pa diode
-set adapt(tail) 2              ;# tail copy in those units, even
-set adapt(filter_hz) 50e3      ;# low-pass ahead of the adaptive pull-ups
-set adapt(filter_tiles) 17
+# The amplifier takes no adaptive copy: at 50 mA a copy of 2 units into the
+# tail and 1 into each sink swung the fold branches, which carry 1 unit, and
+# the loadstep bench oscillated after the 1 mA to 50 mA step (issue 7).
+set adapt(tail) 0              ;# tail copy in those units, even
+set adapt(filter_hz) 500e3     ;# low-pass ahead of the adaptive pull-ups
+set adapt(filter_tiles) 4
 
 # COMPENSATION
 set comp(amid_beta) 16         ;# beta gm_EA R_z at tt, 1 mA
-set comp(zero_hz) 13e3
+set comp(zero_hz) 9e3
 set comp(return) vin           ;# vin or vout, from doc/lag_return.rst
 set comp(cmim_um) 20           ;# side of one square cap_cmim tile
 
@@ -60,7 +63,7 @@ set divider(l_um) 20
 set divider(dummies) 2         ;# one at each end of the string
 
 # START-UP CLAMP
-set clamp(keeper_stack) 6      ;# series PMOS, gates on vss, L 4 um each
+set clamp(keeper_stack) 6      ;# series PMOS, gates on vout, L 4 um each
 set clamp(keeper_w_um) 0.3
 set clamp(switch_l_um) 0.45
 

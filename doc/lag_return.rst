@@ -13,7 +13,7 @@ Why the return matters
 
 Below the output pole vout is not an AC ground. Returned to vout, the branch
 carries the vout ripple back to the amplifier output, so the gate sees much
-less of the vin ripple: k at 10 kHz falls to 0.34 to 0.93. The rejection is
+less of the vin ripple: k at 10 kHz falls to 0.24 to 0.93. The rejection is
 then held by the loop gain at 10 kHz alone, and that is the plateau near
 beta·A_mid.
 
@@ -34,37 +34,36 @@ Figures
      - returned to vout
      - limit
    * - loop_gain
-     - 84.1 dB
-     - 84.1 dB
+     - 86.0 dB
+     - 85.8 dB
      - 70 dB min
    * - phase_margin
-     - 47.6 deg
-     - 50.1 deg
+     - 52.6 deg
+     - 55.7 deg
      - 45 deg min
    * - psrr_10k
-     - 63.4 dB
-     - 25.3 dB
+     - 61.9 dB
+     - 24.6 dB
      - 60 dB min
    * - psrr_1m
-     - 55.8 dB
-     - 28.1 dB
+     - 53.1 dB
+     - 26.7 dB
      - 30 dB min
 
-Returned to vout, the rejection at 10 kHz is 25.3 dB to 34.7 dB at every load,
+Returned to vout, the rejection at 10 kHz is 24.6 dB to 28.5 dB at every load,
 corner and C_out. That is the failure of the review's first finding, seen
 again on the sized design. The PSRR at 1 MHz also misses its row at 50 mA with
-1 uF (28.1 dB to 29.4 dB). The phase margin is about 2.5 degrees better, because
+1 uF (26.7 dB to 27.5 dB). The phase margin is about 3 degrees better, because
 the Miller branch adds a little local feedback around the buffer.
 
 Returned to vin, every binding row that the network predicts is met, the
-worst PSRR at 10 kHz having 3.4 dB of margin at ss_hot, 10 mA, 4.7 uF.
+worst PSRR at 10 kHz having 1.9 dB of margin at ss_hot, 50 mA, 4.7 uF.
 
 Choice
 ------
 
 The sizes carry the return to vin (``comp(return) vin``). The rows are
 predictions of an ideal small-signal network, and the psrr bench on the
-schematic decides them. On the schematic with the return to vin, ``signoff
-run signoff/ldo.toml`` gives a worst PSRR of 63.8 dB at 10 kHz (tt, 1 mA,
-4.7 uF) and 40.8 dB at 1 MHz (ss_hot, 10 mA, 1 uF). The return to vout was
-not run on the schematic.
+schematic decides them. On the schematic with the return to vin, the worst
+figures of ``signoff run signoff/ldo.toml`` are in ``README.md`` and
+``signoff/pending``. The return to vout was not run on the schematic.

@@ -89,12 +89,12 @@ proc kilda::netlist::ldo {sizes sizes_path} {
     set tail_copy [whole $sizes adapt tail]
     lappend lines "* ERROR AMPLIFIER"
     lappend lines [units tail pmos tail ibias vin vin $sizes [whole $sizes amp tail_floor]]
-    lappend lines [units tail_adaptive pmos tail pa_slow vin vin $sizes $tail_copy]
+    if {$tail_copy > 0} { lappend lines [units tail_adaptive pmos tail pa_slow vin vin $sizes $tail_copy] }
     lappend lines [wide input_fb pmos fold_fb fb tail tail [get $sizes amp input_w_um] [get $sizes amp input_l_um]]
     lappend lines [wide input_ref pmos fold_ref vref tail tail [get $sizes amp input_w_um] [get $sizes amp input_l_um]]
     foreach side {fb ref} {
         lappend lines [units sink_$side nmos fold_$side nb vss vss $sizes [whole $sizes amp sink_units]]
-        lappend lines [units sink_adaptive_$side nmos fold_$side ns vss vss $sizes [expr {$tail_copy / 2}]]
+        if {$tail_copy > 0} { lappend lines [units sink_adaptive_$side nmos fold_$side ns vss vss $sizes [expr {$tail_copy / 2}]] }
     }
     lappend lines [mos ncas_fb nmos mirror_in ncas fold_fb vss [get $sizes amp ncas_w_um] [get $sizes amp cascode_l_um] 1]
     lappend lines [mos ncas_ref nmos amp_out ncas fold_ref vss [get $sizes amp ncas_w_um] [get $sizes amp cascode_l_um] 1]
@@ -103,7 +103,9 @@ proc kilda::netlist::ldo {sizes sizes_path} {
     lappend lines [units mirror_fb pmos top_fb mirror_in vin vin $sizes [whole $sizes amp mirror_units]]
     lappend lines [units mirror_ref pmos top_ref mirror_in vin vin $sizes [whole $sizes amp mirror_units]]
 
-    # gate buffer with its pull-ups; the switch in its drain is the start-up clamp
+    # gate buffer with its pull-ups; the switch in its drain is the start-up
+    # clamp, and the keeper's gates sit on vout, so that |VGS| stays under the
+    # rating at vin 3.6 V once vout is up
     lappend lines "* GATE BUFFER AND START-UP CLAMP"
     lappend lines [wide follower pmos follower_drain amp_out gate gate [get $sizes buffer w_um] [get $sizes buffer l_um]]
     lappend lines [wide clamp_switch nmos follower_drain ncas vss vss [get $sizes clamp switch_w_um] [get $sizes clamp switch_l_um]]
@@ -113,7 +115,7 @@ proc kilda::netlist::ldo {sizes sizes_path} {
     set node vin
     for {set i 1} {$i <= $stack} {incr i} {
         set next [expr {$i == $stack ? "gate" : "keeper_$i"}]
-        lappend lines [mos keeper$i pmos $next vss $node vin [get $sizes clamp keeper_w_um] [get $sizes clamp keeper_l_um] 1]
+        lappend lines [mos keeper$i pmos $next vout $node vin [get $sizes clamp keeper_w_um] [get $sizes clamp keeper_l_um] 1]
         set node $next
     }
 

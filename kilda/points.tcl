@@ -5,6 +5,12 @@
 # alone cannot tell a missed row from a failed run.
 namespace eval kilda::points {}
 
+proc kilda::points::number {value} {
+    if {[string is double -strict $value]} { return 1 }
+    set ends [split [string map {.. \x00} $value] \x00]
+    return [expr {[llength $ends] == 2 && [string is double -strict [lindex $ends 0]] && [string is double -strict [lindex $ends 1]]}]
+}
+
 # Returns a list of {bench corner conditions figures} for the point lines of
 # the benches named in BENCHES; errors on a garbled point line.
 proc kilda::points::parse {text benches} {
@@ -18,7 +24,8 @@ proc kilda::points::parse {text benches} {
         set figures {}
         foreach pair [split $body ,] {
             set pair [string trim $pair]
-            if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $pair -> name value] || ![string is double -strict $value]} {
+            # a figure printed more than once in a run is shown as a range, LEAST..GREATEST
+            if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $pair -> name value] || ![kilda::points::number $value]} {
                 error "no number in '$pair' of point line: $line"
             }
             lappend figures $name $value

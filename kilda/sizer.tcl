@@ -28,6 +28,12 @@ proc kilda::sizer::whole {choices block key} {
     return $value
 }
 
+proc kilda::sizer::count {choices block key} {
+    set value [choice $choices $block $key]
+    if {![string is integer -strict $value] || $value < 0} { error "design choice ${block}($key) is '$value', not a whole number of zero or more" }
+    return $value
+}
+
 # TABLES AND OPERATING POINTS
 proc kilda::sizer::tables {dir processes} {
     set tables {}
@@ -158,7 +164,7 @@ proc kilda::sizer::size {spec choices tables} {
 
     # adaptive bias: sense device and the unit of its copies, about 3 uA a unit at 10 mA
     set ratio [whole $choices adapt ratio]
-    set tail_copies [whole $choices adapt tail]
+    set tail_copies [count $choices adapt tail]
     if {$tail_copies % 2} { error "design choice adapt(tail) must be even, not $tail_copies" }
     set sense_w [round_um [expr {$pass_w / $ratio}]]
     set sense_units [whole $choices adapt units]
@@ -286,7 +292,8 @@ proc kilda::sizer::branches {sizes choices tables corner load} {
     set unit_r [rppd_unit [dict get $sizes divider w_um] [dict get $sizes divider l_um] $res]
     set divider [expr {$vout / (2.0 * [dict get $sizes divider units] * $unit_r)}]
     set clamp [dict get $sizes clamp]
-    set keeper_row [kilda::gmid::lookup_by [dict get $tables [dict get $corner process] pmos] 4.0 1.2 vgs [expr {min(3.3, [dict get $corner vdd])}]]
+    # the keeper's gates sit on vout, so its |VGS| is vin less vout
+    set keeper_row [kilda::gmid::lookup_by [dict get $tables [dict get $corner process] pmos] 4.0 1.2 vgs [expr {[dict get $corner vdd] - $vout}]]
     set keeper [expr {[dict get $keeper_row id_w] * [dict get $clamp keeper_w_um] * 1e-6 / [dict get $clamp keeper_stack]}]
     return [dict create \
         reference [expr {[dict get $sizes bias reference] * $unit}] \

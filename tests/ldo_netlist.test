@@ -58,6 +58,14 @@ test ldo-bad-count {a count that is not whole is an error} -body {
     kilda::netlist::ldo $broken x
 } -returnCodes error -result {netlist: comp(cc_tiles) is '4.5', not a whole number}
 
+test ldo-no-amplifier-copy {with adapt(tail) 0 the amplifier has no adaptive devices} -body {
+    list [dict get $sizes adapt tail] [regexp -all -line {^X(tail|sink)_adaptive} $text]
+} -result {0 0}
+
+test ldo-keeper-on-vout {the keeper's gates sit on vout} -body {
+    regexp -all -line {^Xkeeper\d+ \S+ vout } $text
+} -result [dict get $sizes clamp keeper_stack]
+
 test ldo-bad-return {a return other than vin or vout is an error} -body {
     set broken $sizes
     dict set broken comp return gate

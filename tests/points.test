@@ -25,6 +25,14 @@ test points-figures {each point keeps its conditions and figures} -body {
     lindex [kilda::points::parse [read [open $cases/two_loop.txt]] loop] 1
 } -result {loop ss_hot {cout=1u iload=50m} {gain_db 73.057 ugf_hz 8.6143e+05 phase_ugf -48.979 pm_deg 131.02}}
 
+test points-range {a figure printed as a range of two numbers is a number} -body {
+    lindex [kilda::points::parse [lindex [split [read [open $cases/ranges.txt]] \n] 0] startup] 0 3
+} -result {top 1.2006..1.201 settle 2.5521e-05 startup_us 25.521 startup_overshoot_mv 0.956}
+
+test points-bad-range {a range with a garbled end fails} -body {
+    kilda::points::check $cases/ranges.txt startup 2
+} -returnCodes error -match glob -result {no number in 'top=1.1962..x'*}
+
 # BAD INPUT
 test points-no-number {a figure without a number fails} -body {
     kilda::points::check $cases/no_number.txt loop 2

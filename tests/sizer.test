@@ -121,6 +121,14 @@ test choice-odd-tail {an odd tail floor cannot be split between the sinks} -body
     kilda::sizer::size $spec [changed amp tail_floor 7] $tables
 } -returnCodes error -result {design choice amp(tail_floor) must be even, not 7}
 
+test choice-negative-copy {a negative adaptive copy into the amplifier is an error} -body {
+    kilda::sizer::size $spec [changed adapt tail -2] $tables
+} -returnCodes error -result {design choice adapt(tail) is '-2', not a whole number of zero or more}
+
+test choice-garbled-copy {an adaptive copy that is not a number is an error} -body {
+    kilda::sizer::size $spec [changed adapt tail two] $tables
+} -returnCodes error -result {design choice adapt(tail) is 'two', not a whole number of zero or more}
+
 test choice-bad-return {a lag-lead return other than vin or vout is an error} -body {
     kilda::sizer::size $spec [changed comp return gate] $tables
 } -returnCodes error -result {design choice comp(return) must be vin or vout, not 'gate'}

@@ -16,11 +16,10 @@ The pass device is drawn and signed off for DRC, LVS and extraction:
 hand-drawn finger (`layout/leaf/pass_finger.mag`) tiled by
 `layout/pass_array.tcl` from the finger count in `design/ldo.sizes.tcl`. The
 sizer sizes the rest of the LDO, and `bin/kilda netlist` types its schematic
-`cells/ldo.spice` from the sizes. The loop, psrr and dc benches judge that
-schematic at the three corners in `signoff run`; every binding row they cover
-is met on the schematic. The LDO's layout, the transient benches (loadstep,
-linestep, startup) and the bandgap are not built yet, so the LDO is not signed
-off. The pass device is described in `doc/pass_sizing.rst`, the sizer in
+`cells/ldo.spice` from the sizes. Six benches (loop, psrr, dc, loadstep,
+linestep, startup) judge that schematic at the three corners in `signoff run`,
+and every binding row of the specification is met on the schematic. The LDO's
+layout and the bandgap are not built yet, so the LDO is not signed off. The pass device is described in `doc/pass_sizing.rst`, the sizer in
 `doc/sizer.rst`, and the review findings of the plan are tracked in
 `doc/design_review.rst`.
 
@@ -76,6 +75,19 @@ C_out has 10 mOhm ESR and 0.5 nH ESL, and the load is a resistor of
 | `loop.sp` | Tian probe between vout and vsense, a voltage and a current AC run | `gain_db` at 1 Hz, `ugf_hz`, `pm_deg` |
 | `psrr.sp` | AC from vin, plus the two Tian runs for the unity-gain frequency | `psrr10k_db`, `psrr1m_db`, `dip_db` |
 | `dc.sp` | operating point, ammeters on the output and sense pins, no load at 0 mA | `iq_ua`, `ground_ua`, `vout_v` |
+| `loadstep.sp` | 1 mA to 50 mA and back, 1 us edges, 60 us | `undershoot_mv`, `overshoot_mv` |
+| `linestep.sp` | vin steps of 0.3 V in 1 us inside 3.0 V to 3.6 V, 60 us | `line_mv` |
+| `startup.sp` | vin ramp from 0 V in 10 us, nine orders of vin, ibias and vref | `startup_us`, `startup_overshoot_mv` |
+
+The three transient benches also print `vds_max_v` and `vgs_max_v`, the
+largest |VDS| and |VGS| of the hv devices over the run, from their post step
+`bin/kilda stress`. `make check` then runs two checks of our own on the
+signoff run: `bin/kilda stress-check` holds those figures to the process
+specification's 3.3 V, and `bin/kilda undershoot` compares the sizer's
+undershoot prediction with the loadstep bench and fails on a ratio beyond 2.
+Each fails unless its miss is listed in `signoff/pending`. The benches, their
+results, the design changes they forced and the stress findings are in
+`doc/transient.rst`.
 
 Each bench holds a `.nodeset` for the operating point: at −40 C ngspice's
 gmin and source stepping do not converge on this netlist without it. The
@@ -113,11 +125,13 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make sizes    run the sizer and copy the sizes and its report into the repository
     make gmid     rebuild the gm/ID tables into build/gmid/tables/
     make gmid-update  copy the rebuilt tables over the committed ones
-    make check    run the tests, then signoff run signoff/ldo.toml
+    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot
     make test     the tcltest files under tests/, ending with "N passed, N failed"
     make cells    refresh the committed schematics cells/ldo_pass.spice and cells/ldo.spice
     make sweep    every bench at every load and C_out at the three corners, on the schematic
     make review   the design review's loop, psrr and dc runs (doc/design_review.rst)
+    make stress-check  hold the transient benches' device stress to the rating (after signoff)
+    make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
     make lock     copy the locked specification from the shared lock
     make extract  signoff extract of ldo_pass into build/extracted/
     make pass-tran  time a 30 us transient of the extracted pass array
