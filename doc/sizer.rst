@@ -96,7 +96,7 @@ Sizing rules
   network model does not hold the follower's input impedance with the pass
   gate behind it, which peaks the amplifier output near 2 MHz on the
   schematic, so its phase margin at 50 mA is higher than the bench's
-  (``brief:compare``).
+  (``doc/compare.rst``).
 - The amplifier takes no copy of the adaptive current (``adapt(tail) 0``).
   With 2 units in the tail and 1 in each sink, the sinks followed the sense
   current at once while the tail followed it through the filter; after a

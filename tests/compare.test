@@ -62,4 +62,130 @@ test compare-no-prediction {sizes without the prediction fail} -body {
     kilda::compare::undershoot [dict create bias {unit 1e-6}] $cases/log_within.txt ""
 } -returnCodes error -match glob -result {the sizes hold no *}
 
+# THE TABLE
+set small [kilda::sizes::load $cases/sizes_small.tcl]
+set rows [kilda::compare::values $cases/values_small.csv]
+
+# the rows with one value changed
+proc with_value {row corner value} {
+    global rows
+    set out {}
+    foreach entry $rows {
+        if {[dict get $entry row] eq $row && [string match "$corner *" [dict get $entry where]]} { dict set entry value $value }
+        lappend out $entry
+    }
+    return $out
+}
+
+proc verdicts {rows {pending ""}} {
+    global small
+    set result [kilda::compare::report [kilda::compare::table $small $rows] $pending]
+    list [llength [dict get $result open]] [llength [dict get $result fail]]
+}
+
+test compare-table-within {every point within its tolerance passes, other rows are left out} -body {
+    list [llength [kilda::compare::table $small $rows]] [verdicts $rows]
+} -result {12 {0 0}}
+
+test compare-gain-edges {3.0 dB of gain passes, 3.01 dB fails} -body {
+    list [verdicts [with_value loop_gain tt 93.0]] [verdicts [with_value loop_gain tt 93.01]]
+} -result {{0 0} {0 1}}
+
+test compare-ugf-edges {a ratio of 1.5 passes, 1.51 fails, in both senses} -body {
+    list [verdicts [with_value ugf_3m tt 300000]] [verdicts [with_value ugf_3m tt 302000]] \
+        [verdicts [with_value ugf_3m tt 133334]] [verdicts [with_value ugf_3m tt 132000]]
+} -result {{0 0} {0 1} {0 0} {0 1}}
+
+test compare-ugf-double {a unity-gain frequency off by a factor of 2 fails} -body {
+    verdicts [with_value ugf_3m ff_cold 150000]
+} -result {0 1}
+
+test compare-pm-edges {15.0 degrees pass, 15.1 fail} -body {
+    list [verdicts [with_value phase_margin ss_hot 67.0]] [verdicts [with_value phase_margin ss_hot 66.9]]
+} -result {{0 0} {0 1}}
+
+test compare-psrr-edges {3.0 dB of rejection pass, 3.01 dB fail} -body {
+    list [verdicts [with_value psrr_1m ff_cold 49.0]] [verdicts [with_value psrr_1m ff_cold 48.99]]
+} -result {{0 0} {0 1}}
+
+test compare-listed-miss {a listed miss is open} -body {
+    verdicts [with_value phase_margin tt 40] "compare:pm_deg:tt_cout_1u_iload_10m   predicted 80"
+} -result {1 0}
+
+test compare-listed-within {a listed point within its tolerance fails} -body {
+    verdicts $rows "compare:pm_deg:tt_cout_1u_iload_10m   predicted 80"
+} -result {0 1}
+
+test compare-listed-absent {a listed point the table does not hold fails} -body {
+    verdicts $rows "compare:pm_deg:tt_cout_4.7u_iload_10m   predicted 80"
+} -result {0 1}
+
+test compare-other-keys {compare rows of other figures are not table points} -body {
+    verdicts $rows "compare:undershoot:ss_hot_1u   from make undershoot"
+} -result {0 0}
+
+# BAD VALUES
+test compare-missing-corner {values without a corner fail} -body {
+    kilda::compare::table $small [kilda::compare::values $cases/values_no_ff.csv]
+} -returnCodes error -result {no loop_gain value at corner ff_cold}
+
+test compare-values-missing {a missing values file fails} -body {
+    kilda::compare::values $cases/none.csv
+} -returnCodes error -match glob -result {no values file *}
+
+test compare-values-garbled {a garbled line fails} -body {
+    kilda::compare::values $cases/values_garbled.csv
+} -returnCodes error -match glob -result {*garbled line*}
+
+test compare-values-nan {a NaN value fails} -body {
+    kilda::compare::values $cases/values_nan.csv
+} -returnCodes error -match glob -result {*value 'NaN' of phase_margin*}
+
+test compare-values-empty {a values file with no rows fails} -body {
+    kilda::compare::values $cases/values_empty.csv
+} -returnCodes error -match glob -result {*holds no values}
+
+test compare-no-prediction {a point the sizes do not predict fails} -body {
+    kilda::compare::table [dict create predict {}] $rows
+} -returnCodes error -match glob -result {the sizes hold no prediction tt,0.01,1e-06,gain_db*}
+
+test compare-bad-condition {a load that is not a number fails} -body {
+    kilda::compare::where "tt cout=1u iload=1x"
+} -returnCodes error -result {'1x' is not a number with an SI prefix}
+
+# REDUCERS
+test worst-later {the least value last in the list is found} -body {
+    kilda::compare::worst {{tt 0.001 1e-06 60} {ss_hot 0.05 1e-06 52} {ff_cold 0.05 1e-06 48}}
+} -result {ff_cold 0.05 1e-06 48}
+
+test worst-earlier {the least value first in the list is found} -body {
+    kilda::compare::worst {{ff_cold 0.05 1e-06 48} {ss_hot 0.05 1e-06 52} {tt 0.001 1e-06 60}}
+} -result {ff_cold 0.05 1e-06 48}
+
+test worst-equal {of equal values the first is kept, with its condition} -body {
+    kilda::compare::worst {{tt 0.001 4.7e-06 50} {ss_hot 0.05 1e-06 50} {ff_cold 0.01 1e-06 70}}
+} -result {tt 0.001 4.7e-06 50}
+
+test worst-missing-corner {results without a corner fail} -body {
+    kilda::compare::worst {{tt 0.001 1e-06 60} {ss_hot 0.05 1e-06 52}}
+} -returnCodes error -result {no result at corner ff_cold}
+
+test worst-nan {a NaN result fails} -body {
+    kilda::compare::worst {{tt 0.001 1e-06 60} {ss_hot 0.05 1e-06 NaN} {ff_cold 0.05 1e-06 48}}
+} -returnCodes error -result {value 'NaN' at ss_hot is not a number}
+
+test worst-garbled {a result without its condition fails} -body {
+    kilda::compare::worst {{tt 60} {ss_hot 0.05 1e-06 52} {ff_cold 0.05 1e-06 48}}
+} -returnCodes error -result {garbled result 'tt 60'}
+
+test worst-empty {no results fail} -body {
+    kilda::compare::worst {}
+} -returnCodes error -result {no results to reduce}
+
+test worst-of-table {the worst phase margin of a table, bench and prediction} -body {
+    set table [kilda::compare::table $small $rows]
+    list [kilda::compare::worst_of $table pm_deg] [kilda::compare::worst_of $table pm_deg predicted] \
+        [kilda::compare::worst_of $table psrr1m_db]
+} -result {{ff_cold 0.01 1e-6 75} {ff_cold 0.01 1e-6 78} {ss_hot 0.01 1e-6 47}}
+
 cleanupTests

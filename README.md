@@ -81,11 +81,12 @@ C_out has 10 mOhm ESR and 0.5 nH ESL, and the load is a resistor of
 
 The three transient benches also print `vds_max_v` and `vgs_max_v`, the
 largest |VDS| and |VGS| of the hv devices over the run, from their post step
-`bin/kilda stress`. `make check` then runs two checks of our own on the
+`bin/kilda stress`. After sign-off, `make check` runs our own checks on the
 signoff run: `bin/kilda stress-check` holds those figures to the process
-specification's 3.3 V, and `bin/kilda undershoot` compares the sizer's
-undershoot prediction with the loadstep bench and fails on a ratio beyond 2.
-Each fails unless its miss is listed in `signoff/pending`. The benches, their
+specification's 3.3 V, `bin/kilda undershoot` compares the sizer's undershoot
+prediction with the loadstep bench and fails on a ratio beyond 2, and `make
+compare` (below) does the same for the loop figures. Each fails unless its
+miss is listed in `signoff/pending`. The benches, their
 results, the design changes they forced and the stress findings are in
 `doc/transient.rst`.
 
@@ -103,6 +104,20 @@ and `make review` the runs that `doc/design_review.rst` names. Both keep a
 run only when `bin/kilda points` finds every point asked for printed with
 numbers. `doc/sweep_schematic.txt` holds the points of one `make sweep` on the
 commit that adds it.
+
+## Predictions against the benches
+
+`make compare` (`bin/kilda compare`) holds the sizer's predicted loop gain
+(±3 dB), unity-gain frequency (a ratio of 1.5), phase margin (±15 degrees)
+and rejection at 1 MHz (±3 dB) against the signoff run's `spec/values.csv`
+at every corner, load and C_out; each tolerance catches a factor of 2. It
+prints the table, the worst phase margin and rejection of the benches and of
+the predictions, and fails on a miss that `signoff/pending` does not list.
+The last table is `doc/compare_table.txt` (its first line names the run); on
+the schematic of the commit that adds it, the loop gain and the unity-gain
+frequency agree everywhere, and 3 phase-margin points (50 mA with 1 uF) and
+16 rejection points miss. `doc/compare.rst` has the details and the planted
+fault that doubles the predicted unity-gain frequency.
 
 ## Tools
 
@@ -125,13 +140,14 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make sizes    run the sizer and copy the sizes and its report into the repository
     make gmid     rebuild the gm/ID tables into build/gmid/tables/
     make gmid-update  copy the rebuilt tables over the committed ones
-    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot
+    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot compare
     make test     the tcltest files under tests/, ending with "N passed, N failed"
     make cells    refresh the committed schematics cells/ldo_pass.spice and cells/ldo.spice
     make sweep    every bench at every load and C_out at the three corners, on the schematic
     make review   the design review's loop, psrr and dc runs (doc/design_review.rst)
     make stress-check  hold the transient benches' device stress to the rating (after signoff)
     make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
+    make compare  the sizer's loop predictions against the signoff run (after signoff)
     make lock     copy the locked specification from the shared lock
     make extract  signoff extract of ldo_pass into build/extracted/
     make pass-tran  time a 30 us transient of the extracted pass array
@@ -141,20 +157,20 @@ CI runs `.ci/run`, which installs missing tools, calls `make check` and prints
 
 ## CI budget
 
-The first figures were measured on a clean clone of commit acab510 with
-`HOME=$(mktemp -d) bash .ci/run`, on an 8-core machine. CI is planned for two
-cores, so the wall times below are lower bounds there.
+Each figure below comes from a clean clone run with
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, that is, on two cores of an
+8-core machine, as CI is planned. The group times are from
+`build/signoff/ldo/report.json`; the groups run side by side.
 
-| group | what ran | time |
-|---|---|---|
-| drc | kit KLayout deck on ldo_pass | 39.9 s |
-| lvs | Magic extraction and Netgen on ldo_pass | 138.4 s |
-| pex | extracted netlist of ldo_pass (shares the extraction) | 133.4 s |
-| lock, rebuilt, spec, lef, goals, faults | nothing to simulate yet | 0 s |
-| whole `.ci/run` | tests and sign-off | 142 s |
+| commit | what `signoff run` held | drc | lvs | pex | spec | whole `.ci/run` |
+|---|---|---|---|---|---|---|
+| 2b2ce89 | ldo_pass; loop, psrr and dc benches on the schematic | 114 s | 108 s | 103 s | 388 s | 459 s |
+| c00e302 | as above, plus loadstep, linestep and startup | 66 s | 94 s | 88 s | 766 s | 863 s |
 
-The group times come from `build/signoff/ldo/report.json`. The groups ran side
-by side, so the whole run took about as long as lvs.
+On c00e302 the transient rows add about 380 s to the spec group, most of it
+the 12 start-up points of nine runs each. The first figures, on commit
+acab510 with the pass device alone and all eight cores, were 40 s (drc),
+138 s (lvs), 133 s (pex) and 142 s for the whole run.
 
 `make pass-tran` times one 30 us transient (`doc/pass/tran_extracted.sp`) of
 the extracted pass array, 256 devices with `set num_threads=1`, on the same
