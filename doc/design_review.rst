@@ -26,7 +26,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - Phase margin at 10 mA and 50 mA with 1 uF is 12 to 25 degrees by hand. The buffer pole needs gm_buf of 1.45 mS at 10 mA (73 uA) and 3.8 mS at 50 mA (240 uA), but a 1:500 to 1:1000 copy over the floor supplies only 15 to 30 uA and 55 to 110 uA. The R_z·C_a pole (R_z about 1 to 1.8 MOhm, C_a 0.2 to 0.3 pF) lands at 0.35 to 0.9 MHz.
      - blocks ``phase_margin``
      - The buffer is sized at 10 mA, the load that binds. The adaptive copy is scaled after the sense mirror and also feeds the amplifier tail. The R_z·C_a and buffer poles are part of the PM prediction, and the sizer fails when any pole is below twice the UGF.
-     - ``pole-ratio-just-below-two`` in ``tests/equations.test`` and ``judge-buffer-ratio-below-two`` and ``judge-rz-ratio-below-two`` in ``tests/sizer.test`` refuse a ratio of 1.99. The sized design has least ratios of 3.02 (buffer) and 4.03 (R_z·C_a) at ff_cold, 50 mA, 1 uF, and a worst predicted PM of 52.6 degrees at ss_hot, 1 mA, 4.7 uF. The binding load turned out to be 50 mA, not 10 mA, so the adaptive copy to the buffer is sized at every load. The loop bench on the schematic with 1 uF (``make review``) gives, at ss_hot, 92.9 dB, 207 kHz and 91.4 degrees at 10 mA and 87.7 dB, 904 kHz and 67.1 degrees at 50 mA; at ff_cold, 96.1 dB, 350 kHz and 88.2 degrees at 10 mA and 91.5 dB, 1.45 MHz and 50.5 degrees at 50 mA. The sizer predicted 90.6 dB, 201 kHz and 94.0 degrees and 86.0 dB, 852 kHz and 88.8 degrees at ss_hot, and 96.6 dB, 339 kHz and 92.5 degrees and 91.6 dB, 1.30 MHz and 82.9 degrees at ff_cold: gain and crossing agree within 2.5 dB and 11 %, the PM at 10 mA within 5 degrees, but at 50 mA the bench has 22 and 32 degrees less. On the schematic the amplifier output peaks near 2 MHz where the follower, with the pass gate behind it, loads it (a copy of the run deck printing amp_out/fb, ff_cold, 50 mA, 1 uF), which the network model does not hold. The worst PM over the 18 points on the schematic is 50.5 degrees at ff_cold, 50 mA, 1 uF (``signoff run``). How the design got there (no adaptive copy into the amplifier, filter at 500 kHz, lag-lead zero at 9 kHz) is in ``doc/transient.rst``; the comparison at every point is ``make compare`` (``doc/compare.rst``).
+     - ``pole-ratio-just-below-two`` in ``tests/equations.test`` and ``judge-buffer-ratio-below-two`` and ``judge-rz-ratio-below-two`` in ``tests/sizer.test`` refuse a ratio of 1.99. The sized design has least ratios of 3.02 (buffer) and 4.03 (R_z·C_a) at ff_cold, 50 mA, 1 uF, and a worst predicted PM of 52.6 degrees at ss_hot, 1 mA, 4.7 uF. The binding load turned out to be 50 mA, not 10 mA, so the adaptive copy to the buffer is sized at every load. The loop bench on the schematic with 1 uF (``make review``) gives, at ss_hot, 92.9 dB, 207 kHz and 91.4 degrees at 10 mA and 87.7 dB, 904 kHz and 67.1 degrees at 50 mA; at ff_cold, 96.1 dB, 350 kHz and 88.2 degrees at 10 mA and 91.5 dB, 1.45 MHz and 50.5 degrees at 50 mA. The sizer predicted 90.6 dB, 201 kHz and 94.0 degrees and 86.0 dB, 852 kHz and 88.8 degrees at ss_hot, and 96.6 dB, 339 kHz and 92.5 degrees and 91.6 dB, 1.30 MHz and 82.9 degrees at ff_cold: gain and crossing agree within 2.5 dB and 11 %, the PM at 10 mA within 5 degrees, but at 50 mA the bench has 22 and 32 degrees less. On the schematic the amplifier output peaks near 2 MHz where the follower, with the pass gate behind it, loads it (a copy of the run deck printing amp_out/fb, ff_cold, 50 mA, 1 uF, run on the sizes with the filter at 50 kHz), which the network model does not hold. The worst PM over the 18 points on the schematic is 50.5 degrees at ff_cold, 50 mA, 1 uF (``signoff run``). How the design got there (no adaptive copy into the amplifier, filter at 500 kHz, lag-lead zero at 9 kHz) is in ``doc/transient.rst``; the comparison at every point is ``make compare`` (``doc/compare.rst``).
    * - 4
      - Cff has no good node. At the pass gate behind a 400 Ohm buffer, 3 pF moves k at 1 MHz only from 0.203 to 0.209. At the amplifier output it adds 1 to 3 pF to C_a, and PM at 1 mA with 1 uF falls to 19 to 30 degrees.
      - blocks ``psrr_1m`` or ``phase_margin``

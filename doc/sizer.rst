@@ -149,7 +149,7 @@ Predicted figures
      - 50 mV max
 
 The least pole ratios are 3.02 for the buffer and 4.03 for R_z·C_a, both at
-ff_cold with 50 mA and 1 uF. At 1 mA the quiescent current is 34.2 uA at tt.
+ff_cold with 50 mA and 1 uF. At 1 mA the quiescent current is 33.6 uA at tt.
 The largest branches are the amplifier (10 uA), the buffer floor (8 uA), the
 divider (4.4 uA to 5.4 uA), the adaptive copy to the buffer (2.9 uA) and the
 sense device (2.5 uA).

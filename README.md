@@ -113,11 +113,19 @@ and rejection at 1 MHz (±3 dB) against the signoff run's `spec/values.csv`
 at every corner, load and C_out; each tolerance catches a factor of 2. It
 prints the table, the worst phase margin and rejection of the benches and of
 the predictions, and fails on a miss that `signoff/pending` does not list.
-The last table is `doc/compare_table.txt` (its first line names the run); on
-the schematic of the commit that adds it, the loop gain and the unity-gain
-frequency agree everywhere, and 3 phase-margin points (50 mA with 1 uF) and
-16 rejection points miss. `doc/compare.rst` has the details and the planted
-fault that doubles the predicted unity-gain frequency.
+The last table is `doc/compare_table.txt`, from the signoff run of a
+clean-clone `.ci/run` of commit c00e302 (the design has not changed since).
+In short:
+
+| figure | points | largest difference, bench against prediction | misses (listed) |
+|---|---|---|---|
+| loop gain | 18 | +2.5 dB (ss_hot, 1 mA) | 0 |
+| unity-gain frequency | 18 | ratio 1.11 (ff_cold, 50 mA, 1 uF) | 0 |
+| phase margin | 18 | −32.4 degrees (ff_cold, 50 mA, 1 uF) | 3, all 50 mA with 1 uF |
+| rejection at 1 MHz | 18 | −18.3 dB (ss_hot, 50 mA, 1 uF) | 16 |
+
+`doc/compare.rst` has the details and the planted fault that doubles the
+predicted unity-gain frequency.
 
 ## Tools
 
