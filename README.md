@@ -19,7 +19,8 @@ sizer sizes the rest of the LDO, and `bin/kilda netlist` types its schematic
 `cells/ldo.spice` from the sizes. Six benches (loop, psrr, dc, loadstep,
 linestep, startup) judge that schematic at the three corners in `signoff run`,
 and every binding row of the specification is met on the schematic. The LDO's
-layout and the bandgap are not built yet, so the LDO is not signed off. The pass device is described in `doc/pass_sizing.rst`, the sizer in
+layout and the bandgap are not built yet, so the LDO is not signed off. The
+pass device is described in `doc/pass_sizing.rst`, the sizer in
 `doc/sizer.rst`, and the review findings of the plan are tracked in
 `doc/design_review.rst`.
 
@@ -54,7 +55,8 @@ Cff, and the two planted compensation faults. `make` rebuilds both into
 The sizer stops with an error naming the block or row when a pole is below
 twice the unity-gain frequency, when the quiescent current is above the
 specification's 50 uA, or when a predicted loop gain, phase margin or PSRR
-misses its row. One run takes about 27 s on one core. The design and its
+misses its row. One run took 24 s on one core (`bin/kilda size` timed with
+`/usr/bin/time` on commit 08c4413). The design and its
 figures are described in `doc/sizer.rst` and `doc/lag_return.rst`.
 
 ## Schematic and benches
@@ -174,6 +176,7 @@ Each figure below comes from a clean clone run with
 |---|---|---|---|---|---|---|
 | 2b2ce89 | ldo_pass; loop, psrr and dc benches on the schematic | 114 s | 108 s | 103 s | 388 s | 459 s |
 | c00e302 | as above, plus loadstep, linestep and startup | 66 s | 94 s | 88 s | 766 s | 863 s |
+| 08c4413 | as above, plus the ugf_double fault and make compare | 70 s | 101 s | 96 s | 674 s | 810 s |
 
 On c00e302 the transient rows add about 380 s to the spec group, most of it
 the 12 start-up points of nine runs each. The first figures, on commit
