@@ -25,8 +25,11 @@ lesl cout_esl 0 0.5n
 rload vout 0 1.2k
 istep vout 0 pwl(0 0 5u 0 6u 49m 35u 49m 36u 0)
 
-* itl1 and itl4 as in benches/linestep.sp
-.options itl1=500 itl4=50
+* itl1 and itl4 as in benches/linestep.sp. reltol 1e-4 as in
+* benches/startup.sp: with the default, the first time step at ss_hot with
+* 4.7 uF failed ("Timestep too small; initial timepoint", node vin#branch)
+* once the wind-up diode was added (run by hand, issue 11).
+.options itl1=500 itl4=50 reltol=1e-4
 
 .control
 set num_threads=1

@@ -10,8 +10,7 @@ compare`` (``kilda/compare.tcl``) reads them with signoff's
 and C_out, and prints one line a point with the prediction, the bench figure,
 the difference (or the ratio for the frequency) and a verdict. ``make check``
 runs it as ``make compare`` after sign-off, and ``doc/compare_table.txt`` holds
-the table of the run named on its first line (the run of commit c00e302,
-whose figures are the same as this commit's: the design did not change).
+the table of the run named on its first line.
 
 Tolerances
 ----------
@@ -50,35 +49,48 @@ garbled result, and of equal values keep the first.
 Results
 -------
 
-On the schematic at the commit that adds this note (72 points):
+On the schematic of issue 11 (72 points, ``doc/compare_table.txt``):
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - agreement
+     - largest difference, bench against prediction
      - misses
    * - loop gain
-     - within 2.5 dB at every point, the schematic mostly higher
+     - +2.4 dB (ss_hot, 1 mA, 1 uF), the schematic mostly higher
      - none
    * - unity-gain frequency
-     - within a ratio of 1.11
+     - ratio 1.12 (ff_cold, 50 mA, 1 uF)
      - none
    * - phase margin
-     - within 4.4 degrees at 1 mA and 10 mA and at 50 mA with 4.7 uF
-     - 50 mA with 1 uF at all three corners, the bench 22 to 32 degrees lower
+     - −2.2 degrees (ss_hot, 50 mA, 1 uF)
+     - none
    * - rejection at 1 MHz
-     - within 3 dB at ss_hot with 1 mA
-     - 16 points, the bench 3 dB to 5 dB lower at 1 mA and 10 dB to 18 dB lower at 10 mA and 50 mA
+     - +1.5 dB (ss_hot, 50 mA, 4.7 uF)
+     - none
 
-The worst phase margin is 50.5 degrees on the bench (ff_cold, 50 mA, 1 uF)
-and 52.6 degrees in the prediction (ss_hot, 1 mA, 4.7 uF); the worst
-rejection at 1 MHz is 36.0 dB on the bench (ss_hot, 50 mA, 1 uF) and 53.1 dB
-in the prediction (ss_hot, 10 mA, 1 uF). The phase-margin misses come from
-the amplifier output, which peaks near 2 MHz where the follower with the pass
-gate behind it loads it (``doc/transient.rst``); the network model takes the
-follower as drawing nothing from that node. The rejection misses are not
-explained yet. Both stand in ``signoff/pending``.
+The worst phase margin is 48.5 degrees on the bench and 49.5 degrees in the
+prediction, both at ss_hot, 1 mA, 4.7 uF; the worst rejection at 1 MHz is
+49.3 dB on the bench and 49.6 dB in the prediction, both at ss_hot, 10 mA,
+1 uF.
+
+Before issue 11 the comparison had 19 misses: the phase margin at 50 mA with
+1 uF (the bench 22 to 32 degrees lower) and the rejection at 1 MHz at 16
+points (the bench 3 dB to 18 dB lower). The network model then left out five
+capacitances of the schematic, which a simulation of the schematic at tt,
+50 mA, 1 uF found (design review, second round): the follower's input
+capacitance between the amplifier output and the pass gate, which the model
+counted to vin and which caused the peaking of the amplifier output near
+2 MHz; about 66 fF from the amplifier output to vss, which the model tied to
+vin; the pass gate's body capacitance; the adaptive pull-up's gate on its
+filter; and the input gate on the divider tap. The model now holds each on its
+own node, and ``tests/ldo_netlist.test`` checks each against the schematic's
+operating point at tt, 50 mA (``cap-*``, within 20 %). Two conductances
+were added while the model was brought to the schematic: the follower's output
+conductance to its drain, which the model had lumped into the follower's
+transconductance, and the copy of vin into the adaptive pull-up through the
+output conductance of the sense device and the pa sink.
 
 Planted fault
 -------------
@@ -87,7 +99,7 @@ Planted fault
 frequency it predicts. signoff's faults check plants it in a copy of the
 project and runs ``make compare-fixture``, which sizes the design again and
 compares it with ``tests/cases/compare/values_10m.csv``, rows copied from one
-signoff run. Without the patch that passes, with the two misses of that file
-listed in ``tests/cases/compare/pending_fixture.txt``; with it every
-unity-gain point is a miss and the command fails with ``FAIL
-compare:ugf_hz``.
+signoff run (named on its first line). Without the patch that passes, with
+the misses of that file, if any, listed in
+``tests/cases/compare/pending_fixture.txt``; with it every unity-gain point is
+a miss and the command fails with ``FAIL compare:ugf_hz``.

@@ -24,7 +24,7 @@ devices are thick oxide.
      - sizes (``design/ldo.sizes.tcl``)
    * - pass device
      - sg13_hv_pmos
-     - 256 fingers of 200 um by 0.45 um
+     - 280 fingers of 200 um by 0.5 um
    * - bias reference
      - PMOS diode on ibias, 2 units
      - unit PMOS 4.75 um by 2 um, unit NMOS 1.52 um by 2 um, 1 uA each
@@ -36,15 +36,18 @@ devices are thick oxide.
      - pair 124.09 um by 2 um, tail 8 units, sinks 5 units, fold 1 unit a side
    * - gate buffer
      - PMOS follower with pull-up from the bias and the adaptive copy
-     - 134.78 um by 0.45 um, floor 8 units, adaptive 37 units of the copy
+     - 328.02 um by 0.5 um, floor 8 units, adaptive 91 units of the copy
+   * - follower cascode
+     - PMOS under the follower, body on its source; gate two PMOS diodes below vin, one NMOS unit under them, cap_cmim tiles to vin
+     - 645.49 um by 0.5 um; diodes 2 um by 4 um; 4 tiles (2.4 pF)
    * - adaptive bias
      - sense PMOS (gate on the pass gate), NMOS diode, PMOS diode
-     - sense 64 um by 0.45 um (1:800), 16 units a diode, no copy to the amplifier
+     - sense 70 um by 0.5 um (1:800), 16 units a diode, no copy to the amplifier
    * - adaptive filter
      - rppd units in series from the pa diode to the pull-up gates, cap_cmim tiles to vin
-     - 13 units (about 134 kOhm) and 4 tiles (2.4 pF), a pole at 500 kHz
+     - 13 units (about 134 kOhm) and 4 tiles (2.4 pF)
    * - compensation
-     - R_z of rppd units, C_C of cap_cmim tiles, returned to vin
+     - R_z of rppd units over an n-well on vin, C_C of cap_cmim tiles, returned to vin
      - 43 units (about 442 kOhm), 66 tiles of 20 um (39.8 pF)
    * - feed-forward
      - Cff of cap_cmim tiles from vin to the pass gate
@@ -53,20 +56,35 @@ devices are thick oxide.
      - rppd units 0.5 um by 20 um, with a dummy at each end
      - 12 units a side, about 4.9 uA at tt
    * - start-up clamp
-     - NMOS switch in the follower's drain, gate on ncas; PMOS keeper from vin to the pass gate, gates on vout
-     - switch 28.27 um by 0.45 um, keeper 6 in series of 0.3 um by 4 um
+     - NMOS switch under the follower's cascode, gate on ncas; PMOS keeper from vin to the pass gate, gates one NMOS diode above vout, fed by three PMOS diodes from vin
+     - switch 95.17 um by 0.6 um; keeper 6 in series, every keeper device 0.3 um by 4 um
+   * - wind-up diode
+     - PMOS diode from the follower's drain to the amplifier output, body on vin
+     - 2 um by 1 um
 
 The clamp works by taking the follower's path to vss away. Until the bias
 current flows, ncas is at 0 V, the switch is off, and the keeper holds the
 pass gate at vin, so a late ibias leaves vout at 0 V. Once the bias flows, the
-keeper's current (0.2 uA to 0.6 uA) is part of the follower's pull-up. The
-keeper's gates sit on vout rather than vss, so that its |VGS| is vin less
-1.2 V once vout is up; on vss it was 3.6 V at ff_cold, over the kit's
-3.3 V rating (``doc/transient.rst``).
+keeper's current (0.1 uA to 0.3 uA) is part of the follower's pull-up. Every
+gate of the keeper sits one NMOS diode above vout, so that no keeper gate sees
+all of vin while vout is at 0 V: its |VGS| is 3.11 V at ff_cold, against
+3.60 V with the gates on vout (``doc/transient.rst``).
+
+The follower's cascode holds the follower's drain on a node that follows vin,
+which gains 7 dB to 15 dB of rejection (``doc/reference_vin.rst``), and takes
+vin off the follower when the follower is off at start-up. It also stops the
+pass gate near 2.7 V while vout charges, and the amplifier output then winds
+down by up to 1.9 V. The wind-up diode holds that to about 1 V, which halves
+the start-up overshoot at 4.7 uF, and is reverse biased or below its threshold
+in regulation (vout unchanged within 0.1 mV on the loadstep bench).
 
 Sizing rules
 ------------
 
+- No device is drawn shorter than the process specification's rating for
+  3.3 V, 0.5 um for sg13_hv_pmos and 0.6 um for sg13_hv_nmos. The sizer
+  refuses a length choice below the rating of every device type it sizes
+  (``rated-*`` in ``tests/sizer.test``).
 - The pass device carries 60 mA at |VTH| + 150 mV at ss and 85 C with VIN of
   3.0 V, read from the ss table at |VDS| = 1.8 V. The count is rounded up to
   an even number, because fingers are drawn in mirrored pairs. The tt
@@ -75,36 +93,36 @@ Sizing rules
   sized so that the sinks and the top mirror keep 0.3 V across them.
 - The amplifier's mid-band gain beta·gm_EA·R_z is 16 at tt and 1 mA, and the
   lag-lead zero is at 9 kHz. R_z and C_C are rounded to whole units and
-  tiles. The zero was at 13 kHz until the adaptive filter moved to 500 kHz
-  (below); at 13 kHz the schematic's phase margin at 1 mA with 4.7 uF fell
-  to 43.9 degrees.
+  tiles.
 - The buffer width comes from gm/ID = 16 at 10 mA. The sizer then runs the
   network with an ideal buffer at every corner, load and C_out, and raises
-  the adaptive copy until the buffer pole sits at three times the unity-gain
-  frequency at each point. The binding point is 50 mA with 1 uF.
+  the adaptive copy until the buffer pole sits at four times the unity-gain
+  frequency at each point. The binding point is ff_cold, 50 mA with 1 uF. At
+  three times, the schematic's phase margin there was 46.3 degrees and the
+  model's 47.5 degrees (``doc/reference_vin.rst``); four times gives 54.4
+  degrees on the schematic.
+- The cascode under the follower is sized at gm/ID = 12 at the 50 mA follower
+  current. The sizer holds at least 0.3 V across the follower above it at
+  every corner and load; the least is 0.55 V at ff_cold, 50 mA.
 - The adaptive pull-up follows the sense device, whose gate is the pass
-  gate, so it acts on the loop as a conductance from the pass gate to vin.
-  A low-pass of rppd units and cap_cmim tiles (``adapt(filter_hz)`` in the
-  choices) sits between the pa diode and the pull-up gates, and the network
-  model stamps the conductance through that pole, g_adapt / (1 + jωτ). The
-  first network model left this path out; it was added while the schematic
-  was first simulated. Its corner is a trade found on the schematic (loop
-  bench, runs by hand with the filter cut to fewer units, issue 7): at
-  50 kHz the phase margin at 50 mA with 1 uF was 28.4 degrees at ff_cold,
-  at 500 kHz it is 68.9 degrees, while at 1 mA with 4.7 uF it fell from 47.9
-  to 43.9 degrees at ss_hot until the lag-lead zero moved to 9 kHz. The
-  network model does not hold the follower's input impedance with the pass
-  gate behind it, which peaks the amplifier output near 2 MHz on the
-  schematic, so its phase margin at 50 mA is higher than the bench's
-  (``doc/compare.rst``).
+  gate, so it acts on the loop as a conductance from the pass gate to vin,
+  through the filter's pole. vin also moves the VDS of the sense device and of
+  the pa sink, whose output conductances copy vin into the pull-up current on
+  their own; the network model stamps both through the pole. The filter's
+  capacitance counts the pull-up's gate and half of the filter string's body.
 - The amplifier takes no copy of the adaptive current (``adapt(tail) 0``).
   With 2 units in the tail and 1 in each sink, the sinks followed the sense
   current at once while the tail followed it through the filter; after a
   1 mA to 50 mA step the fold branches, which carry 1 unit each, emptied and
   the loadstep bench oscillated at ss_hot with 1 uF (``doc/transient.rst``).
-- C_a is counted from the tables: the follower's Cgd, its Cgs times one minus
-  its gain, the two cascode drains, Cff when it sits there, and 50 fF for
-  routing and the R_z body. The last figure is an estimate until extraction.
+- The network model holds every capacitance of the schematic on the node its
+  far side sits on (``doc/reference_vin.rst``): the pass gate's body
+  capacitance on vin with its Cgs, the follower's Cgs and Cgb between the
+  amplifier output and the pass gate, its Cgd and the p-cascode's Cgd to
+  vin, the n-cascode's Cgd to vss, the R_z body (a quarter at each end and
+  half in the middle) to the node under it, and the input gate on the divider
+  tap. ``amp(wiring)`` holds routing on the amplifier output to vss, and is 0
+  until extraction.
 
 The sizer stops with an error naming the block when a buffer or R_z·C_a pole
 is below twice the unity-gain frequency at 1, 10 or 50 mA, when the quiescent
@@ -124,40 +142,42 @@ Predicted figures
      - where
      - limit
    * - loop_gain
-     - 86.0 dB
+     - 85.5 dB
      - ss_hot, 50 mA, 4.7 uF
      - 70 dB min
    * - phase_margin
-     - 52.6 deg
+     - 49.5 deg
      - ss_hot, 1 mA, 4.7 uF
      - 45 deg min
    * - psrr_10k
-     - 61.9 dB
-     - ss_hot, 50 mA, 4.7 uF
+     - 68.3 dB
+     - ss_hot, 1 mA, 1 uF
      - 60 dB min
    * - psrr_1m
-     - 53.1 dB
+     - 49.6 dB
      - ss_hot, 10 mA, 1 uF
      - 30 dB min
    * - quiescent
-     - 34.4 uA
+     - 39.3 uA
      - ff_cold, 1 mA
      - 50 uA max
    * - undershoot
-     - 213 mV
+     - 247 mV
      - ss_hot, 1 uF
      - 50 mV max
 
-The least pole ratios are 3.02 for the buffer and 4.03 for R_z·C_a, both at
-ff_cold with 50 mA and 1 uF. At 1 mA the quiescent current is 33.6 uA at tt.
+The least pole ratios are 4.03 for the buffer and 2.81 for R_z·C_a, both at
+ff_cold with 50 mA and 1 uF. At 1 mA the quiescent current is 38.8 uA at tt.
 The largest branches are the amplifier (10 uA), the buffer floor (8 uA), the
-divider (4.4 uA to 5.4 uA), the adaptive copy to the buffer (2.9 uA) and the
-sense device (2.5 uA).
+adaptive copy to the buffer (7.1 uA), the divider (4.4 uA to 5.4 uA) and the
+sense device (2.5 uA). ``make compare`` holds these predictions against the
+benches (``doc/compare.rst``); the rejection at 10 kHz is a lower bound there
+(``doc/reference_vin.rst``).
 
-The undershoot prediction misses the row by a factor of four, and the
+The undershoot prediction misses the row by a factor of five, and the
 loadstep bench by more (``doc/transient.rst``). It is the
 delay form of ``kilda::equations::undershoot``: the whole 49 mA step is drawn
-from C_out for 1/(2π·UGF) at the 1 mA unity-gain frequency (37 kHz to 67 kHz
+from C_out for 1/(2π·UGF) at the 1 mA unity-gain frequency (32 kHz to 58 kHz
 with 1 uF). It ignores that the loop speeds up as the pass current rises during
 the 1 us edge, so it is an upper bound. The loadstep bench decides the row and
 the comparison of the two is run with that bench.
@@ -166,18 +186,18 @@ Feed-forward capacitor
 ----------------------
 
 The report's Cff study varies the node and the size. At the pass gate, behind
-the follower, Cff changes the worst PSRR at 1 MHz by less than 0.1 dB from
+the follower, Cff changes the worst PSRR at 1 MHz by less than 0.3 dB from
 none to 3 pF. At the amplifier output, 1.2 pF drops the worst phase margin to
-39 degrees. We keep 1.81 pF at the pass gate as the plan asks, where it costs
-0.03 degrees. The rejection at 1 MHz comes from the loop and from k near the
+40.6 degrees. We keep 1.81 pF at the pass gate as the plan asks, where it costs
+0.02 degrees. The rejection at 1 MHz comes from the loop and from k near the
 output pole, not from Cff.
 
 Planted compensation faults
 ---------------------------
 
-- C_C cut to a quarter (17 tiles): the worst phase margin falls to 29.2
-  degrees at ss_hot, 1 mA, 4.7 uF, 15.8 degrees under the row, so the fault
+- C_C cut to a quarter (17 tiles): the worst phase margin falls to 27.0
+  degrees at ss_hot, 1 mA, 4.7 uF, 18.0 degrees under the row, so the fault
   is predicted to be caught by ``phase_margin``.
-- Cff removed with the buffer floor halved: the worst PSRR at 1 MHz is 52.5
-  dB at ss_hot, 10 mA, 1 uF, 22.5 dB above the row, so the fault is predicted
+- Cff removed with the buffer floor halved: the worst PSRR at 1 MHz is 49.4
+  dB at ss_hot, 10 mA, 1 uF, 19.4 dB above the row, so the fault is predicted
   not to be caught by ``psrr_1m``. The design is not changed to catch it.

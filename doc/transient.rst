@@ -6,9 +6,9 @@ Three decks judge the large-signal rows on the schematic ``cells/ldo.spice``:
 Each feeds vin from ``{vdd}``, models C_out with 10 mOhm ESR and 0.5 nH ESL,
 writes the node voltages of every transient to a binary raw file, and has
 ``bin/kilda stress`` as its post step (device stress, below). The figures in
-this note come from ``signoff run signoff/ldo.toml`` and ``signoff sim`` on
-the commit that adds it, on the schematic; the LDO has no layout yet, so none
-is extracted.
+this note come from ``make sweep`` (``doc/sweep_schematic.txt``) and
+``signoff sim`` of issue 11, on the schematic; the LDO has no layout yet, so
+none is extracted.
 
 Decks
 -----
@@ -47,8 +47,7 @@ Decks
 Results on the schematic
 ------------------------
 
-Worst over tt, ss_hot and ff_cold and the rows' loads and C_out (``signoff
-run signoff/ldo.toml``):
+Worst over tt, ss_hot and ff_cold and every load and C_out of ``make sweep``:
 
 .. list-table::
    :header-rows: 1
@@ -58,35 +57,37 @@ run signoff/ldo.toml``):
      - where
      - limit
    * - undershoot
-     - 31.3 mV
+     - 33.9 mV
      - ss_hot, 1 uF
      - 50 mV max
    * - overshoot
-     - 20.6 mV
+     - 21.8 mV
      - ss_hot, 1 uF
      - 50 mV max (stretch)
    * - line_transient
-     - 0.95 mV
-     - ss_hot, 50 mA, 1 uF
+     - 0.19 mV
+     - ss_hot, 10 mA, 1 uF
      - none (stretch)
    * - startup_time
-     - 167.7 us
+     - 139.2 us
      - ss_hot, 1 mA, 4.7 uF
      - none (stretch)
    * - startup_overshoot
-     - 47.1 mV
+     - 39.3 mV
      - ss_hot, 1 mA, 4.7 uF
      - 60 mV max (stretch)
 
 The start-up overshoot and the long start-up time at 1 mA with 4.7 uF have
-one cause. During start-up the amplifier's output sits at its low rail and
-the pass device carries an inrush of some hundreds of mA (300 mA at ff_cold
-with 50 mA and 4.7 uF in a run by hand on the sizes before the filter
-change below); when vout reaches 1.2 V the amplifier and the gate
-must swing back, and C_out is charged past 1.2 V meanwhile. At 1 mA only the
-load and the divider drain the excess, at about 0.2 mV/us with 4.7 uF, so
-vout comes back within 2 % only after 90 us to 170 us. Nothing in the
-specification limits the inrush, and no soft start is built.
+one cause. During start-up the amplifier's output runs to its low end and the
+pass device carries an inrush of about 200 mA (ff_cold, 1 mA, 4.7 uF, a run
+by hand); when vout reaches 1.2 V the amplifier and the gate must swing back,
+and C_out is charged past 1.2 V meanwhile. At 1 mA only the load and the
+divider drain the excess, at about 0.2 mV/us with 4.7 uF, so vout comes back
+within 2 % only after 60 us to 140 us. The follower's cascode stops the pass
+gate near 2.7 V while vout charges, which limits the inrush, but the amplifier
+output then winds on down; before the wind-up diode (below) the overshoot was
+63.3 mV at ff_cold, 1 mA, 4.7 uF. Nothing in the specification limits the
+inrush, and no soft start is built.
 
 Start-up orders and the clamp
 -----------------------------
@@ -105,44 +106,44 @@ cout=4.7u``):
      - vout before ibias
    * - 0
      - 0, 0, 0 us
-     - 1.247 V
+     - 1.239 V
      - (ibias with vin)
    * - 1
      - 0, 20, 0 us
-     - 1.246 V
-     - 0.5 mV
+     - 1.239 V
+     - 0.4 mV
    * - 2
      - 0, 0, 20 us
-     - 1.247 V
+     - 1.239 V
      - (ibias with vin)
    * - 3
      - 0, 20, 40 us
-     - 1.247 V
-     - 0.5 mV
+     - 1.239 V
+     - 0.4 mV
    * - 4
      - 0, 40, 20 us
-     - 1.246 V
-     - 0.6 mV
+     - 1.238 V
+     - 0.4 mV
    * - 5
      - 20, 0, 40 us
-     - 1.247 V
+     - 1.239 V
      - (ibias before vin)
    * - 6
      - 40, 0, 20 us
-     - 1.247 V
+     - 1.237 V
      - (ibias before vin)
    * - 7
      - 20, 40, 0 us
-     - 1.246 V
-     - 0.5 mV
+     - 1.238 V
+     - 0.4 mV
    * - 8
      - 40, 20, 0 us
-     - 1.247 V
+     - 1.237 V
      - 0.0 mV
 
-Over all 12 points the greatest vout before a late ibias is 2.9 mV
-(ff_cold, 1 mA, 1 uF). The clamp holds: until the bias current flows, ncas
-is at 0 V, the switch in the follower's drain is off, and the keeper holds
+Over all 18 points the greatest vout before a late ibias is 2.0 mV
+(ss_hot, 1 mA, 1 uF). The clamp holds: until the bias current flows, ncas
+is at 0 V, the switch under the follower is off, and the keeper holds
 the pass gate at vin, so vout stays at 0 V rather than rising towards vin
 (review finding 8). At the point in the table no order puts vout above the
 peak of the run where all three arrive together.
@@ -174,6 +175,33 @@ Design changes the benches forced
 - **Keeper gates on vout.** With its gates on vss the keeper's |VGS| was vin,
   3.6 V at ff_cold in steady state, over the kit's rating. On vout it is vin
   less 1.2 V once vout is up.
+- **Keeper gates one diode above vout (issue 11).** With the gates on vout
+  the keeper still had vin on its gate while vout was held at 0 V (3.60 V at
+  ff_cold). The gates now sit one NMOS diode above vout, fed from vin by three
+  PMOS diodes in series, so that the keeper's |VGS| is at most 3.11 V and no
+  device of the leg sees more than about 1 V.
+- **Cascode under the follower (issue 11).** With the follower's drain on its
+  switch, the follower had vin across it whenever the bias flowed, vref had not
+  arrived and the loop held the gate at vin (3.60 V at ff_cold, vref 20 us
+  late). Two NMOS diodes between the follower and the switch, tried first,
+  cost the follower its headroom (0.46 V at ss_hot, 50 mA) and the rejection
+  at 10 kHz fell to 60.1 dB. A PMOS cascode whose gate sits two PMOS diodes
+  below vin holds the follower's drain a threshold above that gate (about
+  1.6 V at ff_cold) while the follower is off, keeps 0.55 V across the
+  follower at worst in regulation, and puts the follower's drain on a node
+  that follows vin (``doc/reference_vin.rst``). The follower's largest figure
+  in start-up is now 1.96 V, but its cascode takes 3.51 V for about 2 us after
+  a late ibias arrives (below).
+- **Wind-up diode (issue 11).** With the cascode, the start-up overshoot at
+  4.7 uF rose to 63.3 mV at ff_cold, 1 mA (over the stretch row's 60 mV),
+  because the amplifier output wound down by about 1.9 V while the cascode held
+  the gate. A PMOS diode from the follower's drain to the amplifier output,
+  its body on vin, limits that to about 1 V; the overshoot there is 33.9 mV,
+  and the loadstep bench and the loop bench at ff_cold, 50 mA, 1 uF are
+  unchanged within 0.1 mV and 0.2 degrees (runs by hand on copies of the
+  schematic). With its body on its source the diode leaked into the amplifier
+  output through its forward-biased well at 1 mA and moved vout by 1 mV to
+  3 mV, so the body is on vin.
 
 Numerical settings
 ------------------
@@ -183,8 +211,11 @@ in the deck's comments: ``itl1=500 itl4=50`` in all three (without them the
 operating point at tt, 1 mA, 4.7 uF needed gmin stepping and the line-step
 run then stopped at 0.4 ns), Gear integration and ``rshunt=1e12`` (1 pS from
 every node to ground) in linestep and startup, and ``reltol=1e-4`` in
-startup. The runs that stopped did so on "timestep too small" at node ibias
-or vin, and with these settings all 30 transient points of the rows finish.
+startup and loadstep. The loadstep deck took ``reltol=1e-4`` in issue 11,
+when its first time step at ss_hot with 4.7 uF failed on the sizing with the
+wind-up diode. The runs that stopped did so on "timestep too small" at node ibias
+or vin, and with these settings all 42 transient points of ``make sweep``
+finish.
 The loadstep bench keeps the trapezoidal rule, which does not damp ringing.
 A run that stalls fails its row after 5 minutes (``minutes = 5`` in
 ``signoff/ldo.toml``) instead of holding CI.
@@ -196,12 +227,35 @@ Every transient bench writes its node voltages to ``stress.raw`` (or
 ``stress0`` to ``stress8`` for the nine start-up runs), and its post step
 ``bin/kilda stress`` (``kilda/stress.tcl``) flattens the ``ldo`` subcircuit of
 the run's netlist, maps its ports through the deck's ``xdut`` line, and finds
-the largest |VDS| and |VGS| of every sg13_hv_pmos and sg13_hv_nmos over the
-run. It prints ``vds_max_v`` and ``vgs_max_v`` with the device and the time.
+the largest |VDS|, |VGS|, |VGD| and |VGB| of every sg13_hv_pmos and
+sg13_hv_nmos over the run. The body is the fourth net of the device line.
+The pass device is reported apart from the rest:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figures
+     - devices
+   * - ``vds_max_v``, ``vgs_max_v``, ``vgd_max_v``, ``vgb_max_v``
+     - every hv device except the pass device
+   * - ``pass_vds_max_v``, ``pass_vgs_max_v``, ``pass_vgd_max_v``, ``pass_vgb_max_v``
+     - the pass device
+
+Each figure is followed by a ``stress:`` line naming the device, the time and
+the raw file. The pass device is found by its nets, not by its name: gate on
+net ``gate``, drain and source on ``vin`` and ``vout``. In the schematic these
+are the fingers of ``Xpass`` (``ldo_pass``), and in an extracted netlist the
+same fingers stand flat in ``ldo``, their nets split into pieces named
+``NET__N``, of which only the base name is compared. VDB and VSB are not held,
+because their limit is the junction breakdown and not the oxide rating.
 
 ``make check`` then runs our own check, ``bin/kilda stress-check``, on the
 post logs of the signoff run: every figure is held to the rating, and a point
-over it fails unless ``signoff/pending`` lists it as ``stress:BENCH:POINT``.
+over it fails unless ``signoff/pending`` lists it, as ``stress:BENCH:POINT``
+for the other devices and ``stress:BENCH:POINT:pass`` for the pass device.
+A listed key that is within the rating or has no run fails, and so does a run
+with no post log or a missing or garbled figure.
 The rating is 3.3 V for both: the SG13G2 process specification gives
 "VGS ≤ 3.3 V (maximum) at 27 C" for the HV devices (sections 2.4 and 2.5) and
 calls the thick oxide one for a 3.3 V supply (section 1), and gives no VDS
@@ -212,36 +266,57 @@ VGS_MAX of 3.0 V as safe-operating-area parameters; ngspice does not check
 them here, and we hold to the process specification.
 
 Results: the load and line steps stay under the rating at every corner
-(largest |VDS| 3.21 V on the follower after the load falls at ff_cold, largest
-|VGS| 2.42 V on the keeper). Start-up reaches vin on both: |VDS| of the pass
-device and of the follower is vin while vout is held at 0 V or the loop has
-the gate at vin, and |VGS| of the keeper is vin while vout is 0 V. That is
-3.0 V at ss_hot and 3.3 V at tt, within the rating, and 3.6 V at ff_cold,
-over it, at all four ff_cold points. The specification's vin of 3.6 V is over
-the process specification's 3.3 V, so any order that holds vout at 0 V with
-vin up (as the clamp must) puts vin across the pass device. The four points
-stand in ``signoff/pending`` as ``stress:startup:ff_cold_*``; no design change
-here removes them.
+(largest |VDS| 3.13 V on the sense device after the load falls at ff_cold,
+largest |VGS| 2.10 V on the keeper, largest |VGD| 2.72 V). At tt and ss_hot
+start-up stays under the rating too (3.30 V and 3.00 V on the pass device,
+3.29 V and 2.99 V on every other device). At ff_cold, with vin at 3.6 V:
+
+- The pass device has 3.60 V across drain and source and across gate and
+  drain while vout is held at 0 V with the gate at vin, in every order. The
+  specification's vin of 3.6 V is over the process specification's 3.3 V, so
+  any order that holds vout at 0 V with vin up, as the clamp must, puts vin
+  across the pass device with no current in it. The four signoff points stand
+  in ``signoff/pending`` as ``stress:startup:ff_cold_*:pass``.
+- The keeper's |VGS| is 3.11 V and the follower's largest figure is 1.96 V
+  (both were 3.60 V before issue 11, design changes above).
+- The bias network is over the rating in the orders where ibias or vref comes
+  late. While no current flows, each current source from vin into a diode to
+  vss has nearly all of vin across it, and so do the n-cascodes under an
+  amplifier output that C_C holds near vin. The follower's cascode has 3.51 V
+  across it for about 2 us after a late ibias arrives, while the 1 uA sink
+  still pulls its gate's 2.4 pF down from vin and the switch is already on.
+  Per device at ff_cold, 1 mA, 1 uF (a script run by hand over the nine raw
+  files of one run): ncas_ref 3.58 V, tail 3.56 V (|VGD| 3.46 V), pa_sink
+  3.56 V, pcas_sink 3.53 V, follower_cascode 3.51 V, ncas_fb 3.45 V,
+  cascode_sink 3.45 V and nb_source 3.44 V. No start-up arrangement of the
+  bias network is designed yet; the four signoff points stand in
+  ``signoff/pending`` as ``stress:startup:ff_cold_*``.
+
+The post step prints only the worst device of each figure, so a second device
+over the rating does not show in a run's figures. The list above was found by
+hand, and the gap stands in ``signoff/pending`` as ``stress:hidden_devices``.
 
 The same sections state the 3.3 V rating "for L_G ≥ 0.5 µm" (HV PMOS) and
-"≥ 0.6 µm" (HV NMOS). The pass device, the follower and the sense device
-(PMOS, 0.45 um) and the clamp switch (NMOS, 0.45 um) are shorter. The
-specification gives no rating for them; this stands in ``signoff/pending`` as
-``stress:gate_length``, and the check above does not look at L.
+"≥ 0.6 µm" (HV NMOS). ``bin/kilda stress-check`` therefore also reads the
+``cells.spice`` of every run and fails each hv device drawn shorter, naming it
+and its L. A device line with no ``l=`` or one it can't read fails, as does a
+run without ``cells.spice``, and no pending row covers these. Since issue 11
+every PMOS is 0.5 um or longer and every NMOS 0.6 um or longer, and the check
+passes on every run of ``make sweep``.
 
 Undershoot: prediction against the bench
 ----------------------------------------
 
 The sizer predicts the undershoot at 1 mA from the loop delay at the 1 mA
-unity-gain frequency plus the gate's slew (``doc/sizer.rst``): 212.7 mV at
-ss_hot with 1 uF. The loadstep bench gives 31.3 mV there, a ratio of 6.8.
+unity-gain frequency plus the gate's slew (``doc/sizer.rst``): 247.0 mV at
+ss_hot with 1 uF. The loadstep bench gives 33.9 mV there, a ratio of 7.3.
 ``make undershoot`` (``bin/kilda undershoot``, ``kilda/compare.tcl``) prints
 the two and fails on a ratio beyond 2 in either sense unless
 ``compare:undershoot:ss_hot_1u`` is listed in ``signoff/pending``; it is.
 The prediction takes the whole step as drawn from C_out for 1/(2π·UGF) at
 the 1 mA crossing, while on the schematic the gate starts to move within the
 1 us edge and the loop speeds up as the pass current rises; the prediction
-is an upper bound, not an estimate.
+is an upper bound, not an estimate. Issue 11 did not change the formula.
 
 Run times
 ---------

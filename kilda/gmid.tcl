@@ -7,7 +7,7 @@ namespace eval kilda::gmid {
     }
     # device: polarity and lengths in um, from the kit minimum to 4 um
     variable devices {
-        sg13_hv_pmos {polarity -1 lengths {0.40 0.45 0.60 0.80 1.00 1.50 2.00 4.00}}
+        sg13_hv_pmos {polarity -1 lengths {0.40 0.50 0.60 0.80 1.00 1.50 2.00 4.00}}
         sg13_hv_nmos {polarity 1 lengths {0.45 0.50 0.60 0.80 1.00 1.50 2.00 4.00}}
     }
     variable vds_values {0.3 1.2 2.4}

@@ -36,14 +36,14 @@ proc kilda::netlist::whole {sizes block key} {
 }
 
 # a string of rppd units from one node to another, inner nodes prefixed
-proc kilda::netlist::resistors {name from to count sizes block} {
+proc kilda::netlist::resistors {name from to count sizes block {body vss}} {
     set w [um [get $sizes $block w_um]]
     set l [um [get $sizes $block l_um]]
     set lines {}
     set node $from
     for {set i 1} {$i <= $count} {incr i} {
         set next [expr {$i == $count ? $to : "${name}_$i"}]
-        lappend lines "X$name$i $node $next vss rppd w=$w l=$l b=0"
+        lappend lines "X$name$i $node $next $body rppd w=$w l=$l b=0"
         set node $next
     }
     return $lines
@@ -103,21 +103,43 @@ proc kilda::netlist::ldo {sizes sizes_path} {
     lappend lines [units mirror_fb pmos top_fb mirror_in vin vin $sizes [whole $sizes amp mirror_units]]
     lappend lines [units mirror_ref pmos top_ref mirror_in vin vin $sizes [whole $sizes amp mirror_units]]
 
-    # gate buffer with its pull-ups; the switch in its drain is the start-up
-    # clamp, and the keeper's gates sit on vout, so that |VGS| stays under the
-    # rating at vin 3.6 V once vout is up
+    # gate buffer with its pull-ups. The switch under the follower is the
+    # start-up clamp. The follower's cascode, its gate a stack of diodes
+    # below vin, and the keeper's gate bias keep every gate and drain under
+    # the rating while vout is held at 0 V.
     lappend lines "* GATE BUFFER AND START-UP CLAMP"
     lappend lines [wide follower pmos follower_drain amp_out gate gate [get $sizes buffer w_um] [get $sizes buffer l_um]]
-    lappend lines [wide clamp_switch nmos follower_drain ncas vss vss [get $sizes clamp switch_w_um] [get $sizes clamp switch_l_um]]
+    lappend lines [wide follower_cascode pmos cascode_drain cascode_gate follower_drain follower_drain [get $sizes clamp cascode_w_um] [get $sizes clamp cascode_l_um]]
+    lappend lines [wide clamp_switch nmos cascode_drain ncas vss vss [get $sizes clamp switch_w_um] [get $sizes clamp switch_l_um]]
+    set stack [whole $sizes clamp cascode_bias_stack]
+    set node vin
+    for {set i 1} {$i <= $stack} {incr i} {
+        set next [expr {$i == $stack ? "cascode_gate" : "cascode_bias_$i"}]
+        lappend lines [mos cascode_bias$i pmos $next $next $node $node [get $sizes clamp cascode_bias_w_um] [get $sizes clamp cascode_bias_l_um] 1]
+        set node $next
+    }
+    lappend lines [units cascode_sink nmos cascode_gate nb vss vss $sizes 1]
+    lappend lines {*}[capacitors cascode_bypass cascode_gate vin [whole $sizes clamp cascode_bypass_tiles] [get $sizes comp tile_um]]
+    lappend lines [mos windup pmos amp_out amp_out follower_drain vin [get $sizes clamp windup_w_um] [get $sizes clamp windup_l_um] 1]
     lappend lines [units pull_up pmos gate ibias vin vin $sizes [whole $sizes buffer floor]]
     lappend lines [units pull_up_adaptive pmos gate pa_slow vin vin $sizes [whole $sizes buffer adaptive]]
+    set keeper_w [get $sizes clamp keeper_w_um]
+    set keeper_l [get $sizes clamp keeper_l_um]
     set stack [whole $sizes clamp keeper_stack]
     set node vin
     for {set i 1} {$i <= $stack} {incr i} {
         set next [expr {$i == $stack ? "gate" : "keeper_$i"}]
-        lappend lines [mos keeper$i pmos $next vout $node vin [get $sizes clamp keeper_w_um] [get $sizes clamp keeper_l_um] 1]
+        lappend lines [mos keeper$i pmos $next keeper_gate $node vin $keeper_w $keeper_l 1]
         set node $next
     }
+    set stack [whole $sizes clamp keeper_bias_stack]
+    set node vin
+    for {set i 1} {$i <= $stack} {incr i} {
+        set next [expr {$i == $stack ? "keeper_gate" : "keeper_bias_$i"}]
+        lappend lines [mos keeper_bias$i pmos $next $next $node vin $keeper_w $keeper_l 1]
+        set node $next
+    }
+    lappend lines [mos keeper_diode nmos keeper_gate keeper_gate vout vss $keeper_w $keeper_l 1]
 
     # lag-lead from the amplifier output to vin (or vout), Cff from vin to the gate
     set return [get $sizes comp return]
@@ -125,7 +147,9 @@ proc kilda::netlist::ldo {sizes sizes_path} {
     set ff_node [get $sizes ff node]
     if {$ff_node ni {gate amplifier}} { error "netlist: ff(node) is '$ff_node', not gate or amplifier" }
     lappend lines "* COMPENSATION"
-    lappend lines {*}[resistors rz amp_out lag [whole $sizes comp rz_units] [dict create rz [dict create w_um [get $sizes divider w_um] l_um [get $sizes divider l_um]]] rz]
+    set body [get $sizes comp rz_body]
+    if {$body ni {vss vin}} { error "netlist: comp(rz_body) is '$body', not vss or vin" }
+    lappend lines {*}[resistors rz amp_out lag [whole $sizes comp rz_units] [dict create rz [dict create w_um [get $sizes divider w_um] l_um [get $sizes divider l_um]]] rz $body]
     lappend lines {*}[capacitors cc lag $return [whole $sizes comp cc_tiles] [get $sizes comp tile_um]]
     lappend lines {*}[capacitors cff [expr {$ff_node eq "gate" ? "gate" : "amp_out"}] vin [whole $sizes ff tiles] [get $sizes comp tile_um]]
 

@@ -10,8 +10,15 @@ namespace eval kilda::network {
         r_top r_bottom
         c_out r_esr l_esl r_load
     }
-    # optional, zero when left out
-    variable optional {g_a_vss g_adapt tau_adapt}
+    # optional, with the value they take when left out
+    variable defaults {
+        g_a_vss 0.0 c_a_vss 0.0
+        g_adapt 0.0 g_adapt_ds 0.0 tau_adapt 0.0
+        c_buf_in 0.0 g_buf_ds 0.0 buffer_drain vss
+        c_rz_body 0.0 rz_body_return vss
+        c_fb 0.0
+    }
+    variable optional [dict keys $defaults]
 }
 
 # COMPLEX ARITHMETIC
@@ -47,6 +54,9 @@ proc kilda::network::check {params} {
             lag_return {
                 if {$value ni {vout vin}} { error "network: lag_return must be vout or vin, not '$value'" }
             }
+            rz_body_return - buffer_drain {
+                if {$value ni {vss vin}} { error "network: $name must be vss or vin, not '$value'" }
+            }
             ff_node {
                 if {$value ni {gate amplifier}} { error "network: ff_node must be gate or amplifier, not '$value'" }
             }
@@ -62,23 +72,34 @@ proc kilda::network::check {params} {
 }
 
 # NODAL SOLUTION
-# Unknown nodes: a (amplifier output), g (pass gate), out, fb (divider tap).
-# vin is a driven node. The amplifier's transconductance is controlled either
-# by fb (closed loop) or by a separate test voltage (loop broken at its input,
-# which draws no current, so the break is exact).
+# Unknown nodes: a (amplifier output), g (pass gate), out, fb (divider tap),
+# and with a lag-lead rz (middle of R_z) and lag (between R_z and C_c). R_z
+# is two halves, its body capacitance a quarter at each end and half in the
+# middle. vin is a driven node. The amplifier's transconductance is
+# controlled either by fb (closed loop) or by a separate test voltage (loop
+# broken at its input, which draws no current, so the break is exact).
 proc kilda::network::solve {params freq vin_ac test_ac closed} {
     variable pi
+    variable defaults
     set w [expr {2.0 * $pi * $freq}]
-    set index {a 0 g 1 out 2 fb 3}
-    for {set i 0} {$i < 4} {incr i} {
-        for {set j 0} {$j < 4} {incr j} { set y($i,$j) {0.0 0.0} }
+    set params [dict merge $defaults $params]
+    dict with params {}
+
+    set nodes {a g out fb}
+    if {$c_c > 0} { lappend nodes rz lag }
+    set n [llength $nodes]
+    set index {}
+    foreach node $nodes { dict set index $node [llength [dict keys $index]] }
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $n} {incr j} { set y($i,$j) {0.0 0.0} }
         set rhs($i) {0.0 0.0}
     }
+    set vin [list $vin_ac 0.0]
 
     # admittance between two nodes; "in" is vin and "0" is ground
     set stamp {{n1 n2 admittance} {
         upvar y y rhs rhs index index vin vin
-        foreach {node other sign} [list $n1 $n2 1 $n2 $n1 1] {
+        foreach {node other} [list $n1 $n2 $n2 $n1] {
             if {![dict exists $index $node]} { continue }
             set i [dict get $index $node]
             set y($i,$i) [kilda::network::cadd $y($i,$i) $admittance]
@@ -90,72 +111,87 @@ proc kilda::network::solve {params freq vin_ac test_ac closed} {
             }
         }
     }}
-    set vin [list $vin_ac 0.0]
-
-    set g_a_vss 0.0
-    set g_adapt 0.0
-    set tau_adapt 0.0
-    dict with params {}
+    # current gm (v(plus) - v(minus)) into node, either input may be vin or ground
+    set source {{node gm plus minus} {
+        upvar y y rhs rhs index index vin vin
+        set i [dict get $index $node]
+        foreach {control sign} [list $plus 1.0 $minus -1.0] {
+            set value [expr {$sign * $gm}]
+            if {[dict exists $index $control]} {
+                set j [dict get $index $control]
+                set y($i,$j) [kilda::network::csub $y($i,$j) [list $value 0.0]]
+            } elseif {$control eq "in"} {
+                set rhs($i) [kilda::network::cadd $rhs($i) [kilda::network::cmul [list $value 0.0] $vin]]
+            }
+        }
+    }}
     set jw [list 0.0 $w]
     set cap {{c} { upvar jw jw; kilda::network::cmul $jw [list $c 0.0] }}
+    set real {{g} { list $g 0.0 }}
 
-    # amplifier output: r_ea and c_a to vin
-    apply $stamp a in [list [expr {1.0 / $r_ea}] 0.0]
+    # amplifier output: r_ea and c_a to vin, the NMOS half and c_a_vss to vss
+    apply $stamp a in [apply $real [expr {1.0 / $r_ea}]]
     apply $stamp a in [apply $cap $c_a]
-    # NMOS half of the amplifier's output resistance
-    if {$g_a_vss > 0} { apply $stamp a 0 [list $g_a_vss 0.0] }
+    apply $stamp a 0 [apply $real $g_a_vss]
+    apply $stamp a 0 [apply $cap $c_a_vss]
 
-    # lag-lead: r_z in series with c_c, to vout or to vin
+    # lag-lead: R_z with its body, then C_c to vout or to vin
     if {$c_c > 0} {
-        set series [cadd [list $r_z 0.0] [cdiv {1.0 0.0} [apply $cap $c_c]]]
-        set return_node [expr {$lag_return eq "vout" ? "out" : "in"}]
-        apply $stamp a $return_node [cdiv {1.0 0.0} $series]
+        set body [expr {$rz_body_return eq "vin" ? "in" : "0"}]
+        apply $stamp a rz [apply $real [expr {2.0 / $r_z}]]
+        apply $stamp rz lag [apply $real [expr {2.0 / $r_z}]]
+        apply $stamp a $body [apply $cap [expr {$c_rz_body / 4.0}]]
+        apply $stamp rz $body [apply $cap [expr {$c_rz_body / 2.0}]]
+        apply $stamp lag $body [apply $cap [expr {$c_rz_body / 4.0}]]
+        apply $stamp lag [expr {$lag_return eq "vout" ? "out" : "in"}] [apply $cap $c_c]
     }
 
     # feed-forward capacitor from vin
-    if {$c_ff > 0} {
-        apply $stamp [expr {$ff_node eq "gate" ? "g" : "a"}] in [apply $cap $c_ff]
-    }
+    apply $stamp [expr {$ff_node eq "gate" ? "g" : "a"}] in [apply $cap $c_ff]
 
-    # source follower: g_buf (va - vg) into g, drawing nothing from a
-    set i [dict get $index g]
-    set j [dict get $index a]
-    set y($i,$i) [cadd $y($i,$i) [list $g_buf 0.0]]
-    set y($i,$j) [csub $y($i,$j) [list $g_buf 0.0]]
-    if {$g_bias > 0} { apply $stamp g in [list $g_bias 0.0] }
-    # adaptive pull-up behind its low-pass, g_adapt / (1 + jw tau) from vin
+    # source follower: g_buf (va - vg) into g, its output conductance from g
+    # to its drain, and its gate-source and gate-body capacitance between a
+    # and g (the body sits on the source)
+    apply $source g $g_buf a g
+    apply $stamp g [expr {$buffer_drain eq "vin" ? "in" : "0"}] [apply $real $g_buf_ds]
+    apply $stamp a g [apply $cap $c_buf_in]
+    apply $stamp g in [apply $real $g_bias]
+    # Adaptive pull-up behind its low-pass: the sense device's gm on vin
+    # less the gate, g_adapt / (1 + jw tau) from vin, and its output
+    # conductance on vin alone, a current g_adapt_ds vin / (1 + jw tau).
+    set filter [list 1.0 [expr {$w * $tau_adapt}]]
     if {$g_adapt > 0} {
-        apply $stamp g in [cdiv [list $g_adapt 0.0] [list 1.0 [expr {$w * $tau_adapt}]]]
+        apply $stamp g in [cdiv [list $g_adapt 0.0] $filter]
+    }
+    if {$g_adapt_ds > 0} {
+        set i [dict get $index g]
+        set rhs($i) [cadd $rhs($i) [cmul [cdiv [list $g_adapt_ds 0.0] $filter] $vin]]
     }
 
-    # pass device
+    # pass device: gm_pass (vin - vg) into out
     apply $stamp g in [apply $cap $cgs_pass]
     apply $stamp g out [apply $cap $cgd_pass]
-    if {$gds_pass > 0} { apply $stamp out in [list $gds_pass 0.0] }
-    # gm_pass (vin - vg) flows into out
-    set i [dict get $index out]
-    set rhs($i) [cadd $rhs($i) [cmul [list $gm_pass 0.0] $vin]]
-    set j [dict get $index g]
-    set y($i,$j) [cadd $y($i,$j) [list $gm_pass 0.0]]
+    apply $stamp out in [apply $real $gds_pass]
+    apply $source out $gm_pass in g
 
-    # output capacitor with ESR and ESL, load and divider
+    # output capacitor with ESR and ESL, load, divider and the input gate on fb
     set branch [cadd [list $r_esr [expr {$w * $l_esl}]] [cdiv {1.0 0.0} [apply $cap $c_out]]]
     apply $stamp out 0 [cdiv {1.0 0.0} $branch]
-    apply $stamp out 0 [list [expr {1.0 / $r_load}] 0.0]
-    apply $stamp out fb [list [expr {1.0 / $r_top}] 0.0]
-    apply $stamp fb 0 [list [expr {1.0 / $r_bottom}] 0.0]
+    apply $stamp out 0 [apply $real [expr {1.0 / $r_load}]]
+    apply $stamp out fb [apply $real [expr {1.0 / $r_top}]]
+    apply $stamp fb 0 [apply $real [expr {1.0 / $r_bottom}]]
+    apply $stamp fb 0 [apply $cap $c_fb]
 
     # amplifier transconductance, gm_ea times its input, into a
-    set a [dict get $index a]
+    set i [dict get $index a]
     if {$closed} {
         set f [dict get $index fb]
-        set y($a,$f) [csub $y($a,$f) [list $gm_ea 0.0]]
+        set y($i,$f) [csub $y($i,$f) [list $gm_ea 0.0]]
     } else {
-        set rhs($a) [cadd $rhs($a) [list [expr {$gm_ea * $test_ac}] 0.0]]
+        set rhs($i) [cadd $rhs($i) [list [expr {$gm_ea * $test_ac}] 0.0]]
     }
 
     # Gaussian elimination with partial pivoting
-    set n 4
     for {set k 0} {$k < $n} {incr k} {
         set pivot $k
         for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
@@ -183,7 +219,9 @@ proc kilda::network::solve {params freq vin_ac test_ac closed} {
         }
         set v($k) [cdiv $sum $y($k,$k)]
     }
-    return [dict create a $v(0) g $v(1) out $v(2) fb $v(3)]
+    set result {}
+    dict for {node i} $index { dict set result $node $v($i) }
+    return $result
 }
 
 # FIGURES AT ONE FREQUENCY

@@ -6,7 +6,15 @@ namespace eval kilda::sizer {
     variable cmim_area 1.5e-15       ;# F/um2
     variable cmim_edge 40e-18        ;# F/um
     variable rppd_widening 0.006     ;# um
+    # rppd body to its substrate terminal: area and edge terms of the kit's
+    # r3_cmc card over the body and one head at each end
+    variable rppd_head 0.86          ;# um
+    variable rppd_area_f 90e-18      ;# F/um2
+    variable rppd_edge_f 25e-18      ;# F/um
     variable least_ratio 2.0
+    variable least_follower_vds 0.3   ;# V, to keep the follower in saturation
+    # shortest L at which the process specification rates the HV devices for 3.3 V
+    variable rated_l {pmos 0.5 nmos 0.6}
 }
 
 # CHOICES
@@ -25,6 +33,19 @@ proc kilda::sizer::number {choices block key} {
 proc kilda::sizer::whole {choices block key} {
     set value [choice $choices $block $key]
     if {![string is integer -strict $value] || $value < 1} { error "design choice ${block}($key) is '$value', not a whole number above zero" }
+    return $value
+}
+
+# a length choice, refused below the rating of every device type it sizes
+proc kilda::sizer::length {choices block key types} {
+    variable rated_l
+    set value [number $choices $block $key]
+    foreach type $types {
+        set least [dict get $rated_l $type]
+        if {$value < $least - 1e-9} {
+            error "design choice ${block}($key) is $value um, below the rated [format %g $least] um of sg13_hv_$type"
+        }
+    }
     return $value
 }
 
@@ -60,7 +81,8 @@ proc kilda::sizer::op {tables process device l_um vds current w_um} {
     return [dict create vgs [dict get $row vgs] gm_id [dict get $row gm_id] gm $gm \
         gds [expr {$gm / [dict get $row gm_gds]}] \
         cgg [expr {[dict get $row cgg_w] * $w}] cgs [expr {[dict get $row cgs_w] * $w}] \
-        cgd [expr {[dict get $row cgd_w] * $w}]]
+        cgd [expr {[dict get $row cgd_w] * $w}] \
+        cgb [expr {([dict get $row cgg_w] - [dict get $row cgs_w] - [dict get $row cgd_w]) * $w}]]
 }
 
 # width for a current at a gm/ID
@@ -86,6 +108,14 @@ proc kilda::sizer::rppd_unit {w_um l_um corner_res} {
     return [expr {$sheet * $l_um / ($w_um + $rppd_widening)}]
 }
 
+proc kilda::sizer::rppd_body {w_um l_um} {
+    variable rppd_head
+    variable rppd_area_f
+    variable rppd_edge_f
+    set length [expr {$l_um + $rppd_head}]
+    return [expr {2.0 * ($rppd_area_f * 0.5 * $length * $w_um + $rppd_edge_f * ($length + $w_um))}]
+}
+
 proc kilda::sizer::cmim_tile {side_um corner_cap} {
     variable cmim_scale
     variable cmim_area
@@ -108,7 +138,7 @@ proc kilda::sizer::size {spec choices tables} {
 
     # pass device, sized at ss
     set finger_w [number $choices pass w_um]
-    set pass_l [number $choices pass l_um]
+    set pass_l [length $choices pass l_um pmos]
     set vds_ss [expr {[dict get $ss vdd] - $vout}]
     set vgs_ss [expr {[number $choices pass vth_ss] + [number $choices pass overdrive]}]
     set sized_current [expr {[number $choices pass margin] * $largest}]
@@ -128,7 +158,7 @@ proc kilda::sizer::size {spec choices tables} {
 
     # bias units
     set unit [number $choices bias unit]
-    set bias_l [number $choices bias l_um]
+    set bias_l [length $choices bias l_um {pmos nmos}]
     set bias_gm_id [number $choices bias gm_id]
     set unit_p [round_um [width $tables tt pmos $bias_l 0.9 $unit $bias_gm_id]]
     set unit_n [round_um [width $tables tt nmos $bias_l [number $choices bias headroom] $unit $bias_gm_id]]
@@ -140,16 +170,16 @@ proc kilda::sizer::size {spec choices tables} {
     if {$tail_floor % 2} { error "design choice amp(tail_floor) must be even, not $tail_floor" }
     set fold [whole $choices amp fold]
     set half [expr {$tail_floor / 2 * $unit}]
-    set input_l [number $choices amp input_l_um]
+    set input_l [length $choices amp input_l_um pmos]
     set input_w [round_um [width $tables tt pmos $input_l 1.0 $half [number $choices amp input_gm_id]]]
-    set cascode_l [number $choices amp cascode_l_um]
+    set cascode_l [length $choices amp cascode_l_um {pmos nmos}]
     set cascode_gm_id [number $choices amp cascode_gm_id]
     set ncas_w [round_um [width $tables tt nmos $cascode_l 0.9 [expr {$fold * $unit}] $cascode_gm_id]]
     set pcas_w [round_um [width $tables tt pmos $cascode_l 0.9 [expr {$fold * $unit}] $cascode_gm_id]]
 
     # cascode bias diodes: VGS of the cascode plus the headroom of the device below
     set headroom [number $choices bias headroom]
-    set bias_cascode_l [number $choices bias cascode_l_um]
+    set bias_cascode_l [length $choices bias cascode_l_um {pmos nmos}]
     set ncas_vgs [expr {[dict get [op $tables tt nmos $cascode_l 0.9 [expr {$fold * $unit}] $ncas_w] vgs] + $headroom}]
     set pcas_vgs [expr {[dict get [op $tables tt pmos $cascode_l 0.9 [expr {$fold * $unit}] $pcas_w] vgs] + $headroom}]
     set ncas_diode [round_um [width_at_vgs $tables tt nmos $bias_cascode_l $ncas_vgs $unit $ncas_vgs]]
@@ -181,7 +211,13 @@ proc kilda::sizer::size {spec choices tables} {
 
     # start-up clamp
     dict set sizes clamp [dict create keeper_stack [whole $choices clamp keeper_stack] keeper_w_um [number $choices clamp keeper_w_um] \
-        keeper_l_um 4.0 switch_l_um [number $choices clamp switch_l_um]]
+        keeper_l_um [length $choices clamp keeper_l_um {pmos nmos}] keeper_bias_stack [whole $choices clamp keeper_bias_stack] \
+        switch_l_um [length $choices clamp switch_l_um nmos] cascode_l_um [length $choices clamp cascode_l_um pmos] \
+        cascode_bias_stack [whole $choices clamp cascode_bias_stack] cascode_bias_w_um [number $choices clamp cascode_bias_w_um] \
+        cascode_bias_l_um [length $choices clamp cascode_bias_l_um pmos] cascode_bypass_tiles [count $choices clamp cascode_bypass_tiles] \
+        windup_w_um [number $choices clamp windup_w_um] windup_l_um [length $choices clamp windup_l_um pmos]]
+    # wide enough to hold no voltage while the buffer is sized; set after it
+    dict set sizes clamp cascode_w_um 1000.0
 
     # compensation from the mid-band gain and the lag-lead zero at tt, 1 mA
     set gm_ea [dict get [op $tables tt pmos $input_l 1.0 [expr {$half + [adaptive_tail $sizes 1e-3 $unit] / 2.0}] $input_w] gm]
@@ -200,7 +236,9 @@ proc kilda::sizer::size {spec choices tables} {
 
     set return [choice $choices comp return]
     if {$return ni {vin vout}} { error "design choice comp(return) must be vin or vout, not '$return'" }
-    dict set sizes comp [dict create rz_units $rz_units cc_tiles $cc_tiles tile_um $side return $return \
+    set body [choice $choices comp rz_body]
+    if {$body ni {vin vss}} { error "design choice comp(rz_body) must be vin or vss, not '$body'" }
+    dict set sizes comp [dict create rz_units $rz_units cc_tiles $cc_tiles tile_um $side return $return rz_body $body \
         r_z $r_z c_c [expr {$cc_tiles * $tile}] tile_f $tile]
 
     set ff_node [choice $choices ff node]
@@ -210,7 +248,7 @@ proc kilda::sizer::size {spec choices tables} {
 
     # gate buffer: width from its gm/ID at 10 mA, then the adaptive copy that
     # holds its pole at buffer(ratio) times the unity-gain frequency at every load
-    set buffer_l [number $choices buffer l_um]
+    set buffer_l [length $choices buffer l_um pmos]
     set floor [whole $choices buffer floor]
     dict set sizes buffer [dict create l_um $buffer_l w_um 1000.0 floor $floor adaptive 0]
     set target [number $choices buffer ratio]
@@ -247,12 +285,35 @@ proc kilda::sizer::size {spec choices tables} {
     set adaptive $high
     dict set sizes buffer adaptive $adaptive
 
-    # start-up switch in the follower's drain, sized for twice the 50 mA current at the ncas bias
+    # start-up switch under the follower's cascode, sized for twice the
+    # 50 mA current at the ncas bias, and the cascode at its gm/ID there
     set largest_buffer [expr {$floor * $unit + double($adaptive) / $sense_units * $largest / $ratio}]
-    set switch_w [round_um [width_at_vgs $tables ss nmos [number $choices clamp switch_l_um] 0.3 [expr {2.0 * $largest_buffer}] $ncas_vgs]]
+    set switch_w [round_um [width_at_vgs $tables ss nmos [dict get $sizes clamp switch_l_um] 0.3 [expr {2.0 * $largest_buffer}] $ncas_vgs]]
+    set cascode_w [round_um [width $tables tt pmos [dict get $sizes clamp cascode_l_um] 1.2 $largest_buffer [number $choices clamp cascode_gm_id]]]
     dict set sizes buffer [dict create l_um $buffer_l w_um $buffer_w floor $floor adaptive $adaptive]
     dict set sizes clamp switch_w_um $switch_w
+    dict set sizes clamp cascode_w_um $cascode_w
     return $sizes
+}
+
+# Keeper gate bias: a stack of PMOS diodes from vin down to the keeper's
+# gate node, and one NMOS diode from there to vout. Returns the leg's
+# current and the gate node's voltage, found where the two halves carry the
+# same current (the stack split evenly, body effect left out).
+proc kilda::sizer::keeper_bias {tables process vdd vout clamp} {
+    set w [expr {[dict get $clamp keeper_w_um] * 1e-6}]
+    set l [dict get $clamp keeper_l_um]
+    set stack [dict get $clamp keeper_bias_stack]
+    set low [expr {$vout + 0.01}]
+    set high [expr {$vdd - 0.01}]
+    for {set step 0} {$step < 50} {incr step} {
+        set node [expr {($low + $high) / 2.0}]
+        set vsg [expr {($vdd - $node) / $stack}]
+        set up [dict get [kilda::gmid::lookup_by [dict get $tables $process pmos] $l [clamp_vds $vsg] vgs $vsg] id_w]
+        set down [dict get [kilda::gmid::lookup_by [dict get $tables $process nmos] $l [clamp_vds [expr {$node - $vout}]] vgs [expr {$node - $vout}]] id_w]
+        if {$down > $up} { set high $node } else { set low $node }
+    }
+    return [list [expr {$up * $w}] $node]
 }
 
 proc kilda::sizer::least_buffer_ratio {sizes spec choices tables} {
@@ -292,8 +353,10 @@ proc kilda::sizer::branches {sizes choices tables corner load} {
     set unit_r [rppd_unit [dict get $sizes divider w_um] [dict get $sizes divider l_um] $res]
     set divider [expr {$vout / (2.0 * [dict get $sizes divider units] * $unit_r)}]
     set clamp [dict get $sizes clamp]
-    # the keeper's gates sit on vout, so its |VGS| is vin less vout
-    set keeper_row [kilda::gmid::lookup_by [dict get $tables [dict get $corner process] pmos] 4.0 1.2 vgs [expr {[dict get $corner vdd] - $vout}]]
+    set process [dict get $corner process]
+    set vdd [dict get $corner vdd]
+    lassign [keeper_bias $tables $process $vdd $vout $clamp] keeper_bias keeper_gate
+    set keeper_row [kilda::gmid::lookup_by [dict get $tables $process pmos] [dict get $clamp keeper_l_um] 1.2 vgs [expr {$vdd - $keeper_gate}]]
     set keeper [expr {[dict get $keeper_row id_w] * [dict get $clamp keeper_w_um] * 1e-6 / [dict get $clamp keeper_stack]}]
     return [dict create \
         reference [expr {[dict get $sizes bias reference] * $unit}] \
@@ -303,6 +366,8 @@ proc kilda::sizer::branches {sizes choices tables corner load} {
         buffer_floor [expr {[dict get $sizes buffer floor] * $unit}] \
         buffer_adaptive [expr {double([dict get $sizes buffer adaptive]) / [dict get $sizes adapt units] * $sense}] \
         keeper $keeper \
+        keeper_bias $keeper_bias \
+        cascode_bias $unit \
         sense [expr {2.0 * $sense}] \
         divider $divider]
 }
@@ -322,8 +387,11 @@ proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} 
     set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
     set currents [branches $sizes $choices $tables $corner $load]
+    set unit_r [rppd_unit [dict get $sizes divider w_um] [dict get $sizes divider l_um] $res]
+    set unit_body [rppd_body [dict get $sizes divider w_um] [dict get $sizes divider l_um]]
+    set tile [cmim_tile [dict get $sizes comp tile_um] $cap]
 
-    # pass device and sense device
+    # pass device and sense device, the gate's body capacitance on vin with cgs
     set pass_w [expr {[dict get $sizes pass fingers] * [dict get $sizes pass w_um]}]
     set pass_l [dict get $sizes pass l_um]
     set pass [op $tables $process pmos $pass_l [expr {$vdd - $vout}] [expr {$load + [dict get $currents divider]}] $pass_w]
@@ -331,16 +399,36 @@ proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} 
     set sense [op $tables $process pmos $pass_l [expr {$vdd - 0.7}] $sense_current [dict get $sizes adapt sense_w_um]]
     set gate_v [expr {$vdd - [dict get $pass vgs]}]
 
-    # follower and its pull-up
+    # follower over its cascode, whose gate sits a stack of diodes below vin
     set buffer_current [expr {[dict get $currents buffer_floor] + [dict get $currents buffer_adaptive] + [dict get $currents keeper]}]
-    set follower [op $tables $process pmos [dict get $sizes buffer l_um] $gate_v $buffer_current [dict get $sizes buffer w_um]]
-    set pull_up [op $tables $process pmos [dict get $sizes bias l_um] [dict get $follower vgs] $unit [dict get $sizes bias unit_p_um]]
+    set stack [dict get $sizes clamp cascode_bias_stack]
+    set diode [kilda::gmid::lookup_by [dict get $tables $process pmos] [dict get $sizes clamp cascode_bias_l_um] 1.2 id_w \
+        [expr {[dict get $currents cascode_bias] / ([dict get $sizes clamp cascode_bias_w_um] * 1e-6)}]]
+    set cascode_gate [expr {$vdd - $stack * [dict get $diode vgs]}]
+    set cascode [op $tables $process pmos [dict get $sizes clamp cascode_l_um] [expr {$cascode_gate + 0.3}] $buffer_current [dict get $sizes clamp cascode_w_um]]
+    set drain_v [expr {$cascode_gate + [dict get $cascode vgs]}]
+    set follower [op $tables $process pmos [dict get $sizes buffer l_um] [expr {$gate_v - $drain_v}] $buffer_current [dict get $sizes buffer w_um]]
+    set pull_up [op $tables $process pmos [dict get $sizes bias l_um] [dict get $pass vgs] $unit [dict get $sizes bias unit_p_um]]
     # The adaptive pull-up follows the sense device, whose gate is the pass
     # gate, so it loads the gate like a conductance to vin.
     set g_adapt [expr {double([dict get $sizes buffer adaptive]) / [dict get $sizes adapt units] * [dict get $sense gm]}]
+    # vin also moves the VDS of the sense device (its drain on the ns diode)
+    # and of the pa sink (its drain on the pa diode under vin), so their
+    # output conductances copy vin into the pull-up current on their own.
+    set pa_sink [op $tables $process nmos [dict get $sizes bias l_um] [expr {$vdd - 0.6}] $sense_current \
+        [expr {[dict get $sizes adapt units] * [dict get $sizes bias unit_n_um]}]]
+    set g_adapt_ds [expr {double([dict get $sizes buffer adaptive]) / [dict get $sizes adapt units] \
+        * ([dict get $sense gds] + [dict get $pa_sink gds])}]
     set g_bias [expr {[dict get $pull_up gds] * $buffer_current / $unit}]
-    set tau_adapt [expr {[dict get $sizes adapt filter_units] * [rppd_unit [dict get $sizes divider w_um] [dict get $sizes divider l_um] $res] \
-        * [dict get $sizes adapt filter_tiles] * [cmim_tile [dict get $sizes comp tile_um] $cap]}]
+    # its filter carries the pull-up's gate and half the filter string's body
+    set adaptive_units [dict get $sizes buffer adaptive]
+    set c_filter [expr {[dict get $sizes adapt filter_tiles] * $tile + [dict get $sizes adapt filter_units] * $unit_body / 2.0}]
+    if {$adaptive_units > 0} {
+        set pull_up_adaptive [op $tables $process pmos [dict get $sizes bias l_um] [dict get $pass vgs] \
+            [expr {max(1e-9, [dict get $currents buffer_adaptive])}] [expr {$adaptive_units * [dict get $sizes bias unit_p_um]}]]
+        set c_filter [expr {$c_filter + [dict get $pull_up_adaptive cgg]}]
+    }
+    set tau_adapt [expr {[dict get $sizes adapt filter_units] * $unit_r * $c_filter}]
 
     # amplifier
     set half [expr {([dict get $sizes amp tail_floor] * $unit + [dict get $currents amplifier_adaptive]) / 2.0}]
@@ -355,29 +443,47 @@ proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} 
     set r_up [expr {[dict get $pcas gm] / [dict get $pcas gds] / $top_gds}]
     set r_down [expr {[dict get $ncas gm] / [dict get $ncas gds] / ($sink_gds + [dict get $input gds])}]
 
-    # capacitance on the amplifier output
-    set tile [cmim_tile [dict get $sizes comp tile_um] $cap]
+    # Capacitance on the amplifier output, by the node its far side sits
+    # on: the p-cascode's gate, the follower's drain and the wind-up diode
+    # (off, its gate on this node) follow vin, while the n-cascode's gate and
+    # the routing over the substrate sit on vss. The
+    # follower's gate-source and gate-body capacitance goes to the pass gate.
     set c_ff [expr {[dict get $sizes ff tiles] * $tile}]
-    set follower_gain [expr {[dict get $follower gm] / ([dict get $follower gm] + [dict get $follower gds] + $g_bias)}]
-    set c_a [expr {[dict get $follower cgd] + (1.0 - $follower_gain) * [dict get $follower cgs] \
-        + [dict get $ncas cgd] + [dict get $pcas cgd] + [number $choices amp wiring]}]
+    set windup [kilda::gmid::lookup_by [dict get $tables $process pmos] [dict get $sizes clamp windup_l_um] 0.3 vgs 0.0]
+    set c_windup [expr {[dict get $windup cgg_w] * [dict get $sizes clamp windup_w_um] * 1e-6}]
+    set c_a [expr {[dict get $pcas cgd] + [dict get $follower cgd] + $c_windup}]
     if {[dict get $sizes ff node] eq "amplifier"} { set c_a [expr {$c_a + $c_ff}] }
+    set c_a_vss [expr {[dict get $ncas cgd] + [number $choices amp wiring]}]
+    set c_buf_in [expr {[dict get $follower cgs] + [dict get $follower cgb]}]
+    set c_rz_body [expr {[dict get $sizes comp rz_units] * $unit_body}]
+    set follower_gain [expr {[dict get $follower gm] / ([dict get $follower gm] + [dict get $follower gds] + $g_bias)}]
+    set c_a_total [expr {$c_a + $c_a_vss + $c_rz_body / 4.0 + (1.0 - $follower_gain) * $c_buf_in}]
 
-    set unit_r [rppd_unit [dict get $sizes divider w_um] [dict get $sizes divider l_um] $res]
+    # input gate on the divider tap: its source and body (the tail) move
+    # with half the tap's swing
+    set c_fb [expr {[dict get $input cgd] + ([dict get $input cgs] + [dict get $input cgb]) / 2.0}]
+
     set r_side [expr {[dict get $sizes divider units] * $unit_r}]
-    return [dict create \
+    set params [dict create \
         gm_pass [dict get $pass gm] gds_pass [dict get $pass gds] \
-        cgs_pass [expr {[dict get $pass cgs] + [dict get $sense cgg]}] cgd_pass [dict get $pass cgd] \
-        g_buf [expr {[dict get $follower gm] + [dict get $follower gds]}] g_bias $g_bias \
-        g_adapt $g_adapt tau_adapt $tau_adapt \
-        gm_ea [dict get $input gm] r_ea $r_up g_a_vss [expr {1.0 / $r_down}] c_a $c_a \
-        r_z [expr {[dict get $sizes comp rz_units] * $unit_r}] \
+        cgs_pass [expr {[dict get $pass cgs] + [dict get $pass cgb] + [dict get $sense cgg]}] cgd_pass [dict get $pass cgd] \
+        g_buf [dict get $follower gm] g_buf_ds [dict get $follower gds] buffer_drain vin g_bias $g_bias \
+        g_adapt $g_adapt g_adapt_ds $g_adapt_ds tau_adapt $tau_adapt c_buf_in $c_buf_in \
+        gm_ea [dict get $input gm] r_ea $r_up g_a_vss [expr {1.0 / $r_down}] c_a $c_a c_a_vss $c_a_vss \
+        r_z [expr {[dict get $sizes comp rz_units] * $unit_r}] c_rz_body $c_rz_body rz_body_return [dict get $sizes comp rz_body] \
         c_c [expr {[dict get $sizes comp cc_tiles] * $tile}] lag_return [dict get $sizes comp return] \
         c_ff $c_ff ff_node [dict get $sizes ff node] \
-        r_top $r_side r_bottom $r_side \
+        r_top $r_side r_bottom $r_side c_fb $c_fb \
         c_out $c_out r_esr [number $choices cout esr] l_esl [number $choices cout esl] \
         r_load [expr {$load > 0 ? $vout / $load : 1e12}] \
-        gate_v $gate_v pass_vgs [dict get $pass vgs] tail [expr {2.0 * $half}]]
+        gate_v $gate_v pass_vgs [dict get $pass vgs] tail [expr {2.0 * $half}] c_a_total $c_a_total \
+        follower_vds [expr {$gate_v - $drain_v}] drain_v $drain_v \
+        cgb_pass [dict get $pass cgb] c_pull_up_adaptive [expr {$adaptive_units > 0 ? [dict get $pull_up_adaptive cgg] : 0.0}]]
+    # a study's change to the network, never written to the sizes file
+    if {[dict exists $sizes study]} {
+        set params [dict merge $params [dict get $sizes study]]
+    }
+    return $params
 }
 
 # only the names the network reads
@@ -397,7 +503,8 @@ proc kilda::sizer::predict {sizes spec choices tables corner load c_out} {
     set ugf [dict get $figures ugf_hz]
     set c_gate [expr {[dict get $params cgs_pass] + [dict get $params cgd_pass]}]
     dict set figures buffer_ratio [expr {([dict get $params g_buf] + [dict get $params g_bias]) / (2.0 * $pi * $c_gate) / $ugf}]
-    dict set figures rz_ratio [expr {1.0 / (2.0 * $pi * [dict get $params r_z] * [dict get $params c_a]) / $ugf}]
+    dict set figures rz_ratio [expr {1.0 / (2.0 * $pi * [dict get $params r_z] * [dict get $params c_a_total]) / $ugf}]
+    dict set figures follower_vds [dict get $params follower_vds]
     dict set figures output_pole_hz [expr {[dict get $params gm_pass] / (2.0 * $pi * $c_out)}]
     dict set figures tail_ua [expr {[dict get $params tail] * 1e6}]
     dict set figures g_buf_ms [expr {[dict get $params g_buf] * 1e3}]
@@ -413,7 +520,7 @@ proc kilda::sizer::undershoot {sizes spec choices tables corner c_out light heav
     set high [network_params $sizes $spec $choices $tables $corner $heavy $c_out]
     set swing [expr {[dict get $high pass_vgs] - [dict get $params pass_vgs]}]
     return [kilda::equations::undershoot step [expr {$heavy - $light}] c_out $c_out \
-        ugf_hz [dict get $figures ugf_hz] c_gate [dict get $params c_a] gate_swing $swing \
+        ugf_hz [dict get $figures ugf_hz] c_gate [dict get $params c_a_total] gate_swing $swing \
         i_slew [dict get $params tail]]
 }
 
@@ -459,6 +566,9 @@ proc kilda::sizer::variant {sizes name} {
         }
         return_vin { dict set sizes comp return vin }
         return_vout { dict set sizes comp return vout }
+        body_vin { dict set sizes comp rz_body vin }
+        body_vss { dict set sizes comp rz_body vss }
+        drain_vss { dict set sizes study buffer_drain vss }
         default {
             if {![regexp {^ff_(gate|amplifier)_([0-9]+)$} $name -> node tiles]} { error "no variant $name" }
             dict set sizes ff node $node
@@ -497,6 +607,7 @@ proc kilda::sizer::point_name {record} {
 # Returns a list of errors, empty when every row and rule is met.
 proc kilda::sizer::judge {records spec} {
     variable least_ratio
+    variable least_follower_vds
     set errors {}
     set quiescent_loads [kilda::spec::at $spec quiescent iload]
     set quiescent_max [kilda::spec::limit $spec quiescent max]
@@ -515,6 +626,11 @@ proc kilda::sizer::judge {records spec} {
             }
         }
         if {[dict get $record c_out] eq ""} { continue }
+        set vds [dict get $record follower_vds]
+        if {![finite $vds]} { error "sizer: follower_vds at $where is '$vds'" }
+        if {$vds < $least_follower_vds} {
+            lappend errors "gate buffer: [format %.2f $vds] V across the follower above its cascode at $where, below $least_follower_vds V"
+        }
         foreach {key block} {buffer_ratio "gate buffer" rz_ratio "compensation R_z C_a"} {
             set ratio [dict get $record $key]
             if {![finite $ratio]} { error "sizer: $key at $where is '$ratio'" }
@@ -593,6 +709,8 @@ proc kilda::sizer::worst_lines {records spec} {
         lassign [worst $records $figure min] value where
         lappend lines [format "  %-13s least pole ratio %.2f at %s" $label $value $where]
     }
+    lassign [worst $records follower_vds min] value where
+    lappend lines [format "  %-13s least |VDS| %.2f V at %s" follower $value $where]
     set iq_records {}
     foreach record $records {
         if {[dict get $record load] in [kilda::spec::at $spec quiescent iload]} { lappend iq_records $record }
@@ -651,6 +769,38 @@ proc kilda::sizer::run {spec_path choices_path tables_dir sizes_path report_path
     set other [expr {[dict get $sizes comp return] eq "vin" ? "vout" : "vin"}]
     set study [evaluate [variant $sizes return_$other] $spec $choices $tables]
     lappend report "" "Study: lag-lead returned to $other" "" [table $study] "" "Worst figures" {*}[worst_lines $study $spec]
+
+    lappend report "" "Study: amplifier output and follower drain referenced to vin, worst over every corner, load and C_out" ""
+    lappend report [format "  %-44s %10s %10s %8s" change psrr10k_dB psrr1m_dB pm_deg]
+    foreach {name label} {
+        design "as sized"
+        body_vss "R_z body on vss"
+        drain_vss "follower drain on vss (no cascode)"
+        {body_vss drain_vss} "both on vss"
+    } {
+        set trial $sizes
+        foreach change $name { set trial [variant $trial $change] }
+        set trial_records [evaluate $trial $spec $choices $tables]
+        lappend report [format "  %-44s %10.2f %10.2f %8.2f" $label [lindex [worst $trial_records psrr10k_db min] 0] \
+            [lindex [worst $trial_records psrr1m_db min] 0] [lindex [worst $trial_records pm_deg min] 0]]
+    }
+    foreach {node femto} {vin 150 vin 300 vin 600 vss 20 vss 50} {
+        set trial $sizes
+        set trial_records {}
+        foreach corner [kilda::spec::corners $spec] {
+            foreach load [kilda::spec::at $spec loop_gain iload] {
+                foreach c_out [kilda::spec::at $spec loop_gain cout] {
+                    set params [network_params $trial $spec $choices $tables $corner $load $c_out]
+                    set key [expr {$node eq "vin" ? "c_a" : "c_a_vss"}]
+                    dict set params $key [expr {[dict get $params $key] + $femto * 1e-15}]
+                    lappend trial_records [dict merge [dict create corner [dict get $corner name] load $load c_out $c_out] \
+                        [kilda::network::figures [network_only $params]]]
+                }
+            }
+        }
+        lappend report [format "  %-44s %10.2f %10.2f %8.2f" "$femto fF more from the amplifier output to $node" \
+            [lindex [worst $trial_records psrr10k_db min] 0] [lindex [worst $trial_records psrr1m_db min] 0] [lindex [worst $trial_records pm_deg min] 0]]
+    }
 
     lappend report "" "Study: Cff node and size, worst over every corner, load and C_out" ""
     lappend report [format "  %-10s %6s %8s %12s %10s" node tiles pF psrr1m_dB pm_deg]

@@ -10,10 +10,11 @@ set out_dir build/layout
 if {[info exists env(KILDA_LAYOUT)]} { set out_dir $env(KILDA_LAYOUT) }
 
 # LEAF AS DRAWN
-set finger_pitch 0.83      ;# one gate and one shared source or drain column
-set leaf_width 1.21
+set finger_pitch 0.88      ;# one gate and one shared source or drain column
+set leaf_width 1.26
 set leaf_w_um 200
-set leaf_l_um 0.45
+set leaf_l_um 0.50
+set column_width [expr {$leaf_width - $finger_pitch}]
 set leaf_x0 -0.62          ;# lower left of the leaf's bounding box
 set leaf_y0 -1.10
 set bands {vin 42 50 vout 52 60 vin 140 148 vout 150 158}
@@ -69,7 +70,7 @@ for {set i 0} {$i < $fingers} {incr i} {
     set k [expr {$i % $group_fingers}]
     if {$k == 0 && $i > 0} {
         lappend ties $x
-        set x [expr {$x + 0.38 + $tie_gap}]
+        set x [expr {$x + $column_width + $tie_gap}]
     }
     if {$k == 0} { set group_x $x }
     box position [um [expr {$group_x + $finger_pitch * $k + $leaf_x0}]] [um $leaf_y0]
@@ -77,11 +78,11 @@ for {set i 0} {$i < $fingers} {incr i} {
     if {$k % 2} { sideways }
     set x [expr {$group_x + $finger_pitch * ($k + 1)}]
 }
-set right [expr {$x + 0.38}]
+set right [expr {$x + $column_width}]
 
 # N-TAP COLUMNS
 foreach tie $ties {
-    set edge [expr {$tie + 0.38}]
+    set edge [expr {$tie + $column_width}]
     paint_rect hvntap [expr {$edge + 0.30}] 0 [expr {$edge + 0.70}] 201.0
     paint_rect hvntapc [expr {$edge + 0.42}] 0.07 [expr {$edge + 0.58}] 200.93
     paint_rect metal1 [expr {$edge + 0.35}] 0.07 [expr {$edge + 0.65}] 201.0

@@ -20,24 +20,24 @@ proc within {value expected tolerance} {
 # SECOND SIMULATION
 # tests/cases/network_check.sp holds the same ideal network, three times over:
 # loop broken at the amplifier input, loop broken with vin driven, loop closed.
-proc ngspice_figures {} {
+proc ngspice_figures {{deck network_check.sp}} {
     global env
     set dir build/tests/network
     file mkdir $dir
-    file copy -force tests/cases/network_check.sp $dir
+    file copy -force tests/cases/$deck $dir
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
     set here [pwd]
     cd $dir
-    set status [catch {exec ngspice -b network_check.sp 2>@1} output]
+    set status [catch {exec ngspice -b $deck 2>@1} output]
     cd $here
-    if {$status} { error "ngspice failed on network_check.sp: $output" }
+    if {$status} { error "ngspice failed on $deck: $output" }
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^figure (\S+) (\S+)$} $line -> name value]} { dict set figures $name $value }
     }
     foreach name {gain_db t10k_db ugf_hz pm_deg k1m psrr10k_db psrr1m_db} {
         if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
-            error "network_check.sp printed no figure $name"
+            error "$deck printed no figure $name"
         }
     }
     return $figures
@@ -65,6 +65,62 @@ test check-ugf_hz {the unity-gain frequency against ngspice within 1 %} -body {
 test check-k1m {the gate's share of the ripple at 1 MHz within 0.01} -body {
     within [dict get $model k1m] [dict get $simulated k1m] 0.01
 } -result 1
+
+# EVERY CAPACITANCE OF THE SCHEMATIC
+# tests/cases/network_full_check.sp adds what the first deck leaves out:
+# capacitance from the amplifier output to vss, the follower's input
+# capacitance between the amplifier output and the gate, the R_z body, the
+# input gate on the divider tap and the filtered adaptive pull-up.
+set full {
+    gm_pass 0.45 gds_pass 2.1e-3 cgs_pass 90e-12 cgd_pass 10e-12
+    g_buf 4e-3 g_bias 30e-6 g_adapt 1e-3 tau_adapt 0.3e-6
+    gm_ea 40e-6 r_ea 100e6 g_a_vss 1e-8 c_a 20e-15 c_a_vss 66e-15
+    c_buf_in 0.25e-12
+    r_z 450e3 c_rz_body 86e-15 rz_body_return vss c_c 40e-12 lag_return vin
+    c_ff 1.8e-12 ff_node gate
+    r_top 125e3 r_bottom 125e3 c_fb 0.3e-12
+    c_out 1e-6 r_esr 0.01 l_esl 0.5e-9 r_load 24
+}
+set full_simulated [ngspice_figures network_full_check.sp]
+set full_model [kilda::network::figures $full]
+
+foreach {figure tolerance} {gain_db 0.1 t10k_db 0.1 pm_deg 0.5 psrr10k_db 0.1 psrr1m_db 0.1} {
+    test full-$figure "$figure of the full network against ngspice within $tolerance" -body {
+        within [dict get $full_model $figure] [dict get $full_simulated $figure] $tolerance
+    } -result 1
+}
+
+test full-ugf_hz {the full network's unity-gain frequency against ngspice within 1 %} -body {
+    within [dict get $full_model ugf_hz] [dict get $full_simulated ugf_hz] [expr {0.01 * [dict get $full_simulated ugf_hz]}]
+} -result 1
+
+test full-k1m {the full network's k at 1 MHz within 0.01} -body {
+    within [dict get $full_model k1m] [dict get $full_simulated k1m] 0.01
+} -result 1
+
+# Each element, left out, moves a figure by more than the window above, so
+# the deck comparison would catch a model that dropped or misplaced it.
+foreach {name change figure least} {
+    c_a_vss {c_a_vss 0} psrr1m_db 1.0
+    c_buf_in {c_buf_in 0} pm_deg 1.0
+    c_rz_body {c_rz_body 0} psrr1m_db 0.3
+    c_fb {c_fb 0} pm_deg 0.5
+    body-to-vin {rz_body_return vin} psrr1m_db 0.3
+} {
+    test full-needs-$name "$change moves $figure by more than $least" -body {
+        set changed [kilda::network::figures [dict replace $full {*}$change]]
+        expr {abs([dict get $changed $figure] - [dict get $full_model $figure]) > $least}
+    } -result 1
+}
+
+test full-cbuf-not-to-vin {the follower's input capacitance counted to vin in place of the gate gives another PM} -body {
+    set to_vin [kilda::network::figures [dict replace $full c_buf_in 0 c_a [expr {20e-15 + 0.25e-12}]]]
+    expr {abs([dict get $to_vin pm_deg] - [dict get $full_simulated pm_deg]) > 0.5}
+} -result 1
+
+test refuse-body-return {an R_z body returned to vout is refused} -body {
+    kilda::network::at [dict replace $full rz_body_return vout] 1e4
+} -returnCodes error -result "network: rz_body_return must be vss or vin, not 'vout'"
 
 # REVIEW CASES
 test review-plateau {loop gain at 10 kHz with the lag-lead to vout is the plateau, near 32 dB} -body {

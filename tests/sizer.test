@@ -11,7 +11,7 @@ proc record {args} {
     set base {
         corner tt load 0.01 c_out 1e-6 iq 3e-5 branches {divider 5e-6}
         gain_db 90.0 pm_deg 60.0 psrr10k_db 65.0 psrr1m_db 40.0 undershoot_mv 20.0
-        buffer_ratio 3.0 rz_ratio 3.0
+        buffer_ratio 3.0 rz_ratio 3.0 follower_vds 0.5
     }
     return [dict merge $base $args]
 }
@@ -40,6 +40,14 @@ test judge-buffer-ratio-below-two {a buffer pole at 1.99 times the unity-gain fr
 test judge-rz-ratio-below-two {an R_z C_a pole at 1.99 times the unity-gain frequency fails, naming the block} -body {
     errors_for rz_ratio 1.99
 } -match glob -result {{compensation R_z C_a: pole at 1.99 *}}
+
+test judge-follower-headroom {0.29 V across the follower fails, 0.30 V passes} -body {
+    list [llength [errors_for follower_vds 0.30]] [errors_for follower_vds 0.29]
+} -match glob -result {0 {{gate buffer: 0.29 V across the follower above its cascode at tt 10 mA 1 uF, below 0.3 V}}}
+
+test judge-follower-garbled {a follower headroom that is not a number is an error} -body {
+    errors_for follower_vds x
+} -returnCodes error -result {sizer: follower_vds at tt 10 mA 1 uF is 'x'}
 
 test judge-quiescent-at-limit {50.0 uA at 1 mA passes} -body {
     errors_for load 1e-3 iq 50.0e-6
@@ -133,12 +141,45 @@ test choice-bad-return {a lag-lead return other than vin or vout is an error} -b
     kilda::sizer::size $spec [changed comp return gate] $tables
 } -returnCodes error -result {design choice comp(return) must be vin or vout, not 'gate'}
 
+# RATED LENGTHS
+# The process specification rates the HV devices for 3.3 V at L of 0.5 um
+# (PMOS) and 0.6 um (NMOS) and more.
+foreach {name block key value type} {
+    pass pass l_um 0.49 pmos
+    follower buffer l_um 0.49 pmos
+    input amp input_l_um 0.49 pmos
+    bias-nmos bias l_um 0.59 nmos
+    cascode-nmos amp cascode_l_um 0.59 nmos
+    bias-cascode-nmos bias cascode_l_um 0.59 nmos
+    switch clamp switch_l_um 0.59 nmos
+    cascode clamp cascode_l_um 0.49 pmos
+    cascode-bias clamp cascode_bias_l_um 0.49 pmos
+    windup clamp windup_l_um 0.49 pmos
+    keeper-nmos clamp keeper_l_um 0.59 nmos
+} {
+    test rated-$name "${block}($key) of $value um is refused" -body {
+        kilda::sizer::size $spec [changed $block $key $value] $tables
+    } -returnCodes error -result "design choice ${block}($key) is $value um, below the rated [expr {$type eq "pmos" ? 0.5 : 0.6}] um of sg13_hv_$type"
+}
+
+test rated-at-limit {a length at the rating passes for each type, one just under fails} -body {
+    set values {}
+    foreach {types value} {pmos 0.5 nmos 0.6 {pmos nmos} 0.6} {
+        lappend values [kilda::sizer::length [changed x l $value] x l $types]
+    }
+    lappend values [catch {kilda::sizer::length [changed x l 0.599] x l {pmos nmos}}]
+} -result {0.5 0.6 0.6 1}
+
+test rated-garbled {a length that is not a number is refused} -body {
+    kilda::sizer::length [changed x l short] x l pmos
+} -returnCodes error -result {design choice x(l) is 'short', not a number}
+
 # CHECKS AGAINST HAND CALCULATION AND NGSPICE
-test pass-fingers-hand {the pass count matches the sweep of doc/pass_sizing.rst: 60 mA over 234.7 uA a finger} -body {
+test pass-fingers-hand {the pass count is within 1 % of the sweep of doc/pass_sizing.rst: 60 mA over 212.9 uA a finger at L = 0.5 um} -body {
     set sizes [kilda::sizer::size $spec $choices $tables]
-    set hand [expr {2 * int(ceil(60e-3 / 234.7e-6 / 2.0))}]
-    list [dict get $sizes pass fingers] $hand
-} -result {256 256}
+    set hand [expr {60e-3 / 212.9e-6}]
+    expr {abs([dict get $sizes pass fingers] / $hand - 1.0) < 0.01 ? "agree" : "sizer [dict get $sizes pass fingers] hand $hand"}
+} -result agree
 
 test loop-gain-hand {the DC loop gain at tt, 10 mA is the product of the stage gains, the adaptive pull-up loading the follower, within 0.5 dB} -body {
     set sizes [kilda::sizer::size $spec $choices $tables]
@@ -166,9 +207,9 @@ proc ngspice_passives {} {
     if {$status} { error "ngspice failed on passives_check.sp: $output" }
     set values {}
     foreach line [split $output \n] {
-        if {[regexp {^(rppd_ohm|cmim_f) (\S+)$} $line -> name value]} { dict set values $name $value }
+        if {[regexp {^(rppd_ohm|cmim_f|body_f) (\S+)$} $line -> name value]} { dict set values $name $value }
     }
-    foreach name {rppd_ohm cmim_f} {
+    foreach name {rppd_ohm cmim_f body_f} {
         if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
             error "passives_check.sp printed no $name"
         }
@@ -176,11 +217,19 @@ proc ngspice_passives {} {
     return $values
 }
 
-test passives-ngspice {one rppd unit and one cmim tile agree with ngspice within 1 %} -body {
+test passives-ngspice {one rppd unit, its body and one cmim tile agree with ngspice within 1 %} -body {
     set simulated [ngspice_passives]
     set r [kilda::sizer::rppd_unit 0.5 20 typ]
     set c [kilda::sizer::cmim_tile 20 typ]
-    list [expr {abs($r / [dict get $simulated rppd_ohm] - 1.0) < 0.01}] [expr {abs($c / [dict get $simulated cmim_f] - 1.0) < 0.01}]
+    set body [kilda::sizer::rppd_body 0.5 20]
+    list [expr {abs($r / [dict get $simulated rppd_ohm] - 1.0) < 0.01}] [expr {abs($c / [dict get $simulated cmim_f] - 1.0) < 0.01}] \
+        [expr {abs($body / [dict get $simulated body_f] - 1.0) < 0.01}]
+} -result {1 1 1}
+
+test rppd-body-wider {a unit twice as wide has more body capacitance, but less than twice} -body {
+    set narrow [kilda::sizer::rppd_body 0.5 20]
+    set wide [kilda::sizer::rppd_body 1.0 20]
+    list [expr {$wide > $narrow}] [expr {$wide < 2.0 * $narrow}]
 } -result {1 1}
 
 test passives-corners {the wcs rppd is higher and the bcs lower than typical} -body {

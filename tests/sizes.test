@@ -7,7 +7,7 @@ set cases tests/cases/sizes
 test load-project-sizes {the project's sizes file reads} -body {
     set sizes [kilda::sizes::load design/ldo.sizes.tcl]
     kilda::sizes::pass_fingers $sizes design/ldo.sizes.tcl
-} -result 256
+} -result 280
 
 test load-missing-file {a missing sizes file is refused} -body {
     kilda::sizes::load $cases/nothing_here.tcl

@@ -32,12 +32,38 @@ proc write_raw {path names rows {points ""}} {
 
 set portmap [kilda::stress::instance_nets [read_case run.sp] xdut ldo {vin vss vout vsense vref ibias}]
 set devices [kilda::stress::devices [read_case cells.spice] ldo xdut $portmap]
-set names {time v(vin) v(vout) v(xdut.gate) v(xdut.nb)}
+set names {time v(vin) v(vout) v(xdut.gate) v(xdut.nb) v(xdut.ncas)}
+
+# Two points, each figure's largest at A or at B and the winner of one figure
+# moving between devices (|VGD|: xsink at A, xcascode at B):
+#   A: vin 3.25, vout 1.25, gate 2.5, nb 0.75, ncas 1.0
+#   B: vin 3.5, vout 0, gate 3.0, nb 0.25, ncas 3.375
+set row_a {3.25 1.25 2.5 0.75 1.0}
+set row_b {3.5 0.0 3.0 0.25 3.375}
+set largest [list \
+    pass_vds {3.5 xdut.xpass.xf1 B} pass_vgb {0.75 xdut.xpass.xf1 A} pass_vgd {3.0 xdut.xpass.xf1 B} pass_vgs {0.75 xdut.xpass.xf1 A} \
+    vds {3.0 xdut.xsink B} vgb {3.5 xdut.xkeeper B} vgd {3.125 xdut.xcascode B} vgs {3.5 xdut.xkeeper B}]
+
+# the maxima with each time replaced by the name of its row
+proc named_maxima {path times} {
+    global devices
+    set best [kilda::stress::maxima [kilda::stress::raw $path] $devices]
+    dict map {figure record} $best {
+        lassign $record value device t
+        list $value $device [dict get $times $t]
+    }
+}
 
 # NETLIST
-test stress-devices {the sub-cell is flattened, vss is ground, continuation lines are joined} -body {
+test stress-devices {the sub-cell is flattened, vss is ground, continuation lines are joined, the fingers are the pass device} -body {
     set devices
-} -result {{xdut.xpass.xf1 vout xdut.gate vin} {xdut.xpass.xf2 vout xdut.gate vin} {xdut.xkeeper xdut.gate vout vin} {xdut.xsink xdut.gate xdut.nb 0}}
+} -result {{xdut.xpass.xf1 vout xdut.gate vin vin pass} {xdut.xpass.xf2 vout xdut.gate vin vin pass} {xdut.xkeeper xdut.gate vout vin vin other} {xdut.xsink xdut.gate xdut.nb 0 0 other} {xdut.xcascode xdut.nb xdut.ncas xdut.gate 0 other}}
+
+test stress-devices-extracted {in a flat extracted netlist the pass device is found by the base names of its nets} -body {
+    lmap device [kilda::stress::devices [read_case cells_extracted.spice] ldo xdut $portmap] {
+        list [lindex $device 0] [lindex $device end]
+    }
+} -result {{xdut.x0 pass} {xdut.x1 pass} {xdut.x2 other} {xdut.x3 other} {xdut.x4 other}}
 
 test stress-no-ldo {a netlist without the subcircuit fails} -body {
     kilda::stress::devices ".subckt other a b\n.ends" ldo xdut {}
@@ -47,25 +73,21 @@ test stress-no-instance {a deck without the instance fails} -body {
     kilda::stress::instance_nets "title\nvin vin 0 3.3\n.end" xdut ldo {vin vss vout vsense vref ibias}
 } -returnCodes error -result {the deck has no instance xdut of ldo}
 
-# MAXIMA: unequal values in both orders. At the first row the largest |VDS|
-# is 2.5 V (xsink) and |VGS| 2.1 V (xkeeper); at the other, 3.6 V (xpass
-# fingers, vout at 0) and 3.6 V (xkeeper, gate on vout).
-test stress-largest-later {the larger |VDS| at the second point is found} -body {
-    write_raw $work/later.raw $names {{0 3.3 1.2 2.5 0.7} {1e-6 3.6 0.0 3.0 0.7}}
-    set best [kilda::stress::maxima [kilda::stress::raw $work/later.raw] $devices]
-    list [dict get $best vds] [dict get $best vgs]
-} -result {{3.6 xdut.xpass.xf1 1e-6} {3.6 xdut.xkeeper 1e-6}}
+# MAXIMA
+test stress-largest-later {each figure's largest is found, B after A} -body {
+    write_raw $work/later.raw $names [list [list 0.0 {*}$row_a] [list 1e-6 {*}$row_b]]
+    named_maxima $work/later.raw {0.0 A 1e-6 B}
+} -result $largest
 
-test stress-largest-earlier {the larger |VDS| at the first point is found} -body {
-    write_raw $work/earlier.raw $names {{0 3.6 0.0 3.0 0.7} {1e-6 3.3 1.2 2.5 0.7}}
-    set best [kilda::stress::maxima [kilda::stress::raw $work/earlier.raw] $devices]
-    list [dict get $best vds] [dict get $best vgs]
-} -result {{3.6 xdut.xpass.xf1 0.0} {3.6 xdut.xkeeper 0.0}}
+test stress-largest-earlier {each figure's largest is found, B before A} -body {
+    write_raw $work/earlier.raw $names [list [list 0.0 {*}$row_b] [list 1e-6 {*}$row_a]]
+    named_maxima $work/earlier.raw {0.0 B 1e-6 A}
+} -result $largest
 
 test stress-sign {|VGS| of a PMOS counts its negative VGS} -body {
-    write_raw $work/pmos.raw $names {{0 3.3 1.2 0.0 0.7}}
-    lrange [dict get [kilda::stress::maxima [kilda::stress::raw $work/pmos.raw] $devices] vgs] 0 1
-} -result {3.3 xdut.xpass.xf1}
+    write_raw $work/pmos.raw $names {{0 3.25 1.25 0.0 0.75 1.0}}
+    lrange [dict get [kilda::stress::maxima [kilda::stress::raw $work/pmos.raw] $devices] pass_vgs] 0 1
+} -result {3.25 xdut.xpass.xf1}
 
 # BAD RAW FILES
 test stress-raw-missing {a missing raw file fails} -body {
@@ -73,91 +95,181 @@ test stress-raw-missing {a missing raw file fails} -body {
 } -returnCodes error -match glob -result {no raw file *}
 
 test stress-raw-short {a raw file cut short fails} -body {
-    write_raw $work/short.raw $names {{0 3.3 1.2 2.5 0.7}} 2
+    write_raw $work/short.raw $names [list [list 0.0 {*}$row_a]] 2
     kilda::stress::raw $work/short.raw
 } -returnCodes error -match glob -result {*is cut short*}
 
 test stress-raw-missing-net {a device net with no vector fails} -body {
-    write_raw $work/nonet.raw {time v(vin) v(vout) v(xdut.gate)} {{0 3.3 1.2 2.5}}
+    write_raw $work/nonet.raw {time v(vin) v(vout) v(xdut.gate) v(xdut.nb)} {{0 3.3 1.2 2.5 0.7}}
     kilda::stress::maxima [kilda::stress::raw $work/nonet.raw] $devices
-} -returnCodes error -match glob -result {the raw file has no voltage of net xdut.nb*}
+} -returnCodes error -match glob -result {the raw file has no voltage of net xdut.ncas*}
 
 test stress-raw-text {a text file in place of a raw file fails} -body {
     kilda::stress::raw $cases/run.sp
 } -returnCodes error -match glob -result {*is not a binary raw file}
 
 # POST STEP
-test stress-post {the post step prints both figures and removes the raw files} -body {
-    file mkdir $work/post
-    file copy -force $cases/run.sp $cases/cells.spice $work/post
-    write_raw $work/post/stress0 $names {{0 3.3 1.2 2.5 0.7}}
-    write_raw $work/post/stress1 $names {{0 3.6 0.0 3.0 0.7}}
-    set lines [kilda::stress::post $work/post]
-    list [lindex $lines 0] [lindex $lines 2] [llength [glob -nocomplain $work/post/stress*]]
-} -result {{vds_max_v = 3.6000} {vgs_max_v = 3.6000} 0}
+proc post_dir {name netlist} {
+    global work cases
+    set dir $work/$name
+    file delete -force $dir
+    file mkdir $dir
+    file copy $cases/run.sp $dir
+    file copy $cases/$netlist $dir/cells.spice
+    return $dir
+}
+
+test stress-post {the post step prints the eight figures over both raw files and removes them} -body {
+    set dir [post_dir post cells.spice]
+    write_raw $dir/stress0 $names [list [list 0.0 {*}$row_a]]
+    write_raw $dir/stress1 $names [list [list 0.0 {*}$row_b]]
+    set lines [kilda::stress::post $dir]
+    list [lsearch -all -inline -regexp $lines {_max_v = }] [lsearch -inline -glob $lines {*|VGS|*pass device, 2 fingers}] [llength [glob -nocomplain $dir/stress*]]
+} -result {{{vds_max_v = 3.0000} {vgs_max_v = 3.5000} {vgd_max_v = 3.1250} {vgb_max_v = 3.5000} {pass_vds_max_v = 3.5000} {pass_vgs_max_v = 0.7500} {pass_vgd_max_v = 3.0000} {pass_vgb_max_v = 0.7500}} {stress: largest |VGS| 0.750 V on xdut.xpass.xf1 at 0.00 us in stress0, pass device, 2 fingers} 0}
 
 test stress-post-no-raw {a post step with no raw file fails} -body {
-    file mkdir $work/post_empty
-    file copy -force $cases/run.sp $cases/cells.spice $work/post_empty
-    kilda::stress::post $work/post_empty
+    kilda::stress::post [post_dir post_empty cells.spice]
 } -returnCodes error -match glob -result {no stress.raw or stressN in *}
 
+test stress-post-no-pass {a netlist without a pass device fails} -body {
+    set dir [post_dir post_no_pass cells_no_pass.spice]
+    write_raw $dir/stress.raw $names [list [list 0.0 {*}$row_a]]
+    kilda::stress::post $dir
+} -returnCodes error -result {subcircuit ldo has no pass device (gate on net gate, drain and source on vin and vout)}
+
+# GATE LENGTH
+test stress-length-rated {PMOS at 0.50 um and NMOS at 0.60 um, in every notation, pass} -body {
+    kilda::stress::gate_lengths [read_case length_rated.spice]
+} -result {}
+
+test stress-length-pmos {a PMOS at 0.49 um fails, named with its L} -body {
+    kilda::stress::gate_lengths [read_case length_pmos_short.spice]
+} -result {{Xfollower in ldo: sg13_hv_pmos with L 0.490 um, under its rated 0.50 um}}
+
+test stress-length-nmos {an NMOS at 0.59 um fails} -body {
+    kilda::stress::gate_lengths [read_case length_nmos_short.spice]
+} -result {{Xclamp_switch in ldo: sg13_hv_nmos with L 0.590 um, under its rated 0.60 um}}
+
+test stress-length-metres {a length in metres, 4.9e-07, is read} -body {
+    kilda::stress::gate_lengths [read_case length_metres_short.spice]
+} -result {{Xfollower in ldo: sg13_hv_pmos with L 0.490 um, under its rated 0.50 um}}
+
+test stress-length-fingers {short fingers of one cell make one line with their count} -body {
+    kilda::stress::gate_lengths [read_case length_fingers.spice]
+} -result {{XM1, XM2, ... XM8 (8 devices) in ldo_pass: sg13_hv_pmos with L 0.450 um, under its rated 0.50 um}}
+
+test stress-length-no-l {a device with no l= fails} -body {
+    kilda::stress::gate_lengths [read_case length_no_l.spice]
+} -result {{Xfollower in ldo: sg13_hv_pmos with no l=}}
+
+test stress-length-garbled {a length that is not a number fails} -body {
+    kilda::stress::gate_lengths [read_case length_garbled.spice]
+} -result {{Xfollower in ldo: sg13_hv_pmos with l=0.5x is not a length}}
+
+test stress-length-unparsed {a line naming an hv model that is not a subcircuit instance fails} -body {
+    kilda::stress::gate_lengths [read_case length_unparsed.spice]
+} -match glob -result {{unparsed line naming sg13_hv_pmos: M1 *}}
+
+test stress-length-none {a netlist with no hv device fails} -body {
+    kilda::stress::gate_lengths ".subckt ldo a b\nR1 a b 1k\n.ends ldo"
+} -result {{no hv MOS device}}
+
 # THE CHECK
-proc check_dir {name logs} {
+# run folders POINT with post log LOG and the netlist NETLIST ("" for none)
+proc check_dir {name logs {netlist length_rated.spice}} {
     global work cases
     set dir $work/$name
     file delete -force $dir
     foreach {point log} $logs {
         file mkdir $dir/spec/loadstep/$point
         file copy $cases/$log $dir/spec/loadstep/$point/post.log
+        if {$netlist ne ""} { file copy $cases/$netlist $dir/spec/loadstep/$point/cells.spice }
     }
     return $dir
 }
 
-test stress-check-just-over {3.301 V fails against 3.3 V} -body {
-    set result [kilda::stress::check [check_dir over {tt_cout_1u post_just_over.txt}] loadstep ""]
-    list [llength [dict get $result ok]] [llength [dict get $result fail]]
-} -result {0 1}
+proc counts {result} {
+    lmap kind {ok open fail} { llength [dict get $result $kind] }
+}
 
-test stress-check-at-rating {3.300 V is within 3.3 V} -body {
+test stress-check-at-rating {every figure at 3.30 V is within 3.3 V} -body {
     set result [kilda::stress::check [check_dir at {tt_cout_1u post_at_rating.txt}] loadstep ""]
-    list [llength [dict get $result ok]] [llength [dict get $result fail]]
-} -result {1 0}
+    list [counts $result] [dict get $result ok]
+} -result {{3 0 0} {{stress:loadstep:tt_cout_1u: |VDS| 3.300 V, |VGS| 3.300 V, |VGD| 3.300 V, |VGB| 3.300 V, rating 3.30 V} {stress:loadstep:tt_cout_1u:pass: pass device |VDS| 3.300 V, |VGS| 3.300 V, |VGD| 3.300 V, |VGB| 3.300 V, rating 3.30 V} {stress:loadstep:tt_cout_1u: gate length of every hv MOS device at or above its rating}}}
+
+# each figure at 3.31 V in turn, the others at 3.30 V
+foreach figure {vds vgs vgd vgb pass_vds pass_vgs pass_vgd pass_vgb} {
+    set key stress:loadstep:tt_cout_1u[expr {[string match pass_* $figure] ? ":pass" : ""}]
+    test stress-check-over-$figure "${figure}_max_v at 3.31 V fails under $key" -body {
+        set dir [check_dir over_$figure {tt_cout_1u post_at_rating.txt}]
+        set log $dir/spec/loadstep/tt_cout_1u/post.log
+        set text [kilda::stress::read_file $log]
+        regsub -line "^${figure}_max_v = 3.3000\$" $text "${figure}_max_v = 3.3100" text
+        set channel [open $log w]
+        puts -nonewline $channel $text
+        close $channel
+        set result [kilda::stress::check $dir loadstep ""]
+        list [counts $result] [string match "$key: *over the rating" [lindex [dict get $result fail] 0]]
+    } -result {{2 0 1} 1}
+}
 
 test stress-check-listed {a point over the rating and listed in pending is open} -body {
-    set result [kilda::stress::check [check_dir listed {ff_cold_cout_1u post_just_over.txt}] loadstep \
-        "stress:loadstep:ff_cold_cout_1u   over at 3.6 V"]
-    list [llength [dict get $result open]] [llength [dict get $result fail]]
-} -result {1 0}
+    set dir [check_dir listed {ff_cold_cout_1u post_at_rating.txt}]
+    set text [string map {"vgd_max_v = 3.3000" "vgd_max_v = 3.6000"} [kilda::stress::read_file $cases/post_at_rating.txt]]
+    set channel [open $dir/spec/loadstep/ff_cold_cout_1u/post.log w]
+    puts -nonewline $channel $text
+    close $channel
+    counts [kilda::stress::check $dir loadstep "stress:loadstep:ff_cold_cout_1u   over at 3.6 V\nstress:loadstep:ff_cold_cout_1u:pass   over at 3.6 V"]
+} -result {1 2 0}
+
+test stress-check-pass-key {a row without :pass does not cover the pass device} -body {
+    set dir [check_dir pass_key {ff_cold_cout_1u post_at_rating.txt}]
+    set text [string map {"pass_vds_max_v = 3.3000" "pass_vds_max_v = 3.6000"} [kilda::stress::read_file $cases/post_at_rating.txt]]
+    set channel [open $dir/spec/loadstep/ff_cold_cout_1u/post.log w]
+    puts -nonewline $channel $text
+    close $channel
+    dict get [kilda::stress::check $dir loadstep "stress:loadstep:ff_cold_cout_1u   over"] fail
+} -match glob -result {{*:ff_cold_cout_1u: |VDS|*remove the row} {*:ff_cold_cout_1u:pass: pass device |VDS| 3.600 V*over the rating}}
 
 test stress-check-other-rows {stress: rows of other benches and notes are not runs} -body {
-    set result [kilda::stress::check [check_dir notes {tt_cout_1u post_at_rating.txt}] loadstep \
+    counts [kilda::stress::check [check_dir notes {tt_cout_1u post_at_rating.txt}] loadstep \
         "stress:gate_length   a note\nstress:startup:ff_cold_cout_1u   another bench"]
-    list [llength [dict get $result ok]] [llength [dict get $result fail]]
-} -result {1 0}
+} -result {3 0 0}
 
 test stress-check-listed-missing {a listed run of a checked bench that does not exist fails} -body {
     dict get [kilda::stress::check [check_dir gone {tt_cout_1u post_at_rating.txt}] loadstep \
-        "stress:loadstep:ff_cold_cout_1u   was over"] fail
-} -match glob -result {*listed in pending, but no such run*}
+        "stress:loadstep:ff_cold_cout_1u:pass   was over"] fail
+} -result {{stress:loadstep:ff_cold_cout_1u:pass: listed in pending, but no such run}}
 
 test stress-check-listed-within {a listed point within the rating fails} -body {
-    set result [kilda::stress::check [check_dir stale {tt_cout_1u post_at_rating.txt}] loadstep \
-        "stress:loadstep:tt_cout_1u   was over"]
-    dict get $result fail
-} -match glob -result {*within the rating: remove the row*}
+    dict get [kilda::stress::check [check_dir stale {tt_cout_1u post_at_rating.txt}] loadstep \
+        "stress:loadstep:tt_cout_1u:pass   was over"] fail
+} -match glob -result {{stress:loadstep:tt_cout_1u:pass: *within the rating: remove the row}}
 
 test stress-check-garbled {a garbled figure fails} -body {
     kilda::stress::check [check_dir garbled {tt_cout_1u post_garbled.txt}] loadstep ""
-} -returnCodes error -match glob -result {*garbled line*}
+} -returnCodes error -match glob -result {*garbled line 'vds_max_v = 3.3o00'}
+
+test stress-check-nan {a figure of nan fails} -body {
+    kilda::stress::check [check_dir nan {tt_cout_1u post_nan.txt}] loadstep ""
+} -returnCodes error -match glob -result {*garbled line 'pass_vgd_max_v = nan'}
+
+test stress-check-twice {a figure printed twice fails} -body {
+    kilda::stress::check [check_dir twice {tt_cout_1u post_twice.txt}] loadstep ""
+} -returnCodes error -match glob -result {*vgs_max_v printed twice}
 
 test stress-check-no-figure {a run without a figure fails} -body {
-    dict get [kilda::stress::check [check_dir nofigure {tt_cout_1u post_no_vds.txt}] loadstep ""] fail
-} -match glob -result {*no vds_max_v or vgs_max_v*}
+    dict get [kilda::stress::check [check_dir nofigure {tt_cout_1u post_no_vgb.txt}] loadstep ""] fail
+} -result {{stress:loadstep:tt_cout_1u: no vgb_max_v in build/tests/stress/nofigure/spec/loadstep/tt_cout_1u/post.log}}
+
+test stress-check-two-figures {a post log with only |VDS| and |VGS| fails for both groups} -body {
+    counts [kilda::stress::check [check_dir two {tt_cout_1u post_two_figures.txt}] loadstep ""]
+} -result {1 0 2}
 
 test stress-check-no-post {a run folder without a post log fails} -body {
     set dir [check_dir nopost {tt_cout_1u post_at_rating.txt}]
     file mkdir $dir/spec/loadstep/ss_hot_cout_1u
+    file copy $cases/length_rated.spice $dir/spec/loadstep/ss_hot_cout_1u/cells.spice
     dict get [kilda::stress::check $dir loadstep ""] fail
 } -match glob -result {*ss_hot_cout_1u: no post.log*}
 
@@ -168,5 +280,23 @@ test stress-check-no-runs {a bench with no runs fails} -body {
 test stress-check-bad-rating {a rating that is not a number fails} -body {
     kilda::stress::check [check_dir at2 {tt_cout_1u post_at_rating.txt}] loadstep "" 3.3V
 } -returnCodes error -result {rating '3.3V' is not a positive number}
+
+# gate length in the check
+test stress-check-length-short {a short device fails once for the runs of one netlist, whatever pending lists} -body {
+    set dir [check_dir short {tt_cout_1u post_at_rating.txt ss_hot_cout_1u post_at_rating.txt} length_pmos_short.spice]
+    dict get [kilda::stress::check $dir loadstep "stress:loadstep:ss_hot_cout_1u   over\nstress:gate_length   note"] fail
+} -match glob -result {{stress:loadstep:ss_hot_cout_1u: * remove the row} {stress:loadstep:ss_hot_cout_1u and 1 more runs of the same cells.spice: gate length: Xfollower in ldo: sg13_hv_pmos with L 0.490 um, under its rated 0.50 um}}
+
+test stress-check-length-nmos {an NMOS at 0.59 um fails the check} -body {
+    dict get [kilda::stress::check [check_dir short_nmos {tt_cout_1u post_at_rating.txt} length_nmos_short.spice] loadstep ""] fail
+} -match glob -result {{*gate length: Xclamp_switch in ldo: sg13_hv_nmos with L 0.590 um*}}
+
+test stress-check-no-netlist {a run folder without cells.spice fails} -body {
+    dict get [kilda::stress::check [check_dir nonetlist {tt_cout_1u post_at_rating.txt} ""] loadstep ""] fail
+} -result {{stress:loadstep:tt_cout_1u: no cells.spice, so the gate lengths of the run are not known}}
+
+test stress-check-length-garbled {an unreadable length fails the check} -body {
+    dict get [kilda::stress::check [check_dir length_garbled {tt_cout_1u post_at_rating.txt} length_garbled.spice] loadstep ""] fail
+} -match glob -result {{*gate length: Xfollower in ldo: sg13_hv_pmos with l=0.5x is not a length}}
 
 cleanupTests

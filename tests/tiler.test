@@ -40,7 +40,7 @@ foreach {name file message} {
     fingers-fraction fraction.tcl "must be a whole number, not '2.5'"
     fingers-word word.tcl "must be a whole number, not 'many'"
     garbled garbled.tcl "could not be read"
-    other-length other_length.tcl "but the leaf is drawn at W=200 L=0.45"
+    other-length other_length.tcl "but the leaf is drawn at W=200 L=0.50"
 } {
     test tiler-$name "the tiler refuses $file" -body {
         lassign [refusal [tile $cases/$file $name]] code line
@@ -61,6 +61,11 @@ test tiler-two-groups {33 fingers need a second group with an n-tap column} -bod
     lassign [tile $cases/two_groups.tcl two_groups] code output
     list $code [uses $out/two_groups/ldo_pass.mag] [regexp {33 fingers in 2 groups} $output]
 } -result {0 33 1}
+
+test tiler-nine-groups {282 fingers tile into nine groups at a pitch of 0.88 um} -body {
+    lassign [tile $cases/nine_groups.tcl nine_groups] code output
+    list $code [uses $out/nine_groups/ldo_pass.mag] [regexp {282 fingers in 9 groups, 259.58 um wide} $output]
+} -result {0 282 1}
 
 test tiler-ports {every port is labelled in the top cell} -body {
     set channel [open $out/four/ldo_pass.mag r]

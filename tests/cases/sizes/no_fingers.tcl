@@ -1,2 +1,2 @@
 set pass(w_um) 200
-set pass(l_um) 0.45
+set pass(l_um) 0.5

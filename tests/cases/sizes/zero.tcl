@@ -1,3 +1,3 @@
 set pass(fingers) 0
 set pass(w_um) 200
-set pass(l_um) 0.45
+set pass(l_um) 0.5

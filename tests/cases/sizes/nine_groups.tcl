@@ -1,0 +1,3 @@
+set pass(fingers) 282
+set pass(w_um) 200
+set pass(l_um) 0.5

@@ -1,0 +1,4 @@
+.subckt ldo vin vss vout vsense vref ibias
+Xfollower follower_drain amp_out gate gate sg13_hv_pmos w=10u l=0.49u ng=1
+Xclamp_switch follower_drain ncas vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+.ends ldo

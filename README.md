@@ -12,32 +12,39 @@ edited here. What is not built or not met yet is listed in `signoff/pending`.
 ## Status
 
 The pass device is drawn and signed off for DRC, LVS and extraction:
-`ldo_pass`, 256 fingers of sg13_hv_pmos (W = 200 um, L = 0.45 um), one
-hand-drawn finger (`layout/leaf/pass_finger.mag`) tiled by
-`layout/pass_array.tcl` from the finger count in `design/ldo.sizes.tcl`. The
-sizer sizes the rest of the LDO, and `bin/kilda netlist` types its schematic
-`cells/ldo.spice` from the sizes. Six benches (loop, psrr, dc, loadstep,
-linestep, startup) judge that schematic at the three corners in `signoff run`,
-and every binding row of the specification is met on the schematic. The LDO's
-layout and the bandgap are not built yet, so the LDO is not signed off. The
-pass device is described in `doc/pass_sizing.rst`, the sizer in
-`doc/sizer.rst`, and the review findings of the plan are tracked in
+`ldo_pass`, 280 fingers of sg13_hv_pmos (W = 200 um, L = 0.5 um, the
+shortest length the process specification rates for 3.3 V), one hand-drawn
+finger (`layout/leaf/pass_finger.mag`) tiled by `layout/pass_array.tcl` from
+the finger count in `design/ldo.sizes.tcl`. The sizer sizes the rest of the
+LDO, with no PMOS shorter than 0.5 um and no NMOS shorter than 0.6 um, and
+`bin/kilda netlist` types its schematic `cells/ldo.spice` from the sizes. Six
+benches (loop, psrr, dc, loadstep, linestep, startup) judge that schematic at
+the three corners in `signoff run`, and every binding row of the
+specification is met on the schematic. On the schematic the worst phase
+margin is 48.5 degrees (ss_hot, 1 mA, 4.7 uF) and the worst rejection at
+1 MHz is 49.3 dB (ss_hot, 10 mA, 1 uF), from `make sweep` of issue 11
+(`doc/sweep_schematic.txt`). The LDO's layout and the bandgap are not built
+yet, so the LDO is not signed off. The pass device is described in
+`doc/pass_sizing.rst`, the sizer in `doc/sizer.rst`, the choice to reference
+the amplifier output and the follower's drain to vin in
+`doc/reference_vin.rst`, and the review findings of the plan are tracked in
 `doc/design_review.rst`.
 
 ## gm/ID tables
 
 `bin/kilda gmid` (kilda/gmid.tcl) writes one ngspice control script per
 corner, which reads `cornerMOShv.lib` once and sweeps sg13_hv_pmos and
-sg13_hv_nmos (W = 10 um) over eight lengths from the kit minimum to 4 um,
+sg13_hv_nmos (W = 10 um) over eight lengths from the kit minimum to 4 um
+(among them the rated 0.5 um for PMOS and 0.6 um for NMOS),
 |VGS| from 0 to 3.3 V in 50 mV steps and |VDS| of 0.3, 1.2 and 2.4 V, with VSB
 = 0. The corners are tt at 25 C, ss at 85 C and ff at −40 C. Each row holds
 gm/ID, ID/W, gm/gds, Cgg/W, Cgs/W and Cgd/W at its VGS, with the overlap
 capacitances (PSP's cgsol and cgdol) added to the gate capacitances.
 
 The six tables are in `tests/cases/gmid/`, 1,608 rows each and 673 kB in all.
-`make gmid` took 35 s for the three corners in series, one ngspice process at
-a time (timed with `time make gmid` on this machine after the change to three
-VDS values; the rebuilt tables were byte-equal to the committed ones).
+`make gmid` took 17 s for the three corners in series, one ngspice process at
+a time (timed with `time make gmid-update` on this machine in issue 11, when
+the PMOS length of 0.45 um gave way to 0.50 um).
 `kilda::gmid::lookup` interpolates a table at an L, a VDS and a gm/ID, and
 `tests/gmid.test` checks one point of every column against a separate ngspice
 operating point at half the table's width, and Cgg against an AC run.
@@ -52,12 +59,14 @@ block and the predicted figures at every corner, load and C_out. Its report,
 quiescent current branch by branch, the study of the lag-lead's return and of
 Cff, and the two planted compensation faults. `make` rebuilds both into
 `build/design/`, and signoff's rebuilt check holds them to the committed files.
-The sizer stops with an error naming the block or row when a pole is below
-twice the unity-gain frequency, when the quiescent current is above the
-specification's 50 uA, or when a predicted loop gain, phase margin or PSRR
-misses its row. One run took 24 s on one core (`bin/kilda size` timed with
-`/usr/bin/time` on commit 08c4413). The design and its
-figures are described in `doc/sizer.rst` and `doc/lag_return.rst`.
+The sizer stops with an error naming the block or row when a length choice
+is below the process specification's rating, when a pole is below twice the
+unity-gain frequency, when the follower has less than 0.3 V across it, when
+the quiescent current is above the specification's 50 uA, or when a predicted
+loop gain, phase margin or PSRR misses its row. One run took 73 s on one core
+(`bin/kilda size` timed with `/usr/bin/time` in issue 11; the report's
+studies take most of it). The design and its figures are described in
+`doc/sizer.rst`, `doc/lag_return.rst` and `doc/reference_vin.rst`.
 
 ## Schematic and benches
 
@@ -81,14 +90,17 @@ C_out has 10 mOhm ESR and 0.5 nH ESL, and the load is a resistor of
 | `linestep.sp` | vin steps of 0.3 V in 1 us inside 3.0 V to 3.6 V, 60 us | `line_mv` |
 | `startup.sp` | vin ramp from 0 V in 10 us, nine orders of vin, ibias and vref | `startup_us`, `startup_overshoot_mv` |
 
-The three transient benches also print `vds_max_v` and `vgs_max_v`, the
-largest |VDS| and |VGS| of the hv devices over the run, from their post step
-`bin/kilda stress`. After sign-off, `make check` runs our own checks on the
-signoff run: `bin/kilda stress-check` holds those figures to the process
-specification's 3.3 V, `bin/kilda undershoot` compares the sizer's undershoot
+The three transient benches also print the largest |VDS|, |VGS|, |VGD| and
+|VGB| over the run from their post step `bin/kilda stress`, once for the pass
+device (`pass_vds_max_v` and so on) and once for every other hv device
+(`vds_max_v` and so on). After sign-off, `make check` runs our own checks on
+the signoff run: `bin/kilda stress-check` holds those figures to the process
+specification's 3.3 V and every hv device to the gate length that the rating
+assumes (0.5 um PMOS, 0.6 um NMOS), `bin/kilda undershoot` compares the sizer's undershoot
 prediction with the loadstep bench and fails on a ratio beyond 2, and `make
 compare` (below) does the same for the loop figures. Each fails unless its
-miss is listed in `signoff/pending`. The benches, their
+miss is listed in `signoff/pending`, except a short gate, which no row
+covers. The benches, their
 results, the design changes they forced and the stress findings are in
 `doc/transient.rst`.
 
@@ -97,6 +109,12 @@ gmin and source stepping do not converge on this netlist without it. The
 point it reaches at tt, −40 C and 1 mA is within 0.02 uA and 0.02 mV of a
 `dc temp` continuation from 25 C (`nodeset-equals-continuation` in
 `tests/ldo_netlist.test`).
+ngspice only warns when a `.nodeset` names a net that the circuit does not
+have (`Warning : Nodeset on non-existent node - xdut.gate, ignored`) and then
+runs the operating point without it. Every bench therefore has `bin/kilda
+nodeset-guard` as its post step (the transient benches' `bin/kilda stress`
+runs it first), which exits 1 when the run's `run.log` holds that warning, and
+signoff then keeps no figure of the run.
 `tests/cases/tian_check.sp` checks the Tian computation on an ideal two-pole
 loop against the same loop broken with a 1 GH inductor and a 1 GF capacitor
 (`tian-against-lc` in `tests/ldo_netlist.test`).
@@ -104,8 +122,9 @@ loop against the same loop broken with a 1 GH inductor and a 1 GF capacitor
 `make sweep` runs every bench at every load and C_out at the three corners,
 and `make review` the runs that `doc/design_review.rst` names. Both keep a
 run only when `bin/kilda points` finds every point asked for printed with
-numbers. `doc/sweep_schematic.txt` holds the points of one `make sweep` on the
-commit that adds it.
+numbers. `doc/sweep_schematic.txt` holds the points of one `make -j3 sweep`
+of issue 11. One such run took 5 min 47 s on eight cores (timed with `time`
+on the sizing one step before the committed one).
 
 ## Predictions against the benches
 
@@ -115,19 +134,19 @@ and rejection at 1 MHz (±3 dB) against the signoff run's `spec/values.csv`
 at every corner, load and C_out; each tolerance catches a factor of 2. It
 prints the table, the worst phase margin and rejection of the benches and of
 the predictions, and fails on a miss that `signoff/pending` does not list.
-The last table is `doc/compare_table.txt`, from the signoff run of a
-clean-clone `.ci/run` of commit c00e302 (the design has not changed since).
-In short:
+The last table is `doc/compare_table.txt`, from the signoff run named on its
+first line. In short:
 
-| figure | points | largest difference, bench against prediction | misses (listed) |
+| figure | points | largest difference, bench against prediction | misses |
 |---|---|---|---|
-| loop gain | 18 | +2.5 dB (ss_hot, 1 mA) | 0 |
-| unity-gain frequency | 18 | ratio 1.11 (ff_cold, 50 mA, 1 uF) | 0 |
-| phase margin | 18 | −32.4 degrees (ff_cold, 50 mA, 1 uF) | 3, all 50 mA with 1 uF |
-| rejection at 1 MHz | 18 | −18.3 dB (ss_hot, 50 mA, 1 uF) | 16 |
+| loop gain | 18 | +2.4 dB (ss_hot, 1 mA, 1 uF) | 0 |
+| unity-gain frequency | 18 | ratio 1.12 (ff_cold, 50 mA, 1 uF) | 0 |
+| phase margin | 18 | −2.2 degrees (ss_hot, 50 mA, 1 uF) | 0 |
+| rejection at 1 MHz | 18 | +1.5 dB (ss_hot, 50 mA, 4.7 uF) | 0 |
 
-`doc/compare.rst` has the details and the planted fault that doubles the
-predicted unity-gain frequency.
+Before issue 11 the network model left out five capacitances of the
+schematic, and 19 of the 72 points missed. `doc/compare.rst` has the details
+and the planted fault that doubles the predicted unity-gain frequency.
 
 ## Tools
 
@@ -153,8 +172,9 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot compare
     make test     the tcltest files under tests/, ending with "N passed, N failed"
     make cells    refresh the committed schematics cells/ldo_pass.spice and cells/ldo.spice
-    make sweep    every bench at every load and C_out at the three corners, on the schematic
+    make sweep    every bench at every load and C_out at the three corners, on the schematic (make -j3 sweep runs the corners side by side)
     make review   the design review's loop, psrr and dc runs (doc/design_review.rst)
+    make reference-study  the psrr bench with the R_z body and the follower's drain on vss (doc/reference_vin.rst)
     make stress-check  hold the transient benches' device stress to the rating (after signoff)
     make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
     make compare  the sizer's loop predictions against the signoff run (after signoff)
