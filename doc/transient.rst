@@ -321,7 +321,8 @@ is an upper bound, not an estimate. Issue 11 did not change the formula.
 Run times
 ---------
 
-One point of each bench on the schematic, one ngspice process with
+One point of each bench on the schematic of issue 7 (the sizing before the
+rated lengths), one ngspice process with
 ``set num_threads=1``, timed with ``/usr/bin/time`` around ``signoff sim`` on
 an 8-core machine with four points running side by side:
 

@@ -197,15 +197,21 @@ Each figure below comes from a clean clone run with
 | 2b2ce89 | ldo_pass; loop, psrr and dc benches on the schematic | 114 s | 108 s | 103 s | 388 s | 459 s |
 | c00e302 | as above, plus loadstep, linestep and startup | 66 s | 94 s | 88 s | 766 s | 863 s |
 | 08c4413 | as above, plus the ugf_double fault and make compare | 70 s | 101 s | 96 s | 674 s | 810 s |
+| ecb823e | as above, issue 11: 280 pass fingers at L = 0.5 um, nodeset guard on every bench, loadstep at reltol 1e-4 | 72 s | 121 s | 116 s | 853 s | 1150 s |
 
 On c00e302 the transient rows add about 380 s to the spec group, most of it
-the 12 start-up points of nine runs each. The first figures, on commit
+the 12 start-up points of nine runs each. On ecb823e the spec group took
+179 s more than on 08c4413; the whole `.ci/run` (1150 s, with 351 unit tests)
+stays well inside 60 minutes. The first figures, on commit
 acab510 with the pass device alone and all eight cores, were 40 s (drc),
 138 s (lvs), 133 s (pex) and 142 s for the whole run.
 
 `make pass-tran` times one 30 us transient (`doc/pass/tran_extracted.sp`) of
-the extracted pass array, 256 devices with `set num_threads=1`, on the same
-commit. It took 10.4 s, which is 1.35 ms per device per simulated microsecond,
-close to the 1.2 ms that the plan assumed. At that rate a 100 us transient of
-the full LDO (about 300 devices) would take about 40 s on one core. That is an
-extrapolation from this run, not a measurement of the LDO.
+the extracted pass array with `set num_threads=1`. With 256 fingers at
+L = 0.45 um (commit acab510) it took 10.4 s, which is 1.35 ms per device per
+simulated microsecond, close to the 1.2 ms that the plan assumed. With 280
+fingers at L = 0.5 um (issue 11, on the 8-core machine) it took 7.0 s,
+0.84 ms per device per simulated microsecond. At the higher rate a 100 us
+transient of the full LDO (about 480 devices, 280 of them pass fingers) would
+take about 65 s on one core. That is an extrapolation from these runs, not a measurement of the
+LDO.
