@@ -132,7 +132,7 @@ gain, because in the model the drain moves to vss with the follower's bias
 unchanged, while the schematic without the cascode also has the follower's
 full VDS and a different Cgd. The row with both on vss is close to the design
 before this change, whose worst rejection on the schematic was 63.3 dB at
-10 kHz and 36.0 dB at 1 MHz (``signoff run`` of commit 08c4413).
+10 kHz and 36.0 dB at 1 MHz (``signoff run`` of commit c00e302).
 
 Over every corner, load and C_out, ``make sweep`` gives a worst rejection of
 74.47 dB at 10 kHz (ss_hot, 1 mA, 1 uF) and 49.31 dB at 1 MHz (ss_hot, 10 mA,

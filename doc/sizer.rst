@@ -76,7 +76,8 @@ vin off the follower when the follower is off at start-up. It also stops the
 pass gate near 2.7 V while vout charges, and the amplifier output then winds
 down by up to 1.9 V. The wind-up diode holds that to about 1 V, which halves
 the start-up overshoot at 4.7 uF, and is reverse biased or below its threshold
-in regulation (vout unchanged within 0.1 mV on the loadstep bench).
+in regulation (vout unchanged within 0.1 mV on the loadstep bench, runs by
+hand in ``doc/transient.rst``).
 
 Sizing rules
 ------------

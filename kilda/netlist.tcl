@@ -105,8 +105,8 @@ proc kilda::netlist::ldo {sizes sizes_path} {
 
     # gate buffer with its pull-ups. The switch under the follower is the
     # start-up clamp. The follower's cascode, its gate a stack of diodes
-    # below vin, and the keeper's gate bias keep every gate and drain under
-    # the rating while vout is held at 0 V.
+    # below vin, and the keeper's gate bias keep the follower and the keeper
+    # under the rating while vout is held at 0 V.
     lappend lines "* GATE BUFFER AND START-UP CLAMP"
     lappend lines [wide follower pmos follower_drain amp_out gate gate [get $sizes buffer w_um] [get $sizes buffer l_um]]
     lappend lines [wide follower_cascode pmos cascode_drain cascode_gate follower_drain follower_drain [get $sizes clamp cascode_w_um] [get $sizes clamp cascode_l_um]]

@@ -446,8 +446,8 @@ proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} 
     # Capacitance on the amplifier output, by the node its far side sits
     # on: the p-cascode's gate, the follower's drain and the wind-up diode
     # (off, its gate on this node) follow vin, while the n-cascode's gate and
-    # the routing over the substrate sit on vss. The
-    # follower's gate-source and gate-body capacitance goes to the pass gate.
+    # the routing over the substrate sit on vss. The follower's gate-source
+    # and gate-body capacitance goes to the pass gate.
     set c_ff [expr {[dict get $sizes ff tiles] * $tile}]
     set windup [kilda::gmid::lookup_by [dict get $tables $process pmos] [dict get $sizes clamp windup_l_um] 0.3 vgs 0.0]
     set c_windup [expr {[dict get $windup cgg_w] * [dict get $sizes clamp windup_w_um] * 1e-6}]
