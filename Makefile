@@ -11,12 +11,12 @@ SIZES = design/ldo.sizes.tcl
 GMID_TABLES = $(foreach device,sg13_hv_pmos sg13_hv_nmos,$(foreach corner,tt ss ff,$(device).$(corner).tsv))
 SWEEP_CORNERS = tt ss_hot ff_cold
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture clean
+.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture retarget clean
 
 # MAIN JOB
 all: views
 
-views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice
+views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice
 
 # gm/ID tables, one ngspice run per corner, held to the committed ones by rebuilt
 gmid: $(addprefix build/gmid/tables/,$(GMID_TABLES))
@@ -29,7 +29,7 @@ gmid-update: gmid
 
 # sizes and the sizer's report from the specification, the choices and the
 # committed tables, held to the committed ones by rebuilt
-SIZER = bin/kilda kilda/sizer.tcl kilda/network.tcl kilda/equations.tcl kilda/spec.tcl kilda/gmid.tcl kilda/sizes.tcl
+SIZER = bin/kilda kilda/sizer.tcl kilda/network.tcl kilda/equations.tcl kilda/spec.tcl kilda/gmid.tcl kilda/sizes.tcl kilda/netlist.tcl
 build/design/ldo.sizes.tcl: $(SIZER) design/ldo.choices.tcl signoff/ldo.limits.toml $(addprefix tests/cases/gmid/,$(GMID_TABLES))
 	@mkdir -p build/design
 	bin/kilda size $@ build/design/sizer_report.txt > build/design/size.out || { cat build/design/size.out; exit 1; }
@@ -50,10 +50,14 @@ build/cells/ldo_pass.spice: cells/ldo_pass.tcl $(SIZES) kilda/sizes.tcl
 build/cells/ldo.spice: bin/kilda kilda/netlist.tcl kilda/sizes.tcl $(SIZES)
 	bin/kilda netlist $(SIZES) $@
 
+build/cells/ldo_params.spice: bin/kilda kilda/params.tcl kilda/sizes.tcl $(SIZES)
+	bin/kilda params $(SIZES) $@
+
 # committed schematics, held to the built ones by signoff's rebuilt check
-cells: build/cells/ldo_pass.spice build/cells/ldo.spice
+cells: build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice
 	cp build/cells/ldo_pass.spice cells/ldo_pass.spice
 	cp build/cells/ldo.spice cells/ldo.spice
+	cp build/cells/ldo_params.spice cells/ldo_params.spice
 
 # CHECKS
 test:
@@ -82,11 +86,11 @@ compare:
 # the same against a committed values file, for the ugf_double fault
 compare-fixture:
 	@mkdir -p build/compare_fixture
-	bin/kilda size build/compare_fixture/ldo.sizes.tcl build/compare_fixture/sizer_report.txt > build/compare_fixture/size.out
+	bin/kilda size build/compare_fixture/ldo.sizes.tcl > build/compare_fixture/size.out
 	bin/kilda compare build/compare_fixture/ldo.sizes.tcl tests/cases/compare/values_10m.csv tests/cases/compare/pending_fixture.txt
 
 check: test signoff
-	$(MAKE) stress-check undershoot compare
+	$(MAKE) stress-check undershoot compare retarget
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -116,6 +120,23 @@ sweep-%: views
 	$(call sim_points,dc --corner $* --schematic --samples 0 --at iload=0$(COMMA)$(SWEEP_LOADS) --out build/sweep/$*/dc,build/sweep/$*/dc.txt,4,dc)
 	$(call sim_points,loadstep --corner $* --schematic --samples 0 --at cout=$(SWEEP_COUTS) --out build/sweep/$*/ls,build/sweep/$*/ls.txt,2,loadstep)
 	$(call sim_points,linestep startup --corner $* --schematic --samples 0 --at iload=$(SWEEP_LOADS) --at cout=$(SWEEP_COUTS) --out build/sweep/$*/tr,build/sweep/$*/tr.txt,12,linestep startup)
+
+# the second specification, vout 1.8 V, sized with the committed choices: its
+# schematic, dc at the light and heavy load and loop at the heavy load with
+# the smaller C_out, at tt
+RETARGET = build/retarget
+RETARGET_CONFIG = tests/cases/spec/ldo_1v8.toml
+retarget: gmid
+	@rm -rf $(RETARGET) && mkdir -p $(RETARGET)
+	bin/kilda size --spec tests/cases/spec/ldo_1v8.limits.toml --listed signoff/pending retarget $(RETARGET)/ldo.sizes.tcl > $(RETARGET)/size.out || { cat $(RETARGET)/size.out; exit 1; }
+	sed -n '/^Design/,$$p' $(RETARGET)/size.out
+	tclsh cells/ldo_pass.tcl $(RETARGET)/ldo.sizes.tcl $(RETARGET)/ldo_pass.spice
+	bin/kilda netlist $(RETARGET)/ldo.sizes.tcl $(RETARGET)/ldo.spice
+	bin/kilda params $(RETARGET)/ldo.sizes.tcl $(RETARGET)/ldo_params.spice
+	signoff sim $(RETARGET_CONFIG) dc --corner tt --schematic --samples 0 --at iload=1m,50m --out $(RETARGET)/dc > $(RETARGET)/dc.txt; \
+	  rc=$$?; cat $(RETARGET)/dc.txt; test $$rc -le 1 && bin/kilda points $(RETARGET)/dc.txt 2 dc && bin/kilda rows $(RETARGET)/dc.txt vout
+	signoff sim $(RETARGET_CONFIG) loop --corner tt --schematic --samples 0 --at iload=50m --at cout=1u --out $(RETARGET)/loop > $(RETARGET)/loop.txt; \
+	  rc=$$?; cat $(RETARGET)/loop.txt; test $$rc -le 1 && bin/kilda points $(RETARGET)/loop.txt 1 loop && bin/kilda rows $(RETARGET)/loop.txt loop_gain phase_margin
 
 # the design review's runs on the schematic (doc/design_review.rst, findings 1,
 # 3, 6 and 7): loop at 10 mA and 50 mA with 1 uF at ss_hot and ff_cold, psrr

@@ -1,9 +1,9 @@
-KILDA ldo line step, 0.3 V in 1 us inside 3.0 V to 3.6 V and back
-* the step goes up from 3.0 V and 3.3 V and down from 3.6 V
-.param dv = {vdd + 0.3 > 3.61 ? -0.3 : 0.3}
+KILDA ldo line step, 0.3 V in 1 us inside the vin range and back
+* the step goes up from every corner's vin but the highest, and down from that
+.param dv = {vdd + 0.3 > vin_max + 0.01 ? -0.3 : 0.3}
 vin vin 0 pwl(0 {vdd} 5u {vdd} 6u {vdd + dv} 35u {vdd + dv} 36u {vdd})
-vref vref 0 dc 0.6
-ib ibias 0 dc 2u
+vref vref 0 dc {vref_dc}
+ib ibias 0 dc {ibias_dc}
 xdut vin 0 vout vout vref ibias ldo
 
 * starting point for the operating point: at -40 C (ff_cold, tt at -40 C)
@@ -11,18 +11,19 @@ xdut vin 0 vout vout vref ibias ldo
 * netlist, and at tt, -40 C, 1 mA the op without these guesses fell back to
 * a transient op and ended at vout 1.162 V (one run by hand).
 * With them the op reaches the point of a dc temp continuation from 25 C
-* (nodeset-equals-continuation in tests/ldo_netlist.test, on dc.sp)
-.nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(xdut.gate)={vdd-0.52} v(xdut.amp_out)={vdd-1.1}
-+ v(xdut.tail)=1.27 v(xdut.fold_fb)=0.27 v(xdut.fold_ref)=0.27 v(xdut.mirror_in)={vdd-0.78}
-+ v(xdut.top_fb)={vdd-0.23} v(xdut.top_ref)={vdd-0.23} v(xdut.nb)=0.75 v(xdut.ncas)=1.0
-+ v(xdut.pcas)={vdd-1.0} v(xdut.ns)=0.58 v(xdut.pa)={vdd-0.64} v(xdut.pa_slow)={vdd-0.64}
-+ v(ibias)={vdd-0.8}
+* (nodeset-equals-continuation in tests/ldo_netlist.test, on dc.sp). The
+* values are the sizer's estimates, in cells/ldo_params.spice.
+.nodeset v(vout)={ns_vout} v(xdut.fb)={ns_fb} v(xdut.gate)={vdd-ns_gate_drop} v(xdut.amp_out)={vdd-ns_amp_out_drop}
++ v(xdut.tail)={ns_tail} v(xdut.fold_fb)={ns_fold} v(xdut.fold_ref)={ns_fold} v(xdut.mirror_in)={vdd-ns_mirror_in_drop}
++ v(xdut.top_fb)={vdd-ns_top_drop} v(xdut.top_ref)={vdd-ns_top_drop} v(xdut.nb)={ns_nb} v(xdut.ncas)={ns_ncas}
++ v(xdut.pcas)={vdd-ns_pcas_drop} v(xdut.ns)={ns_ns} v(xdut.pa)={vdd-ns_pa_drop} v(xdut.pa_slow)={vdd-ns_pa_drop}
++ v(ibias)={vdd-ns_ibias_drop}
 
 * output capacitor with ESR and ESL, resistive load
 cout vout cout_esr {cout}
-resr cout_esr cout_esl 10m
-lesl cout_esl 0 0.5n
-rload vout 0 {1.2/iload}
+resr cout_esr cout_esl {cout_esr}
+lesl cout_esl 0 {cout_esl}
+rload vout 0 {vout_target/iload}
 
 * Gear integration and 1 pS from every node to ground (rshunt): with the
 * default trapezoidal rule the run at ss_hot, 50 mA, 4.7 uF stalled at

@@ -4,18 +4,21 @@ KILDA ldo start-up, vin ramp from 0 V in 10 us, with ibias and vref in every ord
 * each). vin ramps over 10 us from its arrival; ibias and vref step in 1 us.
 .param t_vin = 0 t_ib = 0 t_ref = 0
 vin vin 0 pwl(0 0 {t_vin + 1n} 0 {t_vin + 10u} {vdd})
-vref vref 0 pwl(0 0 {t_ref + 1n} 0 {t_ref + 1u} 0.6)
+vref vref 0 pwl(0 0 {t_ref + 1n} 0 {t_ref + 1u} {vref_dc})
 * ibias as a current sink that needs headroom, as a reference's output
-* device does: 2 uA once enabled and above about 0.2 V, none at 0 V
+* device does: its current once enabled and above about 0.2 V, none at 0 V
 vib_en ib_en 0 pwl(0 0 {t_ib + 1n} 0 {t_ib + 1u} 1)
-bib ibias 0 i = 2u * v(ib_en) * (1 - exp(-max(v(ibias), 0) / 0.05))
+bib ibias 0 i = {ibias_dc} * v(ib_en) * (1 - exp(-max(v(ibias), 0) / 0.05))
 xdut vin 0 vout vout vref ibias ldo
 
 * output capacitor with ESR and ESL, resistive load
 cout vout cout_esr {cout}
-resr cout_esr cout_esl 10m
-lesl cout_esl 0 0.5n
-rload vout 0 {1.2/iload}
+resr cout_esr cout_esl {cout_esr}
+lesl cout_esl 0 {cout_esl}
+rload vout 0 {vout_target/iload}
+
+* the target vout as a node, for the measures in the control block
+vtarget target 0 dc {vout_target}
 
 * Gear integration, 1 pS from every node to ground (rshunt) and reltol 1e-4:
 * with the default trapezoidal rule the run at ff_cold, 50 mA, 4.7 uF stopped
@@ -51,7 +54,7 @@ foreach k 0 1 2 3 4 5 6 7 8
   end
   write stress$k
   meas tran top max v(vout)
-  let over = top - 1.2
+  let over = top - v(target)[0]
   let best = $peak_v
   if over > best
     set peak_v = "$&over"
@@ -66,19 +69,19 @@ foreach k 0 1 2 3 4 5 6 7 8
   echo "run $k: vin at $&tv s, ibias at $&ti s, vref at $&tr s: peak $&top V, last $&last V, peak before ibias $&early V"
   if $k = 0
     * from the start of the vin ramp to the last entry into 2 percent of
-    * 1.2 V; no figure, and so a failed row, if the run ends outside it
-    let err = abs(v(vout) - 1.2) - 0.024
+    * the target; no figure, and so a failed row, if the run ends outside it
+    let err = abs(v(vout) - v(target)) - 0.02 * v(target)
     let err_last = err[length(err) - 1]
     if err_last < 0
       meas tran settle when err=0 cross=last
       let startup_us = settle * 1e6
       echo "startup_us = $&startup_us"
     else
-      echo "startup: vout is not within 2 percent of 1.2 V at the end of the first run"
+      echo "startup: vout is not within 2 percent of its target at the end of the first run"
     end
   end
 end
-* the peak above 1.2 V over the nine runs, 0 when vout never passes 1.2 V
+* the peak above the target over the nine runs, 0 when vout never passes it
 let startup_overshoot_mv = $peak_v * 1e3
 echo "startup_overshoot_mv = $&startup_overshoot_mv"
 .endc

@@ -4,7 +4,7 @@ source [file join [pwd] kilda sizes.tcl]
 
 lassign $argv sizes_file output
 if {$sizes_file eq ""} { set sizes_file design/ldo.sizes.tcl }
-if {$output eq ""} { set output cells/ldo_pass.spice }
+if {$output eq ""} { set output build/cells/ldo_pass.spice }
 
 if {[catch {
     set sizes [kilda::sizes::load $sizes_file]

@@ -1,6 +1,5 @@
 # REFERENCE
 set ref(vref) 0.6
-set ref(vout) 1.2
 set ref(ibias) 2e-6            ;# drawn out of the ibias pin
 
 # PASS DEVICE

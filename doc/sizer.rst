@@ -3,17 +3,40 @@ Sizer
 
 ``bin/kilda size`` reads the specification (``signoff/ldo.limits.toml``, through
 Python's ``tomllib``), the hand-written choices in ``design/ldo.choices.tcl`` and
-the gm/ID tables in ``tests/cases/gmid/``. It writes ``design/ldo.sizes.tcl`` and
-the report ``doc/sizer_report.txt``, and ``make sizes`` copies both into the
-repository. Every figure below is taken from that report as written by
-``make sizes`` on the commit that adds this note.
+the gm/ID tables in ``tests/cases/gmid/``. It writes the sizes and a report into
+``build/design/``, and ``make sizes`` copies both into the repository as
+``design/ldo.sizes.tcl`` and ``doc/sizer_report.txt``. The figures below were
+taken from that report as ``make sizes`` wrote it in issue 11; the issue 12
+run gives the same sizes and predictions under the new names.
+
+Targets
+-------
+
+The specification gives the targets and the choices give none of them:
+
+- vout is the middle of the vout row (1.2 V from 1.164 V to 1.236 V), and
+  beta is ``ref(vref)`` over it.
+- The loads are every iload of every row. The load step runs from the
+  lightest load above zero to the heaviest (1 mA to 50 mA); the compensation
+  is set at the light load and the buffer width at the middle load of the
+  loop rows (10 mA).
+- C_out is the loop row's list (1 uF and 4.7 uF).
+- The divider's bottom string carries ``divider(current)`` at vref and the
+  top string the ratio vout asks for, in whole rppd units; 12 over 12 for
+  1.2 V and 24 over 12 for the 1.8 V specification of ``make retarget``.
+
+The sizes file holds these as ``target(...)`` with the ESR and ESL of C_out,
+and ``node(...)`` holds the operating-point estimates at the coldest corner
+and light load that become the benches' ``.nodeset``. ``bin/kilda params``
+writes both into ``cells/ldo_params.spice``.
 
 Circuit
 -------
 
 The loop is the one of the plan: PMOS pass device, PMOS source-follower gate
 buffer, PMOS-input folded-cascode amplifier, lag-lead (R_z in series with C_C)
-on the amplifier output, and a resistive divider with beta = 0.5. All MOS
+on the amplifier output, and a resistive divider with beta = 0.5 (vref over
+the target vout). All MOS
 devices are thick oxide.
 
 .. list-table::
@@ -92,10 +115,12 @@ Sizing rules
   overdrive at 50 mA must lie between 100 mV and 150 mV, and it is 128 mV.
 - The mirrors are built from 1 uA units at gm/ID = 10. The cascode diodes are
   sized so that the sinks and the top mirror keep 0.3 V across them.
-- The amplifier's mid-band gain beta·gm_EA·R_z is 16 at tt and 1 mA, and the
+- The amplifier's mid-band gain beta·gm_EA·R_z is 16 at tt and the light
+  load (1 mA), and the
   lag-lead zero is at 9 kHz. R_z and C_C are rounded to whole units and
   tiles.
-- The buffer width comes from gm/ID = 16 at 10 mA. The sizer then runs the
+- The buffer width comes from gm/ID = 16 at the middle load (10 mA). The
+  sizer then runs the
   network with an ideal buffer at every corner, load and C_out, and raises
   the adaptive copy until the buffer pole sits at four times the unity-gain
   frequency at each point. The binding point is ff_cold, 50 mA with 1 uF. At

@@ -45,9 +45,10 @@ proc kilda::compare::ratio {predicted simulated {limit ""}} {
 # that is met fails too, so that the list stays true.
 proc kilda::compare::undershoot {sizes log pending_text} {
     set key compare:undershoot:ss_hot_1u
-    set name predict(ss_hot,0.001,1e-06,undershoot_mv)
-    if {![dict exists $sizes predict {ss_hot,0.001,1e-06,undershoot_mv}]} { error "the sizes hold no $name" }
-    set predicted [dict get $sizes predict {ss_hot,0.001,1e-06,undershoot_mv}]
+    if {![dict exists $sizes target light_a]} { error "the sizes hold no target(light_a)" }
+    set point "ss_hot,[format %g [dict get $sizes target light_a]],1e-06,undershoot_mv"
+    if {![dict exists $sizes predict $point]} { error "the sizes hold no predict($point)" }
+    set predicted [dict get $sizes predict $point]
     set simulated [printed $log undershoot_mv]
     set result [ratio $predicted $simulated]
     set listed [regexp -line "^$key\\s" $pending_text]

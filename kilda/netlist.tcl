@@ -68,7 +68,7 @@ proc kilda::netlist::ldo {sizes sizes_path} {
 
     # bias: ibias is the drain of the reference diode
     lappend lines "* BIAS"
-    lappend lines [units reference pmos ibias ibias vin vin $sizes [whole $sizes bias reference]]
+    lappend lines [units reference pmos ibias ibias vin vin $sizes [whole $sizes bias reference_units]]
     lappend lines [units nb_source pmos nb ibias vin vin $sizes 1]
     lappend lines [units nb_diode nmos nb nb vss vss $sizes 1]
     lappend lines [units ncas_source pmos ncas ibias vin vin $sizes 1]
@@ -86,9 +86,9 @@ proc kilda::netlist::ldo {sizes sizes_path} {
     lappend lines {*}[capacitors cfilter pa_slow vin [whole $sizes adapt filter_tiles] [get $sizes comp tile_um]]
 
     # folded-cascode amplifier, feedback on the mirror's input side
-    set tail_copy [whole $sizes adapt tail]
+    set tail_copy [whole $sizes adapt tail_units]
     lappend lines "* ERROR AMPLIFIER"
-    lappend lines [units tail pmos tail ibias vin vin $sizes [whole $sizes amp tail_floor]]
+    lappend lines [units tail pmos tail ibias vin vin $sizes [whole $sizes amp tail_units]]
     if {$tail_copy > 0} { lappend lines [units tail_adaptive pmos tail pa_slow vin vin $sizes $tail_copy] }
     lappend lines [wide input_fb pmos fold_fb fb tail tail [get $sizes amp input_w_um] [get $sizes amp input_l_um]]
     lappend lines [wide input_ref pmos fold_ref vref tail tail [get $sizes amp input_w_um] [get $sizes amp input_l_um]]
@@ -121,8 +121,8 @@ proc kilda::netlist::ldo {sizes sizes_path} {
     lappend lines [units cascode_sink nmos cascode_gate nb vss vss $sizes 1]
     lappend lines {*}[capacitors cascode_bypass cascode_gate vin [whole $sizes clamp cascode_bypass_tiles] [get $sizes comp tile_um]]
     lappend lines [mos windup pmos amp_out amp_out follower_drain vin [get $sizes clamp windup_w_um] [get $sizes clamp windup_l_um] 1]
-    lappend lines [units pull_up pmos gate ibias vin vin $sizes [whole $sizes buffer floor]]
-    lappend lines [units pull_up_adaptive pmos gate pa_slow vin vin $sizes [whole $sizes buffer adaptive]]
+    lappend lines [units pull_up pmos gate ibias vin vin $sizes [whole $sizes buffer floor_units]]
+    lappend lines [units pull_up_adaptive pmos gate pa_slow vin vin $sizes [whole $sizes buffer adaptive_units]]
     set keeper_w [get $sizes clamp keeper_w_um]
     set keeper_l [get $sizes clamp keeper_l_um]
     set stack [whole $sizes clamp keeper_stack]
@@ -154,10 +154,9 @@ proc kilda::netlist::ldo {sizes sizes_path} {
     lappend lines {*}[capacitors cff [expr {$ff_node eq "gate" ? "gate" : "amp_out"}] vin [whole $sizes ff tiles] [get $sizes comp tile_um]]
 
     # divider from the Kelvin sense pin, a dummy at each end
-    set half [whole $sizes divider units]
     lappend lines "* DIVIDER"
-    lappend lines {*}[resistors rtop vsense fb $half $sizes divider]
-    lappend lines {*}[resistors rbottom fb vss $half $sizes divider]
+    lappend lines {*}[resistors rtop vsense fb [whole $sizes divider top_units] $sizes divider]
+    lappend lines {*}[resistors rbottom fb vss [whole $sizes divider bottom_units] $sizes divider]
     for {set i 1} {$i <= [whole $sizes divider dummies]} {incr i} {
         lappend lines "Xrdummy$i vss vss vss rppd w=[um [get $sizes divider w_um]] l=[um [get $sizes divider l_um]] b=0"
     }

@@ -51,3 +51,26 @@ proc kilda::points::check {path benches expected} {
     }
     return $count
 }
+
+# The verdict signoff sim prints for each row named in ROWS ("row vout, met
+# on the schematic: ..."), as a dictionary of row to met or missed. A row
+# with no line, or with a line in another form, is an error.
+proc kilda::points::rows {path rows} {
+    if {![file readable $path]} { error "no output file $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set verdicts {}
+    foreach line [split $text \n] {
+        if {![regexp {^row ([^,\s]+)[, ]} $line -> row] || $row ni $rows} { continue }
+        if {![regexp {^row [^,]+, (met|missed) on the (schematic|layout)[ :;]} $line -> verdict]} {
+            error "$path: unread row line: $line"
+        }
+        if {[dict exists $verdicts $row] && [dict get $verdicts $row] ne $verdict} { set verdict missed }
+        dict set verdicts $row $verdict
+    }
+    foreach row $rows {
+        if {![dict exists $verdicts $row]} { error "$path: no verdict for row $row" }
+    }
+    return $verdicts
+}

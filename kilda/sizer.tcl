@@ -55,6 +55,75 @@ proc kilda::sizer::count {choices block key} {
     return $value
 }
 
+# Every choice the sizer reads, with its kind: a number above zero, any
+# number, a whole number above zero, a count of zero or more, an even count
+# (or an even whole number),
+# a length rated for the device types listed, a pair of numbers, or one of
+# the words listed.
+proc kilda::sizer::schema {} {
+    return {
+        ref vref positive ref ibias positive
+        pass w_um positive pass l_um {length pmos} pass margin positive pass overdrive positive
+        pass overdrive_tt pair pass vth_ss number pass vth_tt number
+        bias unit positive bias l_um {length pmos nmos} bias gm_id positive
+        bias cascode_l_um {length pmos nmos} bias headroom positive
+        amp input_l_um {length pmos} amp input_gm_id positive amp tail_floor {even whole} amp fold whole
+        amp cascode_l_um {length pmos nmos} amp cascode_gm_id positive amp wiring number
+        buffer l_um {length pmos} buffer gm_id positive buffer floor whole buffer ratio positive
+        adapt ratio whole adapt units whole adapt tail even adapt filter_hz positive adapt filter_tiles whole
+        comp amid_beta positive comp zero_hz positive comp return {word vin vout} comp rz_body {word vin vss}
+        comp cmim_um positive
+        ff node {word gate amplifier} ff c positive
+        divider current positive divider w_um positive divider l_um positive divider dummies whole
+        clamp keeper_stack whole clamp keeper_w_um positive clamp keeper_l_um {length pmos nmos}
+        clamp keeper_bias_stack whole clamp switch_l_um {length nmos} clamp cascode_l_um {length pmos}
+        clamp cascode_gm_id positive clamp cascode_bias_stack whole clamp cascode_bias_w_um positive
+        clamp cascode_bias_l_um {length pmos} clamp cascode_bypass_tiles count
+        clamp windup_w_um positive clamp windup_l_um {length pmos}
+        cout esr number cout esl number
+    }
+}
+
+proc kilda::sizer::check_choices {choices} {
+    set known {}
+    foreach {block key kind} [schema] {
+        dict set known $block,$key 1
+        switch -- [lindex $kind 0] {
+            positive {
+                if {[number $choices $block $key] <= 0} { error "design choice ${block}($key) is [choice $choices $block $key], not above zero" }
+            }
+            number { number $choices $block $key }
+            whole { whole $choices $block $key }
+            count { count $choices $block $key }
+            even {
+                set value [expr {[lindex $kind 1] eq "whole" ? [whole $choices $block $key] : [count $choices $block $key]}]
+                if {$value % 2} { error "design choice ${block}($key) must be even, not $value" }
+            }
+            length { length $choices $block $key [lrange $kind 1 end] }
+            pair {
+                set value [choice $choices $block $key]
+                if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]] || ![string is double -strict [lindex $value 1]]
+                    || [lindex $value 0] > [lindex $value 1]} {
+                    error "design choice ${block}($key) is '$value', not a low and a high number"
+                }
+            }
+            word {
+                set value [choice $choices $block $key]
+                if {$value ni [lrange $kind 1 end]} {
+                    error "design choice ${block}($key) must be [join [lrange $kind 1 end] { or }], not '$value'"
+                }
+            }
+        }
+    }
+    dict for {block values} $choices {
+        foreach key [dict keys $values] {
+            if {[dict exists $known $block,$key]} { continue }
+            if {"$block,$key" eq "ref,vout"} { error "design choice ref(vout) is not read: vout is the middle of the specification's vout row" }
+            error "design choice ${block}($key) is not one the sizer reads"
+        }
+    }
+}
+
 # TABLES AND OPERATING POINTS
 proc kilda::sizer::tables {dir processes} {
     set tables {}
@@ -127,11 +196,16 @@ proc kilda::sizer::cmim_tile {side_um corner_cap} {
 # Returns the sizes as a dictionary of blocks, each a dictionary of values.
 proc kilda::sizer::size {spec choices tables} {
     variable pi
-    set vout [number $choices ref vout]
+    check_choices $choices
+    set target [kilda::spec::targets $spec]
+    set vout [dict get $target vout_v]
     set vref [number $choices ref vref]
+    if {$vref >= $vout} { error "design choice ref(vref) is $vref V, not below the [format %g $vout] V that the specification's vout row centres on" }
     set beta [expr {$vref / $vout}]
-    set loads [lsort -real -unique [concat [kilda::spec::at $spec loop_gain iload] [kilda::spec::at $spec quiescent iload]]]
-    set largest [lindex $loads end]
+    set largest [dict get $target heavy_a]
+    dict set sizes target [dict create vout_v $vout vref_v $vref ibias_a [number $choices ref ibias] \
+        light_a [dict get $target light_a] heavy_a $largest step_a [dict get $target step_a] \
+        vin_max_v [dict get $target vin_max_v] esr_ohm [number $choices cout esr] esl_h [number $choices cout esl]]
     set corners [kilda::spec::corners $spec]
     set ss [corner_named $corners ss]
     set tt [corner_named $corners tt]
@@ -154,7 +228,7 @@ proc kilda::sizer::size {spec choices tables} {
         error "pass device: overdrive at tt and [format %g $largest] A is [format %.3f $overdrive_tt] V, outside $low to $high V"
     }
     dict set sizes pass [dict create fingers $fingers w_um $finger_w l_um $pass_l \
-        finger_current_ss $finger_current overdrive_tt $overdrive_tt]
+        finger_current_ss_a $finger_current overdrive_tt_v $overdrive_tt]
 
     # bias units
     set unit [number $choices bias unit]
@@ -163,7 +237,7 @@ proc kilda::sizer::size {spec choices tables} {
     set unit_p [round_um [width $tables tt pmos $bias_l 0.9 $unit $bias_gm_id]]
     set unit_n [round_um [width $tables tt nmos $bias_l [number $choices bias headroom] $unit $bias_gm_id]]
     set reference [expr {int(round([number $choices ref ibias] / $unit))}]
-    dict set sizes bias [dict create unit $unit l_um $bias_l unit_p_um $unit_p unit_n_um $unit_n reference $reference]
+    dict set sizes bias [dict create unit_a $unit l_um $bias_l unit_p_um $unit_p unit_n_um $unit_n reference_units $reference]
 
     # amplifier
     set tail_floor [whole $choices amp tail_floor]
@@ -187,7 +261,7 @@ proc kilda::sizer::size {spec choices tables} {
     foreach {name value} [list ncas $ncas_diode pcas $pcas_diode] {
         if {$value < 0.3} { error "bias: the $name diode comes out [format %.3f $value] um wide, below 0.3 um; lengthen bias(cascode_l_um)" }
     }
-    dict set sizes amp [dict create tail_floor $tail_floor fold $fold input_w_um $input_w input_l_um $input_l \
+    dict set sizes amp [dict create tail_units $tail_floor fold_units $fold input_w_um $input_w input_l_um $input_l \
         sink_units [expr {$tail_floor / 2 + $fold}] cascode_l_um $cascode_l ncas_w_um $ncas_w pcas_w_um $pcas_w \
         mirror_units $fold ncas_diode_w_um $ncas_diode pcas_diode_w_um $pcas_diode bias_cascode_l_um $bias_cascode_l \
         ncas_v $ncas_vgs pcas_v $pcas_vgs]
@@ -199,15 +273,15 @@ proc kilda::sizer::size {spec choices tables} {
     set sense_w [round_um [expr {$pass_w / $ratio}]]
     set sense_units [whole $choices adapt units]
     if {$tail_copies > $sense_units} { error "design choice adapt(tail) must not exceed adapt(units)" }
-    dict set sizes adapt [dict create ratio $ratio sense_w_um $sense_w sense_l_um $pass_l units $sense_units tail $tail_copies \
+    dict set sizes adapt [dict create ratio $ratio sense_w_um $sense_w sense_l_um $pass_l units $sense_units tail_units $tail_copies \
         filter_units 1 filter_tiles 1]
 
     # divider
     set div_w [number $choices divider w_um]
     set div_l [number $choices divider l_um]
     set unit_r [rppd_unit $div_w $div_l typ]
-    set per_side [expr {max(1, int(round($vout / (2.0 * [number $choices divider current] * $unit_r))))}]
-    dict set sizes divider [dict create units $per_side w_um $div_w l_um $div_l dummies [whole $choices divider dummies] unit_ohm $unit_r]
+    lassign [divider_units $vout $vref [number $choices divider current] $unit_r [dict get $target vout_min_v] [dict get $target vout_max_v]] top bottom
+    dict set sizes divider [dict create top_units $top bottom_units $bottom w_um $div_w l_um $div_l dummies [whole $choices divider dummies] unit_ohm $unit_r]
 
     # start-up clamp
     dict set sizes clamp [dict create keeper_stack [whole $choices clamp keeper_stack] keeper_w_um [number $choices clamp keeper_w_um] \
@@ -219,8 +293,9 @@ proc kilda::sizer::size {spec choices tables} {
     # wide enough to hold no voltage while the buffer is sized; set after it
     dict set sizes clamp cascode_w_um 1000.0
 
-    # compensation from the mid-band gain and the lag-lead zero at tt, 1 mA
-    set gm_ea [dict get [op $tables tt pmos $input_l 1.0 [expr {$half + [adaptive_tail $sizes 1e-3 $unit] / 2.0}] $input_w] gm]
+    # compensation from the mid-band gain and the lag-lead zero at tt, light load
+    set light [dict get $target light_a]
+    set gm_ea [dict get [op $tables tt pmos $input_l 1.0 [expr {$half + [adaptive_tail $sizes $light $unit] / 2.0}] $input_w] gm]
     set r_z [expr {[number $choices comp amid_beta] / ($beta * $gm_ea)}]
     set rz_units [expr {max(1, int(round($r_z / $unit_r)))}]
     set r_z [expr {$rz_units * $unit_r}]
@@ -239,61 +314,78 @@ proc kilda::sizer::size {spec choices tables} {
     set body [choice $choices comp rz_body]
     if {$body ni {vin vss}} { error "design choice comp(rz_body) must be vin or vss, not '$body'" }
     dict set sizes comp [dict create rz_units $rz_units cc_tiles $cc_tiles tile_um $side return $return rz_body $body \
-        r_z $r_z c_c [expr {$cc_tiles * $tile}] tile_f $tile]
+        r_z_ohm $r_z c_c_f [expr {$cc_tiles * $tile}] tile_f $tile]
 
     set ff_node [choice $choices ff node]
     if {$ff_node ni {gate amplifier}} { error "design choice ff(node) must be gate or amplifier, not '$ff_node'" }
     set ff_tiles [expr {max(1, int(round([number $choices ff c] / $tile)))}]
-    dict set sizes ff [dict create node $ff_node tiles $ff_tiles c [expr {$ff_tiles * $tile}]]
+    dict set sizes ff [dict create node $ff_node tiles $ff_tiles c_f [expr {$ff_tiles * $tile}]]
 
-    # gate buffer: width from its gm/ID at 10 mA, then the adaptive copy that
+    # gate buffer: width from its gm/ID at the middle load, then the adaptive copy that
     # holds its pole at buffer(ratio) times the unity-gain frequency at every load
     set buffer_l [length $choices buffer l_um pmos]
     set floor [whole $choices buffer floor]
-    dict set sizes buffer [dict create l_um $buffer_l w_um 1000.0 floor $floor adaptive 0]
-    set target [number $choices buffer ratio]
+    dict set sizes buffer [dict create l_um $buffer_l w_um 1000.0 floor_units $floor adaptive_units 0]
+    set pole_ratio [number $choices buffer ratio]
 
-    # width from the ideal-buffer unity-gain frequency at 10 mA
-    set at_ten 0.0
+    # width from the ideal-buffer unity-gain frequency at the middle load
+    set loop_loads [lsort -real [kilda::spec::at $spec loop_gain iload]]
+    set middle_load [lindex $loop_loads [expr {([llength $loop_loads] - 1) / 2}]]
+    set at_middle 0.0
     foreach corner $corners {
         foreach c_out [kilda::spec::at $spec loop_gain cout] {
-            set params [network_params $sizes $spec $choices $tables $corner 0.01 $c_out]
+            set params [network_params $sizes $spec $choices $tables $corner $middle_load $c_out]
             dict set params g_buf 10.0
             set ugf [dict get [kilda::network::figures [network_only $params]] ugf_hz]
             set c_gate [expr {[dict get $params cgs_pass] + [dict get $params cgd_pass]}]
-            set at_ten [expr {max($at_ten, $target * 2.0 * $pi * $ugf * $c_gate)}]
+            set at_middle [expr {max($at_middle, $pole_ratio * 2.0 * $pi * $ugf * $c_gate)}]
         }
     }
-    set buffer_w [round_um [width $tables tt pmos $buffer_l 2.0 [expr {$at_ten / [number $choices buffer gm_id]}] [number $choices buffer gm_id]]]
+    set buffer_w [round_um [width $tables tt pmos $buffer_l 2.0 [expr {$at_middle / [number $choices buffer gm_id]}] [number $choices buffer gm_id]]]
     dict set sizes buffer w_um $buffer_w
 
     # The adaptive copy loads the gate as well as feeding the follower, so
     # the least copy that holds the pole ratio is searched on the network.
     set low 0
     set high 400
-    if {[least_buffer_ratio [dict set sizes buffer adaptive $high] $spec $choices $tables] < $target} {
-        error "gate buffer: even $high adaptive units leave the buffer pole under $target times the unity-gain frequency"
+    if {[least_buffer_ratio [dict set sizes buffer adaptive_units $high] $spec $choices $tables] < $pole_ratio} {
+        error "gate buffer: even $high adaptive units leave the buffer pole under $pole_ratio times the unity-gain frequency"
     }
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
-        if {[least_buffer_ratio [dict set sizes buffer adaptive $middle] $spec $choices $tables] >= $target} {
+        if {[least_buffer_ratio [dict set sizes buffer adaptive_units $middle] $spec $choices $tables] >= $pole_ratio} {
             set high $middle
         } else {
             set low $middle
         }
     }
     set adaptive $high
-    dict set sizes buffer adaptive $adaptive
+    dict set sizes buffer adaptive_units $adaptive
 
     # start-up switch under the follower's cascode, sized for twice the
-    # 50 mA current at the ncas bias, and the cascode at its gm/ID there
+    # heavy-load current at the ncas bias, and the cascode at its gm/ID there
     set largest_buffer [expr {$floor * $unit + double($adaptive) / $sense_units * $largest / $ratio}]
     set switch_w [round_um [width_at_vgs $tables ss nmos [dict get $sizes clamp switch_l_um] 0.3 [expr {2.0 * $largest_buffer}] $ncas_vgs]]
     set cascode_w [round_um [width $tables tt pmos [dict get $sizes clamp cascode_l_um] 1.2 $largest_buffer [number $choices clamp cascode_gm_id]]]
-    dict set sizes buffer [dict create l_um $buffer_l w_um $buffer_w floor $floor adaptive $adaptive]
+    dict set sizes buffer [dict create l_um $buffer_l w_um $buffer_w floor_units $floor adaptive_units $adaptive]
     dict set sizes clamp switch_w_um $switch_w
     dict set sizes clamp cascode_w_um $cascode_w
     return $sizes
+}
+
+# Divider strings of whole units: the bottom string carries the divider
+# current at vref, and the top string the ratio that vout asks for. A ratio
+# that whole units cannot hold within a tenth of the vout row's half-width is
+# searched over longer bottom strings, up to twice the first.
+proc kilda::sizer::divider_units {vout vref current unit_r low high} {
+    set first [expr {max(1, int(round($vref / ($current * $unit_r))))}]
+    set tolerance [expr {($high - $low) / 20.0}]
+    for {set bottom $first} {$bottom <= 2 * $first} {incr bottom} {
+        set top [expr {int(round($bottom * ($vout - $vref) / $vref))}]
+        if {$top < 1} { continue }
+        if {abs($vref * ($top + $bottom) / $bottom - $vout) <= $tolerance} { return [list $top $bottom] }
+    }
+    error "divider: no string of $first to [expr {2 * $first}] bottom units gives [format %g $vout] V from vref [format %g $vref] V within [format %g $tolerance] V (specification row vout)"
 }
 
 # Keeper gate bias: a stack of PMOS diodes from vin down to the keeper's
@@ -314,6 +406,37 @@ proc kilda::sizer::keeper_bias {tables process vdd vout clamp} {
         if {$down > $up} { set high $node } else { set low $node }
     }
     return [list [expr {$up * $w}] $node]
+}
+
+# Operating-point estimates for the benches' .nodeset, at the coldest
+# corner and the light load, where ngspice's op needs them. Voltages below
+# vin are written as drops from vin.
+proc kilda::sizer::nodes {sizes spec choices tables} {
+    set corners [lsort -real -index 1 [lmap corner [kilda::spec::corners $spec] { list $corner [dict get $corner temp] }]]
+    set corner [lindex $corners 0 0]
+    set process [dict get $corner process]
+    set light [dict get $sizes target light_a]
+    set c_out [lindex [kilda::spec::at $spec loop_gain cout] 0]
+    set params [network_params $sizes $spec $choices $tables $corner $light $c_out]
+    set unit [dict get $sizes bias unit_a]
+    set l [dict get $sizes bias l_um]
+    set unit_p [dict get [op $tables $process pmos $l 0.9 $unit [dict get $sizes bias unit_p_um]] vgs]
+    set unit_n [dict get [op $tables $process nmos $l 0.9 $unit [dict get $sizes bias unit_n_um]] vgs]
+    set cascode_l [dict get $sizes amp bias_cascode_l_um]
+    set ncas [dict get [op $tables $process nmos $cascode_l 0.9 $unit [dict get $sizes amp ncas_diode_w_um]] vgs]
+    set pcas [dict get [op $tables $process pmos $cascode_l 0.9 $unit [dict get $sizes amp pcas_diode_w_um]] vgs]
+    set fold [expr {[dict get $sizes amp fold_units] * $unit}]
+    set ncas_device [dict get [op $tables $process nmos [dict get $sizes amp cascode_l_um] 0.9 $fold [dict get $sizes amp ncas_w_um]] vgs]
+    set pcas_device [dict get [op $tables $process pmos [dict get $sizes amp cascode_l_um] 0.9 $fold [dict get $sizes amp pcas_w_um]] vgs]
+    set units [dict get $sizes adapt units]
+    set sense [expr {max(1e-9, $light / [dict get $sizes adapt ratio])}]
+    set sense_n [dict get [op $tables $process nmos $l 0.9 $sense [expr {$units * [dict get $sizes bias unit_n_um]}]] vgs]
+    set sense_p [dict get [op $tables $process pmos $l 0.9 $sense [expr {$units * [dict get $sizes bias unit_p_um]}]] vgs]
+    return [dict create corner [dict get $corner name] vout_v [dict get $sizes target vout_v] fb_v [dict get $sizes target vref_v] \
+        gate_drop_v [dict get $params pass_vgs] amp_out_drop_v [expr {[dict get $params pass_vgs] + [dict get $params follower_vgs]}] \
+        tail_v [expr {[dict get $sizes target vref_v] + [dict get $params input_vgs]}] fold_v [expr {$ncas - $ncas_device}] \
+        mirror_in_drop_v $unit_p top_drop_v [expr {$pcas - $pcas_device}] nb_v $unit_n ncas_v $ncas pcas_drop_v $pcas \
+        ns_v $sense_n pa_drop_v $sense_p ibias_drop_v $unit_p]
 }
 
 proc kilda::sizer::least_buffer_ratio {sizes spec choices tables} {
@@ -338,20 +461,20 @@ proc kilda::sizer::corner_named {corners process} {
 
 proc kilda::sizer::adaptive_tail {sizes load unit} {
     set a [dict get $sizes adapt]
-    return [expr {double([dict get $a tail]) / [dict get $a units] * $load / [dict get $a ratio]}]
+    return [expr {double([dict get $a tail_units]) / [dict get $a units] * $load / [dict get $a ratio]}]
 }
 
 # CURRENTS
 # Branch currents at one corner and load. Mirror ratios are taken as exact,
 # so only the divider and the keeper move with the corner.
 proc kilda::sizer::branches {sizes choices tables corner load} {
-    set unit [dict get $sizes bias unit]
+    set unit [dict get $sizes bias unit_a]
     set ratio [dict get $sizes adapt ratio]
     set sense [expr {$load / $ratio}]
-    set vout [number $choices ref vout]
+    set vout [dict get $sizes target vout_v]
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
     set unit_r [rppd_unit [dict get $sizes divider w_um] [dict get $sizes divider l_um] $res]
-    set divider [expr {$vout / (2.0 * [dict get $sizes divider units] * $unit_r)}]
+    set divider [expr {$vout / (([dict get $sizes divider top_units] + [dict get $sizes divider bottom_units]) * $unit_r)}]
     set clamp [dict get $sizes clamp]
     set process [dict get $corner process]
     set vdd [dict get $corner vdd]
@@ -359,12 +482,12 @@ proc kilda::sizer::branches {sizes choices tables corner load} {
     set keeper_row [kilda::gmid::lookup_by [dict get $tables $process pmos] [dict get $clamp keeper_l_um] 1.2 vgs [expr {$vdd - $keeper_gate}]]
     set keeper [expr {[dict get $keeper_row id_w] * [dict get $clamp keeper_w_um] * 1e-6 / [dict get $clamp keeper_stack]}]
     return [dict create \
-        reference [expr {[dict get $sizes bias reference] * $unit}] \
+        reference [expr {[dict get $sizes bias reference_units] * $unit}] \
         bias_branches [expr {3 * $unit}] \
-        amplifier [expr {([dict get $sizes amp tail_floor] + 2 * [dict get $sizes amp fold]) * $unit}] \
-        amplifier_adaptive [expr {double([dict get $sizes adapt tail]) / [dict get $sizes adapt units] * $sense}] \
-        buffer_floor [expr {[dict get $sizes buffer floor] * $unit}] \
-        buffer_adaptive [expr {double([dict get $sizes buffer adaptive]) / [dict get $sizes adapt units] * $sense}] \
+        amplifier [expr {([dict get $sizes amp tail_units] + 2 * [dict get $sizes amp fold_units]) * $unit}] \
+        amplifier_adaptive [expr {double([dict get $sizes adapt tail_units]) / [dict get $sizes adapt units] * $sense}] \
+        buffer_floor [expr {[dict get $sizes buffer floor_units] * $unit}] \
+        buffer_adaptive [expr {double([dict get $sizes buffer adaptive_units]) / [dict get $sizes adapt units] * $sense}] \
         keeper $keeper \
         keeper_bias $keeper_bias \
         cascode_bias $unit \
@@ -382,8 +505,8 @@ proc kilda::sizer::total {branches} {
 proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} {
     set process [dict get $corner process]
     set vdd [dict get $corner vdd]
-    set vout [number $choices ref vout]
-    set unit [dict get $sizes bias unit]
+    set vout [dict get $sizes target vout_v]
+    set unit [dict get $sizes bias unit_a]
     set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
     set currents [branches $sizes $choices $tables $corner $load]
@@ -411,17 +534,17 @@ proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} 
     set pull_up [op $tables $process pmos [dict get $sizes bias l_um] [dict get $pass vgs] $unit [dict get $sizes bias unit_p_um]]
     # The adaptive pull-up follows the sense device, whose gate is the pass
     # gate, so it loads the gate like a conductance to vin.
-    set g_adapt [expr {double([dict get $sizes buffer adaptive]) / [dict get $sizes adapt units] * [dict get $sense gm]}]
+    set g_adapt [expr {double([dict get $sizes buffer adaptive_units]) / [dict get $sizes adapt units] * [dict get $sense gm]}]
     # vin also moves the VDS of the sense device (its drain on the ns diode)
     # and of the pa sink (its drain on the pa diode under vin), so their
     # output conductances copy vin into the pull-up current on their own.
     set pa_sink [op $tables $process nmos [dict get $sizes bias l_um] [expr {$vdd - 0.6}] $sense_current \
         [expr {[dict get $sizes adapt units] * [dict get $sizes bias unit_n_um]}]]
-    set g_adapt_ds [expr {double([dict get $sizes buffer adaptive]) / [dict get $sizes adapt units] \
+    set g_adapt_ds [expr {double([dict get $sizes buffer adaptive_units]) / [dict get $sizes adapt units] \
         * ([dict get $sense gds] + [dict get $pa_sink gds])}]
     set g_bias [expr {[dict get $pull_up gds] * $buffer_current / $unit}]
     # its filter carries the pull-up's gate and half the filter string's body
-    set adaptive_units [dict get $sizes buffer adaptive]
+    set adaptive_units [dict get $sizes buffer adaptive_units]
     set c_filter [expr {[dict get $sizes adapt filter_tiles] * $tile + [dict get $sizes adapt filter_units] * $unit_body / 2.0}]
     if {$adaptive_units > 0} {
         set pull_up_adaptive [op $tables $process pmos [dict get $sizes bias l_um] [dict get $pass vgs] \
@@ -431,8 +554,8 @@ proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} 
     set tau_adapt [expr {[dict get $sizes adapt filter_units] * $unit_r * $c_filter}]
 
     # amplifier
-    set half [expr {([dict get $sizes amp tail_floor] * $unit + [dict get $currents amplifier_adaptive]) / 2.0}]
-    set fold [expr {[dict get $sizes amp fold] * $unit}]
+    set half [expr {([dict get $sizes amp tail_units] * $unit + [dict get $currents amplifier_adaptive]) / 2.0}]
+    set fold [expr {[dict get $sizes amp fold_units] * $unit}]
     set input [op $tables $process pmos [dict get $sizes amp input_l_um] 1.0 $half [dict get $sizes amp input_w_um]]
     set sink_unit [op $tables $process nmos [dict get $sizes bias l_um] 0.3 $unit [dict get $sizes bias unit_n_um]]
     set sink_gds [expr {[dict get $sink_unit gds] * ($half + $fold) / $unit}]
@@ -463,7 +586,6 @@ proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} 
     # with half the tap's swing
     set c_fb [expr {[dict get $input cgd] + ([dict get $input cgs] + [dict get $input cgb]) / 2.0}]
 
-    set r_side [expr {[dict get $sizes divider units] * $unit_r}]
     set params [dict create \
         gm_pass [dict get $pass gm] gds_pass [dict get $pass gds] \
         cgs_pass [expr {[dict get $pass cgs] + [dict get $pass cgb] + [dict get $sense cgg]}] cgd_pass [dict get $pass cgd] \
@@ -473,11 +595,11 @@ proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} 
         r_z [expr {[dict get $sizes comp rz_units] * $unit_r}] c_rz_body $c_rz_body rz_body_return [dict get $sizes comp rz_body] \
         c_c [expr {[dict get $sizes comp cc_tiles] * $tile}] lag_return [dict get $sizes comp return] \
         c_ff $c_ff ff_node [dict get $sizes ff node] \
-        r_top $r_side r_bottom $r_side c_fb $c_fb \
-        c_out $c_out r_esr [number $choices cout esr] l_esl [number $choices cout esl] \
+        r_top [expr {[dict get $sizes divider top_units] * $unit_r}] r_bottom [expr {[dict get $sizes divider bottom_units] * $unit_r}] c_fb $c_fb \
+        c_out $c_out r_esr [dict get $sizes target esr_ohm] l_esl [dict get $sizes target esl_h] \
         r_load [expr {$load > 0 ? $vout / $load : 1e12}] \
         gate_v $gate_v pass_vgs [dict get $pass vgs] tail [expr {2.0 * $half}] c_a_total $c_a_total \
-        follower_vds [expr {$gate_v - $drain_v}] drain_v $drain_v \
+        follower_vds [expr {$gate_v - $drain_v}] drain_v $drain_v follower_vgs [dict get $follower vgs] input_vgs [dict get $input vgs] \
         cgb_pass [dict get $pass cgb] c_pull_up_adaptive [expr {$adaptive_units > 0 ? [dict get $pull_up_adaptive cgg] : 0.0}]]
     # a study's change to the network, never written to the sizes file
     if {[dict exists $sizes study]} {
@@ -513,7 +635,7 @@ proc kilda::sizer::predict {sizes spec choices tables corner load c_out} {
     return [list $figures $params]
 }
 
-# Undershoot for the 1 mA to 50 mA step from the loop delay at 1 mA and the
+# Undershoot for the light-to-heavy load step from the loop delay at the light load and the
 # slew of the amplifier output over the gate's swing.
 proc kilda::sizer::undershoot {sizes spec choices tables corner c_out light heavy} {
     lassign [predict $sizes $spec $choices $tables $corner $light $c_out] figures params
@@ -531,8 +653,8 @@ proc kilda::sizer::evaluate {sizes spec choices tables} {
     set loop_loads [kilda::spec::at $spec loop_gain iload]
     set loads [lsort -real -unique [concat $loop_loads [kilda::spec::at $spec quiescent iload]]]
     set couts [kilda::spec::at $spec loop_gain cout]
-    set light [lindex [lsort -real $loop_loads] 0]
-    set heavy [lindex [lsort -real $loop_loads] end]
+    set light [dict get $sizes target light_a]
+    set heavy [dict get $sizes target heavy_a]
     set records {}
     foreach corner [kilda::spec::corners $spec] {
         foreach load $loads {
@@ -562,7 +684,7 @@ proc kilda::sizer::variant {sizes name} {
         cc_quarter { dict set sizes comp cc_tiles [expr {max(1, int(round([dict get $sizes comp cc_tiles] / 4.0)))}] }
         cff_floor {
             dict set sizes ff tiles 0
-            dict set sizes buffer floor [expr {[dict get $sizes buffer floor] / 2}]
+            dict set sizes buffer floor_units [expr {[dict get $sizes buffer floor_units] / 2}]
         }
         return_vin { dict set sizes comp return vin }
         return_vout { dict set sizes comp return vout }
@@ -673,6 +795,97 @@ proc kilda::sizer::worst {records figure side} {
 }
 
 # REPORT
+proc kilda::sizer::legend {} {
+    return {
+"Columns"
+"  mA, uF      load current and output capacitor of the point"
+"  gain_dB     loop gain at 1 Hz"
+"  ugf_kHz     loop unity-gain frequency"
+"  pm_deg      phase margin"
+"  psrr10k     supply rejection at 10 kHz, dB"
+"  psrr1m      supply rejection at 1 MHz, dB"
+"  k10k, k1m   pass gate ripple over vin ripple with the loop broken, at 10 kHz and 1 MHz (1 when the gate follows vin)"
+"  buffer      gate buffer pole over the unity-gain frequency"
+"  rz_ca       pole of R_z with the amplifier output capacitance over the unity-gain frequency"
+"  under_mV    undershoot for the load step, on the light-load rows"
+"  iq_uA       vin current less the load current, summed over the branches"
+    }
+}
+
+# One line a device of the netlist the sizes give, with its current at tt at
+# the light and the heavy load. Stacks, strings and arrays are one line with
+# their count.
+proc kilda::sizer::design_lines {sizes choices tables spec} {
+    set text [kilda::netlist::ldo $sizes sizes]
+    set tt [corner_named [kilda::spec::corners $spec] tt]
+    set light [device_currents $sizes $choices $tables $tt [dict get $sizes target light_a]]
+    set heavy [device_currents $sizes $choices $tables $tt [dict get $sizes target heavy_a]]
+    set groups {}
+    foreach line [split $text \n] {
+        if {![regexp {^X(\S+)\s} $line -> name]} { continue }
+        set fields [lrange $line 1 end]
+        set model [lsearch -inline -regexp $fields {^(sg13_hv_pmos|sg13_hv_nmos|rppd|cap_cmim|ldo_pass)$}]
+        if {$model eq ""} { error "sizer: no device model on netlist line '$line'" }
+        set w {}
+        set l {}
+        set fingers 1
+        foreach field $fields {
+            regexp {^w=(\S+)u$} $field -> w
+            regexp {^l=(\S+)u$} $field -> l
+            regexp {^ng=(\d+)$} $field -> fingers
+        }
+        set group $name
+        if {$model in {rppd cap_cmim} || [regexp {^(keeper|keeper_bias|cascode_bias)\d+$} $name]} { regsub {\d+$} $name {} group }
+        if {$model eq "ldo_pass"} {
+            set w [expr {[dict get $sizes pass fingers] * [dict get $sizes pass w_um]}]
+            set l [dict get $sizes pass l_um]
+            set fingers [dict get $sizes pass fingers]
+        }
+        if {[dict exists $groups $group]} {
+            dict set groups $group count [expr {[dict get $groups $group count] + 1}]
+            continue
+        }
+        if {![dict exists $light $group]} { error "sizer: no current for device $group" }
+        dict set groups $group [dict create model $model w $w l $l fingers $fingers count 1]
+    }
+    set lines [list [format "  %-18s %-13s %9s %6s %7s %6s %10s %10s" device type W_um L_um fingers count I_light_uA I_heavy_uA]]
+    dict for {group device} $groups {
+        set currents {}
+        foreach table [list $light $heavy] {
+            set current [dict get $table $group]
+            lappend currents [expr {$current eq "-" ? "-" : [format %.2f [expr {$current * 1e6}]]}]
+        }
+        lappend lines [format "  %-18s %-13s %9s %6s %7s %6s %10s %10s" $group [dict get $device model] \
+            [dict get $device w] [dict get $device l] [dict get $device fingers] [dict get $device count] {*}$currents]
+    }
+    return $lines
+}
+
+# current of each device group at one corner and load, from the branch model;
+# "-" for capacitors, 0 for devices that are off in regulation
+proc kilda::sizer::device_currents {sizes choices tables corner load} {
+    set branch [branches $sizes $choices $tables $corner $load]
+    set unit [dict get $sizes bias unit_a]
+    set sense [expr {$load / [dict get $sizes adapt ratio]}]
+    set half [expr {([dict get $sizes amp tail_units] * $unit + [dict get $branch amplifier_adaptive]) / 2.0}]
+    set fold [expr {[dict get $sizes amp fold_units] * $unit}]
+    set follower [expr {[dict get $branch buffer_floor] + [dict get $branch buffer_adaptive] + [dict get $branch keeper]}]
+    set currents [dict create \
+        pass [expr {$load + [dict get $branch divider] - [dict get $branch keeper_bias]}] \
+        sense $sense sense_diode $sense pa_sink $sense pa_diode $sense rfilter 0 cfilter - \
+        reference [dict get $branch reference] \
+        tail [expr {2.0 * $half}] tail_adaptive [dict get $branch amplifier_adaptive] \
+        input_fb $half input_ref $half sink_fb [expr {$half + $fold}] sink_ref [expr {$half + $fold}] \
+        sink_adaptive_fb 0 sink_adaptive_ref 0 \
+        follower $follower follower_cascode $follower clamp_switch 0 cascode_sink $unit cascode_bias $unit \
+        cascode_bypass - windup 0 pull_up [dict get $branch buffer_floor] pull_up_adaptive [dict get $branch buffer_adaptive] \
+        keeper [dict get $branch keeper] keeper_bias [dict get $branch keeper_bias] keeper_diode [dict get $branch keeper_bias] \
+        rz 0 cc - cff - rtop [dict get $branch divider] rbottom [dict get $branch divider] rdummy 0]
+    foreach name {nb_source nb_diode ncas_source ncas_diode pcas_sink pcas_diode} { dict set currents $name $unit }
+    foreach name {ncas_fb ncas_ref pcas_fb pcas_ref mirror_fb mirror_ref} { dict set currents $name $fold }
+    return $currents
+}
+
 proc kilda::sizer::table {records} {
     set lines {}
     lappend lines [format "%-8s %6s %6s %7s %8s %6s %7s %7s %6s %6s %6s %6s %8s %7s" \
@@ -723,7 +936,7 @@ proc kilda::sizer::worst_lines {records spec} {
 # SIZES FILE
 proc kilda::sizer::sizes_text {sizes records choices_path spec_path} {
     set lines [list "# generated by 'bin/kilda size' (kilda/sizer.tcl) from $spec_path and $choices_path, do not edit"]
-    foreach block {pass bias amp buffer adapt comp ff divider clamp} {
+    foreach block {target pass bias amp buffer adapt comp ff divider clamp node} {
         lappend lines "" "# [string toupper $block]"
         dict for {key value} [dict get $sizes $block] {
             if {[string is double -strict $value] && ![string is integer -strict $value]} { set value [format %.6g $value] }
@@ -747,19 +960,28 @@ proc kilda::sizer::sizes_text {sizes records choices_path spec_path} {
 }
 
 # MAIN
-proc kilda::sizer::run {spec_path choices_path tables_dir sizes_path report_path} {
+# LISTED names the rules whose miss is open (listed in signoff/pending), by
+# the key that rule_key gives; a listed rule that is met fails the run.
+proc kilda::sizer::run {spec_path choices_path tables_dir sizes_path report_path {listed {}}} {
     set spec [kilda::spec::load $spec_path]
     set choices [kilda::sizes::load $choices_path]
+    check_choices $choices
     set processes {}
     foreach corner [kilda::spec::corners $spec] { lappend processes [dict get $corner process] }
     set tables [tables $tables_dir [lsort -unique $processes]]
     set sizes [size $spec $choices $tables]
+    dict set sizes node [nodes $sizes $spec $choices $tables]
 
     set report {}
     set records [evaluate $sizes $spec $choices $tables]
+    set target [dict get $sizes target]
     lappend report "# generated by 'bin/kilda size' (kilda/sizer.tcl) from $spec_path and $choices_path, do not edit" "" \
+        [format "Targets: vout %g V (middle of the vout row), vref %g V, loads %s mA, step %g mA to %g mA, C_out %s uF" \
+            [dict get $target vout_v] [dict get $target vref_v] [join [lmap load [kilda::spec::at $spec loop_gain iload] { format %g [expr {$load * 1e3}] }] ", "] \
+            [expr {[dict get $target light_a] * 1e3}] [expr {[dict get $target heavy_a] * 1e3}] \
+            [join [lmap c_out [kilda::spec::at $spec loop_gain cout] { format %g [expr {$c_out * 1e6}] }] ", "]] "" \
         "Lag-lead returned to [dict get $sizes comp return], Cff [dict get $sizes ff tiles] tiles at the [dict get $sizes ff node]" "" \
-        [table $records] "" "Worst figures" {*}[worst_lines $records $spec] "" "Quiescent branches (uA)"
+        {*}[legend] "" [table $records] "" "Worst figures" {*}[worst_lines $records $spec] "" "Quiescent branches (uA)"
     foreach record $records {
         if {[dict get $record load] in [kilda::spec::at $spec quiescent iload] && [dict get $record c_out] in [list {} [lindex [kilda::spec::at $spec loop_gain cout] 0]]} {
             lappend report "  [format %-16s [lrange [point_name $record] 0 2]] [branch_text [dict get $record branches]]"
@@ -820,19 +1042,53 @@ proc kilda::sizer::run {spec_path choices_path tables_dir sizes_path report_path
         lappend report "" "Fault $fault: worst $row [format %.2f $value] at $where, limit min $limit, $verdict" "" [table $faulted]
     }
 
-    set errors [judge $records $spec]
+    lappend report "" "Design (currents at tt from the sizer's branch model)" {*}[design_lines $sizes $choices $tables $spec] \
+        "" "Predicted worst figures" {*}[worst_lines $records $spec]
+    lassign [partition [judge $records $spec] $listed] open errors
     set text "[join $report \n]\n"
+    if {[llength $open]} { append text "\nListed misses\n  [join $open "\n  "]\n" }
     if {[llength $errors]} { append text "\nErrors\n  [join $errors "\n  "]\n" }
-    file mkdir [file dirname $report_path]
-    set channel [open $report_path w]
+    # A failed run leaves its report in build/failed/ and writes neither
+    # output, so a committed sizes file is never half replaced.
+    if {[llength $errors]} {
+        set failed [file join build failed [file tail $report_path]]
+        write_file $failed $text
+        error "the sizes miss [llength $errors] rules, first: [lindex $errors 0] (report in $failed)"
+    }
+    write_file $sizes_path [sizes_text $sizes $records $choices_path $spec_path]
+    write_file $report_path $text
+    return $text
+}
+
+# Splits the judgements into listed misses and errors; a listed rule that
+# no judgement names is an error too.
+proc kilda::sizer::partition {messages listed} {
+    set open {}
+    set errors {}
+    set missed {}
+    foreach message $messages {
+        set key [rule_key $message]
+        dict set missed $key 1
+        if {$key in $listed} { lappend open $message } else { lappend errors $message }
+    }
+    foreach key $listed {
+        if {![dict exists $missed $key]} { lappend errors "$key: listed as a miss but met; remove it from the list" }
+    }
+    return [list $open $errors]
+}
+
+# the rule a judgement names, as one word: "gate buffer: pole at ..." is gate_buffer
+proc kilda::sizer::rule_key {message} {
+    if {![regexp {^([^:]+):} $message -> rule]} { error "sizer: judgement '$message' names no rule" }
+    return [string map {" " _} $rule]
+}
+
+# through a temporary file beside the target, renamed into place
+proc kilda::sizer::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
     puts -nonewline $channel $text
     close $channel
-    if {[llength $errors]} {
-        error "the sizes miss [llength $errors] rules, first: [lindex $errors 0] (report in $report_path)"
-    }
-    file mkdir [file dirname $sizes_path]
-    set channel [open $sizes_path w]
-    puts -nonewline $channel [sizes_text $sizes $records $choices_path $spec_path]
-    close $channel
-    return $text
+    file rename -force $temporary $path
 }

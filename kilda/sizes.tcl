@@ -14,12 +14,14 @@ proc kilda::sizes::load {path} {
     close $channel
 
     set child [interp create -safe]
+    set builtin [$child eval {info vars}]
     if {[catch {$child eval $text} message]} {
         interp delete $child
         error "sizes file $path could not be read: $message"
     }
     set sizes [dict create]
     foreach name [$child eval {info vars}] {
+        if {$name in $builtin} { continue }
         if {[$child eval [list array exists $name]]} {
             foreach {key value} [$child eval [list array get $name]] {
                 dict set sizes $name $key $value

@@ -50,4 +50,25 @@ test points-bad-count {a count that is not a positive integer fails} -body {
     kilda::points::check $cases/two_loop.txt loop 1.5
 } -returnCodes error -match glob -result {*not a positive integer}
 
+# ROW VERDICTS
+test rows-met {a met row and a missed one, as signoff sim prints them} -body {
+    kilda::points::rows $cases/rows_met.txt {vout quiescent}
+} -result {quiescent missed vout met}
+
+test rows-both-orders {a row missed at one point and met at another is missed, in either order} -body {
+    kilda::points::rows $cases/rows_twice.txt {vout phase_margin}
+} -result {vout missed phase_margin missed}
+
+test rows-absent {a row with no line is an error} -body {
+    kilda::points::rows $cases/rows_met.txt {loop_gain}
+} -returnCodes error -match glob -result {*no verdict for row loop_gain}
+
+test rows-garbled {a row line in another form is an error} -body {
+    kilda::points::rows $cases/rows_garbled.txt {vout}
+} -returnCodes error -match glob -result {*unread row line: row vout, passed somehow*}
+
+test rows-no-file {a missing output file is an error} -body {
+    kilda::points::rows $cases/absent.txt {vout}
+} -returnCodes error -match glob -result {no output file *}
+
 cleanupTests

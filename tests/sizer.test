@@ -1,6 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-foreach name {sizes gmid equations network spec sizer} { source [file join [pwd] kilda $name.tcl] }
+foreach name {sizes gmid equations network spec sizer netlist} { source [file join [pwd] kilda $name.tcl] }
 
 set spec [kilda::spec::load signoff/ldo.limits.toml]
 set choices [kilda::sizes::load design/ldo.choices.tcl]
@@ -121,6 +121,20 @@ test run-garbled-spec {a garbled specification stops the sizer} -body {
     kilda::sizer::run tests/cases/spec/garbled.toml design/ldo.choices.tcl tests/cases/gmid build/tests/sizer/garbled.tcl build/tests/sizer/garbled.txt
 } -returnCodes error -match glob -result {*could not be read*}
 
+test run-limit-word {a limit of "seventy" stops the run before any sizing and writes no file} -body {
+    file delete -force build/tests/sizer/seventy
+    set status [catch {kilda::sizer::run tests/cases/spec/seventy.toml design/ldo.choices.tcl tests/cases/gmid \
+        build/tests/sizer/seventy/sizes.tcl build/tests/sizer/seventy/report.txt} message]
+    list $status $message [file exists build/tests/sizer/seventy]
+} -result {1 {specification tests/cases/spec/seventy.toml: row loop_gain has min 'seventy', not a number} 0}
+
+test run-negative-load {a negative load stops the run and writes no file} -body {
+    file delete -force build/tests/sizer/negative
+    set status [catch {kilda::sizer::run tests/cases/spec/negative_load.toml design/ldo.choices.tcl tests/cases/gmid \
+        build/tests/sizer/negative/sizes.tcl build/tests/sizer/negative/report.txt} message]
+    list $status [string match *quiescent* $message] [file exists build/tests/sizer/negative]
+} -result {1 1 0}
+
 test choice-missing {a design choice left out is an error naming it} -body {
     kilda::sizer::size $spec [dict remove $choices amp] $tables
 } -returnCodes error -match glob -result {design choices have no amp(*)}
@@ -140,6 +154,57 @@ test choice-garbled-copy {an adaptive copy that is not a number is an error} -bo
 test choice-bad-return {a lag-lead return other than vin or vout is an error} -body {
     kilda::sizer::size $spec [changed comp return gate] $tables
 } -returnCodes error -result {design choice comp(return) must be vin or vout, not 'gate'}
+
+test choice-unknown {a choice the sizer does not read is refused, so a misspelt one is never ignored} -body {
+    kilda::sizer::check_choices [changed pass w_mu 200]
+} -returnCodes error -result {design choice pass(w_mu) is not one the sizer reads}
+
+test choice-vout {vout is no longer a choice} -body {
+    kilda::sizer::check_choices [changed ref vout 1.2]
+} -returnCodes error -result {design choice ref(vout) is not read: vout is the middle of the specification's vout row}
+
+test choice-negative {a negative divider current is refused} -body {
+    kilda::sizer::check_choices [changed divider current -5e-6]
+} -returnCodes error -result {design choice divider(current) is -5e-6, not above zero}
+
+test choice-pair {an overdrive window must be a low and a high number} -body {
+    list [catch {kilda::sizer::check_choices [changed pass overdrive_tt {0.15 0.10}]}] \
+        [catch {kilda::sizer::check_choices [changed pass overdrive_tt 0.1]}] [kilda::sizer::check_choices $choices]
+} -result {1 1 {}}
+
+test choice-vref-above-vout {a reference above the target output is refused} -body {
+    kilda::sizer::size $spec [changed ref vref 1.3] $tables
+} -returnCodes error -result {design choice ref(vref) is 1.3 V, not below the 1.2 V that the specification's vout row centres on}
+
+# DIVIDER
+test divider-equal {1.2 V from 0.6 V: equal strings, 12 units of 10.3 kOhm at 5 uA} -body {
+    kilda::sizer::divider_units 1.2 0.6 5e-6 10276.7 1.164 1.236
+} -result {12 12}
+
+test divider-third {1.8 V from 0.6 V: beta 1/3, the top string twice the bottom} -body {
+    kilda::sizer::divider_units 1.8 0.6 5e-6 10276.7 1.746 1.854
+} -result {24 12}
+
+test divider-ratio-hand {1.0 V from 0.6 V: 8 over 12 units gives 0.6 * 20 / 12 = 1.0 V} -body {
+    kilda::sizer::divider_units 1.0 0.6 5e-6 10276.7 0.97 1.03
+} -result {8 12}
+
+test divider-refused {a ratio that whole units cannot hold inside the row is refused naming it} -body {
+    kilda::sizer::divider_units 1.2345 0.6 5e-6 10276.7 1.2344 1.2346
+} -returnCodes error -match glob -result {divider: no string of 12 to 24 bottom units gives 1.2345 V *(specification row vout)}
+
+# LISTED MISSES
+test partition-listed {a listed miss is open, an unlisted one an error} -body {
+    kilda::sizer::partition {{phase_margin: predicted 44.1} {gate buffer: pole at 1.9}} phase_margin
+} -result {{{phase_margin: predicted 44.1}} {{gate buffer: pole at 1.9}}}
+
+test partition-stale {a listed rule that is met is an error} -body {
+    kilda::sizer::partition {} {phase_margin}
+} -result {{} {{phase_margin: listed as a miss but met; remove it from the list}}}
+
+test partition-rule-key {a rule of two words becomes one key, a judgement without a rule is an error} -body {
+    list [kilda::sizer::rule_key {gate buffer: pole at 1.9}] [catch {kilda::sizer::rule_key {no rule here}}]
+} -result {gate_buffer 1}
 
 # RATED LENGTHS
 # The process specification rates the HV devices for 3.3 V at L of 0.5 um
@@ -180,6 +245,14 @@ test pass-fingers-hand {the pass count is within 1 % of the sweep of doc/pass_si
     set hand [expr {60e-3 / 212.9e-6}]
     expr {abs([dict get $sizes pass fingers] / $hand - 1.0) < 0.01 ? "agree" : "sizer [dict get $sizes pass fingers] hand $hand"}
 } -result agree
+
+test design-lines {the design table has one line a device group, with the pass array's fingers and the tail's 8 units at tt} -body {
+    set sizes [kilda::sizer::size $spec $choices $tables]
+    set lines [kilda::sizer::design_lines $sizes $choices $tables $spec]
+    set pass [lsearch -inline -regexp $lines {^\s+pass\s}]
+    set tail [lsearch -inline -regexp $lines {^\s+tail\s}]
+    list [lindex $pass 4] [lindex $tail 6] [lindex $tail 7] [expr {[llength $lines] > 40}]
+} -result {280 8.0 8.0 1}
 
 test loop-gain-hand {the DC loop gain at tt, 10 mA is the product of the stage gains, the adaptive pull-up loading the follower, within 0.5 dB} -body {
     set sizes [kilda::sizer::size $spec $choices $tables]

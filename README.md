@@ -53,20 +53,79 @@ operating point at half the table's width, and Cgg against an AC run.
 
 `bin/kilda size` reads the specification through Python's `tomllib`, the
 hand-written choices in `design/ldo.choices.tcl` and the gm/ID tables, and
-writes `design/ldo.sizes.tcl` with W, L, finger, unit and tile counts for every
-block and the predicted figures at every corner, load and C_out. Its report,
-`doc/sizer_report.txt`, holds the predictions from the loop network model, the
-quiescent current branch by branch, the study of the lag-lead's return and of
-Cff, and the two planted compensation faults. `make` rebuilds both into
-`build/design/`, and signoff's rebuilt check holds them to the committed files.
+writes the sizes with W, L, finger, unit and tile counts for every block and
+the predicted figures at every corner, load and C_out. Its targets come from
+the specification: vout is the middle of the vout row, the loads and C_out
+are the rows' `at` lists, and the load step runs from the lightest load above
+zero to the heaviest. The choices hold only what a designer picks (the
+reference, gm/ID, lengths, unit currents, pole ratios). Every size carries its
+unit in its name (`comp(r_z_ohm)`, `pass(finger_current_ss_a)`); counts of
+fingers, units, tiles and stacks have none. Its report,
+`doc/sizer_report.txt`, explains its columns, holds the predictions from the
+loop network model, the quiescent current branch by branch, the study of the
+lag-lead's return and of Cff and the two planted compensation faults, and ends
+with the design, one line a device (type, W, L, fingers, count and current at
+tt at the light and heavy load) and the predicted worst figures.
+
+`bin/kilda size` writes into `build/design/` unless it is given a path; `make`
+rebuilds there, `make sizes` copies the sizes and the report into the
+repository, and signoff's rebuilt check holds the committed files to the
+rebuilt ones. A failed run writes neither file and leaves its report in
+`build/failed/`. Every input is checked before the first operating point is
+computed: a TOML error is reported with tomllib's line and column, and a
+limit or load that is not a number, a negative load, no load in a row whose
+bench needs one, a vout row without both limits, and a choice that is
+misspelt, not a number or out of its range are each refused naming the row
+or the choice (`tests/spec.test`, `tests/sizer.test`, `tests/cli.test`).
+Every command answers `-h` and `--help` with its usage and does no work.
 The sizer stops with an error naming the block or row when a length choice
 is below the process specification's rating, when a pole is below twice the
 unity-gain frequency, when the follower has less than 0.3 V across it, when
 the quiescent current is above the specification's 50 uA, or when a predicted
-loop gain, phase margin or PSRR misses its row. One run took 73 s on one core
+loop gain, phase margin or PSRR misses its row, unless `--listed PENDING
+NAME` is given and PENDING lists the row as `NAME:sizer:ROW` (used by
+`make retarget` below). One run took 73 s on one core
 (`bin/kilda size` timed with `/usr/bin/time` in issue 11; the report's
 studies take most of it). The design and its figures are described in
 `doc/sizer.rst`, `doc/lag_return.rst` and `doc/reference_vin.rst`.
+
+## Sizing a design of your own
+
+1. Write the specification in the form of `signoff/ldo.limits.toml`: the
+   corners, a vout row with min and max, and the loop, rejection, undershoot
+   and quiescent rows with their limits and `at` lists of iload and cout.
+2. Copy `design/ldo.choices.tcl` and change what you want to choose
+   differently; vout and the loads are not choices.
+3. Run `bin/kilda size --spec SPEC --choices CHOICES build/mine/ldo.sizes.tcl`.
+   The report beside it names every row the sizes miss, and ends with the
+   design and the predicted worst figures.
+4. Run `tclsh cells/ldo_pass.tcl SIZES OUT`, `bin/kilda netlist SIZES OUT` and
+   `bin/kilda params SIZES OUT` for the pass array, the schematic and the
+   benches' parameters, and point a copy of `tests/cases/spec/ldo_1v8.toml`
+   at your specification and those three files to run the benches with
+   `signoff sim`.
+
+`make retarget` does exactly this for the second specification in
+`tests/cases/spec/ldo_1v8.limits.toml`, which has every row of ours but vout
+at 1.8 V (beta = 1/3), with the committed choices and no hand edit. The
+sizer divides with 24 rppd units over 12 and meets every row it predicts but
+one: the phase margin at ff_cold, 50 mA, 1 uF is 44.11 degrees against 45,
+listed in `signoff/pending` as `retarget:sizer:phase_margin`. It then runs
+the dc bench at 1 mA and 50 mA and the loop bench at 50 mA with 1 uF at tt on
+the schematic, and fails unless the vout, loop gain and phase margin rows are
+met there. `.ci/run` runs it as part of `make check`.
+
+| figure, tt | 1.8 V design | row |
+|---|---|---|
+| vout at 1 mA | 1.7999 V | 1.746 V to 1.854 V |
+| vout at 50 mA | 1.7998 V | 1.746 V to 1.854 V |
+| quiescent current at 1 mA | 38.9 uA | 50 uA max |
+| loop gain at 50 mA, 1 uF | 89.61 dB | 70 dB min |
+| phase margin at 50 mA, 1 uF | 57.25 degrees | 45 degrees min |
+| unity-gain frequency at 50 mA, 1 uF | 873 kHz | (stretch, 3 MHz) |
+
+The figures are from `make retarget` on the working tree of issue 12 before
+its commit.
 
 ## Schematic and benches
 
@@ -77,16 +136,21 @@ cap_cmim) and the pass array, one instance per unit and no `m=`. `make`
 rebuilds it into `build/cells/`, and signoff's rebuilt check holds the
 committed file to it.
 
-The benches in `benches/` take `{vdd}`, `{iload}` and `{cout}` from the rows.
-C_out has 10 mOhm ESR and 0.5 nH ESL, and the load is a resistor of
-1.2 V / iload.
+The benches in `benches/` take `{vdd}`, `{iload}` and `{cout}` from the rows,
+and everything else from `cells/ldo_params.spice`, which `bin/kilda params`
+writes from the sizes and signoff includes through `spice.include`: the
+target vout, the reference voltage and current, the light load and the load
+step, the highest vin, the ESR and ESL of C_out (10 mOhm and 0.5 nH, from the
+choices) and the `.nodeset` estimates. No deck holds the output voltage or
+the load step as a number (`params-no-literal` in `tests/params.test`). The
+load is a resistor of vout_target / iload.
 
 | bench | runs | prints |
 |---|---|---|
 | `loop.sp` | Tian probe between vout and vsense, a voltage and a current AC run | `gain_db` at 1 Hz, `ugf_hz`, `pm_deg` |
 | `psrr.sp` | AC from vin, plus the two Tian runs for the unity-gain frequency | `psrr10k_db`, `psrr1m_db`, `dip_db` |
 | `dc.sp` | operating point, ammeters on the output and sense pins, no load at 0 mA | `iq_ua`, `ground_ua`, `vout_v` |
-| `loadstep.sp` | 1 mA to 50 mA and back, 1 us edges, 60 us | `undershoot_mv`, `overshoot_mv` |
+| `loadstep.sp` | light to heavy load and back (1 mA to 50 mA), 1 us edges, 60 us | `undershoot_mv`, `overshoot_mv` |
 | `linestep.sp` | vin steps of 0.3 V in 1 us inside 3.0 V to 3.6 V, 60 us | `line_mv` |
 | `startup.sp` | vin ramp from 0 V in 10 us, nine orders of vin, ibias and vref | `startup_us`, `startup_overshoot_mv` |
 
@@ -105,10 +169,12 @@ results, the design changes they forced and the stress findings are in
 `doc/transient.rst`.
 
 Each bench holds a `.nodeset` for the operating point: at −40 C ngspice's
-gmin and source stepping do not converge on this netlist without it. The
-point it reaches at tt, −40 C and 1 mA is within 0.02 uA and 0.02 mV of a
-`dc temp` continuation from 25 C (`nodeset-equals-continuation` in
-`tests/ldo_netlist.test`).
+gmin and source stepping do not converge on this netlist without it. Its
+voltages are the sizer's estimates at the coldest corner and the light load
+(`node(...)` in the sizes), each within 0.1 V of the schematic's operating
+point at ff, −40 C and 1 mA (`nodeset-estimates` in `tests/ldo_netlist.test`).
+The point it reaches at tt, −40 C and 1 mA is within 0.2 uA and 0.5 mV of a
+`dc temp` continuation from 25 C (`nodeset-equals-continuation`).
 ngspice only warns when a `.nodeset` names a net that the circuit does not
 have (`Warning : Nodeset on non-existent node - xdut.gate, ignored`) and then
 runs the operating point without it. Every bench therefore has `bin/kilda
@@ -165,13 +231,14 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 ## Commands
 
-    make          build the views: gm/ID tables, sizes, ldo_pass layout and schematic, ldo schematic
+    make          build the views: gm/ID tables, sizes, ldo_pass layout and schematic, ldo schematic and bench parameters
     make sizes    run the sizer and copy the sizes and its report into the repository
     make gmid     rebuild the gm/ID tables into build/gmid/tables/
     make gmid-update  copy the rebuilt tables over the committed ones
-    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot compare
+    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot compare retarget
     make test     the tcltest files under tests/, ending with "N passed, N failed"
-    make cells    refresh the committed schematics cells/ldo_pass.spice and cells/ldo.spice
+    make cells    refresh the committed schematics and cells/ldo_params.spice
+    make retarget size the 1.8 V specification with the committed choices and run dc and loop at tt
     make sweep    every bench at every load and C_out at the three corners, on the schematic (make -j3 sweep runs the corners side by side)
     make review   the design review's loop, psrr and dc runs (doc/design_review.rst)
     make reference-study  the psrr bench with the R_z body and the follower's drain on vss (doc/reference_vin.rst)
@@ -181,6 +248,10 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make lock     copy the locked specification from the shared lock
     make extract  signoff extract of ldo_pass into build/extracted/
     make pass-tran  time a 30 us transient of the extracted pass array
+
+`bin/kilda --help` lists the tool's own commands (gmid, size, netlist,
+params, points, rows, nodeset-guard, stress, stress-check, undershoot,
+compare), and `bin/kilda COMMAND --help` gives each one's usage.
 
 CI runs `.ci/run`, which installs missing tools, calls `make check` and prints
 `signoff/pending`.
