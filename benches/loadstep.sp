@@ -30,8 +30,13 @@ istep vout 0 pwl(0 0 5u 0 6u {iload_step} 35u {iload_step} 36u 0)
 * itl1 and itl4 as in benches/linestep.sp. reltol 1e-4 as in
 * benches/startup.sp: with the default, the first time step at ss_hot with
 * 4.7 uF failed ("Timestep too small; initial timepoint", node vin#branch)
-* once the wind-up diode was added (run by hand, issue 11).
-.options itl1=500 itl4=50 reltol=1e-4
+* once the wind-up diode was added (run by hand, issue 11). abstol 1e-10:
+* once the .nodeset took the sizer's estimates, three of the six points
+* stopped under 1 ns on the same message, from an operating point within
+* 0.3 mV of the old one, and a tighter reltol failed sooner. 100 pA on the
+* vin branch passes every point, with the undershoot unchanged within
+* 0.01 mV where the old deck ran (runs by hand, issue 12).
+.options itl1=500 itl4=50 reltol=1e-4 abstol=1e-10
 
 .control
 set num_threads=1
