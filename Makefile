@@ -4,19 +4,27 @@ export PDK PDK_ROOT
 
 COMMA = ,
 
+PYTHON_EXE ?= python3
 MAGIC_RC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 SIZES = design/ldo.sizes.tcl
 
 GMID_TABLES = $(foreach device,sg13_hv_pmos sg13_hv_nmos,$(foreach corner,tt ss ff,$(device).$(corner).tsv))
 SWEEP_CORNERS = tt ss_hot ff_cold
+INPUT_PAIR = ldo_input_pair
+CAP_ARRAYS = ldo_cc ldo_cff ldo_cfilter ldo_cbypass
+STRINGS = ldo_rz ldo_rfilter ldo_divider
+BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS)
+BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
 .PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture retarget clean
 
 # MAIN JOB
 all: views
 
-views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice
+views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice \
+	$(BLOCK_SCHEMATICS) build/layout/$(INPUT_PAIR).mag $(addprefix build/layout/,$(addsuffix .mag,$(CAP_ARRAYS))) \
+	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS)))
 
 # gm/ID tables, one ngspice run per corner, held to the committed ones by rebuilt
 gmid: $(addprefix build/gmid/tables/,$(GMID_TABLES))
@@ -39,10 +47,31 @@ sizes: build/design/ldo.sizes.tcl
 	cp build/design/ldo.sizes.tcl $(SIZES)
 	cp build/design/sizer_report.txt doc/sizer_report.txt
 
-build/layout/ldo_pass.mag: layout/pass_array.tcl layout/leaf/pass_finger.mag $(SIZES) kilda/sizes.tcl
+build/layout/ldo_pass.mag: layout/pass_array.tcl layout/lib.tcl layout/leaf/pass_finger.mag $(SIZES) kilda/sizes.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/pass_array.tcl < /dev/null > build/layout/pass_array.out 2>&1 || { cat build/layout/pass_array.out; exit 1; }
 	@tail -n 1 build/layout/pass_array.out
+
+build/layout/$(INPUT_PAIR).mag: layout/input_pair.tcl layout/lib.tcl layout/leaf/input_unit.mag $(SIZES) kilda/sizes.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/input_pair.tcl < /dev/null > build/layout/input_pair.out 2>&1 || { cat build/layout/input_pair.out; exit 1; }
+	@tail -n 1 build/layout/input_pair.out
+
+$(CAP_ARRAYS:%=build/layout/%.mag): build/layout/%.mag: layout/cap_array.tcl layout/lib.tcl layout/leaf/cmim_unit.mag $(SIZES) kilda/sizes.tcl
+	@mkdir -p build/layout
+	KILDA_CELL=$* $(MAGIC) layout/cap_array.tcl < /dev/null > build/layout/$*.out 2>&1 || { cat build/layout/$*.out; exit 1; }
+	@tail -n 1 build/layout/$*.out
+
+# Magic writes the .mag and its own GDS (build/layout/CELL.gds) in one run
+$(STRINGS:%=build/layout/%.mag): build/layout/%.mag: layout/resistor_string.tcl layout/lib.tcl layout/leaf/rppd_unit.mag layout/leaf/rppd_dummy.mag $(SIZES) kilda/sizes.tcl
+	@mkdir -p build/layout
+	KILDA_CELL=$* $(MAGIC) layout/resistor_string.tcl < /dev/null > build/layout/$*.out 2>&1 || { cat build/layout/$*.out; exit 1; }
+	@tail -n 1 build/layout/$*.out
+
+# Magic's GDS with EXTBlock over every rppd body, the layout that signoff reads
+$(STRINGS:%=build/gds/%.gds): build/gds/%.gds: build/layout/%.mag layout/gds.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/gds.py build/layout/$*.gds $@
 
 build/cells/ldo_pass.spice: cells/ldo_pass.tcl $(SIZES) kilda/sizes.tcl
 	tclsh cells/ldo_pass.tcl $(SIZES) $@
@@ -53,11 +82,15 @@ build/cells/ldo.spice: bin/kilda kilda/netlist.tcl kilda/sizes.tcl $(SIZES)
 build/cells/ldo_params.spice: bin/kilda kilda/params.tcl kilda/sizes.tcl $(SIZES)
 	bin/kilda params $(SIZES) $@
 
+$(BLOCK_SCHEMATICS): build/cells/%.spice: bin/kilda kilda/netlist.tcl kilda/sizes.tcl $(SIZES)
+	bin/kilda block $* $(SIZES) $@
+
 # committed schematics, held to the built ones by signoff's rebuilt check
-cells: build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice
+cells: build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice $(BLOCK_SCHEMATICS)
 	cp build/cells/ldo_pass.spice cells/ldo_pass.spice
 	cp build/cells/ldo.spice cells/ldo.spice
 	cp build/cells/ldo_params.spice cells/ldo_params.spice
+	cp $(BLOCK_SCHEMATICS) cells/
 
 # CHECKS
 test:

@@ -22,6 +22,7 @@ set bias(headroom) 0.3         ;# VDS left on the sinks and the top mirror
 
 # ERROR AMPLIFIER
 set amp(input_l_um) 2.0
+set amp(input_unit_w_um) 10    ;# one unit of layout/leaf/input_unit.mag
 set amp(input_gm_id) 18
 set amp(tail_floor) 8          ;# units
 set amp(fold) 1                ;# units per side above the input current

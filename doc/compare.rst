@@ -10,7 +10,7 @@ compare`` (``kilda/compare.tcl``) reads them with signoff's
 and C_out, and prints one line a point with the prediction, the bench figure,
 the difference (or the ratio for the frequency) and a verdict. ``make check``
 runs it as ``make compare`` after sign-off, and ``doc/compare_table.txt`` holds
-the table of the run named on its first line.
+the table of the signoff run of ``make check`` in issue 13.
 
 Tolerances
 ----------
@@ -49,7 +49,7 @@ garbled result, and of equal values keep the first.
 Results
 -------
 
-On the schematic of issue 11 (72 points, ``doc/compare_table.txt``):
+On the schematic of issue 13, with the input pair in whole units of its leaf (72 points, ``doc/compare_table.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -64,15 +64,15 @@ On the schematic of issue 11 (72 points, ``doc/compare_table.txt``):
      - ratio 1.12 (ff_cold, 50 mA, 1 uF)
      - none
    * - phase margin
-     - −2.2 degrees (ss_hot, 50 mA, 1 uF)
+     - −2.0 degrees (ss_hot, 50 mA, 1 uF)
      - none
    * - rejection at 1 MHz
-     - +1.5 dB (ss_hot, 50 mA, 4.7 uF)
+     - +1.4 dB (ss_hot, 50 mA, 4.7 uF)
      - none
 
-The worst phase margin is 48.5 degrees on the bench and 49.5 degrees in the
+The worst phase margin is 48.9 degrees on the bench and 49.9 degrees in the
 prediction, both at ss_hot, 1 mA, 4.7 uF; the worst rejection at 1 MHz is
-49.3 dB on the bench and 49.6 dB in the prediction, both at ss_hot, 10 mA,
+49.1 dB on the bench and 49.5 dB in the prediction, both at ss_hot, 10 mA,
 1 uF.
 
 Before issue 11 the comparison had 19 misses: the phase margin at 50 mA with

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the plan found 14 faults by working cases of the specification by hand, and no limit of the specification was eased to close them. A second round, before the layout work, found five more (15 to 19), and a simulation of the schematic found five capacitances missing from the sizer's network model (below the table). We keep them below with the case that fails, the grade the review gives it, the fix in the plan and the test or run that must show it. At present the pass device, the sizer, the LDO schematic and its six benches (loop, psrr, dc, loadstep, linestep, startup) exist. The leaf ``layout/leaf/pass_finger.mag`` is tiled by ``layout/pass_array.tcl`` into ``ldo_pass``, 280 fingers of ``sg13_hv_pmos`` with W=200u and L=0.5u, and ``signoff run signoff/ldo.toml`` checks it for drc, lvs and pex. The sizer (``doc/sizer.rst``) predicts every loop figure from the network model, and its figures below come from ``doc/sizer_report.txt`` as written by ``make sizes``. The bench figures come from ``make sweep`` (``doc/sweep_schematic.txt``, every bench at every load and C_out at the three corners, ``signoff sim ... --schematic --samples 0``), from ``make reference-study`` and from the runs named in ``doc/transient.rst``, all on the schematic ``cells/ldo.spice`` of issue 11; the LDO has no layout yet, so no figure here is extracted. Every other check in the table is marked "not run yet", with the stage that brings it in parentheses.
+The review of the plan found 14 faults by working cases of the specification by hand, and no limit of the specification was eased to close them. A second round, before the layout work, found five more (15 to 19), and a simulation of the schematic found five capacitances missing from the sizer's network model (below the table). We keep them below with the case that fails, the grade the review gives it, the fix in the plan and the test or run that must show it. At present the pass device, the sizer, the LDO schematic and its six benches (loop, psrr, dc, loadstep, linestep, startup) exist. The leaf ``layout/leaf/pass_finger.mag`` is tiled by ``layout/pass_array.tcl`` into ``ldo_pass``, 280 fingers of ``sg13_hv_pmos`` with W=200u and L=0.5u, and ``signoff run signoff/ldo.toml`` checks it for drc, lvs and pex. The sizer (``doc/sizer.rst``) predicts every loop figure from the network model, and its figures below come from ``doc/sizer_report.txt`` as written by ``make sizes``. The bench figures come from ``make sweep`` (every bench at every load and C_out at the three corners, ``signoff sim ... --schematic --samples 0``), from ``make reference-study`` and from the runs named in ``doc/transient.rst``, on the schematic ``cells/ldo.spice`` of issue 11, except where a row names issue 13. Issue 13 rounded the input pair to 12 whole units of its leaf a side (120 um for 124.09 um) and re-sized the rest; its ``make sweep`` (``doc/sweep_schematic.txt``) moved each worst figure of the table by at most 0.6 dB, 0.4 degrees, 0.4 mV of undershoot and 0.2 uA, and every row is still met. The LDO has no layout yet, so no figure here is extracted. Every other check in the table is marked "not run yet", with the stage that brings it in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - Magic writes rppd without EXTBlock (111/0), so DRC and LVS fail on every resistor.
      - breaks sign-off
      - The GDS step adds 111/0 over each rppd body, and resistors are drawn with ``bar 0``.
-     - not run yet, comes with the rppd leaf cell: drc and lvs on the rppd leaf, and a case that fails without 111/0 (layout check)
+     - ``layout/gds.py`` adds 111/0 over every rppd body of Magic's GDS and fails unless every body of the flattened top cell lies inside it. ``signoff run`` reads that GDS for ``ldo_rz``, ``ldo_rfilter`` and ``ldo_divider``, and drc and lvs pass on all three (``doc/layout.rst``). ``tests/gds.test`` holds the step to a case whose bodies all come out marked and, through its ``--check`` mode, to a case with one body left unmarked, which fails, as do a missing and a garbled GDS. No run of the kit deck on a string without 111/0 is kept as a test.
    * - 12
      - The undershoot rule ΔI/(A_mid·β·gm_pass) uses the gm at 1 mA for a 49 mA step. The gate moves only about 0.23 V, and the droop is set by loop delay and gate slew instead.
      - degrades the prediction
@@ -86,7 +86,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - The input pair is 13 fingers a side (124.09 um), so ABBA over BAAB, which needs a multiple of four equal units, can't be tiled; 12 or 16 units of the same finger miss W by 7.7 % or 23 %, against LVS's 1 %.
      - blocks ``lvs``
      - The sizer gives each side a whole number of units, a multiple of four, at the leaf's drawn W; the tiler checks the leaf W as the pass array does.
-     - not run yet, comes with the input-pair leaf: lvs of the input-pair cell and the benches rerun on the resized schematic (leaf cells and first sub-blocks)
+     - ``amp(input_units)`` is 12 units of the 10 um leaf a side, and ``input-units-*`` in ``tests/sizer.test`` hold the rounding to a multiple of four; the netlist and the tiler refuse any other count (``block-pair-*`` in ``tests/ldo_netlist.test``, ``tests/tiler_input_pair.test``). ``signoff run`` passes lvs on ``ldo_input_pair`` (2 devices, 6 ports; ``doc/layout.rst``). ``make sweep`` on the resized schematic (issue 13, ``doc/sweep_schematic.txt``) gives a worst phase margin of 48.9 degrees (ss_hot, 1 mA, 4.7 uF), a worst rejection of 74.7 dB at 10 kHz and 49.1 dB at 1 MHz, and every row met; ``make compare`` finds no miss at the 72 points.
    * - 16
      - The rated gate lengths (0.5 um PMOS, 0.6 um NMOS) contradict the drawn pass finger at 0.45 um. At the same current W scales with L, so the pass gate capacitance rises about 23 % and the buffer pole falls about 19 %, where PM is 50.5 degrees at ff_cold, 50 mA, 1 uF and the model over-predicts by 32 degrees.
      - blocks sign-off, risks ``phase_margin``
@@ -139,3 +139,16 @@ the output conductance of the sense device and the pa sink. With all of them
 same simulation measured the rejection at 1 MHz with the R_z body and the
 follower's drain on vin; the design now takes both, and
 ``make reference-study`` gives the gain of each on the schematic.
+
+Rules the kit deck holds
+------------------------
+
+The plan first asked for our own KLayout measurements of the latch-up rules
+and the wide-line spacing rules. The kit's deck, as ``signoff run`` runs it
+with its main and extra rules, already holds LU.a, LU.b and the wide-line
+spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), and its drc passes on every
+cell of ``signoff/ldo.toml``. No script of ours repeats them, and
+``signoff/pending`` no longer lists them. One wide-metal rule was found not
+to fire on a test pair of Metal5 plates 0.3 um apart (M5.f, 0.6 um), so the
+capacitor tiler keeps that spacing by construction (``doc/layout.rst``); no
+rule script was written for it either.

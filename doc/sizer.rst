@@ -6,8 +6,8 @@ Python's ``tomllib``), the hand-written choices in ``design/ldo.choices.tcl`` an
 the gm/ID tables in ``tests/cases/gmid/``. It writes the sizes and a report into
 ``build/design/``, and ``make sizes`` copies both into the repository as
 ``design/ldo.sizes.tcl`` and ``doc/sizer_report.txt``. The figures below were
-taken from that report as ``make sizes`` wrote it in issue 11; the issue 12
-run gives the same sizes and predictions under the new names.
+taken from that report as ``make sizes`` wrote it in issue 13, with the input
+pair in whole units of its leaf.
 
 Targets
 -------
@@ -56,13 +56,13 @@ devices are thick oxide.
      - 0.53 um and 2.44 um by 4 um, about 0.99 V and 1.00 V
    * - amplifier
      - PMOS pair, NMOS sinks, NMOS and PMOS cascodes, PMOS mirror
-     - pair 124.09 um by 2 um, tail 8 units, sinks 5 units, fold 1 unit a side
+     - pair 12 units of 10 um by 2 um a side (120 um), tail 8 units, sinks 5 units, fold 1 unit a side
    * - gate buffer
      - PMOS follower with pull-up from the bias and the adaptive copy
-     - 328.02 um by 0.5 um, floor 8 units, adaptive 91 units of the copy
+     - 331.87 um by 0.5 um, floor 8 units, adaptive 93 units of the copy
    * - follower cascode
      - PMOS under the follower, body on its source; gate two PMOS diodes below vin, one NMOS unit under them, cap_cmim tiles to vin
-     - 645.49 um by 0.5 um; diodes 2 um by 4 um; 4 tiles (2.4 pF)
+     - 659.36 um by 0.5 um; diodes 2 um by 4 um; 4 tiles (2.4 pF)
    * - adaptive bias
      - sense PMOS (gate on the pass gate), NMOS diode, PMOS diode
      - sense 70 um by 0.5 um (1:800), 16 units a diode, no copy to the amplifier
@@ -71,16 +71,16 @@ devices are thick oxide.
      - 13 units (about 134 kOhm) and 4 tiles (2.4 pF)
    * - compensation
      - R_z of rppd units over an n-well on vin, C_C of cap_cmim tiles, returned to vin
-     - 43 units (about 442 kOhm), 66 tiles of 20 um (39.8 pF)
+     - 44 units (about 452 kOhm), 65 tiles of 20 um (39.2 pF)
    * - feed-forward
      - Cff of cap_cmim tiles from vin to the pass gate
      - 3 tiles (1.81 pF)
    * - divider
      - rppd units 0.5 um by 20 um, with a dummy at each end
-     - 12 units a side, about 4.9 uA at tt
+     - 12 units over 12, about 4.9 uA at tt
    * - start-up clamp
      - NMOS switch under the follower's cascode, gate on ncas; PMOS keeper from vin to the pass gate, gates one NMOS diode above vout, fed by three PMOS diodes from vin
-     - switch 95.17 um by 0.6 um; keeper 6 in series, every keeper device 0.3 um by 4 um
+     - switch 97.21 um by 0.6 um; keeper 6 in series, every keeper device 0.3 um by 4 um
    * - wind-up diode
      - PMOS diode from the follower's drain to the amplifier output, body on vin
      - 2 um by 1 um
@@ -113,6 +113,9 @@ Sizing rules
   3.0 V, read from the ss table at |VDS| = 1.8 V. The count is rounded up to
   an even number, because fingers are drawn in mirrored pairs. The tt
   overdrive at 50 mA must lie between 100 mV and 150 mV, and it is 128 mV.
+- The input pair is sized at gm/ID = 18 at tt and then rounded to whole
+  units of the leaf (10 um by 2 um), a multiple of four a side for the
+  common centroid: 124.09 um becomes 12 units, 120 um.
 - The mirrors are built from 1 uA units at gm/ID = 10. The cascode diodes are
   sized so that the sinks and the top mirror keep 0.3 V across them.
 - The amplifier's mid-band gain beta·gm_EA·R_z is 16 at tt and the light
@@ -168,11 +171,11 @@ Predicted figures
      - where
      - limit
    * - loop_gain
-     - 85.5 dB
+     - 85.4 dB
      - ss_hot, 50 mA, 4.7 uF
      - 70 dB min
    * - phase_margin
-     - 49.5 deg
+     - 49.9 deg
      - ss_hot, 1 mA, 4.7 uF
      - 45 deg min
    * - psrr_10k
@@ -180,22 +183,21 @@ Predicted figures
      - ss_hot, 1 mA, 1 uF
      - 60 dB min
    * - psrr_1m
-     - 49.6 dB
+     - 49.5 dB
      - ss_hot, 10 mA, 1 uF
      - 30 dB min
    * - quiescent
-     - 39.3 uA
+     - 39.5 uA
      - ff_cold, 1 mA
      - 50 uA max
    * - undershoot
-     - 247 mV
+     - 244 mV
      - ss_hot, 1 uF
      - 50 mV max
 
-The least pole ratios are 4.03 for the buffer and 2.81 for R_z·C_a, both at
-ff_cold with 50 mA and 1 uF. At 1 mA the quiescent current is 38.8 uA at tt.
-The largest branches are the amplifier (10 uA), the buffer floor (8 uA), the
-adaptive copy to the buffer (7.1 uA), the divider (4.4 uA to 5.4 uA) and the
+The least pole ratios are 4.03 for the buffer and 2.67 for R_z·C_a, both at
+ff_cold with 50 mA and 1 uF. The largest branches at 1 mA are the amplifier
+(10 uA), the buffer floor (8 uA), the adaptive copy to the buffer (7.3 uA), the divider (4.4 uA to 5.4 uA) and the
 sense device (2.5 uA). ``make compare`` holds these predictions against the
 benches (``doc/compare.rst``); the rejection at 10 kHz is a lower bound there
 (``doc/reference_vin.rst``).
@@ -214,16 +216,16 @@ Feed-forward capacitor
 The report's Cff study varies the node and the size. At the pass gate, behind
 the follower, Cff changes the worst PSRR at 1 MHz by less than 0.3 dB from
 none to 3 pF. At the amplifier output, 1.2 pF drops the worst phase margin to
-40.6 degrees. We keep 1.81 pF at the pass gate as the plan asks, where it costs
+40.4 degrees. We keep 1.81 pF at the pass gate as the plan asks, where it costs
 0.02 degrees. The rejection at 1 MHz comes from the loop and from k near the
 output pole, not from Cff.
 
 Planted compensation faults
 ---------------------------
 
-- C_C cut to a quarter (17 tiles): the worst phase margin falls to 27.0
-  degrees at ss_hot, 1 mA, 4.7 uF, 18.0 degrees under the row, so the fault
+- C_C cut to a quarter (16 tiles): the worst phase margin falls to 26.7
+  degrees at ss_hot, 1 mA, 4.7 uF, 18.3 degrees under the row, so the fault
   is predicted to be caught by ``phase_margin``.
-- Cff removed with the buffer floor halved: the worst PSRR at 1 MHz is 49.4
-  dB at ss_hot, 10 mA, 1 uF, 19.4 dB above the row, so the fault is predicted
+- Cff removed with the buffer floor halved: the worst PSRR at 1 MHz is 49.3
+  dB at ss_hot, 10 mA, 1 uF, 19.3 dB above the row, so the fault is predicted
   not to be caught by ``psrr_1m``. The design is not changed to catch it.

@@ -67,7 +67,7 @@ proc kilda::sizer::schema {} {
         pass overdrive_tt pair pass vth_ss number pass vth_tt number
         bias unit positive bias l_um {length pmos nmos} bias gm_id positive
         bias cascode_l_um {length pmos nmos} bias headroom positive
-        amp input_l_um {length pmos} amp input_gm_id positive amp tail_floor {even whole} amp fold whole
+        amp input_l_um {length pmos} amp input_unit_w_um positive amp input_gm_id positive amp tail_floor {even whole} amp fold whole
         amp cascode_l_um {length pmos nmos} amp cascode_gm_id positive amp wiring number
         buffer l_um {length pmos} buffer gm_id positive buffer floor whole buffer ratio positive
         adapt ratio whole adapt units whole adapt tail even adapt filter_hz positive adapt filter_tiles whole
@@ -245,7 +245,12 @@ proc kilda::sizer::size {spec choices tables} {
     set fold [whole $choices amp fold]
     set half [expr {$tail_floor / 2 * $unit}]
     set input_l [length $choices amp input_l_um pmos]
-    set input_w [round_um [width $tables tt pmos $input_l 1.0 $half [number $choices amp input_gm_id]]]
+    # whole units of the drawn leaf, a multiple of four a side for the
+    # ABBA over BAAB common centroid
+    set input_unit_w [number $choices amp input_unit_w_um]
+    set input_exact [width $tables tt pmos $input_l 1.0 $half [number $choices amp input_gm_id]]
+    set input_units [input_units $input_exact $input_unit_w]
+    set input_w [round_um [expr {$input_units * $input_unit_w}]]
     set cascode_l [length $choices amp cascode_l_um {pmos nmos}]
     set cascode_gm_id [number $choices amp cascode_gm_id]
     set ncas_w [round_um [width $tables tt nmos $cascode_l 0.9 [expr {$fold * $unit}] $cascode_gm_id]]
@@ -261,7 +266,8 @@ proc kilda::sizer::size {spec choices tables} {
     foreach {name value} [list ncas $ncas_diode pcas $pcas_diode] {
         if {$value < 0.3} { error "bias: the $name diode comes out [format %.3f $value] um wide, below 0.3 um; lengthen bias(cascode_l_um)" }
     }
-    dict set sizes amp [dict create tail_units $tail_floor fold_units $fold input_w_um $input_w input_l_um $input_l \
+    dict set sizes amp [dict create tail_units $tail_floor fold_units $fold input_units $input_units input_unit_w_um $input_unit_w \
+        input_w_um $input_w input_l_um $input_l \
         sink_units [expr {$tail_floor / 2 + $fold}] cascode_l_um $cascode_l ncas_w_um $ncas_w pcas_w_um $pcas_w \
         mirror_units $fold ncas_diode_w_um $ncas_diode pcas_diode_w_um $pcas_diode bias_cascode_l_um $bias_cascode_l \
         ncas_v $ncas_vgs pcas_v $pcas_vgs]
@@ -371,6 +377,12 @@ proc kilda::sizer::size {spec choices tables} {
     dict set sizes clamp switch_w_um $switch_w
     dict set sizes clamp cascode_w_um $cascode_w
     return $sizes
+}
+
+# units of the input pair a side: the nearest multiple of four, at least four
+proc kilda::sizer::input_units {width unit_w} {
+    if {$width <= 0 || $unit_w <= 0} { error "input pair: width $width um and unit $unit_w um must be above zero" }
+    return [expr {max(4, 4 * int(round($width / $unit_w / 4.0)))}]
 }
 
 # Divider strings of whole units: the bottom string carries the divider
@@ -880,7 +892,7 @@ proc kilda::sizer::device_currents {sizes choices tables corner load} {
         follower $follower follower_cascode $follower clamp_switch 0 cascode_sink $unit cascode_bias $unit \
         cascode_bypass - windup 0 pull_up [dict get $branch buffer_floor] pull_up_adaptive [dict get $branch buffer_adaptive] \
         keeper [dict get $branch keeper] keeper_bias [dict get $branch keeper_bias] keeper_diode [dict get $branch keeper_bias] \
-        rz 0 cc - cff - rtop [dict get $branch divider] rbottom [dict get $branch divider] rdummy 0]
+        rz 0 rz_dummy 0 rfilter_dummy 0 cc - cff - rtop [dict get $branch divider] rbottom [dict get $branch divider] rdummy 0]
     foreach name {nb_source nb_diode ncas_source ncas_diode pcas_sink pcas_diode} { dict set currents $name $unit }
     foreach name {ncas_fb ncas_ref pcas_fb pcas_ref mirror_fb mirror_ref} { dict set currents $name $fold }
     return $currents

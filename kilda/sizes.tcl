@@ -9,9 +9,14 @@ proc kilda::sizes::load {path} {
     if {![file exists $path]} {
         error "sizes file $path does not exist"
     }
-    set channel [open $path r]
-    set text [read $channel]
+    if {[catch {open $path r} channel]} {
+        error "sizes file $path could not be read: $channel"
+    }
+    set status [catch {read $channel} text]
     close $channel
+    if {$status} {
+        error "sizes file $path could not be read: $text"
+    }
 
     set child [interp create -safe]
     set builtin [$child eval {info vars}]

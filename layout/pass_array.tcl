@@ -1,13 +1,8 @@
 # Run from the project root: magic -dnull -noconsole -rcfile RC layout/pass_array.tcl
 # KILDA_SIZES and KILDA_LAYOUT override the sizes file and the output folder.
 
-set root [pwd]
-source [file join $root kilda sizes.tcl]
-
-set sizes_file design/ldo.sizes.tcl
-if {[info exists env(KILDA_SIZES)]} { set sizes_file $env(KILDA_SIZES) }
-set out_dir build/layout
-if {[info exists env(KILDA_LAYOUT)]} { set out_dir $env(KILDA_LAYOUT) }
+source [file join [pwd] layout lib.tcl]
+lassign [tiler_paths] sizes_file out_dir
 
 # LEAF AS DRAWN
 set finger_pitch 0.88      ;# one gate and one shared source or drain column
@@ -22,26 +17,6 @@ set bands {vin 42 50 vout 52 60 vin 140 148 vout 150 158}
 # N-tap columns between groups keep every P+ point within 20 um of a tie (LU.a)
 set group_fingers 32
 set tie_gap 1.00           ;# source column edge to the next group
-
-proc um {value} { return [format %.3fum $value] }
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc ring {layer x1 y1 x2 y2 width} {
-    paint_rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-    paint_rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-    paint_rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-    paint_rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-}
 
 if {[catch {
     set sizes [kilda::sizes::load $sizes_file]
@@ -100,16 +75,11 @@ paint_rect via1 0.10 -0.95 [expr {$right - 0.10}] -0.45
 paint_rect metal2 -6.0 -1.00 $right -0.40
 
 # N-WELL TIE RING
-paint_rect nwell -2.7 -3.7 [expr {$right + 2.7}] 203.7
-ring hvntap -2.0 -3.0 [expr {$right + 2.0}] 203.0 1.0
-ring hvntapc -1.65 -2.65 [expr {$right + 1.65}] 202.65 0.3
-ring metal1 -2.0 -3.0 [expr {$right + 2.0}] 203.0 1.0
+well_tie_ring -2.0 -3.0 [expr {$right + 2.0}] 203.0
 paint_rect metal1 -2.0 200.60 [expr {$right + 2.0}] 203.0
 
 # SUBSTRATE GUARD RING
-ring hvptap -5.5 -7.0 [expr {$right + 5.5}] 207.0 1.0
-ring hvptapc -5.15 -6.65 [expr {$right + 5.15}] 206.65 0.3
-ring metal1 -5.5 -7.0 [expr {$right + 5.5}] 207.0 1.0
+substrate_ring -5.5 -7.0 [expr {$right + 5.5}] 207.0
 
 # TOP METAL STRIPES
 # TopMetal2 stripes stay at 5 um, under the wide-line threshold of TM2.

@@ -39,6 +39,50 @@ test ldo-counts {C_C tiles, R_z units and divider units follow the sizes} -body 
         [regexp -all -line {^Xrtop\d+ } $text] [regexp -all -line {^Xrbottom\d+ } $text]
 } -result [list [dict get $sizes comp cc_tiles] [dict get $sizes comp rz_units] [dict get $sizes divider top_units] [dict get $sizes divider bottom_units]]
 
+# SUB-BLOCK CELLS
+test block-ports {each sub-block cell has its ports} -body {
+    set found {}
+    dict for {name ports} [kilda::netlist::blocks] {
+        set block_text [kilda::netlist::block $name $sizes x]
+        lappend found [regexp -line "^\\.subckt $name [join $ports { }]\$" $block_text]
+    }
+    lsort -unique $found
+} -result 1
+
+test block-same-devices {the input pair's cell holds the flat ldo's input devices, line for line} -body {
+    set block [kilda::netlist::block ldo_input_pair $sizes x]
+    set flat [lsearch -all -inline -regexp [split $text \n] {^Xinput_(fb|ref) }]
+    set cell [lsearch -all -inline -regexp [split $block \n] {^Xinput_(fb|ref) }]
+    list [llength $flat] [string equal $flat $cell]
+} -result {2 1}
+
+test block-counts {tiles, units and dummies of the arrays and strings follow the sizes} -body {
+    set counts {}
+    foreach {name pattern} {ldo_cc {^Xcc\d+ top bottom cap_cmim} ldo_cff {^Xcff\d+ } ldo_cfilter {^Xcfilter\d+ } ldo_cbypass {^Xcascode_bypass\d+ }
+        ldo_rz {^Xrz\d+ } ldo_rfilter {^Xrfilter\d+ } ldo_divider {^Xr(top|bottom)\d+ }} {
+        lappend counts [regexp -all -line $pattern [kilda::netlist::block $name $sizes x]]
+    }
+    lappend counts [regexp -all -line {^Xrz_dummy\d vss vss well rppd} [kilda::netlist::block ldo_rz $sizes x]]
+} -result [list [dict get $sizes comp cc_tiles] [dict get $sizes ff tiles] [dict get $sizes adapt filter_tiles] \
+    [dict get $sizes clamp cascode_bypass_tiles] [dict get $sizes comp rz_units] [dict get $sizes adapt filter_units] \
+    [expr {[dict get $sizes divider top_units] + [dict get $sizes divider bottom_units]}] 2]
+
+test block-unknown {a sub-block that does not exist is refused naming the ones that do} -body {
+    kilda::netlist::block ldo_nothing $sizes x
+} -returnCodes error -match glob -result {netlist: no sub-block ldo_nothing, only ldo_input_pair, *}
+
+test block-pair-not-four {an input pair that is no multiple of four units is refused} -body {
+    set broken $sizes
+    dict set broken amp input_units 10
+    kilda::netlist::block ldo_input_pair $broken x
+} -returnCodes error -result {netlist: amp(input_units) is 10, not a multiple of four}
+
+test block-pair-width {an input width that is not the units of the leaf is refused} -body {
+    set broken $sizes
+    dict set broken amp input_w_um 124.09
+    kilda::netlist::block ldo_input_pair $broken x
+} -returnCodes error -result {netlist: amp(input_w_um) is 124.09, not 12 units of 10 um}
+
 test ldo-return {the lag-lead returns to the node the sizes name} -body {
     regexp -line "^Xcc1 lag [dict get $sizes comp return] cap_cmim" $text
 } -result 1

@@ -193,6 +193,25 @@ test divider-refused {a ratio that whole units cannot hold inside the row is ref
     kilda::sizer::divider_units 1.2345 0.6 5e-6 10276.7 1.2344 1.2346
 } -returnCodes error -match glob -result {divider: no string of 12 to 24 bottom units gives 1.2345 V *(specification row vout)}
 
+# INPUT PAIR UNITS
+test input-units-nearest {the width in units of the leaf, rounded to the nearest multiple of four} -body {
+    list [kilda::sizer::input_units 124.09 10] [kilda::sizer::input_units 141.0 10] [kilda::sizer::input_units 139.0 10]
+} -result {12 16 12}
+
+test input-units-least {a narrow pair still has four units a side} -body {
+    kilda::sizer::input_units 3.0 10
+} -result 4
+
+test input-units-refused {a unit of no width is refused} -body {
+    kilda::sizer::input_units 124.09 0
+} -returnCodes error -result {input pair: width 124.09 um and unit 0 um must be above zero}
+
+test input-units-sized {the committed sizes hold whole units of the leaf, a multiple of four} -body {
+    set sizes [kilda::sizes::load design/ldo.sizes.tcl]
+    set units [dict get $sizes amp input_units]
+    list [expr {$units % 4}] [expr {$units * [dict get $sizes amp input_unit_w_um] == [dict get $sizes amp input_w_um]}]
+} -result {0 1}
+
 # LISTED MISSES
 test partition-listed {a listed miss is open, an unlisted one an error} -body {
     kilda::sizer::partition {{phase_margin: predicted 44.1} {gate buffer: pole at 1.9}} phase_margin

@@ -1,0 +1,132 @@
+# Procs shared by the tilers, sourced inside Magic from the project root.
+
+source [file join [pwd] kilda sizes.tcl]
+
+# DRAWING
+proc um {value} { return [format %.3fum $value] }
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc ring {layer x1 y1 x2 y2 width} {
+    paint_rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    paint_rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    paint_rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    paint_rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# a leaf with its bounding box's lower left at x y, then flipped in place
+# (sideways, upsidedown) about the centre of that box
+proc place_leaf {cell x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    foreach flip $args { $flip }
+}
+
+# a cell with its origin at x y
+proc place_cell {cell x y} {
+    box position [um $x] [um $y]
+    getcell $cell
+}
+
+# one Via1 cut, with Metal1 and Metal2 over it, centred on a point
+proc via1_at {x y} {
+    set half 0.13
+    paint_rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+# GUARD RINGS
+# The box is the outer edge of the 1 um tie ring. The n-well covers the box
+# and 0.7 um more, so every device inside sits in one well.
+proc well_tie_ring {x1 y1 x2 y2} {
+    paint_rect nwell [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
+    ring hvntap $x1 $y1 $x2 $y2 1.0
+    ring hvntapc [expr {$x1 + 0.35}] [expr {$y1 + 0.35}] [expr {$x2 - 0.35}] [expr {$y2 - 0.35}] 0.3
+    ring metal1 $x1 $y1 $x2 $y2 1.0
+}
+
+proc substrate_ring {x1 y1 x2 y2} {
+    ring hvptap $x1 $y1 $x2 $y2 1.0
+    ring hvptapc [expr {$x1 + 0.35}] [expr {$y1 + 0.35}] [expr {$x2 - 0.35}] [expr {$y2 - 0.35}] 0.3
+    ring metal1 $x1 $y1 $x2 $y2 1.0
+}
+
+# ARGUMENTS AND REFUSALS
+# KILDA_SIZES and KILDA_LAYOUT override the sizes file and the output folder.
+proc tiler_paths {} {
+    global env
+    set sizes design/ldo.sizes.tcl
+    if {[info exists env(KILDA_SIZES)]} { set sizes $env(KILDA_SIZES) }
+    set out build/layout
+    if {[info exists env(KILDA_LAYOUT)]} { set out $env(KILDA_LAYOUT) }
+    return [list $sizes $out]
+}
+
+proc tiler_stop {tiler message} {
+    puts stderr "$tiler: $message"
+    exit 1
+}
+
+# the cell that KILDA_CELL names, one of the keys of TABLE
+proc tiler_cell {table what} {
+    global env
+    if {![info exists env(KILDA_CELL)] || $env(KILDA_CELL) eq ""} {
+        error "KILDA_CELL is not set, it must name one of [join [dict keys $table] {, }]"
+    }
+    set cell $env(KILDA_CELL)
+    if {![dict exists $table $cell]} {
+        error "no $what '$cell', only [join [dict keys $table] {, }]"
+    }
+    return $cell
+}
+
+# a count of the sizes, a whole number of at least LEAST
+proc tiler_count {sizes path block key {least 1}} {
+    set value [kilda::sizes::get $sizes $block $key $path]
+    if {![string is integer -strict $value]} {
+        error "sizes file $path: ${block}($key) must be a whole number, not '$value'"
+    }
+    if {$value < $least} {
+        error "sizes file $path: ${block}($key) must be at least $least, not $value"
+    }
+    return [expr {int($value)}]
+}
+
+# a size of the sizes that the leaf fixes, as drawn
+proc tiler_leaf {sizes path block key drawn leaf} {
+    set value [kilda::sizes::get $sizes $block $key $path]
+    if {![string is double -strict $value] || abs($value - $drawn) > 1e-6} {
+        error "sizes file $path asks for ${block}($key) = $value but $leaf is drawn at $drawn"
+    }
+    return $value
+}
+
+# STRAPS
+# Joins each tile of a grid to its right and upper neighbours. The grid holds
+# COUNT tiles at PITCH, filled row by row, COLUMNS to a row. LOW and HIGH bound
+# the metal to be joined within one tile, and every strap is WIDTH wide on the
+# tile's centre line and spans only the gap between two tiles' metal.
+proc grid_straps {layer count columns pitch low high width} {
+    set middle [expr {($low + $high) / 2.0}]
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {($i % $columns) * $pitch}]
+        set y [expr {($i / $columns) * $pitch}]
+        if {$i % $columns < $columns - 1 && $i + 1 < $count} {
+            paint_rect $layer [expr {$x + $high}] [expr {$y + $middle - $half}] \
+                [expr {$x + $pitch + $low}] [expr {$y + $middle + $half}]
+        }
+        if {$i + $columns < $count} {
+            paint_rect $layer [expr {$x + $middle - $half}] [expr {$y + $high}] \
+                [expr {$x + $middle + $half}] [expr {$y + $pitch + $low}]
+        }
+    }
+}

@@ -1,0 +1,1 @@
+set comp(cc_tiles) 4

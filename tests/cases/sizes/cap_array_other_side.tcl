@@ -1,0 +1,2 @@
+set comp(tile_um) 25
+set comp(cc_tiles) 4

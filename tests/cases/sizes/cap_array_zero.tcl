@@ -1,0 +1,2 @@
+set comp(tile_um) 20
+set ff(tiles) 0

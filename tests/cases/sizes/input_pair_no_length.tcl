@@ -1,0 +1,2 @@
+set amp(input_units) 4
+set amp(input_unit_w_um) 10

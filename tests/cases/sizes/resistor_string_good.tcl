@@ -1,0 +1,7 @@
+set comp(rz_units) 44
+set adapt(filter_units) 13
+set divider(top_units) 12
+set divider(bottom_units) 12
+set divider(dummies) 2
+set divider(w_um) 0.5
+set divider(l_um) 20

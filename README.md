@@ -15,14 +15,18 @@ The pass device is drawn and signed off for DRC, LVS and extraction:
 `ldo_pass`, 280 fingers of sg13_hv_pmos (W = 200 um, L = 0.5 um, the
 shortest length the process specification rates for 3.3 V), one hand-drawn
 finger (`layout/leaf/pass_finger.mag`) tiled by `layout/pass_array.tcl` from
-the finger count in `design/ldo.sizes.tcl`. The sizer sizes the rest of the
+the finger count in `design/ldo.sizes.tcl`. Every other device family exists
+as a checked layout too: three more hand-drawn leaves (an input-pair unit, a
+cmim unit and an rppd unit with its dummy) are tiled into the common-centroid
+input pair, the four capacitor arrays and the three resistor strings, and
+drc, lvs and pex pass on each (`doc/layout.rst`). The sizer sizes the rest of the
 LDO, with no PMOS shorter than 0.5 um and no NMOS shorter than 0.6 um, and
 `bin/kilda netlist` types its schematic `cells/ldo.spice` from the sizes. Six
 benches (loop, psrr, dc, loadstep, linestep, startup) judge that schematic at
 the three corners in `signoff run`, and every binding row of the
 specification is met on the schematic. On the schematic the worst phase
-margin is 48.5 degrees (ss_hot, 1 mA, 4.7 uF) and the worst rejection at
-1 MHz is 49.3 dB (ss_hot, 10 mA, 1 uF), from `make sweep` of issue 11
+margin is 48.9 degrees (ss_hot, 1 mA, 4.7 uF) and the worst rejection at
+1 MHz is 49.1 dB (ss_hot, 10 mA, 1 uF), from `make sweep` of issue 13
 (`doc/sweep_schematic.txt`). The LDO's layout and the bandgap are not built
 yet, so the LDO is not signed off. The pass device is described in
 `doc/pass_sizing.rst`, the sizer in `doc/sizer.rst`, the choice to reference
@@ -108,9 +112,12 @@ studies take most of it). The design and its figures are described in
 `make retarget` does exactly this for the second specification in
 `tests/cases/spec/ldo_1v8.limits.toml`, which has every row of ours but vout
 at 1.8 V (beta = 1/3), with the committed choices and no hand edit. The
-sizer divides with 24 rppd units over 12 and meets every row it predicts but
-one: the phase margin at ff_cold, 50 mA, 1 uF is 44.11 degrees against 45,
-listed in `signoff/pending` as `retarget:sizer:phase_margin`. It then runs
+sizer divides with 24 rppd units over 12 and meets every row it predicts,
+with 0.45 degrees to spare on the phase margin (45.45 degrees at ff_cold,
+50 mA, 1 uF). In issue 12, before the input pair was rounded to whole units
+of its leaf, that margin was 44.11 degrees and stood in `signoff/pending` as
+`retarget:sizer:phase_margin`; the sizer fails a run whose listed miss is met,
+which is how the row was found stale. It then runs
 the dc bench at 1 mA and 50 mA and the loop bench at 50 mA with 1 uF at tt on
 the schematic, and fails unless the vout, loop gain and phase margin rows are
 met there. `.ci/run` runs it as part of `make check`.
@@ -120,12 +127,36 @@ met there. `.ci/run` runs it as part of `make check`.
 | vout at 1 mA | 1.7999 V | 1.746 V to 1.854 V |
 | vout at 50 mA | 1.7998 V | 1.746 V to 1.854 V |
 | quiescent current at 1 mA | 38.9 uA | 50 uA max |
-| loop gain at 50 mA, 1 uF | 89.61 dB | 70 dB min |
-| phase margin at 50 mA, 1 uF | 57.25 degrees | 45 degrees min |
-| unity-gain frequency at 50 mA, 1 uF | 873 kHz | (stretch, 3 MHz) |
+| loop gain at 50 mA, 1 uF | 89.53 dB | 70 dB min |
+| phase margin at 50 mA, 1 uF | 58.22 degrees | 45 degrees min |
+| unity-gain frequency at 50 mA, 1 uF | 864 kHz | (stretch, 3 MHz) |
 
-The figures are from `make retarget` on the working tree of issue 12 before
+The figures are from `make retarget` on the working tree of issue 13 before
 its commit.
+
+## Layout
+
+| cell | tiler | leaf | layout that signoff reads |
+|---|---|---|---|
+| ldo_pass | `layout/pass_array.tcl` | `pass_finger.mag` | `build/layout/ldo_pass.mag` |
+| ldo_input_pair | `layout/input_pair.tcl` | `input_unit.mag` | `build/layout/ldo_input_pair.mag` |
+| ldo_cc, ldo_cff, ldo_cfilter, ldo_cbypass | `layout/cap_array.tcl` (`KILDA_CELL`) | `cmim_unit.mag` | `build/layout/CELL.mag` |
+| ldo_rz, ldo_rfilter, ldo_divider | `layout/resistor_string.tcl` (`KILDA_CELL`) | `rppd_unit.mag`, `rppd_dummy.mag` | `build/gds/CELL.gds`, from `layout/gds.py` |
+
+Each tiler reads its counts from `design/ldo.sizes.tcl` and refuses a missing,
+zero, negative or non-whole count and a leaf whose drawn size differs from the
+sizes. `layout/lib.tcl` holds the procs they share (rings of well and
+substrate ties, straps, labels, refusals). Magic writes rppd without EXTBlock
+(111/0), so `layout/gds.py`, run with `$PYTHON_EXE` (a Python with KLayout's
+module), adds it over every rppd body of the strings' GDS and fails unless
+every body is covered. Each sub-block's schematic comes from `bin/kilda block`
+with the device lines of the flat `cells/ldo.spice`.
+
+On the run of issue 13 the drc, lvs and pex groups of `signoff run` took 29 s,
+117 s and 112 s for all nine cells on six cores, most of it `ldo_pass`. One
+cell at a time (a configuration each, two cores), every new cell took 6.8 s to
+9.1 s of drc and under 1 s of lvs and of pex; the table is in
+`doc/layout.rst`.
 
 ## Schematic and benches
 
@@ -189,8 +220,7 @@ loop against the same loop broken with a 1 GH inductor and a 1 GF capacitor
 and `make review` the runs that `doc/design_review.rst` names. Both keep a
 run only when `bin/kilda points` finds every point asked for printed with
 numbers. `doc/sweep_schematic.txt` holds the points of one `make -j3 sweep`
-of issue 11. One such run took 5 min 47 s on eight cores (timed with `time`
-on the sizing one step before the committed one).
+of issue 13. That run took 6 min 17 s on six cores (timed with `time`).
 
 ## Predictions against the benches
 
@@ -200,15 +230,15 @@ and rejection at 1 MHz (±3 dB) against the signoff run's `spec/values.csv`
 at every corner, load and C_out; each tolerance catches a factor of 2. It
 prints the table, the worst phase margin and rejection of the benches and of
 the predictions, and fails on a miss that `signoff/pending` does not list.
-The last table is `doc/compare_table.txt`, from the signoff run named on its
-first line. In short:
+The last table is `doc/compare_table.txt`, from the signoff run of `make
+check` in issue 13. In short:
 
 | figure | points | largest difference, bench against prediction | misses |
 |---|---|---|---|
 | loop gain | 18 | +2.4 dB (ss_hot, 1 mA, 1 uF) | 0 |
 | unity-gain frequency | 18 | ratio 1.12 (ff_cold, 50 mA, 1 uF) | 0 |
-| phase margin | 18 | −2.2 degrees (ss_hot, 50 mA, 1 uF) | 0 |
-| rejection at 1 MHz | 18 | +1.5 dB (ss_hot, 50 mA, 4.7 uF) | 0 |
+| phase margin | 18 | −2.0 degrees (ss_hot, 50 mA, 1 uF) | 0 |
+| rejection at 1 MHz | 18 | +1.4 dB (ss_hot, 50 mA, 4.7 uF) | 0 |
 
 Before issue 11 the network model left out five capacitances of the
 schematic, and 19 of the 72 points missed. `doc/compare.rst` has the details
@@ -221,7 +251,7 @@ and the planted fault that doubles the predicted unity-gain frequency.
 | signoff | the project's sign-off (DRC, LVS, extraction, specification, faults) |
 | Magic 8.3 | leaf cells, tiling, extraction |
 | ngspice 45 | sizing sweeps and benches |
-| KLayout, Netgen | run by signoff for DRC and LVS |
+| KLayout, Netgen | run by signoff for DRC and LVS; KLayout's Python module (`$PYTHON_EXE`) for the GDS step |
 | Tcl 8.6 with tcllib | KILDA itself and its tests (tcltest) |
 | Python 3, GNU make, rsync | build and lock |
 | IHP SG13G2 PDK | under `$PDK_ROOT`, with `PDK=ihp-sg13g2` |
@@ -231,13 +261,13 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 ## Commands
 
-    make          build the views: gm/ID tables, sizes, ldo_pass layout and schematic, ldo schematic and bench parameters
+    make          build the views: gm/ID tables, sizes, the layouts and schematics of ldo_pass and the sub-blocks, the ldo schematic and bench parameters
     make sizes    run the sizer and copy the sizes and its report into the repository
     make gmid     rebuild the gm/ID tables into build/gmid/tables/
     make gmid-update  copy the rebuilt tables over the committed ones
     make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot compare retarget
     make test     the tcltest files under tests/, ending with "N passed, N failed"
-    make cells    refresh the committed schematics and cells/ldo_params.spice
+    make cells    refresh the committed schematics, the sub-blocks' and cells/ldo_params.spice
     make retarget size the 1.8 V specification with the committed choices and run dc and loop at tt
     make sweep    every bench at every load and C_out at the three corners, on the schematic (make -j3 sweep runs the corners side by side)
     make review   the design review's loop, psrr and dc runs (doc/design_review.rst)
@@ -269,6 +299,7 @@ Each figure below comes from a clean clone run with
 | c00e302 | as above, plus loadstep, linestep and startup | 66 s | 94 s | 88 s | 766 s | 863 s |
 | 08c4413 | as above, plus the ugf_double fault and make compare | 70 s | 101 s | 96 s | 674 s | 810 s |
 | ecb823e | as above, issue 11: 280 pass fingers at L = 0.5 um, nodeset guard on every bench, loadstep at reltol 1e-4 | 72 s | 121 s | 116 s | 853 s | 1150 s |
+| 6acb225 | as above, issue 12: benches parameterised from the sizes, make retarget in make check | 70 s | 124 s | 120 s | 916 s | 1305 s |
 
 On c00e302 the transient rows add about 380 s to the spec group, most of it
 the 12 start-up points of nine runs each. On ecb823e the spec group took
