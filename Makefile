@@ -14,7 +14,8 @@ SWEEP_CORNERS = tt ss_hot ff_cold
 INPUT_PAIR = ldo_input_pair
 CAP_ARRAYS = ldo_cc ldo_cff ldo_cfilter ldo_cbypass
 STRINGS = ldo_rz ldo_rfilter ldo_divider
-BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS)
+CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
+BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
 .PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture retarget clean
@@ -24,7 +25,7 @@ all: views
 
 views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice \
 	$(BLOCK_SCHEMATICS) build/layout/$(INPUT_PAIR).mag $(addprefix build/layout/,$(addsuffix .mag,$(CAP_ARRAYS))) \
-	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS)))
+	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS))) $(addprefix build/layout/,$(addsuffix .mag,$(CORE)))
 
 # gm/ID tables, one ngspice run per corner, held to the committed ones by rebuilt
 gmid: $(addprefix build/gmid/tables/,$(GMID_TABLES))
@@ -47,23 +48,43 @@ sizes: build/design/ldo.sizes.tcl
 	cp build/design/ldo.sizes.tcl $(SIZES)
 	cp build/design/sizer_report.txt doc/sizer_report.txt
 
-build/layout/ldo_pass.mag: layout/pass_array.tcl layout/lib.tcl layout/leaf/pass_finger.mag $(SIZES) kilda/sizes.tcl
+build/layout/ldo_pass.mag: layout/pass_array.tcl layout/lib.tcl layout/leaf/pass_finger.mag $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
 	@mkdir -p build/layout
 	$(MAGIC) layout/pass_array.tcl < /dev/null > build/layout/pass_array.out 2>&1 || { cat build/layout/pass_array.out; exit 1; }
 	@tail -n 1 build/layout/pass_array.out
 
-build/layout/$(INPUT_PAIR).mag: layout/input_pair.tcl layout/lib.tcl layout/leaf/input_unit.mag $(SIZES) kilda/sizes.tcl
+build/layout/$(INPUT_PAIR).mag: layout/input_pair.tcl layout/lib.tcl layout/leaf/input_unit.mag $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
 	@mkdir -p build/layout
 	$(MAGIC) layout/input_pair.tcl < /dev/null > build/layout/input_pair.out 2>&1 || { cat build/layout/input_pair.out; exit 1; }
 	@tail -n 1 build/layout/input_pair.out
 
-$(CAP_ARRAYS:%=build/layout/%.mag): build/layout/%.mag: layout/cap_array.tcl layout/lib.tcl layout/leaf/cmim_unit.mag $(SIZES) kilda/sizes.tcl
+$(CAP_ARRAYS:%=build/layout/%.mag): build/layout/%.mag: layout/cap_array.tcl layout/lib.tcl layout/leaf/cmim_unit.mag $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
 	@mkdir -p build/layout
 	KILDA_CELL=$* $(MAGIC) layout/cap_array.tcl < /dev/null > build/layout/$*.out 2>&1 || { cat build/layout/$*.out; exit 1; }
 	@tail -n 1 build/layout/$*.out
 
+build/layout/ldo_bias.mag: layout/bias.tcl layout/lib.tcl layout/mos.tcl $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
+	@mkdir -p build/layout
+	$(MAGIC) layout/bias.tcl < /dev/null > build/layout/bias.out 2>&1 || { cat build/layout/bias.out; exit 1; }
+	@tail -n 1 build/layout/bias.out
+
+build/layout/ldo_adapt.mag: layout/adapt.tcl layout/lib.tcl layout/mos.tcl $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
+	@mkdir -p build/layout
+	$(MAGIC) layout/adapt.tcl < /dev/null > build/layout/adapt.out 2>&1 || { cat build/layout/adapt.out; exit 1; }
+	@tail -n 1 build/layout/adapt.out
+
+build/layout/ldo_amp.mag: layout/amp.tcl layout/lib.tcl layout/mos.tcl build/layout/$(INPUT_PAIR).mag $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
+	@mkdir -p build/layout
+	$(MAGIC) layout/amp.tcl < /dev/null > build/layout/amp.out 2>&1 || { cat build/layout/amp.out; exit 1; }
+	@tail -n 1 build/layout/amp.out
+
+build/layout/ldo_buffer.mag: layout/buffer.tcl layout/lib.tcl layout/mos.tcl $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
+	@mkdir -p build/layout
+	$(MAGIC) layout/buffer.tcl < /dev/null > build/layout/buffer.out 2>&1 || { cat build/layout/buffer.out; exit 1; }
+	@tail -n 1 build/layout/buffer.out
+
 # Magic writes the .mag and its own GDS (build/layout/CELL.gds) in one run
-$(STRINGS:%=build/layout/%.mag): build/layout/%.mag: layout/resistor_string.tcl layout/lib.tcl layout/leaf/rppd_unit.mag layout/leaf/rppd_dummy.mag $(SIZES) kilda/sizes.tcl
+$(STRINGS:%=build/layout/%.mag): build/layout/%.mag: layout/resistor_string.tcl layout/lib.tcl layout/leaf/rppd_unit.mag layout/leaf/rppd_dummy.mag $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
 	@mkdir -p build/layout
 	KILDA_CELL=$* $(MAGIC) layout/resistor_string.tcl < /dev/null > build/layout/$*.out 2>&1 || { cat build/layout/$*.out; exit 1; }
 	@tail -n 1 build/layout/$*.out

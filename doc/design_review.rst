@@ -101,7 +101,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - The expected guard rings come from a table in the tiler that the fault patches, so removing a ring row removes the expectation with it; an n-well sub-block passes with only its inner well-tie ring when the outer ring is removed.
      - breaks the guard-ring fault
      - The expected-ring table lives outside layout/ and names each ring kind; the fault patches the drawing.
-     - not run yet, comes with the sub-blocks and the layout check: a GDS case with only the outer ring removed and the guard_ring fault in the faults check (layout check)
+     - The table is ``signoff/guard_rings.txt``, outside layout/, and names the ring kinds of every laid-out cell (``rings-every-cell`` in ``tests/rings.test`` holds it to the cells of ``signoff/ldo.toml``; the input pair needs both its rings). Every tiler reads it before drawing and refuses a table that lacks a ring its cell needs (``tests/tiler*.test``). The layout check that judges the drawing against the table, its GDS case with only the outer ring removed and the guard_ring fault are not written yet (``brief:layout_check``, ``brief:fault:guard_ring``).
    * - 19
      - The benches' ``.nodeset`` lines name flat inner nets (xdut.tail); under hierarchy or after extraction the names change, ngspice drops the nodeset with a warning, and at −40 C the operating point lands at 1.162 V. signoff voids a run only on an IC, not a nodeset, on a missing node.
      - blocks ``vout`` at −40 C, or gives wrong figures silently

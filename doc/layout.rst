@@ -1,9 +1,10 @@
 Leaf cells and sub-blocks
 =========================
 
-Every device family of the LDO now exists as a checked layout. Four leaves
-are drawn by hand in Magic, and three tilers build the sub-block cells from
-the counts in ``design/ldo.sizes.tcl``. Each sub-block is a cell of its own
+Every device of the LDO now exists in a checked layout. Four leaves are
+drawn by hand in Magic, and the tilers build the sub-block cells from the
+counts in ``design/ldo.sizes.tcl``, drawing the leaves or, in the analog core,
+devices of the sizer's sizes from ``layout/mos.tcl``. Each sub-block is a cell of its own
 in ``signoff/ldo.toml`` with a schematic from ``bin/kilda block``, which uses
 the same device lines as the flat ``cells/ldo.spice``. The rings, labels,
 straps and refusals of the tilers come from ``layout/lib.tcl``, which
@@ -67,27 +68,27 @@ Sub-blocks
    * - ``ldo_cc``
      - ``layout/cap_array.tcl``
      - 65 tiles (``comp(cc_tiles)``), 9 columns by 8 rows
-     - 195.60 by 173.80
-     - top bottom
+     - 199.60 by 177.80
+     - top bottom vss
    * - ``ldo_cff``, ``ldo_cfilter``, ``ldo_cbypass``
      - ``layout/cap_array.tcl``
      - 3, 4 and 4 tiles in 2 by 2
-     - 43.00 by 43.00
-     - top bottom
+     - 47.00 by 47.00
+     - top bottom vss
    * - ``ldo_rz``
      - ``layout/resistor_string.tcl``
      - 44 units (``comp(rz_units)``) in 2 rows of 22, a dummy at each row end, over an n-well with a tie ring
-     - 38.10 by 49.30
+     - 43.70 by 54.90
      - a b well vss
    * - ``ldo_rfilter``
      - ``layout/resistor_string.tcl``
      - 13 units, a dummy at each end
-     - 20.10 by 21.90
+     - 24.10 by 25.90
      - a b vss
    * - ``ldo_divider``
      - ``layout/resistor_string.tcl``
      - 12 units over 12, a dummy at each end
-     - 35.50 by 21.90
+     - 39.50 by 25.90
      - top tap vss
 
 - **Input pair.** The bottom row is turned upside down, so that its gates face
@@ -105,14 +106,26 @@ Sub-blocks
   on Metal5 for the bottom plates and on TopMetal1 for the top plates. The
   top plate is the first terminal of every cap_cmim, as signoff's lvs
   expects, and the bottom plate goes to the quieter node (vin in every
-  array of this sizing).
+  array of this sizing). A substrate ring on vss, 1 um clear of the plates,
+  is around the array, and port vss is labelled on its left side.
 - **Resistor strings.** The units form a serpentine of Metal1 links, folded
   into the number of rows whose outline is nearest square. The dummies are
   joined to a vss rail under the first row. ``ldo_rz`` draws a dummy at both
   ends of each of its two rows (four) where its schematic holds two; lvs
   drops shorted dummies on both sides, so they match. Over the n-well,
   Magic extracts the rppd body as the well's net, which is port well, as the
-  schematic has it.
+  schematic has it. Every string sits in a substrate ring, 1 um clear of the
+  array or 1.8 um clear of the n-well of ``ldo_rz``, the same spacing as in
+  the pass array. A Metal2 strap from the middle of the vss rail down to the
+  ring joins them, crossing the well ring of ``ldo_rz``, so the dummies, the
+  ring and the substrate are one net.
+
+The rings a tiler draws follow ``signoff/guard_rings.txt``, read through
+``rings_of`` in ``layout/lib.tcl``. Each tiler looks its cell up before it
+draws and refuses a table that lists no substrate ring for it, or no well
+ring for a cell with an n-well (``ldo_pass``, ``ldo_input_pair``,
+``ldo_rz``). A well ring listed for a cell without an n-well is refused too,
+because there is no well to put it round.
 
 Magic writes rppd without EXTBlock (111/0). ``layout/gds.py`` (run with
 ``$PYTHON_EXE``) adds it over every rppd body of Magic's GDS, grown 0.18 um,
@@ -120,23 +133,77 @@ once per cell, then reads its output again and fails unless every body of
 the flattened top cell lies inside EXTBlock. signoff reads that GDS for the
 three strings (``build/gds/``); the other cells keep their ``.mag``.
 
+Analog core
+-----------
+
+The devices that are not leaf tiles are drawn by ``mos_device`` in
+``layout/mos.tcl``: one sg13_hv_pmos or sg13_hv_nmos of any W, L and finger
+count, source and drain columns alternating at 0.38 um plus L, every column
+contacted over its width, the gates joined on a Metal1 bar, the drains on
+Metal2 and the sources on a Metal1 strap. A PMOS paints its own n-well, so
+PMOS boxes side by side share one; neither type draws a tie. One device of
+every size of the netlist passed drc and lvs in a scratch cell before the
+core tilers used it. Rows of units with a shorted dummy at each end, diodes
+and series stacks are procs of the same file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tiler
+     - floorplan
+     - size (um)
+   * - ``ldo_bias``
+     - ``layout/bias.tcl``
+     - PMOS row (dummy, nb_source, two reference units, ncas_source, dummy, pcas_diode) in a vin well; NMOS row (dummy, nb_diode, pcas_sink, dummy, ncas_diode) below it, upside down
+     - 40.40 by 25.65
+   * - ``ldo_adapt``
+     - ``layout/adapt.tcl``
+     - the sense PMOS in its own well; sense_diode and pa_sink as two rows of 16 units, ABBA over BAAB; pa_diode's 16 units in a second vin well
+     - 92.40 by 48.90
+   * - ``ldo_amp``
+     - ``layout/amp.tcl``
+     - the input pair cell in the middle; the tail row, the interdigitated mirror and the p-cascode pair in a vin well above; the interdigitated sinks and the n-cascode pair below
+     - 85.22 by 79.43
+   * - ``ldo_buffer``
+     - ``layout/buffer.tcl``
+     - NMOS band (clamp switch, cascode sink, keeper diode); the follower cascode in its well on follower_drain; the follower in its well on gate and cascode_bias2 in its well on cascode_bias_1; a vin well with the pull-up (8 units), the keeper and keeper-bias stacks and the adaptive pull-up (93 units in three rows)
+     - 95.06 by 105.37
+
+Each core cell sits in one closed substrate ring, and each of its n-wells
+in its own closed ring of well ties on the well's net; the buffer has five
+wells on four nets, kept 3.2 um apart where the nets differ. The follower,
+its cascode and the clamp switch carry the gate-drive current on straps
+2 um wide. The rings each cell must have are listed in
+``signoff/guard_rings.txt``, outside layout/. Every tiler reads that table
+before it draws and refuses one that lacks a ring its cell needs, or lists a
+well ring for a cell without an n-well. The capacitor arrays and the strings
+now have their substrate rings too, on a port vss.
+
 Checks
 ------
 
 Every tiler refuses, before it draws, a missing or unreadable sizes file, a
 count that is missing, zero, negative or not whole, an input pair that is no
-multiple of four, and a leaf whose drawn size differs from the sizes
-(``tests/tiler_input_pair.test``, ``tests/tiler_cap_array.test``,
-``tests/tiler_resistor_string.test``). ``tests/gds.test`` runs the GDS step on
+multiple of four, a leaf whose drawn size differs from the sizes, and a ring
+table that leaves out a ring the cell needs (``tests/tiler.test``,
+``tests/tiler_input_pair.test``, ``tests/tiler_cap_array.test``,
+``tests/tiler_resistor_string.test``, ``tests/tiler_bias.test``,
+``tests/tiler_adapt.test``, ``tests/tiler_amp.test``,
+``tests/tiler_buffer.test``). ``tests/rings.test`` holds the ring table to
+the cells of ``signoff/ldo.toml`` and refuses a garbled table. ``tests/gds.test`` runs the GDS step on
 small cases that ``tests/cases/gds/cases.py`` writes at test time, with every
 body marked, one body left out for the check mode, and a missing and a
 garbled file.
 
-``signoff run signoff/ldo.toml --only drc,lvs,pex``
-passed all three checks on all nine cells on six cores (issue 13, before its commit):
-drc 29 s, lvs 117 s and pex 112 s for the group, most of it ``ldo_pass``.
-``report.json`` gives one time a check, not a cell, so the times of each
-cell alone come from runs with one cell a configuration, on two cores:
+``signoff run signoff/ldo.toml --only drc,lvs,pex`` passed all three checks
+on all 13 laid-out cells on six cores (issue 14, before its commit): drc 47 s,
+lvs 148 s and pex 144 s for the group, most of it ``ldo_pass``. The areas and
+wiring capacitances below are from that run. ``report.json`` gives one time a
+check, not a cell, so the times of each cell alone come from runs with one
+cell a configuration on two cores, made as each tiler was finished: the
+capacitor arrays and strings before their substrate rings were added, and
+ldo_bias and ldo_adapt (marked *) together in one configuration.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +214,30 @@ cell alone come from runs with one cell a configuration, on two cores:
      - pex (s)
      - area (um2)
      - wiring (fF)
+   * - ldo_bias
+     - 7.4 *
+     - 1.0 *
+     - 1.0 *
+     - 1072.2
+     - 28.5
+   * - ldo_adapt
+     - 7.4 *
+     - 1.0 *
+     - 1.0 *
+     - 4595.0
+     - 121.1
+   * - ldo_amp
+     - 11.5
+     - 1.1
+     - 1.1
+     - 6858.2
+     - 231.9
+   * - ldo_buffer
+     - 11.1
+     - 1.6
+     - 1.5
+     - 10125.0
+     - 483.5
    * - ldo_input_pair
      - 7.9
      - 0.8
@@ -157,44 +248,44 @@ cell alone come from runs with one cell a configuration, on two cores:
      - 8.0
      - 0.8
      - 0.8
-     - 33995.3
-     - 428.2
+     - 35693.0
+     - 432.0
    * - ldo_cff
      - 7.4
      - 0.7
      - 0.7
-     - 1849.0
-     - 24.9
+     - 2260.1
+     - 25.8
    * - ldo_cfilter
      - 7.6
      - 0.6
      - 0.6
-     - 1849.0
-     - 31.1
+     - 2260.1
+     - 32.2
    * - ldo_cbypass
      - 6.8
      - 0.5
      - 0.5
-     - 1849.0
-     - 31.1
+     - 2260.1
+     - 32.2
    * - ldo_rz
      - 7.2
      - 0.5
      - 0.5
-     - 1878.3
-     - 147.4
+     - 2452.7
+     - 147.7
    * - ldo_rfilter
      - 9.1
      - 0.7
      - 0.7
-     - 452.6
-     - 46.6
+     - 651.5
+     - 42.0
    * - ldo_divider
      - 8.2
      - 0.4
      - 0.4
-     - 792.7
-     - 77.2
+     - 1058.7
+     - 71.4
 
 signoff reports lvs and pex of one cell with the same time, so it seems to
 time them as one step.
@@ -202,10 +293,6 @@ time them as one step.
 Open points
 -----------
 
-- ``ldo_rfilter``, ``ldo_divider`` and the capacitor arrays have no substrate
-  ring, so the bodies of the rfilter and divider units extract to an untied
-  substrate node. lvs does not compare resistor bodies, so it passes. The
-  rings come with the table of guard rings (``brief:guard_rings``).
 - The ports of the strings sit on Metal1 heads and links inside the array,
   and those of ``ldo_rz`` inside its tie ring, so the top level reaches them
   through Via1 from Metal2.

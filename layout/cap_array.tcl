@@ -24,12 +24,15 @@ set top_high 19.5
 # width is set by resistance, far above what electromigration asks.
 set strap_width 5.0
 
+set ring_gap 1.0           ;# plates to the inner edge of the substrate ring
+
 if {[catch {
     set cell [tiler_cell $arrays "capacitor array"]
     lassign [dict get $arrays $cell] block key
     set sizes [kilda::sizes::load $sizes_file]
     set tiles [tiler_count $sizes $sizes_file $block $key]
     tiler_leaf $sizes $sizes_file comp tile_um $leaf_side cmim_unit
+    check_rings $cell [rings_of $cell] 0
 } message]} {
     tiler_stop cap_array [join [split $message \n] " "]
 }
@@ -56,15 +59,17 @@ for {set i 0} {$i < $tiles} {incr i} {
 grid_straps metal5 $tiles $columns $pitch $plate_low $plate_high $strap_width
 grid_straps metal6 $tiles $columns $pitch $top_low $top_high $strap_width
 
+# SUBSTRATE GUARD RING
+lassign [substrate_ring_around $ring_gap] x1 y1 x2 y2
+
 # PORTS
-# Both sit on the lower left tile, over the leaf's own pins.
+# top and bottom sit on the lower left tile, over the leaf's own pins.
 paint_rect metal6 $top_low $top_low $top_high $top_high
 paint_rect metal5 $plate_low $plate_low $plate_high -0.2
 port_label top metal6 $top_low $top_low $top_high $top_high 1
 port_label bottom metal5 $plate_low $plate_low $plate_high -0.2 2
+port_label vss metal1 $x1 $y1 [expr {$x1 + 1.0}] $y2 3
 
 save [file join $out_dir $cell]
-set width [expr {($columns - 1) * $pitch + $plate_high - $plate_low}]
-set height [expr {($rows - 1) * $pitch + $plate_high - $plate_low}]
-puts "cap_array: $cell, $tiles tiles in $columns columns by $rows rows, [format {%.2f x %.2f} $width $height] um"
+puts "cap_array: $cell, $tiles tiles in $columns columns by $rows rows, [format {%.2f x %.2f} [expr {$x2 - $x1}] [expr {$y2 - $y1}]] um"
 quit -noprompt

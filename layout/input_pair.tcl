@@ -33,6 +33,7 @@ if {[catch {
     }
     tiler_leaf $sizes $sizes_file amp input_unit_w_um $leaf_w_um input_unit
     tiler_leaf $sizes $sizes_file amp input_l_um $leaf_l_um input_unit
+    check_rings ldo_input_pair [rings_of ldo_input_pair] 1
 } message]} {
     tiler_stop input_pair $message
 }

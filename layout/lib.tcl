@@ -37,6 +37,12 @@ proc via1_at {x y} {
     paint_rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# one Via2 cut, with Metal2 and Metal3 over it, centred on a point
+proc via2_at {x y} {
+    set half 0.13
+    paint_rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 proc port_label {name layer x1 y1 x2 y2 index} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
@@ -57,6 +63,72 @@ proc substrate_ring {x1 y1 x2 y2} {
     ring hvptap $x1 $y1 $x2 $y2 1.0
     ring hvptapc [expr {$x1 + 0.35}] [expr {$y1 + 0.35}] [expr {$x2 - 0.35}] [expr {$y2 - 0.35}] 0.3
     ring metal1 $x1 $y1 $x2 $y2 1.0
+}
+
+# a substrate ring GAP clear of everything drawn so far, returning its outer
+# edge as x1 y1 x2 y2
+proc substrate_ring_around {gap} {
+    lassign [drawn_extent] x1 y1 x2 y2
+    set reach [expr {$gap + 1.0}]
+    set outer [list [expr {$x1 - $reach}] [expr {$y1 - $reach}] [expr {$x2 + $reach}] [expr {$y2 + $reach}]]
+    substrate_ring {*}$outer
+    return $outer
+}
+
+# RING TABLE
+# signoff/guard_rings.txt names the rings each cell must have; KILDA_RINGS
+# overrides its path.
+proc ring_table {} {
+    global env
+    set path signoff/guard_rings.txt
+    if {[info exists env(KILDA_RINGS)]} { set path $env(KILDA_RINGS) }
+    if {![file readable $path] || ![file isfile $path]} { error "ring table $path can't be read" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set table {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} { continue }
+        set cell [lindex $line 0]
+        set kinds [lrange $line 1 end]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell] || ![llength $kinds]} {
+            error "ring table $path line $number: '$line' is not a cell and its rings"
+        }
+        foreach kind $kinds {
+            if {$kind ni {well substrate}} { error "ring table $path line $number: unknown ring '$kind' for $cell" }
+        }
+        if {[dict exists $table $cell]} { error "ring table $path line $number: $cell is listed twice" }
+        dict set table $cell [lsort -unique $kinds]
+    }
+    return $table
+}
+
+proc rings_of {cell} {
+    set table [ring_table]
+    if {![dict exists $table $cell]} { error "ring table lists no rings for $cell" }
+    return [dict get $table $cell]
+}
+
+# the bounding box of the edit cell as drawn so far, in um
+proc drawn_extent {} {
+    units microns
+    select top cell
+    set values [box values]
+    select clear
+    return $values
+}
+
+# KINDS are the rings the table lists for CELL. A cell with an n-well needs a
+# well ring and every cell a substrate ring. A well ring on a cell without an
+# n-well is refused too, because it would leave a floating well.
+proc check_rings {cell kinds well} {
+    if {$well && "well" ni $kinds} { error "ring table lists no well ring for $cell, which has an n-well" }
+    if {"substrate" ni $kinds} { error "ring table lists no substrate ring for $cell" }
+    if {!$well && "well" in $kinds} { error "ring table lists a well ring for $cell, which has no n-well" }
+    return $kinds
 }
 
 # ARGUMENTS AND REFUSALS
@@ -100,6 +172,15 @@ proc tiler_count {sizes path block key {least 1}} {
     return [expr {int($value)}]
 }
 
+# a size of the sizes, a positive number
+proc tiler_size {sizes path block key} {
+    set value [kilda::sizes::get $sizes $block $key $path]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "sizes file $path: ${block}($key) must be a positive number, not '$value'"
+    }
+    return $value
+}
+
 # a size of the sizes that the leaf fixes, as drawn
 proc tiler_leaf {sizes path block key drawn leaf} {
     set value [kilda::sizes::get $sizes $block $key $path]
@@ -130,3 +211,20 @@ proc grid_straps {layer count columns pitch low high width} {
         }
     }
 }
+
+# VIA STACKS
+# Cuts from metal FROM up to metal TO over one rectangle, with a pad on every
+# metal of the stack MARGIN beyond the cuts. 0.05 um covers the one-sided
+# enclosure of every cut and the minimum area of a 0.3 um square; the gate
+# buffer's stacks take 0.06 um for the end-of-line enclosure.
+proc via_stack {x1 y1 x2 y2 from to {margin 0.05}} {
+    if {$from >= $to} { error "via_stack: metal$from is not below metal$to" }
+    for {set level $from} {$level <= $to} {incr level} {
+        paint_rect metal$level [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        paint_rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc via_stack_between {low high x1 y1 x2 y2} { via_stack $x1 $y1 $x2 $y2 $low $high 0.06 }

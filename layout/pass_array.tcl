@@ -25,6 +25,7 @@ if {[catch {
     if {$w_um != $leaf_w_um || $l_um != $leaf_l_um} {
         error "sizes file $sizes_file asks for W=$w_um L=$l_um but the leaf is drawn at W=$leaf_w_um L=$leaf_l_um"
     }
+    check_rings ldo_pass [rings_of ldo_pass] 1
 } message]} {
     puts stderr "pass_array: $message"
     exit 1

@@ -18,6 +18,9 @@ set leaf_y0 -0.50          ;# lower edge of the leaf's bounding box
 set rail {-1.40 -0.90}     ;# vss rail under the first row
 set jumper_half 0.18       ;# Metal2 from a row end to the next row
 set ring_margin 1.0        ;# array to the inner edge of the n-well tie ring
+set substrate_gap 1.0      ;# array to the inner edge of the substrate ring
+set well_gap 1.8           ;# n-well to the substrate ring, as in the pass array
+set strap_half 0.25        ;# Metal2 from the vss rail to the substrate ring
 
 # CELLS
 set cells {
@@ -47,6 +50,7 @@ if {[catch {
     }
     tiler_leaf $sizes $sizes_file divider w_um $leaf_w_um rppd_unit
     tiler_leaf $sizes $sizes_file divider l_um $leaf_l_um rppd_unit
+    check_rings $cell [rings_of $cell] [dict get $cells $cell well]
 } message]} {
     tiler_stop resistor_string $message
 }
@@ -198,11 +202,17 @@ if {$well} {
     set ring [list [expr {-$ring_margin - 1.0}] [expr {[lindex $rail 0] - $ring_margin - 1.0}] \
         [expr {$right + $ring_margin + 1.0}] [expr {$array_top + $ring_margin + 1.0}]]
     well_tie_ring {*}$ring
-    lassign $ring x1 y1 x2 y2
-    set outline [list [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]]
-} else {
-    set outline [list 0 [lindex $rail 0] $right $array_top]
 }
+
+# SUBSTRATE GUARD RING
+# A Metal2 strap joins the vss rail to the ring, crossing R_z's well ring.
+set outline [substrate_ring_around [expr {$well ? $well_gap : $substrate_gap}]]
+set strap_x [expr {$right / 2.0}]
+set rail_y [expr {([lindex $rail 0] + [lindex $rail 1]) / 2.0}]
+set ring_y [expr {[lindex $outline 1] + 0.5}]
+paint_rect metal2 [expr {$strap_x - $strap_half}] [expr {$ring_y - $strap_half}] [expr {$strap_x + $strap_half}] [expr {$rail_y + $strap_half}]
+via1_at $strap_x $rail_y
+via1_at $strap_x $ring_y
 
 # PORTS
 set vss [list metal1 0 [lindex $rail 0] $right [lindex $rail 1]]

@@ -69,7 +69,7 @@ test block-counts {tiles, units and dummies of the arrays and strings follow the
 
 test block-unknown {a sub-block that does not exist is refused naming the ones that do} -body {
     kilda::netlist::block ldo_nothing $sizes x
-} -returnCodes error -match glob -result {netlist: no sub-block ldo_nothing, only ldo_input_pair, *}
+} -returnCodes error -match glob -result {netlist: no sub-block ldo_nothing, only ldo_bias, *}
 
 test block-pair-not-four {an input pair that is no multiple of four units is refused} -body {
     set broken $sizes

@@ -2,19 +2,22 @@ package require tcltest
 namespace import ::tcltest::*
 
 set cases tests/cases/sizes
+set ring_cases tests/cases/rings
 set out build/tests/tiler
 file mkdir $out
 
-proc tile {sizes name} {
+# RINGS names a ring table in place of the project's
+proc tile {sizes name {rings ""}} {
     global env out
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set env(KILDA_SIZES) $sizes
     set env(KILDA_LAYOUT) $out/$name
     set env(PDK) ihp-sg13g2
+    if {$rings ne ""} { set env(KILDA_RINGS) $rings }
     set status [catch {
         exec magic -dnull -noconsole -rcfile $rc layout/pass_array.tcl < /dev/null 2>@1
     } output options]
-    unset env(KILDA_SIZES) env(KILDA_LAYOUT)
+    unset -nocomplain env(KILDA_SIZES) env(KILDA_LAYOUT) env(KILDA_RINGS)
     set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
     return [list $code $output]
 }
@@ -28,6 +31,23 @@ proc uses {path} {
     set channel [open $path r]
     set count [regexp -all -line {^use pass_finger } [read $channel]]
     close $channel
+    return $count
+}
+
+# rectangles of one layer of a .mag
+proc rects {path layer} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set count 0
+    set inside 0
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [string match "rect *" $line]} {
+            incr count
+        }
+    }
     return $count
 }
 
@@ -47,6 +67,21 @@ foreach {name file message} {
         list $code [string match "*$message*" $line]
     } -result {1 1}
     test tiler-$name-writes-nothing "no layout is left after $file" -body {
+        file exists $out/$name/ldo_pass.mag
+    } -result 0
+}
+
+foreach {name table message} {
+    rings-no-well no_well.txt "ring table lists no well ring for ldo_pass, which has an n-well"
+    rings-no-substrate no_substrate.txt "ring table lists no substrate ring for ldo_pass"
+    rings-unlisted good.txt "ring table lists no rings for ldo_pass"
+    rings-missing absent.txt "ring table tests/cases/rings/absent.txt can't be read"
+} {
+    test tiler-$name "the tiler refuses the ring table $table" -body {
+        lassign [refusal [tile $cases/four.tcl $name $ring_cases/$table]] code line
+        list $code [string match "*$message" $line]
+    } -result {1 1}
+    test tiler-$name-writes-nothing "no layout is left after the ring table $table" -body {
         file exists $out/$name/ldo_pass.mag
     } -result 0
 }
@@ -77,5 +112,9 @@ test tiler-ports {every port is labelled in the top cell} -body {
     }
     lsort $names
 } -result {gate vin vout vss}
+
+test tiler-rings {the well ring and a closed substrate ring of ties are drawn} -body {
+    list [rects $out/four/ldo_pass.mag hvntapdiffcont] [rects $out/four/ldo_pass.mag hvptapdiffcont]
+} -result {4 4}
 
 cleanupTests

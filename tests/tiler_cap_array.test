@@ -2,11 +2,13 @@ package require tcltest
 namespace import ::tcltest::*
 
 set cases tests/cases/sizes
+set ring_cases tests/cases/rings
 set out build/tests/tiler_cap_array
 file delete -force $out
 file mkdir $out
 
-proc tile {cell sizes name} {
+# RINGS names a ring table in place of the project's
+proc tile {cell sizes name {rings ""}} {
     global env out
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     if {$cell eq ""} {
@@ -17,10 +19,11 @@ proc tile {cell sizes name} {
     set env(KILDA_SIZES) $sizes
     set env(KILDA_LAYOUT) $out/$name
     set env(PDK) ihp-sg13g2
+    if {$rings ne ""} { set env(KILDA_RINGS) $rings }
     set status [catch {
         exec magic -dnull -noconsole -rcfile $rc layout/cap_array.tcl < /dev/null 2>@1
     } output options]
-    unset -nocomplain env(KILDA_CELL) env(KILDA_SIZES) env(KILDA_LAYOUT)
+    unset -nocomplain env(KILDA_CELL) env(KILDA_SIZES) env(KILDA_LAYOUT) env(KILDA_RINGS)
     set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
     return [list $code $output]
 }
@@ -39,6 +42,20 @@ proc read_file {path} {
 
 proc uses {path} {
     return [regexp -all -line {^use cmim_unit } [read_file $path]]
+}
+
+# rectangles of one layer of a .mag
+proc rects {path layer} {
+    set count 0
+    set inside 0
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [string match "rect *" $line]} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # REFUSALS
@@ -66,12 +83,27 @@ foreach {name cell file message} {
     } -result 0
 }
 
+foreach {name cell table message} {
+    rings-no-substrate ldo_cc no_substrate.txt "ring table lists no substrate ring for ldo_cc"
+    rings-well ldo_cfilter well_everywhere.txt "ring table lists a well ring for ldo_cfilter, which has no n-well"
+    rings-unlisted ldo_cbypass good.txt "ring table lists no rings for ldo_cbypass"
+} {
+    test cap-array-$name "the tiler refuses the ring table $table for $cell" -body {
+        lassign [refusal [tile $cell $cases/cap_array_good.tcl $name $ring_cases/$table]] code line
+        list $code [string match "*$message" $line]
+    } -result {1 1}
+    test cap-array-$name-writes-nothing "no layout is left after the ring table $table" -body {
+        llength [glob -nocomplain $out/$name/*.mag]
+    } -result 0
+}
+
 # ARRAYS
+# Each size takes in the substrate ring, 2 um outside the plates.
 foreach {cell tiles shape size} {
-    ldo_cc 7 "3 columns by 3 rows" "64.80 x 64.80"
-    ldo_cff 1 "1 columns by 1 rows" "21.20 x 21.20"
-    ldo_cfilter 4 "2 columns by 2 rows" "43.00 x 43.00"
-    ldo_cbypass 5 "3 columns by 2 rows" "64.80 x 43.00"
+    ldo_cc 7 "3 columns by 3 rows" "68.80 x 68.80"
+    ldo_cff 1 "1 columns by 1 rows" "25.20 x 25.20"
+    ldo_cfilter 4 "2 columns by 2 rows" "47.00 x 47.00"
+    ldo_cbypass 5 "3 columns by 2 rows" "68.80 x 47.00"
 } {
     test cap-array-$cell "$tiles tiles of $cell in $shape" -body {
         lassign [tile $cell $cases/cap_array_good.tcl $cell] code output
@@ -80,12 +112,20 @@ foreach {cell tiles shape size} {
     } -result [list 0 $tiles 1]
 }
 
-test cap-array-ports {both ports are labelled in the top cell} -body {
+test cap-array-ports {every port is labelled in the top cell} -body {
     set names {}
     foreach {line layer name} [regexp -all -inline -line {^rlabel (\S+) [-\d ]+ (\S+)$} [read_file $out/ldo_cc/ldo_cc.mag]] {
         lappend names $name $layer
     }
     lsort -stride 2 $names
-} -result {bottom metal5 top metal6}
+} -result {bottom metal5 top metal6 vss metal1}
+
+test cap-array-substrate {every array sits in a closed ring of substrate ties} -body {
+    set counts {}
+    foreach cell {ldo_cc ldo_cff ldo_cfilter ldo_cbypass} {
+        lappend counts [rects $out/$cell/$cell.mag hvptapdiffcont]
+    }
+    set counts
+} -result {4 4 4 4}
 
 cleanupTests

@@ -2,21 +2,24 @@ package require tcltest
 namespace import ::tcltest::*
 
 set cases tests/cases/sizes
+set ring_cases tests/cases/rings
 set out build/tests/tiler_input_pair
 file mkdir $out
 
-# run the tiler on SIZES into a fresh folder NAME
-proc tile {sizes name} {
+# run the tiler on SIZES into a fresh folder NAME, with the ring table RINGS
+# if one is given
+proc tile {sizes name {rings ""}} {
     global env out
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     file delete -force $out/$name
     set env(KILDA_SIZES) $sizes
     set env(KILDA_LAYOUT) $out/$name
     set env(PDK) ihp-sg13g2
+    if {$rings ne ""} { set env(KILDA_RINGS) $rings }
     set status [catch {
         exec magic -dnull -noconsole -rcfile $rc layout/input_pair.tcl < /dev/null 2>@1
     } output options]
-    unset env(KILDA_SIZES) env(KILDA_LAYOUT)
+    unset -nocomplain env(KILDA_SIZES) env(KILDA_LAYOUT) env(KILDA_RINGS)
     set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
     return [list $code $output]
 }
@@ -32,6 +35,20 @@ proc layout_text {name} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# rectangles of one layer of a layout
+proc rects {name layer} {
+    set count 0
+    set inside 0
+    foreach line [split [layout_text $name] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> found]} {
+            set inside [expr {$found eq $layer}]
+        } elseif {$inside && [string match "rect *" $line]} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # REFUSALS
@@ -57,6 +74,19 @@ foreach {name file message} {
     } -result 0
 }
 
+foreach {name table message} {
+    rings-no-well no_well.txt "ring table lists no well ring for ldo_input_pair, which has an n-well"
+    rings-no-substrate no_substrate.txt "ring table lists no substrate ring for ldo_input_pair"
+} {
+    test pair-$name "the tiler refuses the ring table $table in one line" -body {
+        lassign [refusal [tile $cases/input_pair_four.tcl $name $ring_cases/$table]] code lines line
+        list $code $lines [string match "*$message" $line]
+    } -result {1 1 1}
+    test pair-$name-writes-nothing "no layout is left after the ring table $table" -body {
+        file exists $out/$name/ldo_input_pair.mag
+    } -result 0
+}
+
 # ARRAYS
 test pair-four {four units a side tile into two rows of six} -body {
     lassign [tile $cases/input_pair_four.tcl four] code output
@@ -77,5 +107,9 @@ test pair-ports {every port is labelled in the top cell} -body {
     }
     lsort $names
 } -result {fb fold_fb fold_ref tail vref vss}
+
+test pair-rings {the well ring and a closed substrate ring of ties are drawn} -body {
+    list [rects four hvntapdiffcont] [rects four hvptapdiffcont]
+} -result {4 4}
 
 cleanupTests

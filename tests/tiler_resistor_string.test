@@ -2,12 +2,14 @@ package require tcltest
 namespace import ::tcltest::*
 
 set cases tests/cases/sizes
+set ring_cases tests/cases/rings
 set out build/tests/resistor_string
 file delete -force $out
 file mkdir $out
 
-# An empty CELL leaves KILDA_CELL unset.
-proc tile {cell sizes name} {
+# An empty CELL leaves KILDA_CELL unset, and RINGS names a ring table in
+# place of the project's.
+proc tile {cell sizes name {rings ""}} {
     global env out
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set env(KILDA_SIZES) $sizes
@@ -18,10 +20,11 @@ proc tile {cell sizes name} {
     } else {
         set env(KILDA_CELL) $cell
     }
+    if {$rings ne ""} { set env(KILDA_RINGS) $rings }
     set status [catch {
         exec magic -dnull -noconsole -rcfile $rc layout/resistor_string.tcl < /dev/null 2>@1
     } output options]
-    unset -nocomplain env(KILDA_SIZES) env(KILDA_LAYOUT) env(KILDA_CELL)
+    unset -nocomplain env(KILDA_SIZES) env(KILDA_LAYOUT) env(KILDA_CELL) env(KILDA_RINGS)
     set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
     return [list $code $output]
 }
@@ -36,6 +39,23 @@ proc uses {path leaf} {
     set channel [open $path r]
     set count [regexp -all -line "^use $leaf " [read $channel]]
     close $channel
+    return $count
+}
+
+# rectangles of one layer of a .mag
+proc rects {path layer} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set count 0
+    set inside 0
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [string match "rect *" $line]} {
+            incr count
+        }
+    }
     return $count
 }
 
@@ -71,6 +91,21 @@ foreach {name cell file message} {
         list $code $count [string match "*$message*" $line]
     } -result {1 1 1}
     test resistor-string-$name-writes-nothing "no layout is left after $name" -body {
+        glob -nocomplain -directory $out/$name *.mag *.gds
+    } -result {}
+}
+
+foreach {name cell table message} {
+    rings-rz-no-well ldo_rz no_well.txt "ring table lists no well ring for ldo_rz, which has an n-well"
+    rings-rz-no-substrate ldo_rz no_substrate.txt "ring table lists no substrate ring for ldo_rz"
+    rings-divider-no-substrate ldo_divider no_substrate.txt "ring table lists no substrate ring for ldo_divider"
+    rings-rfilter-well ldo_rfilter well_everywhere.txt "ring table lists a well ring for ldo_rfilter, which has no n-well"
+} {
+    test resistor-string-$name "the tiler refuses the ring table $table for $cell" -body {
+        lassign [refusal [tile $cell $cases/resistor_string_good.tcl $name $ring_cases/$table]] code count line
+        list $code $count [string match "*$message" $line]
+    } -result {1 1 1}
+    test resistor-string-$name-writes-nothing "no layout is left after the ring table $table" -body {
         glob -nocomplain -directory $out/$name *.mag *.gds
     } -result {}
 }
@@ -117,6 +152,14 @@ test resistor-string-no-well {only R_z is drawn in an n-well} -body {
     }
     set wells
 } -result {0 0}
+
+test resistor-string-substrate {every string sits in a closed ring of substrate ties} -body {
+    set counts {}
+    foreach cell {ldo_rz ldo_rfilter ldo_divider} {
+        lappend counts [rects $out/good/$cell.mag hvptapdiffcont]
+    }
+    set counts
+} -result {4 4 4}
 
 test resistor-string-fill {a short last row is filled out with dummies} -body {
     lassign [tile ldo_rz $cases/resistor_string_fill.tcl fill] code output

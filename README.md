@@ -15,11 +15,15 @@ The pass device is drawn and signed off for DRC, LVS and extraction:
 `ldo_pass`, 280 fingers of sg13_hv_pmos (W = 200 um, L = 0.5 um, the
 shortest length the process specification rates for 3.3 V), one hand-drawn
 finger (`layout/leaf/pass_finger.mag`) tiled by `layout/pass_array.tcl` from
-the finger count in `design/ldo.sizes.tcl`. Every other device family exists
-as a checked layout too: three more hand-drawn leaves (an input-pair unit, a
-cmim unit and an rppd unit with its dummy) are tiled into the common-centroid
-input pair, the four capacitor arrays and the three resistor strings, and
-drc, lvs and pex pass on each (`doc/layout.rst`). The sizer sizes the rest of the
+the finger count in `design/ldo.sizes.tcl`. Every other device exists in a
+checked layout too: three more hand-drawn leaves (an input-pair unit, a cmim
+unit and an rppd unit with its dummy) are tiled into the common-centroid
+input pair, the four capacitor arrays and the three resistor strings, and the
+analog core (bias, adaptive bias, amplifier, gate buffer with clamp and
+keeper) is drawn from the sizes by our own MOS script, each sub-block in the
+guard rings that `signoff/guard_rings.txt` lists. drc, lvs and pex pass on all
+13 cells (`doc/layout.rst`); the top cell that places and routes them is not
+built yet. The sizer sizes the rest of the
 LDO, with no PMOS shorter than 0.5 um and no NMOS shorter than 0.6 um, and
 `bin/kilda netlist` types its schematic `cells/ldo.spice` from the sizes. Six
 benches (loop, psrr, dc, loadstep, linestep, startup) judge that schematic at
@@ -142,20 +146,22 @@ its commit.
 | ldo_input_pair | `layout/input_pair.tcl` | `input_unit.mag` | `build/layout/ldo_input_pair.mag` |
 | ldo_cc, ldo_cff, ldo_cfilter, ldo_cbypass | `layout/cap_array.tcl` (`KILDA_CELL`) | `cmim_unit.mag` | `build/layout/CELL.mag` |
 | ldo_rz, ldo_rfilter, ldo_divider | `layout/resistor_string.tcl` (`KILDA_CELL`) | `rppd_unit.mag`, `rppd_dummy.mag` | `build/gds/CELL.gds`, from `layout/gds.py` |
+| ldo_bias, ldo_adapt, ldo_amp, ldo_buffer | `layout/bias.tcl`, `adapt.tcl`, `amp.tcl`, `buffer.tcl` | `mos_device` of `layout/mos.tcl` (ldo_amp also places ldo_input_pair) | `build/layout/CELL.mag` |
 
-Each tiler reads its counts from `design/ldo.sizes.tcl` and refuses a missing,
-zero, negative or non-whole count and a leaf whose drawn size differs from the
-sizes. `layout/lib.tcl` holds the procs they share (rings of well and
+Each tiler reads its counts from `design/ldo.sizes.tcl` and its rings from
+`signoff/guard_rings.txt`, and refuses a missing, zero, negative or non-whole
+count, a leaf whose drawn size differs from the sizes and a ring table that
+lacks a ring its cell needs. `layout/lib.tcl` holds the procs they share (rings of well and
 substrate ties, straps, labels, refusals). Magic writes rppd without EXTBlock
 (111/0), so `layout/gds.py`, run with `$PYTHON_EXE` (a Python with KLayout's
 module), adds it over every rppd body of the strings' GDS and fails unless
 every body is covered. Each sub-block's schematic comes from `bin/kilda block`
 with the device lines of the flat `cells/ldo.spice`.
 
-On the run of issue 13 the drc, lvs and pex groups of `signoff run` took 29 s,
-117 s and 112 s for all nine cells on six cores, most of it `ldo_pass`. One
-cell at a time (a configuration each, two cores), every new cell took 6.8 s to
-9.1 s of drc and under 1 s of lvs and of pex; the table is in
+On a run of issue 14 the drc, lvs and pex groups of `signoff run` took 47 s,
+148 s and 144 s for all 13 cells on six cores, most of it `ldo_pass`. One cell
+at a time (a configuration each, two cores), every new cell took 6.8 s to
+11.5 s of drc and under 2 s of lvs and of pex; the table is in
 `doc/layout.rst`.
 
 ## Schematic and benches
@@ -300,6 +306,7 @@ Each figure below comes from a clean clone run with
 | 08c4413 | as above, plus the ugf_double fault and make compare | 70 s | 101 s | 96 s | 674 s | 810 s |
 | ecb823e | as above, issue 11: 280 pass fingers at L = 0.5 um, nodeset guard on every bench, loadstep at reltol 1e-4 | 72 s | 121 s | 116 s | 853 s | 1150 s |
 | 6acb225 | as above, issue 12: benches parameterised from the sizes, make retarget in make check | 70 s | 124 s | 120 s | 916 s | 1305 s |
+| d188a69 | as above, issue 13: eight more cells (input pair, capacitor arrays, resistor strings) | 72 s | 123 s | 116 s | 782 s | 1208 s |
 
 On c00e302 the transient rows add about 380 s to the spec group, most of it
 the 12 start-up points of nine runs each. On ecb823e the spec group took
