@@ -25,7 +25,7 @@ all: views
 
 views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice \
 	$(BLOCK_SCHEMATICS) build/layout/$(INPUT_PAIR).mag $(addprefix build/layout/,$(addsuffix .mag,$(CAP_ARRAYS))) \
-	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS))) $(addprefix build/layout/,$(addsuffix .mag,$(CORE)))
+	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS))) $(addprefix build/layout/,$(addsuffix .mag,$(CORE))) build/gds/ldo.gds
 
 # gm/ID tables, one ngspice run per corner, held to the committed ones by rebuilt
 gmid: $(addprefix build/gmid/tables/,$(GMID_TABLES))
@@ -94,6 +94,18 @@ $(STRINGS:%=build/gds/%.gds): build/gds/%.gds: build/layout/%.mag layout/gds.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/gds.py build/layout/$*.gds $@
 
+# the top cell from every sub-block; it holds the strings' rppd, so signoff
+# reads its GDS with EXTBlock
+build/layout/ldo.mag: layout/ldo.tcl layout/lib.tcl build/layout/ldo_pass.mag build/layout/$(INPUT_PAIR).mag \
+	$(addprefix build/layout/,$(addsuffix .mag,$(CAP_ARRAYS) $(STRINGS) $(CORE))) $(SIZES) kilda/sizes.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/ldo.tcl < /dev/null > build/layout/ldo.out 2>&1 || { cat build/layout/ldo.out; exit 1; }
+	@tail -n 1 build/layout/ldo.out
+
+build/gds/ldo.gds: build/layout/ldo.mag layout/gds.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/gds.py build/layout/ldo.gds $@
+
 build/cells/ldo_pass.spice: cells/ldo_pass.tcl $(SIZES) kilda/sizes.tcl
 	tclsh cells/ldo_pass.tcl $(SIZES) $@
 
@@ -114,7 +126,8 @@ cells: build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.s
 	cp $(BLOCK_SCHEMATICS) cells/
 
 # CHECKS
-test:
+# the tiler tests of the top cell read the built sub-blocks
+test: views
 	tclsh tests/run.tcl
 
 signoff: views

@@ -180,6 +180,124 @@ before it draws and refuses one that lacks a ring its cell needs, or lists a
 well ring for a cell without an n-well. The capacitor arrays and the strings
 now have their substrate rings too, on a port vss.
 
+Top cell
+--------
+
+``layout/ldo.tcl`` places the built sub-blocks into ``ldo`` and routes them;
+the top cell draws no device of its own. The block is 859.20 by 233.00 um
+(200,319 um2 as lvs measures it).
+
+- The pass array stands at the right edge. vout leaves along the bottom and
+  vin enters along the top, both on the array's TopMetal2 spines.
+- The gate channel, 20 um wide, lies left of the pass array. It holds the
+  gate bus (Metal2 and Metal3 in parallel, 3 um wide) from the buffer's gate
+  port down to the array's gate at its lower left corner, a Metal1 bridge
+  between the two substrate rings, and the vin climb on TopMetal1 and
+  TopMetal2 (4.8 um) from the trunk channel to the array's vin spine.
+- The core is in two rows left of the gate channel. The lower row holds
+  ``ldo_rfilter``, ``ldo_bias``, ``ldo_amp``, ``ldo_divider`` and
+  ``ldo_buffer`` (the last two turned sideways), the upper row ``ldo_rz``,
+  the three small capacitor arrays and ``ldo_adapt``. ``ldo_cc``, turned
+  sideways, fills the left edge.
+- Every net but vout and vsense has a Metal4 trunk in the channel between
+  the rows. Each port reaches its trunk on a Metal5 riser from a via stack
+  just outside its cell, so the risers cross the core cells, which hold no
+  Metal5, but never a capacitor array or the pass array. The script refuses
+  to draw when two risers of different nets come closer than 0.5 um.
+- The vout and vsense pins sit side by side on the bottom edge, 3.25 um
+  apart. vsense runs on a Metal2 track of its own from the divider's top
+  terminal straight down to its pin. The vout strap (TopMetal1 and
+  TopMetal2, 8 um) starts to its right and runs under the buffer, whose
+  keeper diode joins it through a via stack, into the pass array's vout
+  spine.
+- vss, vref and ibias are labelled on the left ends of their trunks at the
+  block's left edge, vin on the top of its climb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - vin
+     - TopMetal2
+     - top edge, in the gate channel
+   * - vss
+     - Metal4
+     - left edge
+   * - vout
+     - TopMetal2
+     - bottom edge
+   * - vsense
+     - Metal2
+     - bottom edge, left of vout
+   * - vref
+     - Metal4
+     - left edge
+   * - ibias
+     - Metal4
+     - left edge
+
+The script refuses, before it draws, a sizes file it cannot read and a
+sub-block that is not built (``tests/tiler_ldo.test``). ``signoff run
+signoff/ldo.toml --only drc,lvs,pex`` passed all three checks on all 14
+cells on four cores, with ``ldo`` extracted with wire resistance: drc 65 s,
+lvs 163 s and pex 452 s for the group. The wiring capacitance of ``ldo`` is
+10,531 fF. That run was made in a worktree with ``ldo``'s layout set in the
+configuration; the committed ``signoff/ldo.toml`` still judges ``ldo`` on its
+schematic, for the reasons below, so CI builds the top cell (``make views``
+and ``tests/tiler_ldo.test``) but does not check it.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+One point of each bench ran on the extracted block with ``signoff sim``
+(ff_cold, 50 mA, 4.7 uF; loadstep at 4.7 uF), on six cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - extracted
+     - schematic (``doc/sweep_schematic.txt``)
+     - run time
+   * - loop
+     - 40.86 dB, 85.6 kHz, PM 96.2 degrees
+     - 91.2 dB, 176 kHz, PM 94.3 degrees
+     - 42 s
+   * - psrr
+     - 69.71 dB at 10 kHz, 70.74 dB at 1 MHz
+     - 78.94 dB at 10 kHz, 68.06 dB at 1 MHz
+     - 63 s
+   * - linestep
+     - 0.101 mV, vout 1.1881 V before the step
+     - 1.1999 V before the step
+     - 52 s
+   * - loadstep
+     - undershoot 26.74 mV, overshoot 11.17 mV, vout 1.1988 V before the step
+     - 18.82 mV, 12.96 mV, vout 1.1999 V
+     - about 60 s
+   * - startup
+     - did not finish in 5 minutes (four of its nine runs done)
+     - 
+     - over 300 s
+
+Extraction with wire resistance took about 6 minutes before each ``signoff
+sim``. The loop gain is 50 dB under the schematic's and misses the row, and
+vout sits 12 mV low. An operating point of the same deck holds fb at 0.5999 V,
+as on the schematic, and the extracted divider has 12 units over 12 between
+vsense, fb and vss. So the amplifier regulates fb, and the bottom of the
+divider sits about 12 mV above the vss pin. The likely cause is the resistance
+of the shared vss wiring (rings and Metal4 trunk), which carries the
+buffer's and clamp's current under the divider, the amplifier's sinks and the
+bias. That current follows the amplifier output, so the drop also closes a
+local feedback path round the loop, which would explain the lost gain. This
+diagnosis was not confirmed by a separate run. The fix is a quiet vss for the
+divider, amplifier and bias, starred at the vss pin, apart from the buffer's
+return. The loadstep's schematic figures are the sweep's at ff_cold with
+4.7 uF, and the startup bench needs its short form before any CI run on the
+extracted block.
+
 Checks
 ------
 

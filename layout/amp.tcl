@@ -28,13 +28,7 @@ proc pair_file {out_dir cell} {
 
 # the paint extent and the port rectangles of a .mag, in um of its own origin
 proc mag_outline {path ports} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set scale 0.01
-    if {[regexp -line {^magscale (\d+) (\d+)} $text -> up down]} {
-        set scale [expr {0.01 * $up / $down}]
-    }
+    lassign [mag_text $path] text scale
     # the checkpoint section is the extent grown for Magic's own checks
     regsub {<< checkpaint >>\n(rect [^\n]*\n)*} $text {} paint
     set extent {}

@@ -75,6 +75,18 @@ proc substrate_ring_around {gap} {
     return $outer
 }
 
+# the text of a .mag and the um of one of its units
+proc mag_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set scale 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)} $text -> up down]} {
+        set scale [expr {0.01 * $up / $down}]
+    }
+    return [list $text $scale]
+}
+
 # RING TABLE
 # signoff/guard_rings.txt names the rings each cell must have; KILDA_RINGS
 # overrides its path.

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [info script]] sizes_variant.tcl]
 
 set cases tests/cases/sizes
 set rings tests/cases/rings
@@ -48,23 +49,25 @@ proc gates {text layer} {
 }
 
 # REFUSALS
-foreach {name file ring_table message} {
-    missing-file adapt_nothing_here.tcl {} "does not exist"
-    garbled adapt_garbled.tcl {} "could not be read"
-    units-missing adapt_no_units.tcl {} "has no adapt(units)"
-    units-zero adapt_zero.tcl {} "must be at least 1, not 0"
-    units-negative adapt_negative.tcl {} "must be at least 1, not -16"
-    units-fraction adapt_fraction.tcl {} "must be a whole number, not '7.5'"
-    units-word adapt_word.tcl {} "must be a whole number, not 'lots'"
-    sense-missing adapt_no_sense.tcl {} "has no adapt(sense_w_um)"
-    sense-zero adapt_sense_zero.tcl {} "adapt(sense_w_um) must be a positive number, not '0'"
-    sense-short adapt_short.tcl {} "adapt(sense_l_um) = 0.3 um is below the pmos rating of 0.5 um"
-    no-well-ring adapt_good.tcl no_well.txt "ring table lists no well ring for ldo_adapt, which has an n-well"
-    unlisted adapt_good.tcl pass_only.txt "ring table lists no rings for ldo_adapt"
+# Cases with a change are written from adapt_good.tcl.
+foreach {name file change ring_table message} {
+    missing-file adapt_nothing_here.tcl {} {} "does not exist"
+    garbled adapt_garbled.tcl {} {} "could not be read"
+    units-missing adapt_no_units.tcl {adapt units} {} "has no adapt(units)"
+    units-zero adapt_zero.tcl {adapt units 0} {} "must be at least 1, not 0"
+    units-negative adapt_negative.tcl {adapt units -16} {} "must be at least 1, not -16"
+    units-fraction adapt_fraction.tcl {adapt units 7.5} {} "must be a whole number, not '7.5'"
+    units-word adapt_word.tcl {adapt units lots} {} "must be a whole number, not 'lots'"
+    sense-missing adapt_no_sense.tcl {adapt sense_w_um} {} "has no adapt(sense_w_um)"
+    sense-zero adapt_sense_zero.tcl {adapt sense_w_um 0} {} "adapt(sense_w_um) must be a positive number, not '0'"
+    sense-short adapt_short.tcl {adapt sense_l_um 0.3} {} "adapt(sense_l_um) = 0.3 um is below the pmos rating of 0.5 um"
+    no-well-ring adapt_good.tcl {} no_well.txt "ring table lists no well ring for ldo_adapt, which has an n-well"
+    unlisted adapt_good.tcl {} pass_only.txt "ring table lists no rings for ldo_adapt"
 } {
     set table [expr {$ring_table eq "" ? "" : "$rings/$ring_table"}]
     test adapt-$name "the tiler refuses $file $ring_table in one line" -body {
-        lassign [refusal [tile $cases/$file $name $table]] code lines line
+        set sizes [sizes_case $cases/adapt_good.tcl $out/sizes $file $change]
+        lassign [refusal [tile $sizes $name $table]] code lines line
         list $code $lines [string match "*$message*" $line]
     } -result {1 1 1}
     test adapt-$name-writes-nothing "no layout is left after $file $ring_table" -body {
@@ -83,7 +86,8 @@ test adapt-sixteen {sixteen units a side give 20 PMOS gates and 36 NMOS} -body {
 } -result {0 20 36 1}
 
 test adapt-five {five units a side, an odd count, still fill both rows} -body {
-    lassign [tile $cases/adapt_five.tcl five] code output
+    set sizes [sizes_variant $cases/adapt_good.tcl $out/sizes/adapt_five.tcl adapt units 5]
+    lassign [tile $sizes five] code output
     set text [layout_text five]
     list $code [gates $text hvpmos] [gates $text hvnmos] \
         [regexp {adapt: 5 units a side, 8 PMOS and 14 NMOS with dummies, 48.40 x 48.90 um} $output]

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [info script]] sizes_variant.tcl]
 
 set cases tests/cases/sizes
 set rings tests/cases/rings
@@ -54,19 +55,21 @@ proc gates {text layer} {
 }
 
 # REFUSALS
-foreach {name file message} {
-    missing-file amp_nothing_here.tcl "does not exist"
-    garbled amp_garbled.tcl "could not be read"
-    tail-missing amp_no_tail.tcl "has no amp(tail_units)"
-    tail-zero amp_tail_zero.tcl "amp(tail_units) must be at least 1, not 0"
-    tail-word amp_tail_word.tcl "amp(tail_units) must be a whole number, not 'many'"
-    sink-negative amp_sink_negative.tcl "amp(sink_units) must be at least 1, not -5"
-    mirror-fraction amp_mirror_fraction.tcl "amp(mirror_units) must be a whole number, not '1.5'"
-    ncas-zero amp_ncas_zero.tcl "amp(ncas_w_um) must be a positive number, not '0'"
-    unit-missing amp_no_unit_p.tcl "has no bias(unit_p_um)"
+# Cases with a change are written from amp_good.tcl.
+foreach {name file change message} {
+    missing-file amp_nothing_here.tcl {} "does not exist"
+    garbled amp_garbled.tcl {} "could not be read"
+    tail-missing amp_no_tail.tcl {amp tail_units} "has no amp(tail_units)"
+    tail-zero amp_tail_zero.tcl {amp tail_units 0} "amp(tail_units) must be at least 1, not 0"
+    tail-word amp_tail_word.tcl {amp tail_units many} "amp(tail_units) must be a whole number, not 'many'"
+    sink-negative amp_sink_negative.tcl {amp sink_units -5} "amp(sink_units) must be at least 1, not -5"
+    mirror-fraction amp_mirror_fraction.tcl {amp mirror_units 1.5} "amp(mirror_units) must be a whole number, not '1.5'"
+    ncas-zero amp_ncas_zero.tcl {amp ncas_w_um 0} "amp(ncas_w_um) must be a positive number, not '0'"
+    unit-missing amp_no_unit_p.tcl {bias unit_p_um} "has no bias(unit_p_um)"
 } {
     test amp-$name "the tiler refuses $file in one line" -body {
-        lassign [refusal [tile $cases/$file $name]] code lines line
+        set sizes [sizes_case $cases/amp_good.tcl $out/sizes $file $change]
+        lassign [refusal [tile $sizes $name]] code lines line
         list $code $lines [string match "*$message*" $line]
     } -result {1 1 1}
     test amp-$name-writes-nothing "no layout is left after $file" -body {

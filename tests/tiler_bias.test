@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [info script]] sizes_variant.tcl]
 
 set cases tests/cases/sizes
 set rings tests/cases/rings
@@ -48,23 +49,25 @@ proc gates {text layer} {
 }
 
 # REFUSALS
-foreach {name file ring_table message} {
-    missing-file bias_nothing_here.tcl {} "does not exist"
-    garbled bias_garbled.tcl {} "could not be read"
-    reference-missing bias_no_reference.tcl {} "has no bias(reference_units)"
-    reference-zero bias_zero.tcl {} "must be at least 1, not 0"
-    reference-negative bias_negative.tcl {} "must be at least 1, not -2"
-    reference-fraction bias_fraction.tcl {} "must be a whole number, not '2.5'"
-    reference-word bias_word.tcl {} "must be a whole number, not 'many'"
-    width-word bias_width_word.tcl {} "bias(unit_p_um) must be a positive number, not 'wide'"
-    cascode-missing bias_no_cascode.tcl {} "has no amp(bias_cascode_l_um)"
-    length-short bias_short.tcl {} "bias(l_um) = 0.5 um is below the nmos rating of 0.6 um"
-    no-well-ring bias_good.tcl no_well.txt "ring table lists no well ring for ldo_bias, which has an n-well"
-    unlisted bias_good.tcl pass_only.txt "ring table lists no rings for ldo_bias"
+# Cases with a change are written from bias_good.tcl.
+foreach {name file change ring_table message} {
+    missing-file bias_nothing_here.tcl {} {} "does not exist"
+    garbled bias_garbled.tcl {} {} "could not be read"
+    reference-missing bias_no_reference.tcl {bias reference_units} {} "has no bias(reference_units)"
+    reference-zero bias_zero.tcl {bias reference_units 0} {} "must be at least 1, not 0"
+    reference-negative bias_negative.tcl {bias reference_units -2} {} "must be at least 1, not -2"
+    reference-fraction bias_fraction.tcl {bias reference_units 2.5} {} "must be a whole number, not '2.5'"
+    reference-word bias_word.tcl {bias reference_units many} {} "must be a whole number, not 'many'"
+    width-word bias_width_word.tcl {bias unit_p_um wide} {} "bias(unit_p_um) must be a positive number, not 'wide'"
+    cascode-missing bias_no_cascode.tcl {amp bias_cascode_l_um} {} "has no amp(bias_cascode_l_um)"
+    length-short bias_short.tcl {bias l_um 0.5} {} "bias(l_um) = 0.5 um is below the nmos rating of 0.6 um"
+    no-well-ring bias_good.tcl {} no_well.txt "ring table lists no well ring for ldo_bias, which has an n-well"
+    unlisted bias_good.tcl {} pass_only.txt "ring table lists no rings for ldo_bias"
 } {
     set table [expr {$ring_table eq "" ? "" : "$rings/$ring_table"}]
     test bias-$name "the tiler refuses $file $ring_table in one line" -body {
-        lassign [refusal [tile $cases/$file $name $table]] code lines line
+        set sizes [sizes_case $cases/bias_good.tcl $out/sizes $file $change]
+        lassign [refusal [tile $sizes $name $table]] code lines line
         list $code $lines [string match "*$message*" $line]
     } -result {1 1 1}
     test bias-$name-writes-nothing "no layout is left after $file $ring_table" -body {
@@ -83,7 +86,8 @@ test bias-two {two reference units give seven PMOS and five NMOS} -body {
 } -result {0 7 5 1}
 
 test bias-four {four reference units widen the PMOS row by two units} -body {
-    lassign [tile $cases/bias_four.tcl four] code output
+    set sizes [sizes_variant $cases/bias_good.tcl $out/sizes/bias_four.tcl bias reference_units 4]
+    lassign [tile $sizes four] code output
     set text [layout_text four]
     list $code [gates $text hvpmos] [gates $text hvnmos] \
         [regexp {bias: 4 reference units, 9 PMOS and 5 NMOS with dummies, 48.40 x 25.65 um} $output]

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [info script]] sizes_variant.tcl]
 
 set cases tests/cases/sizes
 set out build/tests/tiler_buffer
@@ -60,21 +61,23 @@ proc extracted {name} {
 }
 
 # REFUSALS
-foreach {name file message} {
-    missing-file buffer_nothing_here.tcl "does not exist"
-    garbled buffer_garbled.tcl "could not be read"
-    floor-missing buffer_no_floor.tcl "has no buffer(floor_units)"
-    floor-zero buffer_floor_zero.tcl "buffer(floor_units) must be at least 1, not 0"
-    adaptive-negative buffer_adaptive_negative.tcl "buffer(adaptive_units) must be at least 1, not -3"
-    adaptive-fraction buffer_adaptive_fraction.tcl "buffer(adaptive_units) must be a whole number, not '2.5'"
-    keeper-word buffer_keeper_word.tcl "clamp(keeper_stack) must be a whole number, not 'many'"
-    keeper-bias-missing buffer_no_keeper_bias.tcl "has no clamp(keeper_bias_stack)"
-    cascode-bias-zero buffer_cascode_bias_zero.tcl "clamp(cascode_bias_stack) must be at least 1, not 0"
-    keeper-length-missing buffer_no_keeper_length.tcl "has no clamp(keeper_l_um)"
-    windup-negative buffer_windup_negative.tcl "clamp(windup_l_um) must be a positive number, not '-1'"
+# Cases with a change are written from buffer_small.tcl.
+foreach {name file change message} {
+    missing-file buffer_nothing_here.tcl {} "does not exist"
+    garbled buffer_garbled.tcl {} "could not be read"
+    floor-missing buffer_no_floor.tcl {buffer floor_units} "has no buffer(floor_units)"
+    floor-zero buffer_floor_zero.tcl {buffer floor_units 0} "buffer(floor_units) must be at least 1, not 0"
+    adaptive-negative buffer_adaptive_negative.tcl {buffer adaptive_units -3} "buffer(adaptive_units) must be at least 1, not -3"
+    adaptive-fraction buffer_adaptive_fraction.tcl {buffer adaptive_units 2.5} "buffer(adaptive_units) must be a whole number, not '2.5'"
+    keeper-word buffer_keeper_word.tcl {clamp keeper_stack many} "clamp(keeper_stack) must be a whole number, not 'many'"
+    keeper-bias-missing buffer_no_keeper_bias.tcl {clamp keeper_bias_stack} "has no clamp(keeper_bias_stack)"
+    cascode-bias-zero buffer_cascode_bias_zero.tcl {clamp cascode_bias_stack 0} "clamp(cascode_bias_stack) must be at least 1, not 0"
+    keeper-length-missing buffer_no_keeper_length.tcl {clamp keeper_l_um} "has no clamp(keeper_l_um)"
+    windup-negative buffer_windup_negative.tcl {clamp windup_l_um -1} "clamp(windup_l_um) must be a positive number, not '-1'"
 } {
     test buffer-$name "the tiler refuses $file in one line" -body {
-        lassign [refusal [tile $cases/$file $name]] code lines line
+        set sizes [sizes_case $cases/buffer_small.tcl $out/sizes $file $change]
+        lassign [refusal [tile $sizes $name]] code lines line
         list $code $lines [string match "*$message*" $line]
     } -result {1 1 1}
     test buffer-$name-writes-nothing "no layout is left after $file" -body {

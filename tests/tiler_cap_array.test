@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [info script]] sizes_variant.tcl]
 
 set cases tests/cases/sizes
 set ring_cases tests/cases/rings
@@ -60,22 +61,24 @@ proc rects {path layer} {
 
 # REFUSALS
 # A directory stands in for an unreadable file, because root can read any file.
-foreach {name cell file message} {
-    no-cell {} cap_array_good.tcl "KILDA_CELL is not set"
-    unknown-cell ldo_cx cap_array_good.tcl "no capacitor array 'ldo_cx'"
-    missing-file ldo_cc nothing_here.tcl "does not exist"
-    unreadable ldo_cc . "could not be read"
-    garbled ldo_cc cap_array_garbled.tcl "could not be read"
-    tiles-missing ldo_cc cap_array_no_tiles.tcl "has no comp(cc_tiles)"
-    tiles-zero ldo_cff cap_array_zero.tcl "ff(tiles) must be at least 1, not 0"
-    tiles-negative ldo_cfilter cap_array_negative.tcl "adapt(filter_tiles) must be at least 1, not -2"
-    tiles-fraction ldo_cbypass cap_array_fraction.tcl "clamp(cascode_bypass_tiles) must be a whole number, not '2.5'"
-    tiles-word ldo_cc cap_array_word.tcl "comp(cc_tiles) must be a whole number, not 'many'"
-    side-missing ldo_cc cap_array_no_side.tcl "has no comp(tile_um)"
-    side-other ldo_cc cap_array_other_side.tcl "comp(tile_um) = 25 but cmim_unit is drawn at 20"
+# Cases with a change are written from cap_array_good.tcl.
+foreach {name cell file change message} {
+    no-cell {} cap_array_good.tcl {} "KILDA_CELL is not set"
+    unknown-cell ldo_cx cap_array_good.tcl {} "no capacitor array 'ldo_cx'"
+    missing-file ldo_cc nothing_here.tcl {} "does not exist"
+    unreadable ldo_cc . {} "could not be read"
+    garbled ldo_cc cap_array_garbled.tcl {} "could not be read"
+    tiles-missing ldo_cc cap_array_no_tiles.tcl {comp cc_tiles} "has no comp(cc_tiles)"
+    tiles-zero ldo_cff cap_array_zero.tcl {ff tiles 0} "ff(tiles) must be at least 1, not 0"
+    tiles-negative ldo_cfilter cap_array_negative.tcl {adapt filter_tiles -2} "adapt(filter_tiles) must be at least 1, not -2"
+    tiles-fraction ldo_cbypass cap_array_fraction.tcl {clamp cascode_bypass_tiles 2.5} "clamp(cascode_bypass_tiles) must be a whole number, not '2.5'"
+    tiles-word ldo_cc cap_array_word.tcl {comp cc_tiles many} "comp(cc_tiles) must be a whole number, not 'many'"
+    side-missing ldo_cc cap_array_no_side.tcl {comp tile_um} "has no comp(tile_um)"
+    side-other ldo_cc cap_array_other_side.tcl {comp tile_um 25} "comp(tile_um) = 25 but cmim_unit is drawn at 20"
 } {
     test cap-array-$name "the tiler refuses $file for '$cell'" -body {
-        lassign [refusal [tile $cell $cases/$file $name]] code line
+        set sizes [sizes_case $cases/cap_array_good.tcl $out/sizes $file $change]
+        lassign [refusal [tile $cell $sizes $name]] code line
         list $code [string match "*$message*" $line]
     } -result {1 1}
     test cap-array-$name-writes-nothing "no layout is left after $file" -body {

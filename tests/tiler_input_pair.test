@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [info script]] sizes_variant.tcl]
 
 set cases tests/cases/sizes
 set ring_cases tests/cases/rings
@@ -52,21 +53,23 @@ proc rects {name layer} {
 }
 
 # REFUSALS
-foreach {name file message} {
-    missing-file input_pair_nothing_here.tcl "does not exist"
-    garbled input_pair_garbled.tcl "could not be read"
-    units-missing input_pair_no_units.tcl "has no amp(input_units)"
-    units-zero input_pair_zero.tcl "must be at least 4, not 0"
-    units-negative input_pair_negative.tcl "must be at least 4, not -4"
-    units-fraction input_pair_fraction.tcl "must be a whole number, not '6.5'"
-    units-word input_pair_word.tcl "must be a whole number, not 'many'"
-    units-six input_pair_six.tcl "must be a multiple of four, not 6"
-    other-width input_pair_other_width.tcl "asks for amp(input_unit_w_um) = 12 but input_unit is drawn at 10"
-    other-length input_pair_other_length.tcl "asks for amp(input_l_um) = 1 but input_unit is drawn at 2"
-    length-missing input_pair_no_length.tcl "has no amp(input_l_um)"
+# Cases with a change are written from input_pair_four.tcl.
+foreach {name file change message} {
+    missing-file input_pair_nothing_here.tcl {} "does not exist"
+    garbled input_pair_garbled.tcl {} "could not be read"
+    units-missing input_pair_no_units.tcl {amp input_units} "has no amp(input_units)"
+    units-zero input_pair_zero.tcl {amp input_units 0} "must be at least 4, not 0"
+    units-negative input_pair_negative.tcl {amp input_units -4} "must be at least 4, not -4"
+    units-fraction input_pair_fraction.tcl {amp input_units 6.5} "must be a whole number, not '6.5'"
+    units-word input_pair_word.tcl {amp input_units many} "must be a whole number, not 'many'"
+    units-six input_pair_six.tcl {amp input_units 6} "must be a multiple of four, not 6"
+    other-width input_pair_other_width.tcl {amp input_unit_w_um 12} "asks for amp(input_unit_w_um) = 12 but input_unit is drawn at 10"
+    other-length input_pair_other_length.tcl {amp input_l_um 1} "asks for amp(input_l_um) = 1 but input_unit is drawn at 2"
+    length-missing input_pair_no_length.tcl {amp input_l_um} "has no amp(input_l_um)"
 } {
     test pair-$name "the tiler refuses $file in one line" -body {
-        lassign [refusal [tile $cases/$file $name]] code lines line
+        set sizes [sizes_case $cases/input_pair_four.tcl $out/sizes $file $change]
+        lassign [refusal [tile $sizes $name]] code lines line
         list $code $lines [string match "*$message*" $line]
     } -result {1 1 1}
     test pair-$name-writes-nothing "no layout is left after $file" -body {
@@ -95,7 +98,8 @@ test pair-four {four units a side tile into two rows of six} -body {
 } -result {0 12 1}
 
 test pair-twelve {twelve units a side tile into two rows of fourteen} -body {
-    lassign [tile $cases/input_pair_twelve.tcl twelve] code output
+    set sizes [sizes_variant $cases/input_pair_four.tcl $out/sizes/input_pair_twelve.tcl amp input_units 12]
+    lassign [tile $sizes twelve] code output
     set uses [regexp -all -line {^use input_unit } [layout_text twelve]]
     list $code $uses [regexp {input_pair: 12 units a side, 2 rows of 14, 75.72 x 35.44 um} $output]
 } -result {0 28 1}

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [info script]] sizes_variant.tcl]
 
 set cases tests/cases/sizes
 set ring_cases tests/cases/rings
@@ -71,23 +72,25 @@ proc port_names {path} {
 }
 
 # REFUSALS
-foreach {name cell file message} {
-    cell-missing {} resistor_string_good.tcl "KILDA_CELL is not set"
-    cell-unknown ldo_rx resistor_string_good.tcl "no string cell 'ldo_rx', only ldo_rz, ldo_rfilter, ldo_divider"
-    sizes-missing ldo_rz nothing_here.tcl "does not exist"
-    sizes-folder ldo_rz . "is not a readable file"
-    sizes-garbled ldo_rz resistor_string_garbled.tcl "could not be read"
-    rz-missing ldo_rz resistor_string_no_rz.tcl "has no comp(rz_units)"
-    rz-zero ldo_rz resistor_string_rz_zero.tcl "comp(rz_units) must be at least 1, not 0"
-    filter-negative ldo_rfilter resistor_string_filter_negative.tcl "adapt(filter_units) must be at least 1, not -3"
-    top-fraction ldo_divider resistor_string_top_fraction.tcl "divider(top_units) must be a whole number, not '2.5'"
-    bottom-word ldo_divider resistor_string_bottom_word.tcl "divider(bottom_units) must be a whole number, not 'many'"
-    one-dummy ldo_divider resistor_string_one_dummy.tcl "divider(dummies) must be at least 2, not 1"
-    other-width ldo_rfilter resistor_string_wide.tcl "asks for divider(w_um) = 0.6 but rppd_unit is drawn at 0.5"
-    other-length ldo_rz resistor_string_short.tcl "asks for divider(l_um) = 10 but rppd_unit is drawn at 20"
+# Cases with a change are written from resistor_string_good.tcl.
+foreach {name cell file change message} {
+    cell-missing {} resistor_string_good.tcl {} "KILDA_CELL is not set"
+    cell-unknown ldo_rx resistor_string_good.tcl {} "no string cell 'ldo_rx', only ldo_rz, ldo_rfilter, ldo_divider"
+    sizes-missing ldo_rz nothing_here.tcl {} "does not exist"
+    sizes-folder ldo_rz . {} "is not a readable file"
+    sizes-garbled ldo_rz resistor_string_garbled.tcl {} "could not be read"
+    rz-missing ldo_rz resistor_string_no_rz.tcl {comp rz_units} "has no comp(rz_units)"
+    rz-zero ldo_rz resistor_string_rz_zero.tcl {comp rz_units 0} "comp(rz_units) must be at least 1, not 0"
+    filter-negative ldo_rfilter resistor_string_filter_negative.tcl {adapt filter_units -3} "adapt(filter_units) must be at least 1, not -3"
+    top-fraction ldo_divider resistor_string_top_fraction.tcl {divider top_units 2.5} "divider(top_units) must be a whole number, not '2.5'"
+    bottom-word ldo_divider resistor_string_bottom_word.tcl {divider bottom_units many} "divider(bottom_units) must be a whole number, not 'many'"
+    one-dummy ldo_divider resistor_string_one_dummy.tcl {divider dummies 1} "divider(dummies) must be at least 2, not 1"
+    other-width ldo_rfilter resistor_string_wide.tcl {divider w_um 0.6} "asks for divider(w_um) = 0.6 but rppd_unit is drawn at 0.5"
+    other-length ldo_rz resistor_string_short.tcl {divider l_um 10} "asks for divider(l_um) = 10 but rppd_unit is drawn at 20"
 } {
     test resistor-string-$name "the tiler refuses $file for [expr {$cell eq "" ? "no cell" : $cell}]" -body {
-        lassign [refusal [tile $cell $cases/$file $name]] code count line
+        set sizes [sizes_case $cases/resistor_string_good.tcl $out/sizes $file $change]
+        lassign [refusal [tile $cell $sizes $name]] code count line
         list $code $count [string match "*$message*" $line]
     } -result {1 1 1}
     test resistor-string-$name-writes-nothing "no layout is left after $name" -body {

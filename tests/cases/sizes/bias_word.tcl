@@ -1,7 +1,0 @@
-set bias(reference_units) many
-set bias(unit_p_um) 4.75
-set bias(unit_n_um) 1.52
-set bias(l_um) 2
-set amp(ncas_diode_w_um) 0.53
-set amp(pcas_diode_w_um) 2.44
-set amp(bias_cascode_l_um) 4

@@ -1,2 +1,0 @@
-set comp(tile_um) 20
-set clamp(cascode_bypass_tiles) 2.5

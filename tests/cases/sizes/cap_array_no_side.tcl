@@ -1,1 +1,0 @@
-set comp(cc_tiles) 4

@@ -1,2 +1,0 @@
-set comp(tile_um) 20
-set ff(tiles) 1

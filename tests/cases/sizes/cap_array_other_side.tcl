@@ -1,2 +1,0 @@
-set comp(tile_um) 25
-set comp(cc_tiles) 4

@@ -1,2 +1,0 @@
-set amp(input_units) 4
-set amp(input_unit_w_um) 10

@@ -1,3 +1,0 @@
-set adapt(filter_units) 13
-set divider(w_um) 0.5
-set divider(l_um) 20

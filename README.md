@@ -22,8 +22,12 @@ input pair, the four capacitor arrays and the three resistor strings, and the
 analog core (bias, adaptive bias, amplifier, gate buffer with clamp and
 keeper) is drawn from the sizes by our own MOS script, each sub-block in the
 guard rings that `signoff/guard_rings.txt` lists. drc, lvs and pex pass on all
-13 cells (`doc/layout.rst`); the top cell that places and routes them is not
-built yet. The sizer sizes the rest of the
+13 cells (`doc/layout.rst`). `layout/ldo.tcl` places and routes them into the
+top cell `ldo`, which passed drc, lvs and pex in a run by hand but is not
+given to signoff yet: after extraction its loop gain is 40.9 dB at ff_cold,
+50 mA, 4.7 uF against the row's 70 dB, most likely from the drop on the shared
+vss wiring under the divider (`doc/layout.rst`, `brief:layout:ldo`). The
+sizer sizes the rest of the
 LDO, with no PMOS shorter than 0.5 um and no NMOS shorter than 0.6 um, and
 `bin/kilda netlist` types its schematic `cells/ldo.spice` from the sizes. Six
 benches (loop, psrr, dc, loadstep, linestep, startup) judge that schematic at
@@ -147,6 +151,7 @@ its commit.
 | ldo_cc, ldo_cff, ldo_cfilter, ldo_cbypass | `layout/cap_array.tcl` (`KILDA_CELL`) | `cmim_unit.mag` | `build/layout/CELL.mag` |
 | ldo_rz, ldo_rfilter, ldo_divider | `layout/resistor_string.tcl` (`KILDA_CELL`) | `rppd_unit.mag`, `rppd_dummy.mag` | `build/gds/CELL.gds`, from `layout/gds.py` |
 | ldo_bias, ldo_adapt, ldo_amp, ldo_buffer | `layout/bias.tcl`, `adapt.tcl`, `amp.tcl`, `buffer.tcl` | `mos_device` of `layout/mos.tcl` (ldo_amp also places ldo_input_pair) | `build/layout/CELL.mag` |
+| ldo (not yet in signoff) | `layout/ldo.tcl` | the sub-block cells | `build/gds/ldo.gds`, from `layout/gds.py` |
 
 Each tiler reads its counts from `design/ldo.sizes.tcl` and its rings from
 `signoff/guard_rings.txt`, and refuses a missing, zero, negative or non-whole
@@ -272,7 +277,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make gmid     rebuild the gm/ID tables into build/gmid/tables/
     make gmid-update  copy the rebuilt tables over the committed ones
     make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot compare retarget
-    make test     the tcltest files under tests/, ending with "N passed, N failed"
+    make test     build the views, then the tcltest files under tests/, ending with "N passed, N failed"
     make cells    refresh the committed schematics, the sub-blocks' and cells/ldo_params.spice
     make retarget size the 1.8 V specification with the committed choices and run dc and loop at tt
     make sweep    every bench at every load and C_out at the three corners, on the schematic (make -j3 sweep runs the corners side by side)
@@ -307,11 +312,15 @@ Each figure below comes from a clean clone run with
 | ecb823e | as above, issue 11: 280 pass fingers at L = 0.5 um, nodeset guard on every bench, loadstep at reltol 1e-4 | 72 s | 121 s | 116 s | 853 s | 1150 s |
 | 6acb225 | as above, issue 12: benches parameterised from the sizes, make retarget in make check | 70 s | 124 s | 120 s | 916 s | 1305 s |
 | d188a69 | as above, issue 13: eight more cells (input pair, capacitor arrays, resistor strings) | 72 s | 123 s | 116 s | 782 s | 1208 s |
+| 4dfc4b0 | as above, issue 14: the four analog core cells, 13 cells in all | 113 s | 165 s | 165 s | 974 s | 1511 s |
 
 On c00e302 the transient rows add about 380 s to the spec group, most of it
 the 12 start-up points of nine runs each. On ecb823e the spec group took
 179 s more than on 08c4413; the whole `.ci/run` (1150 s, with 351 unit tests)
-stays well inside 60 minutes. The first figures, on commit
+stays well inside 60 minutes. On 4dfc4b0 the spec group took 974 s against
+782 s on d188a69 with the same benches and schematic figures; layout jobs
+ran on the machine's other six cores during that run, which may explain it
+(not measured apart). The first figures, on commit
 acab510 with the pass device alone and all eight cores, were 40 s (drc),
 138 s (lvs), 133 s (pex) and 142 s for the whole run.
 
