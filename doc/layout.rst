@@ -287,14 +287,14 @@ sim``. The loop gain is 50 dB under the schematic's and misses the row, and
 vout sits 12 mV low. An operating point of the same deck holds fb at 0.5999 V,
 as on the schematic, and the extracted divider has 12 units over 12 between
 vsense, fb and vss. So the amplifier regulates fb, and the bottom of the
-divider sits about 12 mV above the vss pin. The likely cause is the resistance
-of the shared vss wiring (rings and Metal4 trunk), which carries the
-buffer's and clamp's current under the divider, the amplifier's sinks and the
-bias. That current follows the amplifier output, so the drop also closes a
-local feedback path round the loop, which would explain the lost gain. This
-diagnosis was not confirmed by a separate run. The fix is a quiet vss for the
-divider, amplifier and bias, starred at the vss pin, apart from the buffer's
-return. The loadstep's schematic figures are the sweep's at ff_cold with
+divider sits about 12 mV above the vss pin. A second operating point of the
+same deck printed the vss pieces at the ends of the resistor strings: they
+sit 8.3 mV to 11.9 mV above the vss pin, so the shared vss wiring (rings and
+the Metal4 trunk) drops that much under the ground current at 50 mA. That
+current follows the amplifier output through the buffer, so the drop also
+closes a local path round the loop, which we take to be the lost gain; that
+part is not shown by a run. The fix is a quiet vss for the divider,
+amplifier and bias, starred at the vss pin, apart from the buffer's return. The loadstep's schematic figures are the sweep's at ff_cold with
 4.7 uF, and the startup bench needs its short form before any CI run on the
 extracted block.
 
