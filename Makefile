@@ -63,25 +63,14 @@ $(CAP_ARRAYS:%=build/layout/%.mag): build/layout/%.mag: layout/cap_array.tcl lay
 	KILDA_CELL=$* $(MAGIC) layout/cap_array.tcl < /dev/null > build/layout/$*.out 2>&1 || { cat build/layout/$*.out; exit 1; }
 	@tail -n 1 build/layout/$*.out
 
-build/layout/ldo_bias.mag: layout/bias.tcl layout/lib.tcl layout/mos.tcl $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
+# the analog core, one tiler a cell (layout/bias.tcl draws ldo_bias); the
+# amplifier places the input pair
+$(CORE:%=build/layout/%.mag): build/layout/ldo_%.mag: layout/%.tcl layout/lib.tcl layout/mos.tcl $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
 	@mkdir -p build/layout
-	$(MAGIC) layout/bias.tcl < /dev/null > build/layout/bias.out 2>&1 || { cat build/layout/bias.out; exit 1; }
-	@tail -n 1 build/layout/bias.out
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.out 2>&1 || { cat build/layout/$*.out; exit 1; }
+	@tail -n 1 build/layout/$*.out
 
-build/layout/ldo_adapt.mag: layout/adapt.tcl layout/lib.tcl layout/mos.tcl $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
-	@mkdir -p build/layout
-	$(MAGIC) layout/adapt.tcl < /dev/null > build/layout/adapt.out 2>&1 || { cat build/layout/adapt.out; exit 1; }
-	@tail -n 1 build/layout/adapt.out
-
-build/layout/ldo_amp.mag: layout/amp.tcl layout/lib.tcl layout/mos.tcl build/layout/$(INPUT_PAIR).mag $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
-	@mkdir -p build/layout
-	$(MAGIC) layout/amp.tcl < /dev/null > build/layout/amp.out 2>&1 || { cat build/layout/amp.out; exit 1; }
-	@tail -n 1 build/layout/amp.out
-
-build/layout/ldo_buffer.mag: layout/buffer.tcl layout/lib.tcl layout/mos.tcl $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
-	@mkdir -p build/layout
-	$(MAGIC) layout/buffer.tcl < /dev/null > build/layout/buffer.out 2>&1 || { cat build/layout/buffer.out; exit 1; }
-	@tail -n 1 build/layout/buffer.out
+build/layout/ldo_amp.mag: build/layout/$(INPUT_PAIR).mag
 
 # Magic writes the .mag and its own GDS (build/layout/CELL.gds) in one run
 $(STRINGS:%=build/layout/%.mag): build/layout/%.mag: layout/resistor_string.tcl layout/lib.tcl layout/leaf/rppd_unit.mag layout/leaf/rppd_dummy.mag $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
