@@ -210,8 +210,21 @@ the top cell draws no device of its own. The block is 859.20 by 233.00 um
   TopMetal2, 8 um) starts to its right and runs under the buffer, whose
   keeper diode joins it through a via stack, into the pass array's vout
   spine.
-- vss, vref and ibias are labelled on the left ends of their trunks at the
-  block's left edge, vin on the top of its climb.
+- vss returns to its pin on two TopMetal2 straps that meet only at the pin
+  (a star point). The quiet strap, 10 um wide, lies over the vss trunk from
+  the left edge to the last vss riser and drops to the trunk through a via
+  stack at every vss riser. It carries the rings of the divider, amplifier,
+  bias, filter resistors, adaptive bias and capacitor arrays. The trunk
+  itself no longer reaches the left edge.
+- The buffer strap, 17 um wide, runs below the quiet strap over the lower
+  row. It takes the buffer's substrate ring through four Metal1 stubs on
+  each long side, each with a 2 um via stack up to a TopMetal2 bar, and one
+  more stack on the Metal1 bridge, which also carries the pass array's ring.
+  The buffer's follower current returns through its cascode and clamp
+  switch, so this keeps about 0.5 mA out of the wiring that the divider's
+  bottom, the amplifier and the bias see.
+- vss is labelled on the star point at the block's left edge, vref and ibias
+  on the left ends of their trunks, vin on the top of its climb.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +236,7 @@ the top cell draws no device of its own. The block is 859.20 by 233.00 um
      - TopMetal2
      - top edge, in the gate channel
    * - vss
-     - Metal4
+     - TopMetal2
      - left edge
    * - vout
      - TopMetal2
@@ -239,20 +252,80 @@ the top cell draws no device of its own. The block is 859.20 by 233.00 um
      - left edge
 
 The script refuses, before it draws, a sizes file it cannot read and a
-sub-block that is not built (``tests/tiler_ldo.test``). ``signoff run
-signoff/ldo.toml --only drc,lvs,pex`` passed all three checks on all 14
-cells on four cores, with ``ldo`` extracted with wire resistance: drc 65 s,
-lvs 163 s and pex 452 s for the group. The wiring capacitance of ``ldo`` is
-10,531 fF. That run was made in a worktree with ``ldo``'s layout set in the
-configuration; the committed ``signoff/ldo.toml`` still judges ``ldo`` on its
-schematic, for the reasons below, so CI builds the top cell (``make views``
-and ``tests/tiler_ldo.test``) but does not check it.
+sub-block that is not built (``tests/tiler_ldo.test``). With the vss straps,
+``signoff run build/vss/ldo.toml --only drc,lvs,pex`` passed all three
+checks on all 14 cells on six cores, with ``ldo`` extracted with wire
+resistance: drc 80 s, lvs 148 s and pex 457 s for the group. The wiring
+capacitance of ``ldo`` is 10,629 fF (10,531 fF before the straps).
+``build/vss/ldo.toml`` is a scratch copy of the configuration with ``ldo``
+on ``build/gds/ldo.gds`` and ``parasitics = "rc"``. The committed
+``signoff/ldo.toml`` still judges ``ldo`` on its schematic, so CI builds the
+top cell (``make views`` and ``tests/tiler_ldo.test``) but does not check it.
 
 After extraction
 ~~~~~~~~~~~~~~~~
 
-One point of each bench ran on the extracted block with ``signoff sim``
-(ff_cold, 50 mA, 4.7 uF; loadstep at 4.7 uF), on six cores:
+We ran the loop bench on the extracted block at ff_cold, 50 mA and 4.7 uF
+with ``signoff sim build/vss/ldo.toml loop --corner ff_cold --samples 0 --at
+iload=50m --at cout=4.7u --out build/vss/loop``, and an operating point of
+the same deck (``build/vss/op``). The vss pieces are the 58 vss nodes on the
+strings' resistors in the extracted netlist, given above the vss pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout (run)
+     - loop gain
+     - ugf
+     - PM
+     - vout
+     - vss pieces
+   * - shared trunk (``build/t15/opx``)
+     - 40.86 dB
+     - 85.6 kHz
+     - 96.2 degrees
+     - 1.1880 V
+     - 8.3 to 11.9 mV
+   * - split vss (``build/vss/loop``)
+     - 84.68 dB
+     - 178 kHz
+     - 94.0 degrees
+     - 1.1995 V
+     - 0.11 to 0.46 mV
+   * - schematic
+     - 91.2 dB
+     - 176 kHz
+     - 94.3 degrees
+     - 1.1999 V
+     -
+
+The loop gain now meets its 70 dB row. The ugf is the schematic's, so the
+3 MHz ugf row is missed as it is on the schematic.
+
+With the shared trunk, fb was regulated at 0.5999 V, but the bottom of the
+divider sat 12 mV above the vss pin. The buffer's ground current crossed the
+whole Metal4 trunk from the pass array's ring to the pin, under every other
+tap, and because that current follows the amplifier output, its drop closed
+a local path round the loop. The buffer's ring now rises at most 0.96 mV
+above the pin (21.5 mV before).
+
+The remaining 6.5 dB is still vss wiring. With every vss wire resistor of
+the extracted netlist set to zero the loop gain is 91.56 dB, and zeroing only
+the quiet side does the same, while zeroing the buffer's side changes
+nothing. The extraction joins every substrate tap through the substrate,
+so a part of the buffer's return still reaches the quiet rings through
+resistors between the two sides (about 36 uA of 0.5 mA in the first version
+of the straps), and no split in the metal stops that. That first version
+(a 12 um buffer strap, 1 um via stacks and stubs on one side of the buffer,
+``build/vss/loop_first``) gave 78.48 dB, with the buffer's ring 1.96 mV above
+the pin. We take the gain to follow the buffer ring's rise above the pin,
+from these two versions only. Of the 0.96 mV, about 0.42 mV is the buffer
+strap's own run to the left edge (0.99 ohm in the extracted netlist), so a
+vss pin placed between the divider and the buffer is the next step.
+
+The other benches were run on the shared trunk and not repeated with the
+straps. One point of each on the extracted block with ``signoff sim``
+(ff_cold, 50 mA, 4.7 uF), on six cores:
 
 .. list-table::
    :header-rows: 1
@@ -279,24 +352,14 @@ One point of each bench ran on the extracted block with ``signoff sim``
      - about 60 s
    * - startup
      - did not finish in 5 minutes (four of its nine runs done)
-     - 
+     -
      - over 300 s
 
-Extraction with wire resistance took about 6 minutes before each ``signoff
-sim``. The loop gain is 50 dB under the schematic's and misses the row, and
-vout sits 12 mV low. An operating point of the same deck holds fb at 0.5999 V,
-as on the schematic, and the extracted divider has 12 units over 12 between
-vsense, fb and vss. So the amplifier regulates fb, and the bottom of the
-divider sits about 12 mV above the vss pin. A second operating point of the
-same deck printed the vss pieces at the ends of the resistor strings: they
-sit 8.3 mV to 11.9 mV above the vss pin, so the shared vss wiring (rings and
-the Metal4 trunk) drops that much under the ground current at 50 mA. That
-current follows the amplifier output through the buffer, so the drop also
-closes a local path round the loop, which we take to be the lost gain; that
-part is not shown by a run. The fix is a quiet vss for the divider,
-amplifier and bias, starred at the vss pin, apart from the buffer's return. The loadstep's schematic figures are the sweep's at ff_cold with
-4.7 uF, and the startup bench needs its short form before any CI run on the
-extracted block.
+Extraction with wire resistance takes about 6 minutes before each
+``signoff sim``, and about 8 minutes when ``signoff run`` shares the cores.
+The loadstep's schematic figures are the sweep's at ff_cold with 4.7 uF, and
+the startup bench needs its short form before any CI run on the extracted
+block.
 
 Checks
 ------

@@ -381,9 +381,9 @@ escape_riser adapt pa pa right 1.6
 well_riser adapt -1.0 30.0 -8.05
 ring_riser adapt left 10.0 6.1
 
-# VIN AND VSS AT THE PASS ARRAY
+# VIN AT THE PASS ARRAY
 # vin climbs the gate channel on TopMetal1 and TopMetal2 to the pass array's
-# vin spine, and the vss trunk ends on the pass array's substrate ring.
+# vin spine.
 set vin_x1 [expr {$pass_x - 13.0}]
 set vin_x2 [expr {$vin_x1 + 4.8}]
 set vin_y [dict get $trunk_y vin]
@@ -397,10 +397,6 @@ draw metal6 $vin_x1 [expr {$vin_y - 2.0}] $vin_x2 $block_y2
 draw metal7 $vin_x1 [expr {$vin_y - 2.0}] $vin_x2 $block_y2
 draw via6 [expr {$vin_x1 + 0.5}] [expr {$vin_y + 1.8}] [expr {$vin_x2 - 0.5}] [expr {$spine_y1 - 0.5}]
 draw metal7 $vin_x1 $spine_y1 [expr {$pass_x + 8.0}] $spine_y2
-
-set pass_ring_x [expr {($pass_ring_x1 + $pass_ring_x2) / 2.0}]
-set vss_y [dict get $trunk_y vss]
-via_stack [expr {$pass_ring_x - 0.3}] [expr {$vss_y - 0.3}] [expr {$pass_ring_x + 0.3}] [expr {$vss_y + 0.3}] 1 4
 
 # CLASHES
 # Two risers of different nets clash when they come closer than 0.5 um over
@@ -445,24 +441,75 @@ foreach riser $risers {
     draw via4 [expr {$x - $cut}] [expr {$ty - $cut}] [expr {$x + $cut}] [expr {$ty + $cut}]
     dict lappend reach $net $x
 }
-dict lappend reach vss $pass_ring_x
-foreach net {vss vref ibias} { dict lappend reach $net $pin_x }
+foreach net {vref ibias} { dict lappend reach $net $pin_x }
 foreach net $trunk_nets {
     set xs [dict get $reach $net]
     set half [expr {[dict get $trunk_width $net] / 2.0}]
     set ty [dict get $trunk_y $net]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-    if {$net in {vss vref ibias}} { set x1 $pin_x }
+    if {$net in {vref ibias}} { set x1 $pin_x }
     draw metal4 $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
 }
 draw metal4 [expr {$vin_mid - 1.2}] [expr {$vin_y - 1.2}] [expr {$vin_mid + 1.2}] [expr {$vin_y + 1.2}]
+
+# VSS STRAPS
+# vss returns to its pin on two TopMetal2 straps that meet only at the pin.
+# The quiet strap lies over the Metal4 trunk and drops to it at every vss
+# riser, so it carries the divider, amplifier, bias and capacitor rings. The
+# buffer strap takes the gate buffer's ring and, over the bridge, the pass
+# array's. The buffer's follower current returns through its cascode and
+# clamp switch, and on a shared trunk its drop sat under the divider's bottom.
+proc vss_stack {x y from {half 0.5}} {
+    via_stack [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $from 5 [expr {$from == 4 ? 0.3 : 0.5}]
+    draw via5 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    draw metal6 [expr {$x - $half - 1.1}] [expr {$y - $half - 1.1}] [expr {$x + $half + 1.1}] [expr {$y + $half + 1.1}]
+    draw via6 [expr {$x - $half - 0.5}] [expr {$y - $half - 0.5}] [expr {$x + $half + 0.5}] [expr {$y + $half + 0.5}]
+}
+
+set vss_y [dict get $trunk_y vss]
+set quiet_y1 [expr {$vss_y - 5.0}]
+set quiet_y2 [expr {$vss_y + 5.0}]
+set return_y1 [expr {$quiet_y1 - 20.0}]
+set return_y2 [expr {$quiet_y1 - 3.0}]
+
+# quiet strap
+set quiet_xs [lmap riser [lsearch -all -inline -exact -index 0 $risers vss] {lindex $riser 1}]
+foreach x $quiet_xs { vss_stack $x $vss_y 4 }
+draw metal7 $pin_x $quiet_y1 [expr {[tcl::mathfunc::max {*}$quiet_xs] + 2.0}] $quiet_y2
+
+# buffer strap
+# Metal1 stubs leave both long sides of the buffer's ring and climb to a
+# TopMetal2 bar on each side. On the gate channel side they keep clear of
+# the gate bus and of the amp_out and ibias escapes, and one more stack
+# stands on the bridge.
+set buffer_x1 [lindex [box_of buffer] 0]
+set left_bar_x [expr {$buffer_x1 - 7.5}]
+set right_bar_x [expr {$pass_x - 11.5}]
+foreach {x side ys} [list $left_bar_x left [list 30.0 55.0 80.0 [expr {$return_y1 + 2.0}]] $right_bar_x right {25.0 40.0 50.0 95.0}] {
+    foreach y $ys {
+        if {$side eq "left"} {
+            draw metal1 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$buffer_x1 + 0.5}] [expr {$y + 1.5}]
+        } else {
+            draw metal1 [expr {$buffer_right - 0.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
+        }
+        vss_stack $x $y 1 1.0
+    }
+    draw metal7 [expr {$x - 4.0}] 20.0 [expr {$x + 4.0}] $return_y2
+}
+vss_stack $right_bar_x [expr {$bridge_y + 1.0}] 1 1.0
+draw metal7 $pin_x $return_y1 [expr {$right_bar_x + 4.0}] $return_y2
+
+# star point
+# The vss label sits on this piece in the slot between the straps, so the
+# extracted port node is where the two returns meet.
+draw metal7 $pin_x $return_y1 [expr {$pin_x + 10.0}] $quiet_y2
 
 # PORTS
 set index 0
 foreach {name layer rect} [list \
     vin metal7 [list $vin_x1 [expr {$block_y2 - 1.0}] $vin_x2 $block_y2] \
-    vss metal4 [list $pin_x [expr {[dict get $trunk_y vss] - 0.8}] [expr {$pin_x + 1.0}] [expr {[dict get $trunk_y vss] + 0.8}]] \
+    vss metal7 [list $pin_x $return_y2 [expr {$pin_x + 1.0}] $quiet_y1] \
     vout metal7 [list $vout_x1 0 [expr {$vout_x1 + 4.0}] 1.0] \
     vsense metal2 [list [expr {$sense_x - 0.25}] 0 [expr {$sense_x + 0.25}] 0.5] \
     vref metal4 [list $pin_x [expr {[dict get $trunk_y vref] - 0.3}] [expr {$pin_x + 1.0}] [expr {[dict get $trunk_y vref] + 0.3}]] \

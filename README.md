@@ -23,11 +23,13 @@ analog core (bias, adaptive bias, amplifier, gate buffer with clamp and
 keeper) is drawn from the sizes by our own MOS script, each sub-block in the
 guard rings that `signoff/guard_rings.txt` lists. drc, lvs and pex pass on all
 13 cells (`doc/layout.rst`). `layout/ldo.tcl` places and routes them into the
-top cell `ldo`, which passed drc, lvs and pex in a run by hand but is not
-given to signoff yet: after extraction its loop gain is 40.9 dB at ff_cold,
-50 mA, 4.7 uF against the row's 70 dB, most likely from the drop on the shared
-vss wiring under the divider (`doc/layout.rst`, `brief:layout:ldo`). The
-sizer sizes the rest of the
+top cell `ldo`, which passed drc, lvs and pex in runs by hand but is not
+given to signoff yet. After extraction its loop gain at ff_cold, 50 mA,
+4.7 uF was 40.9 dB with one shared vss trunk and is 84.7 dB (row 70 dB,
+schematic 91.2 dB) with a quiet vss strap and the buffer's return starred at
+the vss pin; the other benches and the short form of the transient benches
+on the extracted block are still to come (`doc/layout.rst`,
+`brief:layout:ldo`). The sizer sizes the rest of the
 LDO, with no PMOS shorter than 0.5 um and no NMOS shorter than 0.6 um, and
 `bin/kilda netlist` types its schematic `cells/ldo.spice` from the sizes. Six
 benches (loop, psrr, dc, loadstep, linestep, startup) judge that schematic at
@@ -313,6 +315,7 @@ Each figure below comes from a clean clone run with
 | 6acb225 | as above, issue 12: benches parameterised from the sizes, make retarget in make check | 70 s | 124 s | 120 s | 916 s | 1305 s |
 | d188a69 | as above, issue 13: eight more cells (input pair, capacitor arrays, resistor strings) | 72 s | 123 s | 116 s | 782 s | 1208 s |
 | 4dfc4b0 | as above, issue 14: the four analog core cells, 13 cells in all | 113 s | 165 s | 165 s | 974 s | 1511 s |
+| 05aaafb | as above, plus the top cell built by make views (not checked by signoff) | 87 s | 129 s | 129 s | 850 s | 1328 s |
 
 On c00e302 the transient rows add about 380 s to the spec group, most of it
 the 12 start-up points of nine runs each. On ecb823e the spec group took
