@@ -26,7 +26,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - Phase margin at 10 mA and 50 mA with 1 uF is 12 to 25 degrees by hand. The buffer pole needs gm_buf of 1.45 mS at 10 mA (73 uA) and 3.8 mS at 50 mA (240 uA), but a 1:500 to 1:1000 copy over the floor supplies only 15 to 30 uA and 55 to 110 uA. The R_z·C_a pole (R_z about 1 to 1.8 MOhm, C_a 0.2 to 0.3 pF) lands at 0.35 to 0.9 MHz.
      - blocks ``phase_margin``
      - The buffer is sized at 10 mA, the load that binds. The adaptive copy is scaled after the sense mirror and also feeds the amplifier tail. The R_z·C_a and buffer poles are part of the PM prediction, and the sizer fails when any pole is below twice the UGF.
-     - ``pole-ratio-just-below-two`` in ``tests/equations.test`` and ``judge-buffer-ratio-below-two`` and ``judge-rz-ratio-below-two`` in ``tests/sizer.test`` refuse a ratio of 1.99. The sized design holds the buffer pole at four times the unity-gain frequency, with least ratios of 4.03 (buffer) and 2.81 (R_z·C_a) at ff_cold, 50 mA, 1 uF, and a worst predicted PM of 49.5 degrees at ss_hot, 1 mA, 4.7 uF. The binding load turned out to be 50 mA, not 10 mA, so the adaptive copy to the buffer is sized at every load. The loop bench on the schematic with 1 uF (``make sweep``) gives, at ss_hot, 92.3 dB, 198 kHz and 92.7 degrees at 10 mA and 87.3 dB, 786 kHz and 71.6 degrees at 50 mA; at ff_cold, 95.9 dB, 343 kHz and 88.7 degrees at 10 mA and 91.3 dB, 1.34 MHz and 54.4 degrees at 50 mA. ``make compare`` holds the sizer's loop gain, unity-gain frequency and PM against these at all 72 points and finds no miss (``doc/compare.rst``). The worst PM over the 18 points on the schematic is 48.5 degrees at ss_hot, 1 mA, 4.7 uF. Before issue 11 the model left out the follower's input capacitance to the pass gate and over-predicted the PM at 50 mA with 1 uF by 22 to 32 degrees (model diagnosis, below).
+     - ``pole-ratio-just-below-two`` in ``tests/equations.test`` and ``judge-buffer-ratio-below-two`` and ``judge-rz-ratio-below-two`` in ``tests/sizer.test`` refuse a ratio of 1.99. The sized design holds the buffer pole at four times the unity-gain frequency, with least ratios of 4.03 (buffer) and 2.67 (R_z·C_a) at ff_cold, 50 mA, 1 uF, and a worst predicted PM of 49.9 degrees at ss_hot, 1 mA, 4.7 uF (sizer report of issue 13). The binding load turned out to be 50 mA, not 10 mA, so the adaptive copy to the buffer is sized at every load. The loop bench on the schematic with 1 uF (``make sweep``) gives, at ss_hot, 92.3 dB, 198 kHz and 92.7 degrees at 10 mA and 87.3 dB, 786 kHz and 71.6 degrees at 50 mA; at ff_cold, 95.9 dB, 343 kHz and 88.7 degrees at 10 mA and 91.3 dB, 1.34 MHz and 54.4 degrees at 50 mA. ``make compare`` holds the sizer's loop gain, unity-gain frequency and PM against these at all 72 points and finds no miss (``doc/compare.rst``). The worst PM over the 18 points on the schematic is 48.5 degrees at ss_hot, 1 mA, 4.7 uF. Before issue 11 the model left out the follower's input capacitance to the pass gate and over-predicted the PM at 50 mA with 1 uF by 22 to 32 degrees (model diagnosis, below).
    * - 4
      - Cff has no good node. At the pass gate behind a 400 Ohm buffer, 3 pF moves k at 1 MHz only from 0.203 to 0.209. At the amplifier output it adds 1 to 3 pF to C_a, and PM at 1 mA with 1 uF falls to 19 to 30 degrees.
      - blocks ``psrr_1m`` or ``phase_margin``
@@ -36,7 +36,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - The planted faults may not fail. With Cff removed and the bias floor halved, PSRR at 1 MHz stays at 30.4 to 32 dB, because the loop still gives 8 dB at 1 MHz and the floor is under 5 % of the buffer current at 50 mA. With C_C cut to a quarter, PM stays near 59 degrees at 1 mA with 4.7 uF and is unchanged at 10 mA and 50 mA.
      - breaks sign-off (faults check)
      - The sizer predicts both faults before any layout. A fault that a sound design cannot catch stays listed with its measured margin, and the design is not weakened to catch it.
-     - The sizer reports both faults at every corner. C_C cut to a quarter gives a worst PM of 27.0 degrees (ss_hot, 1 mA, 4.7 uF), so it is predicted to be caught with 18.0 degrees to spare. Cff removed with the buffer floor halved leaves a worst PSRR at 1 MHz of 49.4 dB (ss_hot, 10 mA, 1 uF), 19.4 dB above the row, so it is predicted not to be caught. ``signoff run --only faults`` on the first layout is not run yet (faults).
+     - The sizer reports both faults at every corner (``doc/sizer_report.txt`` of issue 13). C_C cut to a quarter gives a worst PM of 26.7 degrees (ss_hot, 1 mA, 4.7 uF), so it is predicted to be caught with 18.3 degrees to spare. Cff removed with the buffer floor halved leaves a worst PSRR at 1 MHz of 49.3 dB (ss_hot, 10 mA, 1 uF), 19.3 dB above the row, so it is predicted not to be caught. ``signoff run --only faults`` on the first layout is not run yet (faults).
    * - 6
      - Quiescent current taken as vin current less load current reaches 73 to 223 uA at 50 mA with the adaptive copy. A 1.2/0 resistor load at 0 mA crashes ngspice, and a nominal load current turns a 2 mV offset into 83 uA at 50 mA.
      - blocks ``quiescent``, breaks sign-off
@@ -71,7 +71,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - The undershoot rule ΔI/(A_mid·β·gm_pass) uses the gm at 1 mA for a 49 mA step. The gate moves only about 0.23 V, and the droop is set by loop delay and gate slew instead.
      - degrades the prediction
      - The sizer predicts undershoot from loop delay and gate slew, and the loadstep bench decides.
-     - ``kilda::equations::undershoot`` takes the loop delay 1/(2π·UGF) plus the gate's slew time, and ``undershoot-hand-case`` checks it at 49 mA, 1 uF, 1 MHz, 77 pF, 0.23 V and 300 uA (10.7 mV). The sizer predicts 247.0 mV at ss_hot with 1 uF because the delay term uses the 1 mA unity-gain frequency for the whole edge (``doc/sizer.rst``). The loadstep bench gives 33.9 mV there (``make sweep``), a ratio of 7.3; ``make undershoot`` (``tests/compare.test``) prints the two and the miss stands as ``compare:undershoot:ss_hot_1u`` in ``signoff/pending``. The row itself is met on the schematic.
+     - ``kilda::equations::undershoot`` takes the loop delay 1/(2π·UGF) plus the gate's slew time, and ``undershoot-hand-case`` checks it at 49 mA, 1 uF, 1 MHz, 77 pF, 0.23 V and 300 uA (10.7 mV). The sizer predicts 244.2 mV at ss_hot with 1 uF (issue 13; 247.0 mV in issue 11) because the delay term uses the 1 mA unity-gain frequency for the whole edge (``doc/sizer.rst``). The loadstep bench gives 33.9 mV there (``make sweep``), a ratio of 7.3; ``make undershoot`` (``tests/compare.test``) prints the two and the miss stands as ``compare:undershoot:ss_hot_1u`` in ``signoff/pending``. The row itself is met on the schematic.
    * - 13
      - CI time. About 500 devices at 1.2 ms per device per simulated microsecond, 42 transients with 4.7 uF tails of about 100 us, 40 Monte Carlo samples on the AC and DC benches and six faults add up to 84 to 139 core-minutes. That is 42 to 70 minutes on two cores, against a limit of 60 minutes.
      - breaks sign-off (CI)

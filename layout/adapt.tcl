@@ -17,12 +17,7 @@ if {[catch {
     set unit_p [tiler_size $sizes $sizes_file bias unit_p_um]
     set unit_n [tiler_size $sizes $sizes_file bias unit_n_um]
     set unit_l [tiler_size $sizes $sizes_file bias l_um]
-    foreach {type key length} [list pmos adapt(sense_l_um) $sense_l pmos bias(l_um) $unit_l nmos bias(l_um) $unit_l] {
-        set least [dict get $mos::least_length $type]
-        if {$length < $least} {
-            error "sizes file $sizes_file: $key = $length um is below the $type rating of $least um"
-        }
-    }
+    mos_rated $sizes_file pmos adapt(sense_l_um) $sense_l pmos bias(l_um) $unit_l nmos bias(l_um) $unit_l
     if {$sense_w / $sense_fingers < $mos::least_finger} {
         error "sizes file $sizes_file: adapt(sense_w_um) = $sense_w um gives fingers below the kit's $mos::least_finger um"
     }

@@ -8,15 +8,6 @@ lassign [tiler_paths] sizes_file out_dir
 set pair_cell ldo_input_pair
 set pair_ports {fb vref fold_fb fold_ref tail vss}
 
-# SIZES AND RINGS
-proc positive_size {sizes path block key} {
-    set value [kilda::sizes::get $sizes $block $key $path]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "sizes file $path: ${block}($key) must be a positive number, not '$value'"
-    }
-    return $value
-}
-
 # The input pair is read from the output folder first, then from build/layout.
 proc pair_file {out_dir cell} {
     foreach folder [list $out_dir build/layout] {
@@ -52,21 +43,19 @@ proc mag_outline {path ports} {
     return [list $extent $labels]
 }
 
+# SIZES AND RINGS
 if {[catch {
     set sizes [kilda::sizes::load $sizes_file]
     set tail_units [tiler_count $sizes $sizes_file amp tail_units]
     set sink_units [tiler_count $sizes $sizes_file amp sink_units]
     set mirror_units [tiler_count $sizes $sizes_file amp mirror_units]
-    set ncas_w [positive_size $sizes $sizes_file amp ncas_w_um]
-    set pcas_w [positive_size $sizes $sizes_file amp pcas_w_um]
-    set cascode_l [positive_size $sizes $sizes_file amp cascode_l_um]
-    set unit_p [positive_size $sizes $sizes_file bias unit_p_um]
-    set unit_n [positive_size $sizes $sizes_file bias unit_n_um]
-    set unit_l [positive_size $sizes $sizes_file bias l_um]
-    set rings [rings_of ldo_amp]
-    foreach kind {well substrate} {
-        if {$kind ni $rings} { error "ring table gives ldo_amp no $kind ring, but the cell needs one" }
-    }
+    set ncas_w [tiler_size $sizes $sizes_file amp ncas_w_um]
+    set pcas_w [tiler_size $sizes $sizes_file amp pcas_w_um]
+    set cascode_l [tiler_size $sizes $sizes_file amp cascode_l_um]
+    set unit_p [tiler_size $sizes $sizes_file bias unit_p_um]
+    set unit_n [tiler_size $sizes $sizes_file bias unit_n_um]
+    set unit_l [tiler_size $sizes $sizes_file bias l_um]
+    check_rings ldo_amp [rings_of ldo_amp] 1
     set pair_path [pair_file $out_dir $pair_cell]
     lassign [mag_outline $pair_path $pair_ports] pair_extent pair_labels
 } message]} {

@@ -16,13 +16,8 @@ if {[catch {
     set ncas_w [tiler_size $sizes $sizes_file amp ncas_diode_w_um]
     set pcas_w [tiler_size $sizes $sizes_file amp pcas_diode_w_um]
     set cascode_l [tiler_size $sizes $sizes_file amp bias_cascode_l_um]
-    foreach {type key length} [list pmos bias(l_um) $unit_l nmos bias(l_um) $unit_l \
-            pmos amp(bias_cascode_l_um) $cascode_l nmos amp(bias_cascode_l_um) $cascode_l] {
-        set least [dict get $mos::least_length $type]
-        if {$length < $least} {
-            error "sizes file $sizes_file: $key = $length um is below the $type rating of $least um"
-        }
-    }
+    mos_rated $sizes_file pmos bias(l_um) $unit_l nmos bias(l_um) $unit_l \
+        pmos amp(bias_cascode_l_um) $cascode_l nmos amp(bias_cascode_l_um) $cascode_l
     check_rings ldo_bias [rings_of ldo_bias] 1
 } message]} {
     tiler_stop bias $message

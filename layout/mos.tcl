@@ -46,6 +46,17 @@ proc mos::paint {layer x1 y1 x2 y2} {
     return $rect
 }
 
+# Lengths read from a sizes file, refused below the rating of their type:
+# TRIPLES is type, the size's name and its length, repeated.
+proc mos_rated {sizes_file args} {
+    foreach {type key length} $args {
+        set least [dict get $mos::least_length $type]
+        if {$length < $least} {
+            error "sizes file $sizes_file: $key = $length um is below the $type rating of $least um"
+        }
+    }
+}
+
 proc mos_device {type w_um l_um fingers x y args} {
     namespace upvar mos least_length least_length least_finger least_finger \
         column column contact_inset contact_inset contact_end contact_end \

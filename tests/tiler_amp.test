@@ -79,7 +79,7 @@ foreach {name file change message} {
 
 foreach {name table message} {
     rings-absent good.txt "ring table lists no rings for ldo_amp"
-    rings-no-well amp_no_well.txt "ring table gives ldo_amp no well ring"
+    rings-no-well amp_no_well.txt "ring table lists no well ring for ldo_amp, which has an n-well"
 } {
     test amp-$name "the tiler refuses $table in one line" -body {
         lassign [refusal [tile $cases/amp_good.tcl $name $rings/$table]] code lines line

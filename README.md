@@ -24,8 +24,8 @@ keeper) is drawn from the sizes by our own MOS script, each sub-block in the
 guard rings that `signoff/guard_rings.txt` lists. drc, lvs and pex pass on all
 13 cells (`doc/layout.rst`). `layout/ldo.tcl` places and routes them into the
 top cell `ldo`, which passed drc, lvs and pex in runs by hand but is not
-given to signoff yet. After extraction its loop gain at ff_cold, 50 mA,
-4.7 uF was 40.9 dB with one shared vss trunk and is 84.7 dB (row 70 dB,
+given to signoff yet. After extraction (`signoff sim` of the loop bench by
+hand in issue 15) its loop gain at ff_cold, 50 mA, 4.7 uF was 40.9 dB with one shared vss trunk and is 84.7 dB (row 70 dB,
 schematic 91.2 dB) with a quiet vss strap and the buffer's return starred at
 the vss pin; the other benches and the short form of the transient benches
 on the extracted block are still to come (`doc/layout.rst`,
@@ -293,7 +293,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make pass-tran  time a 30 us transient of the extracted pass array
 
 `bin/kilda --help` lists the tool's own commands (gmid, size, netlist,
-params, points, rows, nodeset-guard, stress, stress-check, undershoot,
+params, block, points, rows, nodeset-guard, stress, stress-check, undershoot,
 compare), and `bin/kilda COMMAND --help` gives each one's usage.
 
 CI runs `.ci/run`, which installs missing tools, calls `make check` and prints
@@ -316,6 +316,7 @@ Each figure below comes from a clean clone run with
 | d188a69 | as above, issue 13: eight more cells (input pair, capacitor arrays, resistor strings) | 72 s | 123 s | 116 s | 782 s | 1208 s |
 | 4dfc4b0 | as above, issue 14: the four analog core cells, 13 cells in all | 113 s | 165 s | 165 s | 974 s | 1511 s |
 | 05aaafb | as above, plus the top cell built by make views (not checked by signoff) | 87 s | 129 s | 129 s | 850 s | 1328 s |
+| 9afd098 | as above, with the vss straps of the top cell | 86 s | 124 s | 124 s | 822 s | 1258 s |
 
 On c00e302 the transient rows add about 380 s to the spec group, most of it
 the 12 start-up points of nine runs each. On ecb823e the spec group took
