@@ -11,7 +11,11 @@ xdut vin 0 out_pin sense_pin vref ibias ldo
 * With them the op reaches the point of a dc temp continuation from 25 C
 * (nodeset-equals-continuation in tests/ldo_netlist.test, on dc.sp). The
 * values are the sizer's estimates, in cells/ldo_params.spice.
-.nodeset v(vout)={ns_vout} v(xdut.fb)={ns_fb} v(xdut.gate)={vdd-ns_gate_drop} v(xdut.amp_out)={vdd-ns_amp_out_drop}
+* vout's estimate sits on out_pin, since at 0 mA the deck's vout joins only
+* the two ammeters, and KLU can't add the matrix entry that a nodeset needs
+* there ("The needed element doesn't exist in the matrix", one run on the
+* extracted block at tt, issue 15).
+.nodeset v(out_pin)={ns_vout} v(xdut.fb)={ns_fb} v(xdut.gate)={vdd-ns_gate_drop} v(xdut.amp_out)={vdd-ns_amp_out_drop}
 + v(xdut.tail)={ns_tail} v(xdut.fold_fb)={ns_fold} v(xdut.fold_ref)={ns_fold} v(xdut.mirror_in)={vdd-ns_mirror_in_drop}
 + v(xdut.top_fb)={vdd-ns_top_drop} v(xdut.top_ref)={vdd-ns_top_drop} v(xdut.nb)={ns_nb} v(xdut.ncas)={ns_ncas}
 + v(xdut.pcas)={vdd-ns_pcas_drop} v(xdut.ns)={ns_ns} v(xdut.pa)={vdd-ns_pa_drop} v(xdut.pa_slow)={vdd-ns_pa_drop}
@@ -25,6 +29,13 @@ vsense_meter vout sense_pin dc 0
 .if (iload > 0)
 rload vout 0 {vout_target/iload}
 .endif
+
+* KLU in place of ngspice's sparse solver, with a pivot tolerance of 1e-2:
+* one loop point of the extracted block took 23 s against 111 s, with the
+* same figures to 0.001 dB. With KLU's own tolerance (1e-3) the dc operating
+* point at tt, 50 mA on the schematic failed every stepping and ended at
+* vout 0.297 V (runs by hand, issue 15; doc/extracted.rst).
+.options klu pivrel=1e-2
 
 .control
 set num_threads=1

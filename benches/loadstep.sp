@@ -38,6 +38,12 @@ istep vout 0 pwl(0 0 5u 0 6u {iload_step} 35u {iload_step} 36u 0)
 * 0.01 mV where the old deck ran (runs by hand, issue 12).
 .options itl1=500 itl4=50 reltol=1e-4 abstol=1e-10
 
+* KLU in place of ngspice's sparse solver, at its own pivot tolerance: with
+* a tolerance of 1e-2, as the op and ac benches take, two start-up points of
+* the extracted block did not finish in 5 minutes that took about 30 s
+* without it (runs by hand, issue 15; doc/extracted.rst).
+.options klu
+
 .control
 set num_threads=1
 tran 20n 60u 0 50n

@@ -96,7 +96,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - Start-up on the R+C-extracted block: 1,100 simulated us a point at 1.2 ms per device-us and about 450 devices is 380 s to 585 s a point against ``minutes = 5``; all transient points are 82 to 127 core-minutes against 120. The rate came from a C-only extraction of the pass array.
      - breaks CI
      - Time one extracted start-up point first; CI takes the short form and ``make sweep`` the full; "rc" on ``ldo`` only.
-     - The top cell exists (``layout/ldo.tcl``) and was extracted with wire resistance in a run by hand. One start-up point of it (ff_cold, 50 mA, 4.7 uF) did not finish in the bench's 5 minutes on one core, with four of its nine runs done; the loop, psrr and linestep points took 42 s to 63 s and extraction about 6 minutes (``doc/layout.rst``). With the vss split of the top cell the extracted loop gain there is 84.68 dB (40.86 dB before). The short form of the transient benches and the two-core group times are not made yet (``brief:layout:ldo``).
+     - ``ldo`` is given to signoff with its layout and ``parasitics = "rc"`` (issue 15), and every bench runs on the extracted netlist. The timed start-up point (ff_cold, 50 mA, 4.7 uF) did not finish its first order in 16 minutes with the nine-order deck; past about 125 us each time step took about 33 Newton iterations (``doc/extracted.rst``). The deck now runs one order a run, each ending 150 us after the last arrival: signoff runs order 0 at its 12 points (57 s to 86 s each by hand), ``make sweep`` all nine orders. The loadstep points took 18 s to 29 s and linestep 19 s to 39 s in the signoff run on two cores; each bench's ``minutes`` follows those times. KLU (``doc/extracted.rst``) cut a loop point of the extracted block from 111 s to 23 s. The group times of a clean-clone ``.ci/run`` on two cores are in ``README.md``.
    * - 18
      - The expected guard rings come from a table in the tiler that the fault patches, so removing a ring row removes the expectation with it; an n-well sub-block passes with only its inner well-tie ring when the outer ring is removed.
      - breaks the guard-ring fault

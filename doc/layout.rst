@@ -257,10 +257,11 @@ sub-block that is not built (``tests/tiler_ldo.test``). With the vss straps,
 checks on all 14 cells on six cores, with ``ldo`` extracted with wire
 resistance: drc 80 s, lvs 148 s and pex 457 s for the group. The wiring
 capacitance of ``ldo`` is 10,629 fF (10,531 fF before the straps).
-``build/vss/ldo.toml`` is a scratch copy of the configuration with ``ldo``
-on ``build/gds/ldo.gds`` and ``parasitics = "rc"``. The committed
-``signoff/ldo.toml`` still judges ``ldo`` on its schematic, so CI builds the
-top cell (``make views`` and ``tests/tiler_ldo.test``) but does not check it.
+``build/vss/ldo.toml`` was a scratch copy of the configuration with ``ldo``
+on ``build/gds/ldo.gds`` and ``parasitics = "rc"``. From issue 15 on the
+committed ``signoff/ldo.toml`` gives ``ldo`` that layout, so CI checks the top
+cell with drc, lvs and pex and runs every bench on its extracted netlist
+(``doc/extracted.rst``).
 
 After extraction
 ~~~~~~~~~~~~~~~~
@@ -324,7 +325,8 @@ strap's own run to the left edge (0.99 ohm in the extracted netlist), so a
 vss pin placed between the divider and the buffer is the next step.
 
 The other benches were run on the shared trunk and not repeated with the
-straps. One point of each on the extracted block with ``signoff sim``
+straps by hand; the signoff run of issue 15 gives every bench's figures on
+the current layout (``doc/extracted.rst``). One point of each on the extracted block with ``signoff sim``
 (ff_cold, 50 mA, 4.7 uF), on six cores:
 
 .. list-table::

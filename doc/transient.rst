@@ -7,8 +7,9 @@ Each feeds vin from ``{vdd}``, models C_out with 10 mOhm ESR and 0.5 nH ESL,
 writes the node voltages of every transient to a binary raw file, and has
 ``bin/kilda stress`` as its post step (device stress, below). The figures in
 this note come from ``make sweep`` (``doc/sweep_schematic.txt``) and
-``signoff sim`` of issue 11, on the schematic; the LDO has no layout yet, so
-none is extracted.
+``signoff sim`` of issue 11, on the schematic. From issue 15 on the benches
+run on the extracted block; ``doc/extracted.rst`` has its figures and the
+changes the decks needed.
 
 Decks
 -----
@@ -34,14 +35,17 @@ Decks
      - ``line_mv``, the largest excursion from the level before the step
      - line_transient (stretch, no limit)
    * - startup
-     - nine runs: vin, ibias and vref together, ibias 20 us late, vref 20 us
-       late, and the six orders 20 us apart. vin ramps from 0 V over 10 us,
-       ibias and vref step in 1 us. ibias is a 2 uA sink that needs about
-       0.2 V of headroom, as a reference's output device does. The first run
-       lasts 300 us, the others 100 us.
-     - ``startup_us`` (first run, to the last entry into 1.2 V ± 2 %),
-       ``startup_overshoot_mv`` (greatest peak over 1.2 V in the nine runs, 0
-       when none passes it)
+     - one of nine orders a run (``order``): vin, ibias and vref together,
+       ibias 20 us late, vref 20 us late, and the six orders 20 us apart.
+       vin ramps from 0 V over 10 us, ibias and vref step in 1 us. ibias is
+       a 2 uA current mirror of two sg13_hv_nmos, which needs headroom as a
+       reference's output device does. The run lasts 150 us past the last
+       arrival. signoff runs order 0; ``make sweep`` all nine (issue 15,
+       ``doc/extracted.rst``; before it, one run of ngspice took the nine
+       orders, the first over 300 us, with a behavioural ibias sink).
+     - ``startup_us`` (from the start of the vin ramp to the last entry into
+       1.2 V ± 2 %), ``startup_overshoot_mv`` (peak over 1.2 V, 0 when
+       vout never passes it)
      - startup_time (stretch, no limit), startup_overshoot (stretch, max 60 mV)
 
 Results on the schematic

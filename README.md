@@ -23,22 +23,19 @@ analog core (bias, adaptive bias, amplifier, gate buffer with clamp and
 keeper) is drawn from the sizes by our own MOS script, each sub-block in the
 guard rings that `signoff/guard_rings.txt` lists. drc, lvs and pex pass on all
 13 cells (`doc/layout.rst`). `layout/ldo.tcl` places and routes them into the
-top cell `ldo`, which passed drc, lvs and pex in runs by hand but is not
-given to signoff yet. After extraction (`signoff sim` of the loop bench by
-hand in issue 15) its loop gain at ff_cold, 50 mA, 4.7 uF was 40.9 dB with one shared vss trunk and is 84.7 dB (row 70 dB,
-schematic 91.2 dB) with a quiet vss strap and the buffer's return starred at
-the vss pin; the other benches and the short form of the transient benches
-on the extracted block are still to come (`doc/layout.rst`,
-`brief:layout:ldo`). The sizer sizes the rest of the
+top cell `ldo`, which signoff checks with drc, lvs and pex and extracts with
+wire resistance; from issue 15 on every bench runs on that extracted netlist
+at the three corners (`doc/extracted.rst`). The sizer sizes the rest of the
 LDO, with no PMOS shorter than 0.5 um and no NMOS shorter than 0.6 um, and
 `bin/kilda netlist` types its schematic `cells/ldo.spice` from the sizes. Six
-benches (loop, psrr, dc, loadstep, linestep, startup) judge that schematic at
-the three corners in `signoff run`, and every binding row of the
-specification is met on the schematic. On the schematic the worst phase
-margin is 48.9 degrees (ss_hot, 1 mA, 4.7 uF) and the worst rejection at
-1 MHz is 49.1 dB (ss_hot, 10 mA, 1 uF), from `make sweep` of issue 13
-(`doc/sweep_schematic.txt`). The LDO's layout and the bandgap are not built
-yet, so the LDO is not signed off. The pass device is described in
+benches (loop, psrr, dc, loadstep, linestep, startup) judge the extracted
+block at the three corners in `signoff run`, and every binding row of the
+specification is met after extraction: the worst phase margin is
+49.3 degrees (ss_hot, 1 mA, 4.7 uF), the worst loop gain 82.5 dB and the worst
+rejection at 10 kHz 69.2 dB (signoff run of issue 15; the schematic's
+figures beside them are in `doc/extracted.rst`). The layout check, four
+planted faults, the hand-over views and the bandgap are not built yet, so
+the LDO is not signed off (`signoff/pending`). The pass device is described in
 `doc/pass_sizing.rst`, the sizer in `doc/sizer.rst`, the choice to reference
 the amplifier output and the follower's drain to vin in
 `doc/reference_vin.rst`, and the review findings of the plan are tracked in
@@ -229,11 +226,14 @@ signoff then keeps no figure of the run.
 loop against the same loop broken with a 1 GH inductor and a 1 GF capacitor
 (`tian-against-lc` in `tests/ldo_netlist.test`).
 
-`make sweep` runs every bench at every load and C_out at the three corners,
+`make sweep` runs every bench at every load and C_out at the three corners
+on the extracted block, with the start-up bench in all nine orders of vin,
+ibias and vref (`make sweep SWEEP_ON=schematic` runs it on the schematic),
 and `make review` the runs that `doc/design_review.rst` names. Both keep a
 run only when `bin/kilda points` finds every point asked for printed with
 numbers. `doc/sweep_schematic.txt` holds the points of one `make -j3 sweep`
-of issue 13. That run took 6 min 17 s on six cores (timed with `time`).
+of issue 13 on the schematic. That run took 6 min 17 s on six cores (timed
+with `time`).
 
 ## Predictions against the benches
 
@@ -243,15 +243,21 @@ and rejection at 1 MHz (±3 dB) against the signoff run's `spec/values.csv`
 at every corner, load and C_out; each tolerance catches a factor of 2. It
 prints the table, the worst phase margin and rejection of the benches and of
 the predictions, and fails on a miss that `signoff/pending` does not list.
-The last table is `doc/compare_table.txt`, from the signoff run of `make
-check` in issue 13. In short:
+The last table is `doc/compare_table.txt`, from the signoff run of issue 15,
+whose benches ran on the extracted block. In short:
 
-| figure | points | largest difference, bench against prediction | misses |
+| figure | points | largest difference, bench against prediction | misses (listed in `signoff/pending`) |
 |---|---|---|---|
-| loop gain | 18 | +2.4 dB (ss_hot, 1 mA, 1 uF) | 0 |
-| unity-gain frequency | 18 | ratio 1.12 (ff_cold, 50 mA, 1 uF) | 0 |
-| phase margin | 18 | −2.0 degrees (ss_hot, 50 mA, 1 uF) | 0 |
-| rejection at 1 MHz | 18 | +1.4 dB (ss_hot, 50 mA, 4.7 uF) | 0 |
+| loop gain | 18 | −6.5 dB (ff_cold, 50 mA, 1 uF) | 6 |
+| unity-gain frequency | 18 | ratio 1.27 (ff_cold, 50 mA, 1 uF) | 0 |
+| phase margin | 18 | +10.0 degrees (ff_cold, 50 mA, 1 uF) | 0 |
+| rejection at 1 MHz | 18 | +14.2 dB (ff_cold, 1 mA, 4.7 uF) | 14 |
+
+The sizer's network model holds no wiring, so the loop gain misses where the
+vss wiring costs 3 dB to 7 dB, and the extracted block rejects 8 dB to 14 dB
+more at 1 MHz than predicted at 1 mA and 10 mA (`doc/extracted.rst`). On the
+schematic, in issue 13, all 72 points were within their tolerances (largest
+differences +2.4 dB, ratio 1.12, −2.0 degrees and +1.4 dB).
 
 Before issue 11 the network model left out five capacitances of the
 schematic, and 19 of the 72 points missed. `doc/compare.rst` has the details
@@ -282,7 +288,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make test     build the views, then the tcltest files under tests/, ending with "N passed, N failed"
     make cells    refresh the committed schematics, the sub-blocks' and cells/ldo_params.spice
     make retarget size the 1.8 V specification with the committed choices and run dc and loop at tt
-    make sweep    every bench at every load and C_out at the three corners, on the schematic (make -j3 sweep runs the corners side by side)
+    make sweep    every bench at every load and C_out at the three corners, on the extracted block, start-up in all nine orders (SWEEP_ON=schematic for the schematic; make -j3 sweep runs the corners side by side)
     make review   the design review's loop, psrr and dc runs (doc/design_review.rst)
     make reference-study  the psrr bench with the R_z body and the follower's drain on vss (doc/reference_vin.rst)
     make stress-check  hold the transient benches' device stress to the rating (after signoff)
