@@ -103,3 +103,21 @@ signoff run (named on its first line). Without the patch that passes, with
 the misses of that file, if any, listed in
 ``tests/cases/compare/pending_fixture.txt``; with it every unity-gain point is
 a miss and the command fails with ``FAIL compare:ugf_hz``.
+
+The extracted block and the edge band
+-------------------------------------
+
+From issue 15 the signoff run's benches run on the extracted block, which the
+network model does not describe: the vss wiring, for one, costs 3 dB to 7 dB
+of loop gain at 10 mA and 50 mA (``doc/layout.rst``). Each point that now
+misses is listed in ``signoff/pending`` with its figures. Two signoff runs of
+the same layout, one by hand and one in CI, extracted 8,256 and 8,253 wire
+resistors and gave figures up to 0.06 dB, 0.07 degrees and a ratio of
+1.0004 apart, and the rejection at 1 MHz at tt, 50 mA, 1 uF fell on either
+side of its 3 dB tolerance (51.55 dB and 51.53 dB against 54.55 dB
+predicted). ``kilda::compare::judge`` therefore marks a point inside a band
+about its tolerance (0.1 dB, 0.2 degrees, 1 % of a ratio) as at the edge; the
+report fails such a point unless it is listed and keeps it open when listed,
+so neither run decides it by chance. ``compare-*-edges``,
+``compare-edge-listed`` and ``compare-edge-listed-inside`` in
+``tests/compare.test`` hold each band just inside and just past.

@@ -76,6 +76,13 @@ namespace eval kilda::compare {
         psrr_1m      psrr1m_db  db     3.0
     }
     variable corners {tt ss_hot ff_cold}
+    # The band about each tolerance inside which a point is undecided. Two
+    # signoff runs of the same layout extract slightly different netlists
+    # (8,253 and 8,256 wire resistors), and their figures differed by up to
+    # 0.06 dB (rejection at 1 MHz), 0.07 degrees and a ratio of 1.0004 (issue
+    # 15). A point this close to its tolerance must be listed in pending, and
+    # is open there, in either sense.
+    variable edge_band {db 0.1 deg 0.2 ratio 0.01}
 }
 
 # a finite number: NaN and infinity pass Tcl's string is double
@@ -130,19 +137,27 @@ proc kilda::compare::predict_key {corner iload cout figure} {
     return "$corner,[format %g $iload],[format %g $cout],$figure"
 }
 
-# one comparison: {within 0|1 measure M}; the measure is the difference or the ratio
+# one comparison: {within 0|1 edge 0|1 measure M}; the measure is the
+# difference or the ratio, and edge is set when it lies within the edge band
+# of the tolerance, on either side
 proc kilda::compare::judge {kind limit predicted simulated} {
+    variable edge_band
     foreach value [list $predicted $simulated] {
         if {![finite $value]} { error "'$value' is not a number" }
     }
     switch -- $kind {
         db - deg {
             set measure [expr {$simulated - $predicted}]
-            return [dict create measure $measure within [expr {abs($measure) <= $limit}]]
+            set band [dict get $edge_band $kind]
+            set edge [expr {abs(abs($measure) - $limit) <= $band}]
+            return [dict create measure $measure within [expr {abs($measure) <= $limit}] edge $edge]
         }
         ratio {
             set result [ratio $predicted $simulated $limit]
-            return [dict create measure [dict get $result ratio] within [dict get $result within]]
+            set measure [dict get $result ratio]
+            set band [dict get $edge_band ratio]
+            set edge [expr {$measure >= $limit / (1.0 + $band) && $measure <= $limit * (1.0 + $band)}]
+            return [dict create measure $measure within [dict get $result within] edge $edge]
         }
     }
     error "unknown kind of comparison '$kind'"
@@ -150,7 +165,7 @@ proc kilda::compare::judge {kind limit predicted simulated} {
 
 # The table: every row of the figures above at every point that both the
 # sizes and the values hold. Returns a list of
-# {figure corner iload cout predicted simulated measure within key}.
+# {figure corner iload cout predicted simulated measure within key edge}.
 proc kilda::compare::table {sizes rows} {
     variable figures
     variable corners
@@ -171,7 +186,7 @@ proc kilda::compare::table {sizes rows} {
             set result [judge $kind $limit $predicted $simulated]
             set name [format "compare:%s:%s_cout_%s_iload_%s" $figure $corner [lindex [regexp -inline {cout=(\S+)} [dict get $entry where]] 1] [lindex [regexp -inline {iload=(\S+)} [dict get $entry where]] 1]]
             lappend table [list $figure $corner [dict get $at iload] [dict get $at cout] $predicted $simulated \
-                [dict get $result measure] [dict get $result within] $name]
+                [dict get $result measure] [dict get $result within] $name [dict get $result edge]]
             lappend seen $corner
         }
         foreach corner $corners {
@@ -195,13 +210,20 @@ proc kilda::compare::report {table pending_text} {
     set open {}
     set seen {}
     foreach entry $table {
-        lassign $entry figure corner iload cout predicted simulated measure within key
+        lassign $entry figure corner iload cout predicted simulated measure within key edge
+        if {$edge eq ""} { error "table entry without its edge flag: $entry" }
         set kind [lindex $figures [expr {[lsearch -exact $figures $figure] + 1}]]
         if {$kind eq ""} { error "unknown figure $figure" }
         set shown [expr {$kind eq "ratio" ? [format "x%.2f" $measure] : [format "%+.1f" $measure]}]
         set is_listed [expr {$key in $listed}]
         if {$is_listed} { lappend seen $key }
-        if {$within && !$is_listed} {
+        if {$edge && $is_listed} {
+            set verdict "AT EDGE (listed)"
+            lappend open $key
+        } elseif {$edge} {
+            set verdict "AT EDGE"
+            lappend fail "$key: predicted $predicted, bench $simulated, within the run-to-run spread of the tolerance, not listed in pending"
+        } elseif {$within && !$is_listed} {
             set verdict within
         } elseif {$within} {
             set verdict "within, but listed"

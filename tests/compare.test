@@ -87,26 +87,40 @@ test compare-table-within {every point within its tolerance passes, other rows a
     list [llength [kilda::compare::table $small $rows]] [verdicts $rows]
 } -result {12 {0 0}}
 
-test compare-gain-edges {3.0 dB of gain passes, 3.01 dB fails} -body {
-    list [verdicts [with_value loop_gain tt 93.0]] [verdicts [with_value loop_gain tt 93.01]]
-} -result {{0 0} {0 1}}
+# Each tolerance has an edge band (0.1 dB, 0.2 degrees, a ratio 1 % either
+# way): a point inside it is undecided, and fails unless it is listed.
+test compare-gain-edges {2.89 dB of gain passes, 3.0 dB is at the edge in both senses, 3.11 dB fails} -body {
+    list [verdicts [with_value loop_gain tt 92.89]] [verdicts [with_value loop_gain tt 93.0]] \
+        [verdicts [with_value loop_gain tt 93.11]] [verdicts [with_value loop_gain tt 87.0]]
+} -result {{0 0} {0 1} {0 1} {0 1}}
 
-test compare-ugf-edges {a ratio of 1.5 passes, 1.51 fails, in both senses} -body {
-    list [verdicts [with_value ugf_3m tt 300000]] [verdicts [with_value ugf_3m tt 302000]] \
-        [verdicts [with_value ugf_3m tt 133334]] [verdicts [with_value ugf_3m tt 132000]]
-} -result {{0 0} {0 1} {0 0} {0 1}}
+test compare-ugf-edges {a ratio of 1.48 passes, 1.5 is at the edge, 1.52 fails, in both senses} -body {
+    list [verdicts [with_value ugf_3m tt 296000]] [verdicts [with_value ugf_3m tt 300000]] [verdicts [with_value ugf_3m tt 304000]] \
+        [verdicts [with_value ugf_3m tt 135136]] [verdicts [with_value ugf_3m tt 133334]] [verdicts [with_value ugf_3m tt 131578]]
+} -result {{0 0} {0 1} {0 1} {0 0} {0 1} {0 1}}
 
 test compare-ugf-double {a unity-gain frequency off by a factor of 2 fails} -body {
     verdicts [with_value ugf_3m ff_cold 150000]
 } -result {0 1}
 
-test compare-pm-edges {15.0 degrees pass, 15.1 fail} -body {
-    list [verdicts [with_value phase_margin ss_hot 67.0]] [verdicts [with_value phase_margin ss_hot 66.9]]
-} -result {{0 0} {0 1}}
+test compare-pm-edges {14.7 degrees pass, 15.0 are at the edge, 15.3 fail} -body {
+    list [verdicts [with_value phase_margin ss_hot 67.3]] [verdicts [with_value phase_margin ss_hot 67.0]] \
+        [verdicts [with_value phase_margin ss_hot 66.7]]
+} -result {{0 0} {0 1} {0 1}}
 
-test compare-psrr-edges {3.0 dB of rejection pass, 3.01 dB fail} -body {
-    list [verdicts [with_value psrr_1m ff_cold 49.0]] [verdicts [with_value psrr_1m ff_cold 48.99]]
-} -result {{0 0} {0 1}}
+test compare-psrr-edges {2.89 dB of rejection pass, 3.0 dB are at the edge, 3.11 dB fail} -body {
+    list [verdicts [with_value psrr_1m ff_cold 49.11]] [verdicts [with_value psrr_1m ff_cold 49.0]] \
+        [verdicts [with_value psrr_1m ff_cold 48.89]]
+} -result {{0 0} {0 1} {0 1}}
+
+test compare-edge-listed {a listed point at the edge is open, just inside the tolerance or just past it} -body {
+    set key "compare:psrr1m_db:ff_cold_cout_1u_iload_10m   at the edge"
+    list [verdicts [with_value psrr_1m ff_cold 49.05] $key] [verdicts [with_value psrr_1m ff_cold 48.95] $key]
+} -result {{1 0} {1 0}}
+
+test compare-edge-listed-inside {a listed point inside the tolerance by more than the band fails} -body {
+    verdicts [with_value psrr_1m ff_cold 49.11] "compare:psrr1m_db:ff_cold_cout_1u_iload_10m   at the edge"
+} -result {0 1}
 
 test compare-listed-miss {a listed miss is open} -body {
     verdicts [with_value phase_margin tt 40] "compare:pm_deg:tt_cout_1u_iload_10m   predicted 80"

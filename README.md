@@ -246,14 +246,17 @@ the predictions, and fails on a miss that `signoff/pending` does not list.
 The last table is `doc/compare_table.txt`, from the signoff run of issue 15,
 whose benches ran on the extracted block. In short:
 
-| figure | points | largest difference, bench against prediction | misses (listed in `signoff/pending`) |
+| figure | points | largest difference, bench against prediction | misses and edge points (listed in `signoff/pending`) |
 |---|---|---|---|
-| loop gain | 18 | −6.5 dB (ff_cold, 50 mA, 1 uF) | 6 |
+| loop gain | 18 | −6.5 dB (ff_cold, 50 mA, 1 uF) | 6, and 2 at the edge |
 | unity-gain frequency | 18 | ratio 1.27 (ff_cold, 50 mA, 1 uF) | 0 |
 | phase margin | 18 | +10.0 degrees (ff_cold, 50 mA, 1 uF) | 0 |
-| rejection at 1 MHz | 18 | +14.2 dB (ff_cold, 1 mA, 4.7 uF) | 14 |
+| rejection at 1 MHz | 18 | +14.2 dB (ff_cold, 1 mA, 4.7 uF) | 14, and 1 at the edge |
 
-The sizer's network model holds no wiring, so the loop gain misses where the
+Two signoff runs of the same layout extract slightly different netlists, so
+a point within 0.1 dB (0.2 degrees, 1 % of a ratio) of its tolerance is
+undecided: `bin/kilda compare` fails it unless it is listed, and keeps it
+open when listed (three such points now). The sizer's network model holds no wiring, so the loop gain misses where the
 vss wiring costs 3 dB to 7 dB, and the extracted block rejects 8 dB to 14 dB
 more at 1 MHz than predicted at 1 mA and 10 mA (`doc/extracted.rst`). On the
 schematic, in issue 13, all 72 points were within their tolerances (largest
@@ -323,8 +326,14 @@ Each figure below comes from a clean clone run with
 | 4dfc4b0 | as above, issue 14: the four analog core cells, 13 cells in all | 113 s | 165 s | 165 s | 974 s | 1511 s |
 | 05aaafb | as above, plus the top cell built by make views (not checked by signoff) | 87 s | 129 s | 129 s | 850 s | 1328 s |
 | 9afd098 | as above, with the vss straps of the top cell | 86 s | 124 s | 124 s | 822 s | 1258 s |
+| 63b21a5 | issue 15: `ldo` on its layout with wire resistance, every bench on the extracted block, start-up in order 0, the divider_short fault; failed at `make compare` (one point at the edge of its tolerance, mended in the next commit) | 225 s | 231 s | 452 s | 1574 s | 2043 s |
 
-On c00e302 the transient rows add about 380 s to the spec group, most of it
+On 63b21a5 the spec group ran every bench on the extracted block; its pex
+took 452 s (the top cell with wire resistance), and signoff's faults check
+255 s. The spec group's 1574 s hold 18 loop points (2 s to 18 s each in a
+run by hand on two cores), 18 psrr points (3 s to 22 s), 92 dc points with
+the 80 mismatch samples (up to 9 s), 6 loadstep (18 s to 29 s), 12 linestep
+(19 s to 39 s) and 12 start-up points. On c00e302 the transient rows add about 380 s to the spec group, most of it
 the 12 start-up points of nine runs each. On ecb823e the spec group took
 179 s more than on 08c4413; the whole `.ci/run` (1150 s, with 351 unit tests)
 stays well inside 60 minutes. On 4dfc4b0 the spec group took 974 s against
