@@ -12,14 +12,17 @@ The netlist
 -----------
 
 ``signoff extract`` of ``ldo`` took 7 min 14 s on one idle core (issue 15).
-The netlist has 806 subcircuit instances (484 devices that lvs compares,
-the rest resistor and MIM parts), 8,260 wire resistors and 1,568 wire
-capacitors; ngspice solves 7,435 equations. signoff ties 89 nets to ground
-through 1e15 Ohm (``Rfloat``): one per rppd unit of the three strings, each a
-net that carries only capacitance (about 0.5 fF to 1 fF to the string's well
-and its neighbours) and touches no device terminal. They are the resistor
-bodies, which the extraction writes as nets of their own beside the rppd
-devices.
+That netlist has 806 subcircuit instances (the MOS, rppd and MIM devices as
+drawn), 8,260 wire resistors and 1,568 wire capacitors; ngspice solves 7,435
+equations. The extraction is not repeatable to the element: the pex of two
+signoff runs of the same GDS gave 8,256 and 8,253 wire resistors and 1,672
+capacitors each, with the same sums, and figures up to 0.06 dB apart
+(``doc/compare.rst``). signoff ties 89 nets to ground through 1e15 Ohm
+(``Rfloat``), each a net that carries only capacitance (about 0.5 fF to
+1 fF to the string's well and its neighbours) and touches no device
+terminal. There is one per rppd unit of the three strings, at the units'
+places, so they appear to be the resistor bodies, written as nets of their
+own beside the rppd devices.
 
 Simulator settings
 ------------------
@@ -203,4 +206,63 @@ schematic lacks, not yet traced. The stretch rows are in ``signoff/pending``
 with their extracted figures: phase margin 60 (49.34 degrees), ugf 3 MHz
 (8.30 kHz at its worst point) and the rejection dip (9.52 dB at ff_cold,
 50 mA, 1 uF); psrr_10k_65 (69.21 dB) and overshoot (21.11 mV) are met.
+
+The full sweep on the extracted block
+-------------------------------------
+
+``make -o build/extracted/ldo.spice sweep`` on six cores (``taskset -c 2-7``,
+the corners one after another, on the netlist of an earlier ``signoff
+extract`` of the same GDS) took 74 min 40 s and stopped at ff_cold: 3 of its
+54 start-up runs stopped on "timestep too small" at the mirror's gate
+``ref_diode`` (4.7 uF at 1 mA, 10 mA and 50 mA, in orders 4 and 5, where
+ibias or vref arrives at 40 us, at 76 us to 78 us). Those three
+are listed in ``signoff/pending`` (``sweep:startup:ff_cold``). The other 159
+start-up runs and every point of the other benches finished;
+``doc/sweep_extracted.txt`` holds their point lines, collected by the sweep's
+own rule, run by hand after the stop. Worst figures over the three corners,
+every load and C_out, and all nine start-up orders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst
+     - where
+   * - loop gain
+     - 82.52 dB
+     - ss_hot, 50 mA, 1 uF
+   * - phase margin
+     - 49.34 degrees
+     - ss_hot, 1 mA, 4.7 uF
+   * - rejection at 10 kHz
+     - 69.21 dB
+     - ss_hot, 1 mA, 1 uF
+   * - rejection at 1 MHz
+     - 50.56 dB
+     - ss_hot, 50 mA, 1 uF
+   * - undershoot, overshoot
+     - 32.84 mV, 21.11 mV
+     - ss_hot, 1 uF
+   * - line transient
+     - 0.207 mV
+     - ss_hot, 50 mA, 1 uF
+   * - quiescent current (0 mA and 1 mA)
+     - 41.85 uA
+     - ff_cold, 1 mA
+   * - vout (1 mA to 50 mA)
+     - 1.1995 V to 1.1997 V
+     -
+   * - start-up time (from the vin ramp)
+     - 147.7 us
+     - ss_hot, 1 mA, 4.7 uF, order 4 (ibias 40 us late)
+   * - start-up overshoot
+     - 33.85 mV
+     - ss_hot, 1 mA, 4.7 uF, order 7
+
+Continuous integration
+----------------------
+
+A clean-clone ``.ci/run`` on two cores took 2043 s on 63b21a5 and 2235 s on
+0051e54 (group times in ``README.md``). On 0051e54 the signoff run's pex took
+501 s and its spec group 1632 s, with every bench on the extracted block.
 

@@ -232,7 +232,9 @@ ibias and vref (`make sweep SWEEP_ON=schematic` runs it on the schematic),
 and `make review` the runs that `doc/design_review.rst` names. Both keep a
 run only when `bin/kilda points` finds every point asked for printed with
 numbers. `doc/sweep_schematic.txt` holds the points of one `make -j3 sweep`
-of issue 13 on the schematic. That run took 6 min 17 s on six cores (timed
+of issue 13 on the schematic. `doc/sweep_extracted.txt` holds those of the sweep on the
+extracted block of issue 15, which stopped on 3 of its 162 start-up runs
+(`doc/extracted.rst`, `sweep:startup:ff_cold`). That run took 6 min 17 s on six cores (timed
 with `time`).
 
 ## Predictions against the benches
@@ -327,6 +329,7 @@ Each figure below comes from a clean clone run with
 | 05aaafb | as above, plus the top cell built by make views (not checked by signoff) | 87 s | 129 s | 129 s | 850 s | 1328 s |
 | 9afd098 | as above, with the vss straps of the top cell | 86 s | 124 s | 124 s | 822 s | 1258 s |
 | 63b21a5 | issue 15: `ldo` on its layout with wire resistance, every bench on the extracted block, start-up in order 0, the divider_short fault; failed at `make compare` (one point at the edge of its tolerance, mended in the next commit) | 225 s | 231 s | 452 s | 1574 s | 2043 s |
+| 0051e54 | as above, with compare's edge band and three edge points listed | 240 s | 247 s | 501 s | 1632 s | 2235 s |
 
 On 63b21a5 the spec group ran every bench on the extracted block; its pex
 took 452 s (the top cell with wire resistance), and signoff's faults check
