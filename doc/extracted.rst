@@ -93,10 +93,13 @@ finished after 16 minutes when it was stopped; with reltol 1e-3 it reached
 120 us in 34 s, 140 us in 80 s and 160 us in 230 s (runs by hand on one
 core). Past about 125 us, when vout has settled, the time step falls from
 100 ns to 7 ns and each step takes about 33 Newton iterations, against about
-5 before. The nodes whose second differences grow most (from 2e-7 V to
-7e-5 V) are the keeper's gate network, a chain of diode-connected devices in
-weak inversion. Neither 1 nS from every node to ground nor removing the 89
-floating body nets took the slowdown away; its cause is not found.
+5 before. Apart from the 89 floating body nets, the nodes whose second
+differences grow most (from 2e-7 V to 7e-5 V) are the keeper's gate network,
+a chain of diode-connected devices in weak inversion. With 1 nS from every
+node to ground a 200 us run had not finished after 2.6 minutes, and without
+the floating body nets a 160 us run had not finished after 3 minutes
+(against 230 s for 160 us with neither); both were stopped then, so neither
+change is shown to help. The cause is not found.
 
 So the deck now runs one order a run, picked by the parameter ``order``, and
 each run ends 150 us after the last arrival, which holds the slowest

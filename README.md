@@ -33,9 +33,11 @@ block at the three corners in `signoff run`, and every binding row of the
 specification is met after extraction: the worst phase margin is
 49.3 degrees (ss_hot, 1 mA, 4.7 uF), the worst loop gain 82.5 dB and the worst
 rejection at 10 kHz 69.2 dB (signoff run of issue 15; the schematic's
-figures beside them are in `doc/extracted.rst`). The layout check, four
-planted faults, the hand-over views and the bandgap are not built yet, so
-the LDO is not signed off (`signoff/pending`). The pass device is described in
+figures beside them are in `doc/extracted.rst`). From issue 15 `signoff run`
+ends SIGNOFF PASS: every check it makes passes on the extracted block. The
+project's own open rows in `signoff/pending` (the layout check, four planted
+faults, the hand-over views, the bandgap and the studies) still stand, so no
+release is cut. The pass device is described in
 `doc/pass_sizing.rst`, the sizer in `doc/sizer.rst`, the choice to reference
 the amplifier output and the follower's drain to vin in
 `doc/reference_vin.rst`, and the review findings of the plan are tracked in
