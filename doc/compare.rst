@@ -108,8 +108,9 @@ The extracted block and the edge band
 -------------------------------------
 
 From issue 15 the signoff run's benches run on the extracted block, which the
-network model does not describe: the vss wiring, for one, costs 3 dB to 7 dB
-of loop gain at 10 mA and 50 mA (``doc/layout.rst``). Each point that now
+network model does not describe: extraction costs 3 dB to 7 dB of loop gain at
+10 mA and 50 mA, which at ff_cold, 50 mA was traced to the vss wiring
+(``doc/layout.rst``). Each point that now
 misses is listed in ``signoff/pending`` with its figures. Two signoff runs of
 the same layout, one by hand and one in CI, extracted 8,256 and 8,253 wire
 resistors and gave figures up to 0.06 dB, 0.07 degrees and a ratio of

@@ -201,8 +201,8 @@ passed drc, lvs and pex on all 14 cells and the three planted faults.
      - 1.1944 V to 1.2115 V
 
 Every binding row is met after extraction, and its ``ldo:spec:`` row has
-left ``signoff/pending``. The loop gain loses 4.7 dB to the vss wiring
-(``doc/layout.rst``). The rejection at 10 kHz falls by 5.5 dB; at tt it is
+left ``signoff/pending``. The worst loop gain is 4.7 dB lower; at ff_cold,
+50 mA, 4.7 uF the loss was traced to the vss wiring (``doc/layout.rst``). The rejection at 10 kHz falls by 5.5 dB; at tt it is
 70.6 dB to 73.8 dB against 76.4 dB to 87.7 dB on the schematic
 (``make sweep`` on both netlists), which points to a supply path the
 schematic lacks, not yet traced. The stretch rows are in ``signoff/pending``

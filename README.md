@@ -260,8 +260,9 @@ whose benches ran on the extracted block. In short:
 Two signoff runs of the same layout extract slightly different netlists, so
 a point within 0.1 dB (0.2 degrees, 1 % of a ratio) of its tolerance is
 undecided: `bin/kilda compare` fails it unless it is listed, and keeps it
-open when listed (three such points now). The sizer's network model holds no wiring, so the loop gain misses where the
-vss wiring costs 3 dB to 7 dB, and the extracted block rejects 8 dB to 14 dB
+open when listed (three such points now). The sizer's network model holds no wiring, so the loop gain misses where
+extraction costs 3 dB to 7 dB (at ff_cold, 50 mA, traced to the vss wiring),
+and the extracted block rejects 8 dB to 14 dB
 more at 1 MHz than predicted at 1 mA and 10 mA (`doc/extracted.rst`). On the
 schematic, in issue 13, all 72 points were within their tolerances (largest
 differences +2.4 dB, ratio 1.12, −2.0 degrees and +1.4 dB).
