@@ -34,10 +34,7 @@ rload vout 0 {vout_target/iload}
 * stepping and the transient then stopped at 0.4 ns (run by hand, issue 7).
 .options method=gear rshunt=1e12 itl1=500 itl4=50
 
-* KLU in place of ngspice's sparse solver, at its own pivot tolerance: with
-* a tolerance of 1e-2, as the op and ac benches take, two start-up points of
-* the extracted block did not finish in 5 minutes that took about 30 s
-* without it (runs by hand, issue 15; doc/extracted.rst).
+* KLU at its own pivot tolerance, as benches/loadstep.sp gives the reasons
 .options klu
 
 .control

@@ -39,9 +39,9 @@ istep vout 0 pwl(0 0 5u 0 6u {iload_step} 35u {iload_step} 36u 0)
 .options itl1=500 itl4=50 reltol=1e-4 abstol=1e-10
 
 * KLU in place of ngspice's sparse solver, at its own pivot tolerance: with
-* a tolerance of 1e-2, as the op and ac benches take, two start-up points of
-* the extracted block did not finish in 5 minutes that took about 30 s
-* without it (runs by hand, issue 15; doc/extracted.rst).
+* the 1e-2 that the op and ac benches take, two start-up points of the
+* extracted block ran past 5 minutes that had taken about 30 s without it
+* (runs by hand, issue 15; doc/extracted.rst).
 .options klu
 
 .control

@@ -27,11 +27,7 @@ rload vout 0 {vout_target/iload}
 vprobe sense vout dc 0 ac 0
 iprobe 0 sense dc 0 ac 0
 
-* KLU in place of ngspice's sparse solver, with a pivot tolerance of 1e-2:
-* one loop point of the extracted block took 23 s against 111 s, with the
-* same figures to 0.001 dB. With KLU's own tolerance (1e-3) the dc operating
-* point at tt, 50 mA on the schematic failed every stepping and ended at
-* vout 0.297 V (runs by hand, issue 15; doc/extracted.rst).
+* KLU with a pivot tolerance of 1e-2, as benches/dc.sp gives the reasons
 .options klu pivrel=1e-2
 
 .control

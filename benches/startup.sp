@@ -4,8 +4,10 @@ KILDA ldo start-up, vin ramp from 0 V in 10 us, with ibias and vref in one of ni
 * vin ramps over 10 us from its arrival; ibias and vref step in 1 us. The run
 * lasts WINDOW past the last arrival. signoff runs order 0 on the extracted
 * block; make sweep runs all nine with --at order=0,1,2,3,4,5,6,7,8
-* (doc/extracted.rst). 150 us holds the slowest start-up of the extracted
-* block (122 us at ss_hot, 1 mA, 4.7 uF; 135 us on the schematic).
+* (doc/extracted.rst). 150 us holds the slowest start-up after the last
+* arrival on the extracted block: 109 us at ss_hot, 1 mA, 4.7 uF in make
+* sweep of issue 15 (122 us with the earlier behavioural ibias sink, 135 us
+* on the schematic in issue 13).
 .param order = 0 window = 150u
 .param t_vin = {order == 5 || order == 7 ? 20u : order == 6 || order == 8 ? 40u : 0}
 .param t_ib = {order == 1 || order == 3 || order == 8 ? 20u : order == 4 || order == 7 ? 40u : 0}

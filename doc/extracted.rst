@@ -103,7 +103,9 @@ change is shown to help. The cause is not found.
 
 So the deck now runs one order a run, picked by the parameter ``order``, and
 each run ends 150 us after the last arrival, which holds the slowest
-start-up found on the extracted block (122 us at ss_hot, 1 mA, 4.7 uF).
+start-up found on the extracted block (122 us at ss_hot, 1 mA, 4.7 uF, with
+the earlier ibias sink; 109 us after the last arrival, in order 0 and order
+6, with the mirror in the full sweep below).
 signoff runs order 0 (all three together) at the 12 points of the start-up
 rows, which are stretch rows; order 0 alone gives ``startup_us``.
 ``make sweep`` runs all nine orders at every load and C_out, each as its own

@@ -195,7 +195,7 @@ load is a resistor of vout_target / iload.
 | `dc.sp` | operating point, ammeters on the output and sense pins, no load at 0 mA | `iq_ua`, `ground_ua`, `vout_v` |
 | `loadstep.sp` | light to heavy load and back (1 mA to 50 mA), 1 us edges, 60 us | `undershoot_mv`, `overshoot_mv` |
 | `linestep.sp` | vin steps of 0.3 V in 1 us inside 3.0 V to 3.6 V, 60 us | `line_mv` |
-| `startup.sp` | vin ramp from 0 V in 10 us, nine orders of vin, ibias and vref | `startup_us`, `startup_overshoot_mv` |
+| `startup.sp` | vin ramp from 0 V in 10 us, one of nine orders of vin, ibias and vref a run (signoff runs order 0) | `startup_us`, `startup_overshoot_mv` |
 
 The three transient benches also print the largest |VDS|, |VGS|, |VGD| and
 |VGB| over the run from their post step `bin/kilda stress`, once for the pass
@@ -234,10 +234,10 @@ ibias and vref (`make sweep SWEEP_ON=schematic` runs it on the schematic),
 and `make review` the runs that `doc/design_review.rst` names. Both keep a
 run only when `bin/kilda points` finds every point asked for printed with
 numbers. `doc/sweep_schematic.txt` holds the points of one `make -j3 sweep`
-of issue 13 on the schematic. `doc/sweep_extracted.txt` holds those of the sweep on the
-extracted block of issue 15, which stopped on 3 of its 162 start-up runs
-(`doc/extracted.rst`, `sweep:startup:ff_cold`). That run took 6 min 17 s on six cores (timed
-with `time`).
+of issue 13 on the schematic, which took 6 min 17 s on six cores (timed with
+`time`). `doc/sweep_extracted.txt` holds those of the sweep on the extracted
+block of issue 15, which took 74 min 40 s on six cores and stopped on 3 of
+its 162 start-up runs (`doc/extracted.rst`, `sweep:startup:ff_cold`).
 
 ## Predictions against the benches
 
