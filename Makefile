@@ -18,7 +18,7 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture retarget clean
+.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture retarget mc-op clean
 
 # MAIN JOB
 all: views
@@ -196,6 +196,26 @@ sweep-%: $(SWEEP_NEEDS)
 	$(call sim_points,loadstep --corner $* $(SWEEP_NETLIST) --samples 0 --at cout=$(SWEEP_COUTS) --out $(SWEEP_DIR)/$*/ls,$(SWEEP_DIR)/$*/ls.txt,2,loadstep)
 	$(call sim_points,linestep --corner $* $(SWEEP_NETLIST) --samples 0 --at iload=$(SWEEP_LOADS) --at cout=$(SWEEP_COUTS) --out $(SWEEP_DIR)/$*/line,$(SWEEP_DIR)/$*/line.txt,6,linestep)
 	$(call sim_points,startup --corner $* $(SWEEP_NETLIST) --samples 0 --at iload=$(SWEEP_LOADS) --at cout=$(SWEEP_COUTS) --at order=$(SWEEP_ORDERS) --out $(SWEEP_DIR)/$*/startup,$(SWEEP_DIR)/$*/startup.txt,54,startup)
+
+# the operating point over mismatch: dc at the vout_mismatch row's loads and
+# loop at 50 mA with 1 uF, at tt on the schematic, for MC_OP_SAMPLES samples
+# of the draw MC_OP_SEED (not signoff's own); bin/kilda regulation counts the
+# samples whose vout is off the vout row or missing, a score and not a gate
+MC_OP_SEED = 20261226
+MC_OP_SAMPLES = 200
+MC_OP_JOBS = 2
+MC_OP = build/mc_op
+mc-op: views
+	@rm -rf $(MC_OP) && mkdir -p $(MC_OP)
+	cat signoff/ldo.toml signoff/ldo_mc_op.rows.toml > $(MC_OP)/ldo.toml
+	signoff sim $(MC_OP)/ldo.toml dc --corner tt --schematic --samples $(MC_OP_SAMPLES) --seed $(MC_OP_SEED) --at iload=1m,50m \
+	  -j $(MC_OP_JOBS) --out $(MC_OP)/dc > $(MC_OP)/dc.txt; test $$? -le 1 || { cat $(MC_OP)/dc.txt; exit 1; }
+	signoff sim $(MC_OP)/ldo.toml loop --corner tt --schematic --samples $(MC_OP_SAMPLES) --seed $(MC_OP_SEED) --at iload=50m --at cout=1u \
+	  -j $(MC_OP_JOBS) --out $(MC_OP)/loop > $(MC_OP)/loop.txt; test $$? -le 1 || { cat $(MC_OP)/loop.txt; exit 1; }
+	for bench in dc loop; do \
+	  bin/kilda regulation $(MC_OP)/$$bench/spec $(MC_OP_SEED) signoff/ldo.limits.toml signoff/pending $$bench > $(MC_OP)/$$bench.count || exit 1; \
+	  cat $(MC_OP)/$$bench.count; \
+	done
 
 # the second specification, vout 1.8 V, sized with the committed choices: its
 # schematic, dc at the light and heavy load and loop at the heavy load with

@@ -4,17 +4,10 @@ vref vref 0 dc {vref_dc}
 ib ibias 0 dc {ibias_dc}
 xdut vin 0 out_pin sense_pin vref ibias ldo
 
-* starting point for the operating point: at -40 C (ff_cold, tt at -40 C)
-* ngspice's gmin and source stepping do not find the operating point of this
-* netlist, and at tt, -40 C, 1 mA the op without these guesses fell back to
-* a transient op and ended at vout 1.162 V (one run by hand).
-* With them the op reaches the point of a dc temp continuation from 25 C
-* (nodeset-equals-continuation in tests/ldo_netlist.test, on dc.sp). The
-* values are the sizer's estimates, in cells/ldo_params.spice.
-* vout's estimate sits on out_pin, since at 0 mA the deck's vout joins only
-* the two ammeters, and KLU can't add the matrix entry that a nodeset needs
-* there ("The needed element doesn't exist in the matrix", one run on the
-* extracted block at tt, issue 15).
+* operating-point guesses from the sizer (cells/ldo_params.spice): at -40 C
+* gmin and source stepping do not find the point without them
+* vout's guess sits on out_pin because at 0 mA vout joins only the two
+* ammeters, and KLU can't add the matrix entry that a nodeset needs there
 .nodeset v(out_pin)={ns_vout} v(xdut.fb)={ns_fb} v(xdut.gate)={vdd-ns_gate_drop} v(xdut.amp_out)={vdd-ns_amp_out_drop}
 + v(xdut.tail)={ns_tail} v(xdut.fold_fb)={ns_fold} v(xdut.fold_ref)={ns_fold} v(xdut.mirror_in)={vdd-ns_mirror_in_drop}
 + v(xdut.top_fb)={vdd-ns_top_drop} v(xdut.top_ref)={vdd-ns_top_drop} v(xdut.nb)={ns_nb} v(xdut.ncas)={ns_ncas}
@@ -30,12 +23,10 @@ vsense_meter vout sense_pin dc 0
 rload vout 0 {vout_target/iload}
 .endif
 
-* KLU in place of ngspice's sparse solver, with a pivot tolerance of 1e-2:
-* one loop point of the extracted block took 23 s against 111 s, with the
-* same figures to 0.001 dB. With KLU's own tolerance (1e-3) the dc operating
-* point at tt, 50 mA on the schematic failed every stepping and ended at
-* vout 0.297 V (runs by hand, issue 15; doc/extracted.rst).
-.options klu pivrel=1e-2
+* KLU for speed, with a pivot tolerance of 1e-2 and 1 fS from every node to
+* ground: without the last two the op of some points and mismatch samples
+* ends off regulation or fails (doc/extracted.rst)
+.options klu pivrel=1e-2 rshunt=1e15
 
 .control
 set num_threads=1

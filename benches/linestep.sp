@@ -6,13 +6,8 @@ vref vref 0 dc {vref_dc}
 ib ibias 0 dc {ibias_dc}
 xdut vin 0 vout vout vref ibias ldo
 
-* starting point for the operating point: at -40 C (ff_cold, tt at -40 C)
-* ngspice's gmin and source stepping do not find the operating point of this
-* netlist, and at tt, -40 C, 1 mA the op without these guesses fell back to
-* a transient op and ended at vout 1.162 V (one run by hand).
-* With them the op reaches the point of a dc temp continuation from 25 C
-* (nodeset-equals-continuation in tests/ldo_netlist.test, on dc.sp). The
-* values are the sizer's estimates, in cells/ldo_params.spice.
+* operating-point guesses from the sizer (cells/ldo_params.spice): at -40 C
+* gmin and source stepping do not find the point without them
 .nodeset v(vout)={ns_vout} v(xdut.fb)={ns_fb} v(xdut.gate)={vdd-ns_gate_drop} v(xdut.amp_out)={vdd-ns_amp_out_drop}
 + v(xdut.tail)={ns_tail} v(xdut.fold_fb)={ns_fold} v(xdut.fold_ref)={ns_fold} v(xdut.mirror_in)={vdd-ns_mirror_in_drop}
 + v(xdut.top_fb)={vdd-ns_top_drop} v(xdut.top_ref)={vdd-ns_top_drop} v(xdut.nb)={ns_nb} v(xdut.ncas)={ns_ncas}
@@ -25,16 +20,12 @@ resr cout_esr cout_esl {cout_esr}
 lesl cout_esl 0 {cout_esl}
 rload vout 0 {vout_target/iload}
 
-* Gear integration and 1 pS from every node to ground (rshunt): with the
-* default trapezoidal rule the run at ss_hot, 50 mA, 4.7 uF stalled at
-* 0.8 ns after the operating point, and with reltol 1e-4 added it stopped on
-* "timestep too small" (runs by hand, issue 7). 1 pS carries 3.6 pA at 3.6 V.
-* 500 Newton iterations for the operating point (itl1) and 50 a time step
-* (itl4): with ngspice's 100 and 10 the point at tt, 1 mA, 4.7 uF needed gmin
-* stepping and the transient then stopped at 0.4 ns (run by hand, issue 7).
+* Gear integration, 1 pS from every node to ground (rshunt) and more Newton
+* iterations: with the trapezoidal rule and ngspice's defaults the runs at
+* ss_hot and tt stalled or stopped in the first nanosecond (doc/extracted.rst)
 .options method=gear rshunt=1e12 itl1=500 itl4=50
 
-* KLU at its own pivot tolerance, as benches/loadstep.sp gives the reasons
+* KLU at its own pivot tolerance, as in benches/loadstep.sp
 .options klu
 
 .control

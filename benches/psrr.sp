@@ -4,13 +4,8 @@ vref vref 0 dc {vref_dc}
 ib ibias 0 dc {ibias_dc}
 xdut vin 0 vout sense vref ibias ldo
 
-* starting point for the operating point: at -40 C (ff_cold, tt at -40 C)
-* ngspice's gmin and source stepping do not find the operating point of this
-* netlist, and at tt, -40 C, 1 mA the op without these guesses fell back to
-* a transient op and ended at vout 1.162 V (one run by hand).
-* With them the op reaches the point of a dc temp continuation from 25 C
-* (nodeset-equals-continuation in tests/ldo_netlist.test, on dc.sp). The
-* values are the sizer's estimates, in cells/ldo_params.spice.
+* operating-point guesses from the sizer (cells/ldo_params.spice): at -40 C
+* gmin and source stepping do not find the point without them
 .nodeset v(vout)={ns_vout} v(xdut.fb)={ns_fb} v(xdut.gate)={vdd-ns_gate_drop} v(xdut.amp_out)={vdd-ns_amp_out_drop}
 + v(xdut.tail)={ns_tail} v(xdut.fold_fb)={ns_fold} v(xdut.fold_ref)={ns_fold} v(xdut.mirror_in)={vdd-ns_mirror_in_drop}
 + v(xdut.top_fb)={vdd-ns_top_drop} v(xdut.top_ref)={vdd-ns_top_drop} v(xdut.nb)={ns_nb} v(xdut.ncas)={ns_ncas}
@@ -27,8 +22,8 @@ rload vout 0 {vout_target/iload}
 vprobe sense vout dc 0 ac 0
 iprobe 0 sense dc 0 ac 0
 
-* KLU with a pivot tolerance of 1e-2, as benches/dc.sp gives the reasons
-.options klu pivrel=1e-2
+* solver settings as in benches/dc.sp
+.options klu pivrel=1e-2 rshunt=1e15
 
 .control
 set num_threads=1

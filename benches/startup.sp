@@ -2,12 +2,8 @@ KILDA ldo start-up, vin ramp from 0 V in 10 us, with ibias and vref in one of ni
 * ORDER picks the arrival times of vin, ibias and vref: 0, all together;
 * 1 and 2, ibias or vref 20 us late; 3 to 8, the six orders 20 us apart.
 * vin ramps over 10 us from its arrival; ibias and vref step in 1 us. The run
-* lasts WINDOW past the last arrival. signoff runs order 0 on the extracted
-* block; make sweep runs all nine with --at order=0,1,2,3,4,5,6,7,8
-* (doc/extracted.rst). 150 us holds the slowest start-up after the last
-* arrival on the extracted block: 109 us at ss_hot, 1 mA, 4.7 uF in make
-* sweep of issue 15 (122 us with the earlier behavioural ibias sink, 135 us
-* on the schematic in issue 13).
+* lasts WINDOW past the last arrival, which holds the slowest start-up found
+* on the extracted block (doc/extracted.rst).
 .param order = 0 window = 150u
 .param t_vin = {order == 5 || order == 7 ? 20u : order == 6 || order == 8 ? 40u : 0}
 .param t_ib = {order == 1 || order == 3 || order == 8 ? 20u : order == 4 || order == 7 ? 40u : 0}
@@ -19,13 +15,8 @@ KILDA ldo start-up, vin ramp from 0 V in 10 us, with ibias and vref in one of ni
 vin vin 0 pwl(0 0 {t_vin + 1n} 0 {t_vin + 10u} {vdd})
 vref vref 0 pwl(0 0 {t_ref + 1n} 0 {t_ref + 1u} {vref_dc})
 * ibias from a current mirror, as a reference's output device is: the
-* reference current steps into a diode-connected nmos in 1 us, and an equal
-* nmos sinks its copy from ibias, with no current at 0 V. 1 pF stands for the
-* mirror's gate line. The earlier behavioural sink (its current times
-* 1 - exp(-v/50 mV)) stopped two runs of the extracted block on "timestep
-* too small" at node ibias, and without the 1 pF one run of the schematic
-* (tt, 10 mA, 1 uF, vin, vref and ibias 20 us apart) stopped at the mirror's
-* gate (runs by hand, issue 15).
+* reference current steps into a diode-connected nmos in 1 us, an equal nmos
+* sinks its copy from ibias, and 1 pF stands for the mirror's gate line
 iref 0 ref_diode pwl(0 0 {t_ib + 1n} 0 {t_ib + 1u} {ibias_dc})
 xref_diode ref_diode ref_diode 0 0 sg13_hv_nmos w=1u l=2u ng=1
 xref_out ibias ref_diode 0 0 sg13_hv_nmos w=1u l=2u ng=1
@@ -41,18 +32,13 @@ rload vout 0 {vout_target/iload}
 * the target vout as a node, for the measures in the control block
 vtarget target 0 dc {vout_target}
 
-* Gear integration, 1 pS from every node to ground (rshunt) and reltol 1e-4:
-* with the default trapezoidal rule the run at ff_cold, 50 mA, 4.7 uF stopped
-* at 32 us, with Gear alone three later runs at 1 mA stopped, and with Gear
-* and rshunt two runs at ff_cold and 50 mA stopped (runs by hand, issue 7).
-* 1 pS carries 3.6 pA at 3.6 V. itl1 and itl4 as in benches/linestep.sp.
-* This deck keeps ngspice's sparse solver. On the 12 points of the extracted
-* block, KLU with reltol 1e-3 stopped or ran past 5 minutes at 1 to 4 points
-* with each of four ibias sources tried; the sparse solver with reltol 1e-4
-* stopped at 1 point with the behavioural sink, with or without 1 pF on
-* ibias, and ran all 12 with the mirror above, in 57 s to 86 s each (runs by
-* hand, issue 15; doc/extracted.rst).
-.options method=gear rshunt=1e12 reltol=1e-4 itl1=500 itl4=50
+* Gear integration, reltol 1e-4, 1 pS from every node to ground (rshunt),
+* more Newton iterations and trtol 1 in place of 7. As the loop captures vout
+* at ff_cold with 4.7 uF, fold_fb falls by 0.9 V in 0.5 us; with the default
+* trtol the solution turned NaN on that edge (ngspice with ngdebug set)
+* and the run stopped on "timestep too small" (doc/extracted.rst). The
+* sparse solver is kept, since KLU stopped more often on this deck.
+.options method=gear rshunt=1e12 reltol=1e-4 itl1=500 itl4=50 trtol=1
 
 .control
 set num_threads=1

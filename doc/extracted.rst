@@ -13,16 +13,59 @@ The netlist
 
 ``signoff extract`` of ``ldo`` took 7 min 14 s on one idle core (issue 15).
 That netlist has 806 subcircuit instances (the MOS, rppd and MIM devices as
-drawn), 8,260 wire resistors and 1,568 wire capacitors; ngspice solves 7,435
-equations. The extraction is not repeatable to the element: the pex of two
-signoff runs of the same GDS gave 8,256 and 8,253 wire resistors and 1,672
-capacitors each, with the same sums, and figures up to 0.06 dB apart
-(``doc/compare.rst``). signoff ties 89 nets to ground through 1e15 Ohm
-(``Rfloat``), each a net that carries only capacitance (about 0.5 fF to
-1 fF to the string's well and its neighbours) and touches no device
-terminal. There is one per rppd unit of the three strings, at the units'
-places, so they appear to be the resistor bodies, written as nets of their
-own beside the rppd devices.
+drawn), about 8,250 wire resistors and 1,570 to 1,670 wire capacitors;
+ngspice solves 7,435 equations. signoff ties 89 nets to ground through
+1e15 Ohm (``Rfloat``), each a net that carries only capacitance (about
+0.5 fF to 1 fF to the string's well and its neighbours) and touches no
+device terminal. There is one per rppd unit of the three strings, at the
+units' places, so they appear to be the resistor bodies, written as nets of
+their own beside the rppd devices.
+
+Extraction variants
+-------------------
+
+One GDS does not give one netlist. The GDS is the same in every build (an
+XOR over all layers is empty, issue 23), but five ``make
+build/extracted/ldo.spice`` runs of issue 23, each in its own copy of the
+tree at 7bfd784, gave four netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wire resistors
+     - wire capacitors
+     - netlist
+   * - 1
+     - 8,260
+     - 1,672
+     - V1
+   * - 2
+     - 8,254
+     - 1,566
+     - V2
+   * - 3
+     - 8,253
+     - 1,672
+     - V3
+   * - 4 and 5, address randomisation off
+     - 8,254
+     - 1,568
+     - V4, byte-identical in both
+
+Runs 4 and 5 ran under ``setarch $(uname -m) -R`` in two folders of equal
+path length. Issue 23 traced the cause to Magic's resistance pass, which
+places about ten resistors differently on mirror-image contacts and numbers
+its nodes in the order of their memory addresses, and to signoff, which
+then reduces each net's network in name order. The pieces of one net
+(cascode_drain) joined through 8.46 Ohm in one variant and 185 Ohm in
+another. This is signoff's behaviour, so it stays open in
+``signoff/pending`` as ``signoff:extract_variants``. We did not pin the
+netlist for the signoff run, because pinning was shown only for two folders
+of equal path length, not for two clean clones. Every bench must pass on
+every variant instead, and the start-up points below were run on V1 to V4.
+The loop figures of two variants differ by up to 0.06 dB
+(``doc/compare.rst``).
 
 Simulator settings
 ------------------
@@ -76,6 +119,65 @@ figure by figure with a short script run by hand):
 The loadstep and linestep points of a run with KLU at its own tolerance
 (the first ``make sweep-tt`` of issue 15) differ from the sparse solver's
 by 0.003 mV at most.
+
+**Operating points over mismatch.** ``make mc-op`` runs the dc bench at
+1 mA and 50 mA and the loop bench at 50 mA, 1 uF over 200 samples at tt on
+the schematic, with seed 20261226 (not signoff's own draw), and ``bin/kilda
+regulation`` counts the samples whose vout is off the vout row or missing.
+The loop deck prints its operating point's vout for this count. Before
+issue 23 the op benches had KLU without rshunt, and the same draw put 10 of
+the 400 dc samples and 7 of the 200 loop samples off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - dc, 1 mA
+     - dc, 50 mA
+     - loop, 50 mA, 1 uF
+     - time, -j 3 beside other runs
+   * - KLU, pivrel 1e-2 (7bfd784)
+     - 1 of 200 (sample 120, op failed)
+     - 9 of 200, vout 0.4 mV to 1.077 V
+     - 7 of 200, vout 0.06 mV to 0.294 V
+     - 16 min 36 s
+   * - KLU, pivrel 1e-2, rshunt 1e12
+     - 0
+     - 0
+     - 0
+     - 15 min 33 s
+   * - KLU, pivrel 1e-2, rshunt 1e15 (the decks now)
+     - 0
+     - 0
+     - 0
+     - 13 min 11 s
+
+The off dc samples at 50 mA met "singular matrix" at internal nodes of the
+PSP models (``#NOI``, ``#SI``) and at ``tail``, and gmin stepping then
+failed.
+On the ten off dc samples, reruns by hand of the same deck gave: itl1 = 1000
+alone, 1 of 10 back; KLU at its own pivot tolerance with itl1 = 1000, 9 of
+10; the sparse solver, 10 of 10; KLU with 1 pS from every node to ground
+(rshunt 1e12), at either pivot tolerance, 10 of 10; KLU with 10 fS or 1 fS
+(rshunt 1e14 or 1e15), 10 of 10, with the sparse solver's vout to the
+printed digit. We took 1 fS because it keeps KLU's speed on the extracted
+block and moves the op least. 1 pS does not leave the op alone: at ff_cold,
+1 mA on the schematic it moved ``keeper_gate`` by 0.34 V and the quiescent
+current from 42.073 uA to 42.220 uA, where 1 fS moved them by 0.6 mV and
+0.0003 uA (runs by hand, issue 23). On the extracted netlist V1 at
+ff_cold, the loop and psrr figures at 50 mA, 1 uF and the dc figures at
+1 mA with 1 fS equal those of the deck without it to the printed digit
+(84.675 dB, 61.386 degrees, 76.822 dB, 52.32 dB, 41.847 uA), where 1 pS
+gave 84.666 dB and 42.06 uA (``signoff sim`` by hand, issue 23). The keeper's bias chain runs on so
+little current that picoamperes set its gate, which is listed in
+``signoff/pending`` as ``weak:keeper_bias``. With 1 fS, ``make mc-op``
+put none of the 600 runs off, and their vout spans 1.1911 V to 1.2118 V.
+``tests/mc_op.test`` reruns three of the off samples (dc 36 at 50 mA, dc
+120 at 1 mA, loop 102) with the committed decks. Issue 23 listed six other
+samples of the same seed (dc 4, loop 8, 36, 42, 44 and 59); in the run
+before the change each was already on the regulation point, so the issue's
+numbering of the samples may differ from signoff's (sample k of seed S runs
+as ``*_sample_T`` with T = S x 10^4 + k modulo 10^9).
 
 **The dc bench's nodeset.** At 0 mA the deck's vout node joins only the two
 ammeters, so KLU cannot add the diagonal entry that a nodeset on it needs
@@ -139,7 +241,7 @@ deck (runs by hand, three or four points at a time):
    * - sparse, 1e-4, behavioural sink with 1 pF on ibias
      - 55 s to 82 s
      - 1: ff_cold, 4.7 uF, 50 mA, at node ibias
-   * - sparse, 1e-4, mirror with 1 pF (the deck now)
+   * - sparse, 1e-4, mirror with 1 pF (issue 15)
      - 57 s to 86 s
      - none
 
@@ -149,8 +251,134 @@ in it. The deck now draws ibias from a current mirror of two sg13_hv_nmos
 gate line. Without that 1 pF, one run on the schematic (tt, 10 mA, 1 uF,
 vin, ibias and vref 20 us apart) stopped at the mirror's gate. The mirror's
 copy is not exactly ``ibias_dc``, since its output sits near 2.8 V. With
-the deck as it now stands all 54 runs of the schematic at tt (every load,
-C_out and order) finished, in 1 min 57 s on six cores.
+the deck of issue 15 all 54 runs of the schematic at tt (every load, C_out
+and order) finished, in 1 min 57 s on six cores.
+
+Stops in the capture window
+---------------------------
+
+The deck of issue 15 still stopped now and then on the extracted block. A
+clean-clone CI run of 9633aa6 stopped at ff_cold, 4.7 uF, 1 mA, order 0 at
+39.19 us, and ``make sweep`` stopped 3 of its 54 runs at ff_cold (orders 4
+and 5, 4.7 uF, at 76 us to 78 us). Each stop named node ``ref_diode``. We
+ran the six sweep points of orders 4 and 5 at ff_cold with 4.7 uF on the
+four netlists V1 to V4 above (``signoff sim ... startup -D extracted=...``,
+issue 23). Three of the 24 runs stopped, each on "timestep too small" at
+``ref_diode``: V3 at 10 mA in order 4 (78.21 us), V3 at 50 mA in order 5
+(78.14 us) and V4 at 50 mA in order 4 (80.21 us). The other netlists
+finished the same points, so the stop depends on the variant. Each stop
+repeats when its saved deck and netlist are rerun alone (58 s).
+
+``ref_diode`` is the first node of the deck that no source holds, since
+``vin`` and ``vref`` come first. With ``set ngdebug`` ngspice reports "node
+ref_diode is nan" at every try before the stop, so the whole solution had
+turned NaN, and the name only marks the first node checked. Every stop
+falls in the window where the loop captures vout. In the V3 run at 10 mA,
+``fb`` rises past 0.58 V toward vref, and ``fold_fb``, which had sat at
+1.27 V while the input pair steered its tail current to the feedback side,
+falls to 0.35 V in 0.5 us. The run stops at the foot of that edge. Which
+device model first returns NaN was not found.
+
+Two changes of the deck let all three stopped runs finish, with the figures
+of the netlists that had not stopped (83.86 us, 58.24 us and 80.31 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - time a point, beside other runs
+     - stopped runs that finished
+   * - trtol 1 in place of 7
+     - 105 s to 111 s
+     - 3 of 3
+   * - time step at most 50 ns in place of 100 ns
+     - 135 s to 143 s
+     - 3 of 3
+
+The deck takes trtol 1, which holds each step to a seventh of the local
+truncation error allowed before and so shortens the steps over fast edges
+like that of ``fold_fb``. With it every run below finished:
+
+.. list-table::
+   :header-rows: 1
+
+   * - points
+     - netlists
+     - runs
+     - stopped
+     - time a point, beside other runs
+   * - the 12 CI points of order 0
+     - V1, V2, V3, V4
+     - 48
+     - 0
+     - 49 s to 88 s
+   * - orders 4 and 5 at ff_cold, 4.7 uF, 1, 10 and 50 mA
+     - V1, V2, V3, V4
+     - 24
+     - 0
+     - 60 s to 159 s
+
+The figures of each point agree across the four netlists within 0.008 us
+(start-up time) and 0.001 mV (overshoot); the longest start-up of order 0 is 109.17 us (ss_hot, 1 mA, 4.7 uF),
+as in issue 15. The CI stop of 9633aa6 itself (order 0) was not repeated.
+With the deck of issue 15 that point finished on three netlists of an
+earlier extraction round of issue 23, whose files were lost with the
+machine, and we did not rerun the old deck at order 0 on V1 to V4.
+
+Why each deck has its settings
+------------------------------
+
+The decks give each setting a short reason; the runs behind them are these.
+Each was a run by hand unless a make target is named.
+
+- **Operating-point guesses** (every deck). ngspice's gmin and source
+  stepping do not find the operating point at -40 C without the sizer's
+  estimates (``cells/ldo_params.spice``); at tt, -40 C, 1 mA the op fell back
+  to a transient op and ended at vout 1.162 V. With the estimates the op
+  reaches the point of a dc temperature continuation from 25 C
+  (nodeset-equals-continuation in ``tests/ldo_netlist.test``). In the dc
+  deck vout's guess sits on ``out_pin``, since at 0 mA vout joins only the
+  two ammeters and KLU refused the nodeset there ("The needed element
+  doesn't exist in the matrix", extracted block, tt, issue 15).
+- **KLU** (dc, loop, psrr, loadstep, linestep). One loop point of the
+  extracted block took 23 s with KLU against 111 s with the sparse solver,
+  with the same figures to 0.001 dB (issue 15, above).
+- **Pivot tolerance 1e-2** (dc, loop, psrr). With KLU's own 1e-3 the dc
+  point at tt, 50 mA on the schematic failed every stepping and ended at
+  vout 0.297 V (issue 15). The transient decks keep 1e-3, since with 1e-2
+  two start-up points of the extracted block ran past 5 minutes that took
+  about 30 s without it.
+- **1 fS from every node to ground, rshunt 1e15** (dc, loop, psrr, from
+  issue 23). It brought back to regulation the mismatch samples whose op met
+  singular matrices at the PSP models' internal nodes (above).
+- **1 pS from every node to ground, rshunt 1e12** (linestep and startup,
+  from issue 7). With the trapezoidal rule the linestep run at ss_hot, 50 mA,
+  4.7 uF stalled at 0.8 ns, and with reltol 1e-4 added it stopped on
+  "timestep too small"; Gear and 1 pS let it run. 1 pS moves the keeper's
+  bias (above), so these two transients run a keeper slightly off its
+  own bias; 1 fS has not been tried in them.
+- **Gear integration, itl1 = 500, itl4 = 50** (linestep, startup). With
+  ngspice's 100 and 10 iterations the linestep point at tt, 1 mA, 4.7 uF
+  needed gmin stepping and then stopped at 0.4 ns (issue 7). In the start-up
+  deck the trapezoidal rule stopped the run at ff_cold, 50 mA, 4.7 uF at
+  32 us, and Gear alone stopped three later runs at 1 mA (issue 7).
+- **reltol 1e-4 and abstol 1e-10** (loadstep). With the default reltol the
+  first time step at ss_hot, 4.7 uF failed ("Timestep too small; initial
+  timepoint", at vin#branch) once the wind-up diode was added (issue 11).
+  Once the nodeset took the sizer's estimates, three of the six points
+  stopped under 1 ns on the same message from an operating point within
+  0.3 mV of the old one, and a tighter reltol failed sooner; abstol 1e-10
+  passes every point with the undershoot unchanged within 0.01 mV (issue 12).
+- **The start-up deck's ibias mirror.** The earlier behavioural sink (its
+  current times 1 - exp(-v/50 mV)) stopped two runs of the extracted block
+  on "timestep too small" at node ibias, and without the 1 pF one run of the
+  schematic (tt, 10 mA, 1 uF, the three arrivals 20 us apart) stopped at the
+  mirror's gate (issue 15, table above).
+- **The start-up window**, 150 us past the last arrival. The slowest
+  start-up after the last arrival on the extracted block was 109 us at
+  ss_hot, 1 mA, 4.7 uF (``make sweep`` of issue 15); it was 122 us with the
+  behavioural sink and 135 us on the schematic in issue 13.
+- **trtol 1** (startup, issue 23), below.
 
 Binding rows, schematic and extracted
 -------------------------------------
@@ -221,7 +449,7 @@ extract`` of the same GDS) took 74 min 40 s and stopped at ff_cold: 3 of its
 54 start-up runs stopped on "timestep too small" at the mirror's gate
 ``ref_diode`` (4.7 uF at 1 mA, 10 mA and 50 mA, in orders 4 and 5, where
 ibias or vref arrives at 40 us, at 76 us to 78 us). Those three
-are listed in ``signoff/pending`` (``sweep:startup:ff_cold``). The other 159
+finish with the start-up deck of issue 23 (above). The other 159
 start-up runs and every point of the other benches finished;
 ``doc/sweep_extracted.txt`` holds their point lines, collected by the sweep's
 own rule, run by hand after the stop. Worst figures over the three corners,

@@ -237,7 +237,8 @@ numbers. `doc/sweep_schematic.txt` holds the points of one `make -j3 sweep`
 of issue 13 on the schematic, which took 6 min 17 s on six cores (timed with
 `time`). `doc/sweep_extracted.txt` holds those of the sweep on the extracted
 block of issue 15, which took 74 min 40 s on six cores and stopped on 3 of
-its 162 start-up runs (`doc/extracted.rst`, `sweep:startup:ff_cold`).
+its 162 start-up runs. Those three finish with the start-up deck of issue 23
+on four extractions; the whole sweep has not been rerun (`doc/extracted.rst`).
 
 ## Predictions against the benches
 
@@ -300,6 +301,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make review   the design review's loop, psrr and dc runs (doc/design_review.rst)
     make reference-study  the psrr bench with the R_z body and the follower's drain on vss (doc/reference_vin.rst)
     make stress-check  hold the transient benches' device stress to the rating (after signoff)
+    make mc-op    dc and loop over 200 mismatch samples of a seed other than signoff's at tt on the schematic, counting the samples off the regulation point (13 min 11 s with -j 3 beside other runs, issue 23; doc/extracted.rst)
     make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
     make compare  the sizer's loop predictions against the signoff run (after signoff)
     make lock     copy the locked specification from the shared lock
@@ -308,7 +310,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 `bin/kilda --help` lists the tool's own commands (gmid, size, netlist,
 params, block, points, rows, nodeset-guard, stress, stress-check, undershoot,
-compare), and `bin/kilda COMMAND --help` gives each one's usage.
+compare, regulation), and `bin/kilda COMMAND --help` gives each one's usage.
 
 CI runs `.ci/run`, which installs missing tools, calls `make check` and prints
 `signoff/pending`.
