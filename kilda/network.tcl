@@ -71,6 +71,9 @@ proc kilda::network::check {params} {
     }
 }
 
+# admittance of a capacitor as cmul gives it: j w times c
+proc kilda::network::capacitor {w c} { list [expr {0.0 * $c - $w * 0.0}] [expr {0.0 * 0.0 + $w * $c}] }
+
 # NODAL SOLUTION
 # Unknown nodes: a (amplifier output), g (pass gate), out, fb (divider tap),
 # and with a lag-lead rz (middle of R_z) and lag (between R_z and C_c). R_z
@@ -89,138 +92,171 @@ proc kilda::network::solve {params freq vin_ac test_ac closed} {
     if {$c_c > 0} { lappend nodes rz lag }
     set n [llength $nodes]
     set index {}
-    foreach node $nodes { dict set index $node [llength [dict keys $index]] }
+    foreach node $nodes { dict set index $node [dict size $index] }
     for {set i 0} {$i < $n} {incr i} {
-        for {set j 0} {$j < $n} {incr j} { set y($i,$j) {0.0 0.0} }
-        set rhs($i) {0.0 0.0}
+        for {set j 0} {$j < $n} {incr j} {
+            set yr($i,$j) 0.0
+            set yi($i,$j) 0.0
+        }
+        set rr($i) 0.0
+        set ri($i) 0.0
     }
-    set vin [list $vin_ac 0.0]
 
-    # admittance between two nodes; "in" is vin and "0" is ground
-    set stamp {{n1 n2 admittance} {
-        upvar y y rhs rhs index index vin vin
+    # The matrix is held as real and imaginary arrays and every complex
+    # product is written out, in the order of cmul and cdiv, so the figures
+    # match those of the list arithmetic to the last bit.
+    # admittance g + jb between two nodes; "in" is vin and "0" is ground
+    set stamp {{n1 n2 g b} {
+        upvar yr yr yi yi rr rr ri ri index index vin_ac vr
         foreach {node other} [list $n1 $n2 $n2 $n1] {
             if {![dict exists $index $node]} { continue }
             set i [dict get $index $node]
-            set y($i,$i) [kilda::network::cadd $y($i,$i) $admittance]
+            set yr($i,$i) [expr {$yr($i,$i) + $g}]
+            set yi($i,$i) [expr {$yi($i,$i) + $b}]
             if {[dict exists $index $other]} {
                 set j [dict get $index $other]
-                set y($i,$j) [kilda::network::csub $y($i,$j) $admittance]
+                set yr($i,$j) [expr {$yr($i,$j) - $g}]
+                set yi($i,$j) [expr {$yi($i,$j) - $b}]
             } elseif {$other eq "in"} {
-                set rhs($i) [kilda::network::cadd $rhs($i) [kilda::network::cmul $admittance $vin]]
+                set rr($i) [expr {$rr($i) + ($g * $vr - $b * 0.0)}]
+                set ri($i) [expr {$ri($i) + ($g * 0.0 + $b * $vr)}]
             }
         }
     }}
     # current gm (v(plus) - v(minus)) into node, either input may be vin or ground
     set source {{node gm plus minus} {
-        upvar y y rhs rhs index index vin vin
+        upvar yr yr yi yi rr rr ri ri index index vin_ac vr
         set i [dict get $index $node]
         foreach {control sign} [list $plus 1.0 $minus -1.0] {
             set value [expr {$sign * $gm}]
             if {[dict exists $index $control]} {
                 set j [dict get $index $control]
-                set y($i,$j) [kilda::network::csub $y($i,$j) [list $value 0.0]]
+                set yr($i,$j) [expr {$yr($i,$j) - $value}]
+                set yi($i,$j) [expr {$yi($i,$j) - 0.0}]
             } elseif {$control eq "in"} {
-                set rhs($i) [kilda::network::cadd $rhs($i) [kilda::network::cmul [list $value 0.0] $vin]]
+                set rr($i) [expr {$rr($i) + ($value * $vr - 0.0 * 0.0)}]
+                set ri($i) [expr {$ri($i) + ($value * 0.0 + 0.0 * $vr)}]
             }
         }
     }}
-    set jw [list 0.0 $w]
-    set cap {{c} { upvar jw jw; kilda::network::cmul $jw [list $c 0.0] }}
-    set real {{g} { list $g 0.0 }}
 
     # amplifier output: r_ea and c_a to vin, the NMOS half and c_a_vss to vss
-    apply $stamp a in [apply $real [expr {1.0 / $r_ea}]]
-    apply $stamp a in [apply $cap $c_a]
-    apply $stamp a 0 [apply $real $g_a_vss]
-    apply $stamp a 0 [apply $cap $c_a_vss]
+    apply $stamp a in [expr {1.0 / $r_ea}] 0.0
+    apply $stamp a in {*}[capacitor $w $c_a]
+    apply $stamp a 0 $g_a_vss 0.0
+    apply $stamp a 0 {*}[capacitor $w $c_a_vss]
 
     # lag-lead: R_z with its body, then C_c to vout or to vin
     if {$c_c > 0} {
         set body [expr {$rz_body_return eq "vin" ? "in" : "0"}]
-        apply $stamp a rz [apply $real [expr {2.0 / $r_z}]]
-        apply $stamp rz lag [apply $real [expr {2.0 / $r_z}]]
-        apply $stamp a $body [apply $cap [expr {$c_rz_body / 4.0}]]
-        apply $stamp rz $body [apply $cap [expr {$c_rz_body / 2.0}]]
-        apply $stamp lag $body [apply $cap [expr {$c_rz_body / 4.0}]]
-        apply $stamp lag [expr {$lag_return eq "vout" ? "out" : "in"}] [apply $cap $c_c]
+        apply $stamp a rz [expr {2.0 / $r_z}] 0.0
+        apply $stamp rz lag [expr {2.0 / $r_z}] 0.0
+        apply $stamp a $body {*}[capacitor $w [expr {$c_rz_body / 4.0}]]
+        apply $stamp rz $body {*}[capacitor $w [expr {$c_rz_body / 2.0}]]
+        apply $stamp lag $body {*}[capacitor $w [expr {$c_rz_body / 4.0}]]
+        apply $stamp lag [expr {$lag_return eq "vout" ? "out" : "in"}] {*}[capacitor $w $c_c]
     }
 
     # feed-forward capacitor from vin
-    apply $stamp [expr {$ff_node eq "gate" ? "g" : "a"}] in [apply $cap $c_ff]
+    apply $stamp [expr {$ff_node eq "gate" ? "g" : "a"}] in {*}[capacitor $w $c_ff]
 
     # source follower: g_buf (va - vg) into g, its output conductance from g
     # to its drain, and its gate-source and gate-body capacitance between a
     # and g (the body sits on the source)
     apply $source g $g_buf a g
-    apply $stamp g [expr {$buffer_drain eq "vin" ? "in" : "0"}] [apply $real $g_buf_ds]
-    apply $stamp a g [apply $cap $c_buf_in]
-    apply $stamp g in [apply $real $g_bias]
+    apply $stamp g [expr {$buffer_drain eq "vin" ? "in" : "0"}] $g_buf_ds 0.0
+    apply $stamp a g {*}[capacitor $w $c_buf_in]
+    apply $stamp g in $g_bias 0.0
     # Adaptive pull-up behind its low-pass: the sense device's gm on vin
     # less the gate, g_adapt / (1 + jw tau) from vin, and its output
     # conductance on vin alone, a current g_adapt_ds vin / (1 + jw tau).
     set filter [list 1.0 [expr {$w * $tau_adapt}]]
     if {$g_adapt > 0} {
-        apply $stamp g in [cdiv [list $g_adapt 0.0] $filter]
+        apply $stamp g in {*}[cdiv [list $g_adapt 0.0] $filter]
     }
     if {$g_adapt_ds > 0} {
         set i [dict get $index g]
-        set rhs($i) [cadd $rhs($i) [cmul [cdiv [list $g_adapt_ds 0.0] $filter] $vin]]
+        lassign [cadd [list $rr($i) $ri($i)] [cmul [cdiv [list $g_adapt_ds 0.0] $filter] [list $vin_ac 0.0]]] rr($i) ri($i)
     }
 
     # pass device: gm_pass (vin - vg) into out
-    apply $stamp g in [apply $cap $cgs_pass]
-    apply $stamp g out [apply $cap $cgd_pass]
-    apply $stamp out in [apply $real $gds_pass]
+    apply $stamp g in {*}[capacitor $w $cgs_pass]
+    apply $stamp g out {*}[capacitor $w $cgd_pass]
+    apply $stamp out in $gds_pass 0.0
     apply $source out $gm_pass in g
 
     # output capacitor with ESR and ESL, load, divider and the input gate on fb
-    set branch [cadd [list $r_esr [expr {$w * $l_esl}]] [cdiv {1.0 0.0} [apply $cap $c_out]]]
-    apply $stamp out 0 [cdiv {1.0 0.0} $branch]
-    apply $stamp out 0 [apply $real [expr {1.0 / $r_load}]]
-    apply $stamp out fb [apply $real [expr {1.0 / $r_top}]]
-    apply $stamp fb 0 [apply $real [expr {1.0 / $r_bottom}]]
-    apply $stamp fb 0 [apply $cap $c_fb]
+    set branch [cadd [list $r_esr [expr {$w * $l_esl}]] [cdiv {1.0 0.0} [cmul [list 0.0 $w] [list $c_out 0.0]]]]
+    apply $stamp out 0 {*}[cdiv {1.0 0.0} $branch]
+    apply $stamp out 0 [expr {1.0 / $r_load}] 0.0
+    apply $stamp out fb [expr {1.0 / $r_top}] 0.0
+    apply $stamp fb 0 [expr {1.0 / $r_bottom}] 0.0
+    apply $stamp fb 0 {*}[capacitor $w $c_fb]
 
     # amplifier transconductance, gm_ea times its input, into a
     set i [dict get $index a]
     if {$closed} {
         set f [dict get $index fb]
-        set y($i,$f) [csub $y($i,$f) [list $gm_ea 0.0]]
+        set yr($i,$f) [expr {$yr($i,$f) - $gm_ea}]
+        set yi($i,$f) [expr {$yi($i,$f) - 0.0}]
     } else {
-        set rhs($i) [cadd $rhs($i) [list [expr {$gm_ea * $test_ac}] 0.0]]
+        set rr($i) [expr {$rr($i) + $gm_ea * $test_ac}]
+        set ri($i) [expr {$ri($i) + 0.0}]
     }
 
     # Gaussian elimination with partial pivoting
     for {set k 0} {$k < $n} {incr k} {
         set pivot $k
         for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
-            if {[cabs $y($r,$k)] > [cabs $y($pivot,$k)]} { set pivot $r }
+            if {hypot($yr($r,$k), $yi($r,$k)) > hypot($yr($pivot,$k), $yi($pivot,$k))} { set pivot $r }
         }
-        if {[cabs $y($pivot,$k)] == 0} { error "network: singular at $freq Hz" }
+        if {hypot($yr($pivot,$k), $yi($pivot,$k)) == 0} { error "network: singular at $freq Hz" }
         if {$pivot != $k} {
             for {set c 0} {$c < $n} {incr c} {
-                set t $y($k,$c); set y($k,$c) $y($pivot,$c); set y($pivot,$c) $t
+                set t $yr($k,$c); set yr($k,$c) $yr($pivot,$c); set yr($pivot,$c) $t
+                set t $yi($k,$c); set yi($k,$c) $yi($pivot,$c); set yi($pivot,$c) $t
             }
-            set t $rhs($k); set rhs($k) $rhs($pivot); set rhs($pivot) $t
+            set t $rr($k); set rr($k) $rr($pivot); set rr($pivot) $t
+            set t $ri($k); set ri($k) $ri($pivot); set ri($pivot) $t
         }
+        set br $yr($k,$k)
+        set bi $yi($k,$k)
+        set d [expr {$br * $br + $bi * $bi}]
         for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
-            set factor [cdiv $y($r,$k) $y($k,$k)]
+            set ar $yr($r,$k)
+            set ai $yi($r,$k)
+            set fr [expr {($ar * $br + $ai * $bi) / $d}]
+            set fi [expr {($ai * $br - $ar * $bi) / $d}]
             for {set c $k} {$c < $n} {incr c} {
-                set y($r,$c) [csub $y($r,$c) [cmul $factor $y($k,$c)]]
+                set pr [expr {$fr * $yr($k,$c) - $fi * $yi($k,$c)}]
+                set pi_ [expr {$fr * $yi($k,$c) + $fi * $yr($k,$c)}]
+                set yr($r,$c) [expr {$yr($r,$c) - $pr}]
+                set yi($r,$c) [expr {$yi($r,$c) - $pi_}]
             }
-            set rhs($r) [csub $rhs($r) [cmul $factor $rhs($k)]]
+            set pr [expr {$fr * $rr($k) - $fi * $ri($k)}]
+            set pi_ [expr {$fr * $ri($k) + $fi * $rr($k)}]
+            set rr($r) [expr {$rr($r) - $pr}]
+            set ri($r) [expr {$ri($r) - $pi_}]
         }
     }
     for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
-        set sum $rhs($k)
+        set sr $rr($k)
+        set si $ri($k)
         for {set c [expr {$k + 1}]} {$c < $n} {incr c} {
-            set sum [csub $sum [cmul $y($k,$c) $v($c)]]
+            set pr [expr {$yr($k,$c) * $vr($c) - $yi($k,$c) * $vi($c)}]
+            set pi_ [expr {$yr($k,$c) * $vi($c) + $yi($k,$c) * $vr($c)}]
+            set sr [expr {$sr - $pr}]
+            set si [expr {$si - $pi_}]
         }
-        set v($k) [cdiv $sum $y($k,$k)]
+        set br $yr($k,$k)
+        set bi $yi($k,$k)
+        set d [expr {$br * $br + $bi * $bi}]
+        if {$d == 0} { error "network: division by zero" }
+        set vr($k) [expr {($sr * $br + $si * $bi) / $d}]
+        set vi($k) [expr {($si * $br - $sr * $bi) / $d}]
     }
     set result {}
-    dict for {node i} $index { dict set result $node $v($i) }
+    dict for {node i} $index { dict set result $node [list $vr($i) $vi($i)] }
     return $result
 }
 
@@ -251,38 +287,37 @@ proc kilda::network::loop_at {params freq} {
 # |T| = 1, refined by bisection, and PM is 180 degrees plus the phase there.
 proc kilda::network::figures {params} {
     check $params
-    set points {}
     set phase_offset 0.0
     set last_phase {}
+    set last_db {}
+    set ugf {}
+    # the sweep stops at the first crossing, which is all it is read for
     for {set i 0} {$i <= 360} {incr i} {
         set freq [expr {pow(10.0, $i / 40.0)}]
         set point [loop_at $params $freq]
         set phase [dict get $point t_deg]
+        set db [dict get $point t_db]
         if {$last_phase ne ""} {
             while {$phase + $phase_offset - $last_phase > 180.0} { set phase_offset [expr {$phase_offset - 360.0}] }
             while {$phase + $phase_offset - $last_phase < -180.0} { set phase_offset [expr {$phase_offset + 360.0}] }
         }
-        set last_phase [expr {$phase + $phase_offset}]
-        lappend points [list $freq [dict get $point t_db] $last_phase]
-    }
-    set gain_db [lindex $points 0 1]
-    set ugf {}
-    for {set i 1} {$i < [llength $points]} {incr i} {
-        lassign [lindex $points [expr {$i - 1}]] f1 g1 p1
-        lassign [lindex $points $i] f2 g2 p2
-        if {$g1 >= 0 && $g2 < 0} {
-            set low $f1
-            set high $f2
+        if {$i == 0} { set gain_db $db }
+        if {$i > 0 && $last_db >= 0 && $db < 0} {
+            set low $last_freq
+            set high $freq
             for {set step 0} {$step < 40} {incr step} {
                 set middle [expr {sqrt($low * $high)}]
                 if {[dict get [loop_at $params $middle] t_db] >= 0} { set low $middle } else { set high $middle }
             }
             set ugf [expr {sqrt($low * $high)}]
             set raw [dict get [loop_at $params $ugf] t_deg]
-            set unwrapped [expr {$raw + 360.0 * round(($p1 - $raw) / 360.0)}]
+            set unwrapped [expr {$raw + 360.0 * round(($last_phase - $raw) / 360.0)}]
             set pm [expr {180.0 + $unwrapped}]
             break
         }
+        set last_phase [expr {$phase + $phase_offset}]
+        set last_db $db
+        set last_freq $freq
     }
     if {$ugf eq ""} { error "network: |T| never falls through 1 between 1 Hz and 1 GHz" }
     if {$gain_db < 0} { error "network: the loop gain is below 1 at 1 Hz" }
