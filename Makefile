@@ -18,7 +18,7 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture retarget clean
+.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture quiescent retarget clean
 
 # MAIN JOB
 all: views
@@ -26,6 +26,8 @@ all: views
 views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice \
 	$(BLOCK_SCHEMATICS) build/layout/$(INPUT_PAIR).mag $(addprefix build/layout/,$(addsuffix .mag,$(CAP_ARRAYS))) \
 	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS))) $(addprefix build/layout/,$(addsuffix .mag,$(CORE))) build/gds/ldo.gds
+	@if cmp -s build/design/ldo.sizes.tcl $(SIZES); then sizes="the committed sizes"; else sizes="sizes that differ from $(SIZES)"; fi; \
+	  echo "make views: $(words ldo_pass $(BLOCKS) ldo) cells drawn in build/layout and build/gds, schematics in build/cells, build/design/ldo.sizes.tcl holds $$sizes"
 
 # gm/ID tables, one ngspice run per corner, held to the committed ones by rebuilt
 gmid: $(addprefix build/gmid/tables/,$(GMID_TABLES))
@@ -139,6 +141,16 @@ compare:
 	bin/kilda compare $(SIZES) build/signoff/ldo/spec/values.csv signoff/pending >> build/compare/table.txt; \
 	  status=$$?; cat build/compare/table.txt; exit $$status
 
+# the sizer's quiescent current against the dc bench on the committed
+# schematic, at the corner and load of its highest prediction
+QUIESCENT_CORNER = ff_cold
+QUIESCENT_LOAD = 1m
+quiescent:
+	@rm -rf build/quiescent && mkdir -p build/quiescent
+	$(SIM) dc --corner $(QUIESCENT_CORNER) --schematic --samples 0 --at iload=$(QUIESCENT_LOAD) --out build/quiescent/sim > build/quiescent/dc.txt; \
+	  rc=$$?; cat build/quiescent/dc.txt; test $$rc -le 1 && bin/kilda points build/quiescent/dc.txt 1 dc
+	bin/kilda quiescent $(SIZES) build/quiescent/sim/spec/dc/$(QUIESCENT_CORNER)_iload_$(QUIESCENT_LOAD)/run.log $(QUIESCENT_CORNER) $(QUIESCENT_LOAD)
+
 # the same against a committed values file, for the ugf_double fault
 compare-fixture:
 	@mkdir -p build/compare_fixture
@@ -146,7 +158,7 @@ compare-fixture:
 	bin/kilda compare build/compare_fixture/ldo.sizes.tcl tests/cases/compare/values_10m.csv tests/cases/compare/pending_fixture.txt
 
 check: test signoff
-	$(MAKE) stress-check undershoot compare retarget
+	$(MAKE) stress-check undershoot compare quiescent retarget
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -276,3 +276,38 @@ proc kilda::compare::worst_of {table figure {source simulated}} {
     }
     return [worst $results]
 }
+
+# QUIESCENT CURRENT AGAINST THE DC BENCH
+namespace eval kilda::compare {
+    # The model that took every mirror ratio as exact read 6 % low at
+    # ff_cold, 1 mA; 2 % holds the one that reads each copy at its own VDS.
+    variable quiescent_tolerance 0.02
+}
+
+# the sizer's quiescent current at CORNER and LOAD (in A) against the iq_ua
+# that the dc bench printed in LOG: {ok|fail TEXT}
+proc kilda::compare::quiescent {sizes log corner load} {
+    variable quiescent_tolerance
+    if {![string is double -strict $load] || $load < 0} { error "load '$load' is not a current of zero or more" }
+    if {![dict exists $sizes predict]} { error "the sizes hold no predictions" }
+    set point "$corner, [format %g [expr {$load * 1e3}]] mA"
+    set values {}
+    dict for {key value} [dict get $sizes predict] {
+        lassign [split $key ,] at_corner at_load - figure
+        if {$figure eq "iq_ua" && $at_corner eq $corner && [string is double -strict $at_load] && abs($at_load - $load) <= 1e-12} {
+            lappend values $value
+        }
+    }
+    if {![llength $values]} { error "the sizes hold no quiescent prediction at $point" }
+    if {[llength [lsort -unique $values]] > 1} { error "the sizes hold unequal quiescent predictions at $point: [join [lsort -unique $values] {, }]" }
+    set predicted [lindex $values 0]
+    set simulated [printed $log iq_ua]
+    foreach value [list $predicted $simulated] {
+        if {![finite $value] || $value <= 0} { error "quiescent current '$value' at $point is not a positive number" }
+    }
+    set deviation [expr {$predicted / $simulated - 1.0}]
+    set limit [format %g [expr {$quiescent_tolerance * 100.0}]]
+    set text [format "quiescent current at %s: predicted %.2f uA, dc bench %.2f uA, %+.2f %%" $point $predicted $simulated [expr {$deviation * 100.0}]]
+    if {abs($deviation) <= $quiescent_tolerance} { return [list ok "$text, within $limit %"] }
+    return [list fail "$text, beyond $limit %"]
+}

@@ -86,8 +86,21 @@ proc kilda::sizer::schema {} {
 
 proc kilda::sizer::check_choices {choices} {
     set known {}
+    foreach {block key kind} [schema] { dict set known $block,$key 1 }
+    dict for {block values} $choices {
+        foreach key [dict keys $values] {
+            if {[dict exists $known $block,$key]} { continue }
+            if {"$block,$key" eq "ref,vout"} { error "design choice ref(vout) is not read: vout is the middle of the specification's vout row" }
+            set missing {}
+            foreach {other wanted kind} [schema] {
+                if {$other eq $block && ![dict exists $values $wanted]} { lappend missing "${block}($wanted)" }
+            }
+            set text "design choice ${block}($key) is not one the sizer reads"
+            if {[llength $missing]} { append text ", and [join $missing {, }] [expr {[llength $missing] > 1 ? "are" : "is"}] missing" }
+            error $text
+        }
+    }
     foreach {block key kind} [schema] {
-        dict set known $block,$key 1
         switch -- [lindex $kind 0] {
             positive {
                 if {[number $choices $block $key] <= 0} { error "design choice ${block}($key) is [choice $choices $block $key], not above zero" }
@@ -113,13 +126,6 @@ proc kilda::sizer::check_choices {choices} {
                     error "design choice ${block}($key) must be [join [lrange $kind 1 end] { or }], not '$value'"
                 }
             }
-        }
-    }
-    dict for {block values} $choices {
-        foreach key [dict keys $values] {
-            if {[dict exists $known $block,$key]} { continue }
-            if {"$block,$key" eq "ref,vout"} { error "design choice ref(vout) is not read: vout is the middle of the specification's vout row" }
-            error "design choice ${block}($key) is not one the sizer reads"
         }
     }
 }
@@ -513,6 +519,129 @@ proc kilda::sizer::total {branches} {
     return $sum
 }
 
+# SUPPLY CURRENT
+# ID/W at a VGS and a VDS. Past the table's first or last VDS it is carried
+# on, in log as the tables blend, from the two nearest points: the copies of
+# the bias network sit at up to 3 V, and the ns and fold nodes just under the
+# table's 0.3 V.
+proc kilda::sizer::id_w_at {tables process device l_um vgs vds} {
+    if {![string is double -strict $vds]} { error "sizer: VDS '$vds' is not a number" }
+    set curves [dict get $tables $process $device]
+    set drains [lsort -real -unique [lmap key [dict keys $curves] { lindex $key 1 }]]
+    set first [lindex $drains 0]
+    set last [lindex $drains end]
+    if {$vds >= $first && $vds <= $last} {
+        return [dict get [kilda::gmid::lookup_by $curves $l_um $vds vgs $vgs] id_w]
+    }
+    lassign [expr {$vds < $first ? [lrange $drains 0 1] : [lrange $drains end-1 end]}] low high
+    set at_low [dict get [kilda::gmid::lookup_by $curves $l_um $low vgs $vgs] id_w]
+    set at_high [dict get [kilda::gmid::lookup_by $curves $l_um $high vgs $vgs] id_w]
+    return [expr {exp(log($at_low) + ($vds - $low) / ($high - $low) * (log($at_high) - log($at_low)))}]
+}
+
+# VGS of a diode-connected device, whose VDS is its VGS
+proc kilda::sizer::diode_vgs {tables process device l_um current w_um} {
+    set curves [dict get $tables $process $device]
+    set density [expr {$current / ($w_um * 1e-6)}]
+    set vgs 0.9
+    foreach step {1 2 3} {
+        set vgs [dict get [kilda::gmid::lookup_by $curves $l_um [clamp_vds $vgs] id_w $density] vgs]
+    }
+    return $vgs
+}
+
+# current of a copy over that of the device it copies, at the same VGS and
+# the two drain voltages
+proc kilda::sizer::mirror {tables process device l_um vgs vds_from vds_to} {
+    expr {[id_w_at $tables $process $device $l_um $vgs $vds_to] / [id_w_at $tables $process $device $l_um $vgs $vds_from]}
+}
+
+# Current from vin less the load, branch by branch, at one corner and load.
+# Unlike the branch model above, every copy is taken at its own drain
+# voltage: the pa sink at about 2.9 V copies the ns diode at 0.6 V, for
+# instance, and carries about a fifth more. The loop network still reads the
+# branch model. The keeper bias leg is left out, since its current returns
+# through vout into the load.
+proc kilda::sizer::supply {sizes choices tables corner load} {
+    set process [dict get $corner process]
+    set vdd [dict get $corner vdd]
+    set vout [dict get $sizes target vout_v]
+    set unit [dict get $sizes bias unit_a]
+    set bias_l [dict get $sizes bias l_um]
+    set unit_p [dict get $sizes bias unit_p_um]
+    set unit_n [dict get $sizes bias unit_n_um]
+    set units [dict get $sizes adapt units]
+    set branch [branches $sizes $choices $tables $corner $load]
+    set divider [dict get $branch divider]
+
+    # ibias diode and its PMOS copies: two bias sources, the pull-up
+    set reference [dict get $sizes target ibias_a]
+    set reference_units [dict get $sizes bias reference_units]
+    set vgs_ref [diode_vgs $tables $process pmos $bias_l $reference [expr {$reference_units * $unit_p}]]
+    set per_unit [expr {$reference / $reference_units}]
+    set copy_p {{vds} { upvar tables tables process process bias_l bias_l vgs_ref vgs_ref
+        kilda::sizer::mirror $tables $process pmos $bias_l $vgs_ref $vgs_ref $vds }}
+
+    # nb diode and its NMOS copies
+    set nb_current [expr {$per_unit * [apply $copy_p [expr {$vdd - 0.75}]]}]
+    set vgs_nb [diode_vgs $tables $process nmos $bias_l $nb_current $unit_n]
+    set nb_current [expr {$per_unit * [apply $copy_p [expr {$vdd - $vgs_nb}]]}]
+    set copy_n {{vds} { upvar tables tables process process bias_l bias_l vgs_nb vgs_nb
+        kilda::sizer::mirror $tables $process nmos $bias_l $vgs_nb $vgs_nb $vds }}
+
+    set cascode_l [dict get $sizes amp bias_cascode_l_um]
+    set vgs_ncas [diode_vgs $tables $process nmos $cascode_l $per_unit [dict get $sizes amp ncas_diode_w_um]]
+    set ncas_current [expr {$per_unit * [apply $copy_p [expr {$vdd - $vgs_ncas}]]}]
+    set pcas_current [expr {$nb_current * [apply $copy_n [expr {$vdd - [diode_vgs $tables $process pmos $cascode_l $nb_current [dict get $sizes amp pcas_diode_w_um]]}]]}]
+
+    # follower cascode bias: the diode stack from vin into its sink
+    set stack [dict get $sizes clamp cascode_bias_stack]
+    set vgs_stack [diode_vgs $tables $process pmos [dict get $sizes clamp cascode_bias_l_um] $nb_current [dict get $sizes clamp cascode_bias_w_um]]
+    set cascode_bias [expr {$nb_current * [apply $copy_n [expr {$vdd - $stack * $vgs_stack}]]}]
+
+    # pass gate, and the sense copy at the ns diode
+    set pass_w [expr {[dict get $sizes pass fingers] * [dict get $sizes pass w_um]}]
+    set pass_l [dict get $sizes pass l_um]
+    set pass_current [expr {$load + $divider}]
+    set pass [op $tables $process pmos $pass_l [expr {$vdd - $vout}] $pass_current $pass_w]
+    set pass_vgs [dict get $pass vgs]
+    set sense_w [dict get $sizes adapt sense_w_um]
+    set sense [expr {$pass_current * $sense_w / $pass_w}]
+    set vgs_ns [diode_vgs $tables $process nmos $bias_l $sense [expr {$units * $unit_n}]]
+    set sense [expr {$sense * [mirror $tables $process pmos $pass_l $pass_vgs [expr {$vdd - $vout}] [expr {$vdd - $vgs_ns}]]}]
+    set vgs_ns [diode_vgs $tables $process nmos $bias_l $sense [expr {$units * $unit_n}]]
+
+    # pa sink into the pa diode, and the adaptive pull-up on the pass gate
+    set pa [expr {$sense * [mirror $tables $process nmos $bias_l $vgs_ns $vgs_ns [expr {$vdd - 0.7}]]}]
+    set vgs_pa [diode_vgs $tables $process pmos $bias_l $pa [expr {$units * $unit_p}]]
+    set pa [expr {$sense * [mirror $tables $process nmos $bias_l $vgs_ns $vgs_ns [expr {$vdd - $vgs_pa}]]}]
+    set vgs_pa [diode_vgs $tables $process pmos $bias_l $pa [expr {$units * $unit_p}]]
+    set adaptive_units [dict get $sizes buffer adaptive_units]
+    set buffer_adaptive [expr {double($adaptive_units) / $units * $pa * [mirror $tables $process pmos $bias_l $vgs_pa $vgs_pa $pass_vgs]}]
+    set buffer_floor [expr {[dict get $sizes buffer floor_units] * $per_unit * [apply $copy_p $pass_vgs]}]
+
+    # The amplifier draws from vin what its sinks take to vss: the tail
+    # splits into the fold nodes, and the mirror tops carry the rest of each
+    # sink. The fold nodes sit a cascode VGS under ncas.
+    set fold [expr {[dict get $sizes amp fold_units] * $unit}]
+    set fold_v [expr {$vgs_ncas - [dict get [op $tables $process nmos [dict get $sizes amp cascode_l_um] 0.9 $fold [dict get $sizes amp ncas_w_um]] vgs]}]
+    set sinks [expr {2.0 * [dict get $sizes amp sink_units] * $nb_current * [apply $copy_n $fold_v]}]
+    set tail_copies [dict get $sizes adapt tail_units]
+    set adaptive_sinks [expr {double($tail_copies) / $units * $sense * [mirror $tables $process nmos $bias_l $vgs_ns $vgs_ns $fold_v]}]
+
+    return [dict create \
+        reference $reference \
+        bias_branches [expr {$nb_current + $ncas_current + $pcas_current}] \
+        amplifier $sinks \
+        amplifier_adaptive $adaptive_sinks \
+        buffer_floor $buffer_floor \
+        buffer_adaptive $buffer_adaptive \
+        keeper [dict get $branch keeper] \
+        cascode_bias $cascode_bias \
+        sense [expr {$sense + $pa}] \
+        divider $divider]
+}
+
 # NETWORK PARAMETERS AT ONE POINT
 proc kilda::sizer::network_params {sizes spec choices tables corner load c_out} {
     set process [dict get $corner process]
@@ -670,7 +799,7 @@ proc kilda::sizer::evaluate {sizes spec choices tables} {
     set records {}
     foreach corner [kilda::spec::corners $spec] {
         foreach load $loads {
-            set branches [branches $sizes $choices $tables $corner $load]
+            set branches [supply $sizes $choices $tables $corner $load]
             set base [dict create corner [dict get $corner name] load $load iq [total $branches] branches $branches]
             if {$load ni $loop_loads} {
                 lappend records [dict merge $base {c_out {}}]
@@ -926,8 +1055,11 @@ proc kilda::sizer::worst_lines {records spec} {
     foreach {row figure side} [concat [enforced] [printed]] {
         lassign [worst $records $figure $side] value where
         set limit [kilda::spec::limit $spec $row $side]
+        if {$row in [printed]} {
+            lappend lines [format "  %-13s bound %8.2f at %-20s limit %s %g  upper bound only, judged by the loadstep bench" $row $value $where $side $limit]
+            continue
+        }
         set met [expr {($side eq "min" && $value >= $limit) || ($side eq "max" && $value <= $limit) ? "met" : "MISSED"}]
-        if {$row in [printed]} { append met " (prediction only, the loadstep bench decides)" }
         lappend lines [format "  %-13s worst %8.2f at %-20s limit %s %g  %s" $row $value $where $side $limit $met]
     }
     foreach {figure label} {buffer_ratio "gate buffer" rz_ratio "R_z C_a"} {
@@ -976,30 +1108,98 @@ proc kilda::sizer::sizes_text {sizes records choices_path spec_path} {
 # the key that rule_key gives; a listed rule that is met fails the run.
 proc kilda::sizer::run {spec_path choices_path tables_dir sizes_path report_path {listed {}}} {
     set spec [kilda::spec::load $spec_path]
-    set choices [kilda::sizes::load $choices_path]
+    set choices [kilda::sizes::load $choices_path "choices file"]
     check_choices $choices
+    set failed_path [failed_path $report_path]
+    foreach {path what} [list $sizes_path sizes $report_path report $failed_path "failed run's report"] { check_output $path $what }
     set processes {}
     foreach corner [kilda::spec::corners $spec] { lappend processes [dict get $corner process] }
     set tables [tables $tables_dir [lsort -unique $processes]]
     set sizes [size $spec $choices $tables]
     dict set sizes node [nodes $sizes $spec $choices $tables]
 
-    set report {}
-    set records [evaluate $sizes $spec $choices $tables]
     set target [dict get $sizes target]
-    lappend report "# generated by 'bin/kilda size' (kilda/sizer.tcl) from $spec_path and $choices_path, do not edit" "" \
+    set report [list "# generated by 'bin/kilda size' (kilda/sizer.tcl) from $spec_path and $choices_path, do not edit" "" \
         [format "Targets: vout %g V (middle of the vout row), vref %g V, loads %s mA, step %g mA to %g mA, C_out %s uF" \
             [dict get $target vout_v] [dict get $target vref_v] [join [lmap load [kilda::spec::at $spec loop_gain iload] { format %g [expr {$load * 1e3}] }] ", "] \
             [expr {[dict get $target light_a] * 1e3}] [expr {[dict get $target heavy_a] * 1e3}] \
             [join [lmap c_out [kilda::spec::at $spec loop_gain cout] { format %g [expr {$c_out * 1e6}] }] ", "]] "" \
-        "Lag-lead returned to [dict get $sizes comp return], Cff [dict get $sizes ff tiles] tiles at the [dict get $sizes ff node]" "" \
-        {*}[legend] "" [table $records] "" "Worst figures" {*}[worst_lines $records $spec] "" "Quiescent branches (uA)"
-    foreach record $records {
-        if {[dict get $record load] in [kilda::spec::at $spec quiescent iload] && [dict get $record c_out] in [list {} [lindex [kilda::spec::at $spec loop_gain cout] 0]]} {
-            lappend report "  [format %-16s [lrange [point_name $record] 0 2]] [branch_text [dict get $record branches]]"
+        "Lag-lead returned to [dict get $sizes comp return], Cff [dict get $sizes ff tiles] tiles at the [dict get $sizes ff node]" ""]
+
+    # The quiescent table needs the sizes only, so a quiescent limit that
+    # they miss stops the run here, ahead of the loop predictions.
+    set quiescent [quiescent_records $sizes $spec $choices $tables]
+    set branch_lines [list "Quiescent branches (uA)"]
+    foreach record $quiescent {
+        lappend branch_lines "  [format %-16s [point_name $record]] [branch_text [dict get $record branches]]"
+    }
+    set early {}
+    foreach message [judge $quiescent $spec] {
+        if {[rule_key $message] ni $listed} { lappend early $message }
+    }
+    if {[llength $early]} { fail $failed_path [concat $report $branch_lines] $early }
+
+    # loop predictions and the rules, then the studies, which take most of
+    # the time and are left out of a failed run
+    set records [evaluate $sizes $spec $choices $tables]
+    lappend report {*}[legend] "" [table $records] "" "Worst figures" {*}[worst_lines $records $spec] "" {*}$branch_lines
+    lassign [partition [judge $records $spec] $listed] open errors
+    if {[llength $errors]} {
+        if {[llength $open]} { lappend report "" "Listed misses" {*}[lmap line $open { string cat "  " $line }] }
+        fail $failed_path $report $errors
+    }
+    lappend report {*}[studies $sizes $spec $choices $tables]
+    lappend report "" "Design (currents at tt from the sizer's branch model)" {*}[design_lines $sizes $choices $tables $spec] \
+        "" "Predicted worst figures" {*}[worst_lines $records $spec]
+    set text "[join $report \n]\n"
+    if {[llength $open]} { append text "\nListed misses\n  [join $open "\n  "]\n" }
+    write_file $sizes_path [sizes_text $sizes $records $choices_path $spec_path]
+    write_file $report_path $text
+    file delete $failed_path
+    return $text
+}
+
+# one record a corner and quiescent load, with the supply current's branches
+proc kilda::sizer::quiescent_records {sizes spec choices tables} {
+    set records {}
+    foreach corner [kilda::spec::corners $spec] {
+        foreach load [lsort -real -unique [kilda::spec::at $spec quiescent iload]] {
+            set branches [supply $sizes $choices $tables $corner $load]
+            lappend records [dict create corner [dict get $corner name] load $load c_out {} iq [total $branches] branches $branches]
         }
     }
+    return $records
+}
 
+# A failed run writes neither output, so a committed sizes file is never
+# half replaced. What it has found goes into a report beside the one asked
+# for.
+proc kilda::sizer::fail {path lines errors} {
+    write_file $path "[join $lines \n]\n\nErrors\n  [join $errors "\n  "]\n"
+    error "the sizes miss [llength $errors] rules, first: [lindex $errors 0] (report in $path)"
+}
+
+proc kilda::sizer::failed_path {report_path} {
+    set extension [file extension $report_path]
+    return "[file rootname $report_path].failed$extension"
+}
+
+# An output must be a file in a folder that can be written, checked before
+# the first operating point. A folder given as the output is refused, since
+# file rename would move the file into it.
+proc kilda::sizer::check_output {path what} {
+    if {[file isdirectory $path]} { error "the $what $path is a folder, not a file" }
+    set folder [file dirname $path]
+    while {![file exists $folder]} { set folder [file dirname $folder] }
+    if {![file isdirectory $folder]} { error "the $what $path cannot be written: $folder is a file, not a folder" }
+    if {![file writable $folder]} { error "the $what $path cannot be written: the folder $folder is read-only" }
+}
+
+# STUDIES
+# the lag-lead's return, the reference of the amplifier output and the
+# follower's drain, Cff, and the two planted compensation faults
+proc kilda::sizer::studies {sizes spec choices tables} {
+    set report {}
     set other [expr {[dict get $sizes comp return] eq "vin" ? "vout" : "vin"}]
     set study [evaluate [variant $sizes return_$other] $spec $choices $tables]
     lappend report "" "Study: lag-lead returned to $other" "" [table $study] "" "Worst figures" {*}[worst_lines $study $spec]
@@ -1053,23 +1253,7 @@ proc kilda::sizer::run {spec_path choices_path tables_dir sizes_path report_path
         set verdict [expr {$value < $limit ? "caught, [format %.2f [expr {$limit - $value}]] below the limit" : "NOT caught, [format %.2f [expr {$value - $limit}]] above the limit"}]
         lappend report "" "Fault $fault: worst $row [format %.2f $value] at $where, limit min $limit, $verdict" "" [table $faulted]
     }
-
-    lappend report "" "Design (currents at tt from the sizer's branch model)" {*}[design_lines $sizes $choices $tables $spec] \
-        "" "Predicted worst figures" {*}[worst_lines $records $spec]
-    lassign [partition [judge $records $spec] $listed] open errors
-    set text "[join $report \n]\n"
-    if {[llength $open]} { append text "\nListed misses\n  [join $open "\n  "]\n" }
-    if {[llength $errors]} { append text "\nErrors\n  [join $errors "\n  "]\n" }
-    # A failed run leaves its report in build/failed/ and writes neither
-    # output, so a committed sizes file is never half replaced.
-    if {[llength $errors]} {
-        set failed [file join build failed [file tail $report_path]]
-        write_file $failed $text
-        error "the sizes miss [llength $errors] rules, first: [lindex $errors 0] (report in $failed)"
-    }
-    write_file $sizes_path [sizes_text $sizes $records $choices_path $spec_path]
-    write_file $report_path $text
-    return $text
+    return $report
 }
 
 # Splits the judgements into listed misses and errors; a listed rule that
@@ -1097,6 +1281,7 @@ proc kilda::sizer::rule_key {message} {
 
 # through a temporary file beside the target, renamed into place
 proc kilda::sizer::write_file {path text} {
+    if {[file isdirectory $path]} { error "cannot write $path: it is a folder" }
     file mkdir [file dirname $path]
     set temporary $path.[pid].tmp
     set channel [open $temporary w]

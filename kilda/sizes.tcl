@@ -5,24 +5,27 @@ namespace eval kilda::sizes {}
 # The file is plain Tcl setting elements of arrays (pass(fingers) and so on).
 # It is evaluated in a safe interpreter so that a sizes file can set values
 # and nothing else.
-proc kilda::sizes::load {path} {
+proc kilda::sizes::load {path {what "sizes file"}} {
     if {![file exists $path]} {
-        error "sizes file $path does not exist"
+        error "$what $path does not exist"
+    }
+    if {[file isdirectory $path]} {
+        error "$what $path could not be read: it is a folder"
     }
     if {[catch {open $path r} channel]} {
-        error "sizes file $path could not be read: $channel"
+        error "$what $path could not be read: $channel"
     }
     set status [catch {read $channel} text]
     close $channel
     if {$status} {
-        error "sizes file $path could not be read: $text"
+        error "$what $path could not be read: $text"
     }
 
     set child [interp create -safe]
     set builtin [$child eval {info vars}]
     if {[catch {$child eval $text} message]} {
         interp delete $child
-        error "sizes file $path could not be read: $message"
+        error "$what $path could not be read: $message"
     }
     set sizes [dict create]
     foreach name [$child eval {info vars}] {

@@ -6,6 +6,10 @@ namespace eval kilda::spec {
     variable kits {ihp-sg13g2}
     # benches that run with no load element at 0 A; every other bench needs a load
     variable unloaded {dc}
+    # the keys of an at list that the benches take
+    variable at_keys {iload cout}
+    # rows the sizer predicts at the points of the loop_gain row
+    variable on_loop_points {phase_margin psrr_10k psrr_1m undershoot}
     # rows the sizer reads, with the limit side each must carry
     variable needed {
         vout min vout max loop_gain min phase_margin min psrr_10k min psrr_1m min
@@ -18,6 +22,7 @@ namespace eval kilda::spec {
 # keeps no TOML parser of its own.
 proc kilda::spec::read {path} {
     if {![file exists $path]} { error "specification $path does not exist" }
+    if {[file isdirectory $path]} { error "specification $path is a folder, not a file" }
     set script {
 import json, sys, tomllib
 try:
@@ -50,17 +55,22 @@ proc kilda::spec::check {spec path} {
     variable kits
     variable tables
     variable needed
+    variable on_loop_points
+    if {![dict size $spec]} { error "specification $path is empty: it holds no kit, corner or row" }
     if {![dict exists $spec kit]} { error "specification $path names no kit" }
     set kit [dict get $spec kit]
     if {$kit ni $kits} { error "specification $path: unknown kit '$kit', the sizer has tables for [join $kits {, }] only" }
     if {![dict exists $spec corner] || ![llength [dict get $spec corner]]} {
         error "specification $path has no corner"
     }
+    set number 0
     foreach corner [dict get $spec corner] {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} { error "specification $path: a corner has no $key" }
-        }
+        incr number
+        if {![dict exists $corner name]} { error "specification $path: corner $number has no name" }
         set name [dict get $corner name]
+        foreach key {process vdd temp} {
+            if {![dict exists $corner $key]} { error "specification $path: corner $name has no $key" }
+        }
         foreach key {vdd temp} {
             if {![string is double -strict [dict get $corner $key]]} {
                 error "specification $path: corner $name has $key '[dict get $corner $key]', not a number"
@@ -80,11 +90,25 @@ proc kilda::spec::check {spec path} {
     foreach {name side} $needed {
         if {[catch {limit $spec $name $side} message]} { error "specification $path: [regsub {^specification } $message {}]" }
     }
+    foreach name $on_loop_points {
+        set row [row $spec $name]
+        if {![dict exists $row at]} { continue }
+        foreach key {iload cout} {
+            if {![dict exists $row at $key]} { continue }
+            set points [at $spec loop_gain $key]
+            foreach text [dict get $row at $key] {
+                if {[lsearch -real $points [number $text]] < 0} {
+                    error "specification $path: row $name has $key $text, but the sizer predicts only at the $key values of the loop_gain row"
+                }
+            }
+        }
+    }
     if {[catch {targets $spec} message]} { error "specification $path: [regsub {^specification } $message {}]" }
 }
 
 proc kilda::spec::check_row {row path} {
     variable unloaded
+    variable at_keys
     if {![dict exists $row name] || [dict get $row name] eq ""} { error "specification $path: a row has no name" }
     set name [dict get $row name]
     if {![dict exists $row figure]} { error "specification $path: row $name has no figure" }
@@ -105,7 +129,7 @@ proc kilda::spec::check_row {row path} {
     if {![dict exists $row at]} { return }
     set bench [lindex [split [dict get $row figure] .] 0]
     dict for {key values} [dict get $row at] {
-        if {$key ni {iload cout}} { continue }
+        if {$key ni $at_keys} { error "specification $path: row $name has at key '$key', not [join $at_keys { or }]" }
         foreach text $values {
             if {[catch {number $text} value]} { error "specification $path: row $name has $key '$text', not a number" }
             if {$value < 0} { error "specification $path: row $name has $key $text, below zero" }

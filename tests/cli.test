@@ -18,7 +18,7 @@ proc digest {path} {
     return $text
 }
 
-set commands {gmid size netlist params points rows nodeset-guard stress stress-check undershoot compare}
+set commands {gmid size netlist params points rows nodeset-guard stress stress-check undershoot compare quiescent}
 
 # HELP
 foreach command $commands {
@@ -102,6 +102,78 @@ test size-bad-choices {a misspelt choice is refused naming it} -setup {
     lassign [kilda size --choices build/tests/cli/choices.tcl build/tests/cli/choices/sizes.tcl] status output
     list $status [string match "*design choice pass(w_mu) is not one the sizer reads*" $output]
 } -result {1 1}
+
+test size-misspelt-choice {a misspelt choice is named with the one it stands for} -setup {
+    file mkdir build/tests/cli
+    set channel [open build/tests/cli/ration.tcl w]
+    puts $channel [string map {"set buffer(ratio)" "set buffer(ration)"} [digest design/ldo.choices.tcl]]
+    close $channel
+} -body {
+    lassign [kilda size --choices build/tests/cli/ration.tcl build/tests/cli/ration/sizes.tcl] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {kilda size: design choice buffer(ration) is not one the sizer reads, and buffer(ratio) is missing}}
+
+# The sizer takes about 45 s, and these refusals come before it sizes
+# anything; each is given 10 s.
+proc timed {args} {
+    set started [clock milliseconds]
+    lassign [kilda {*}$args] status output
+    return [list $status [lindex [split $output \n] 0] [expr {[clock milliseconds] - $started < 10000}]]
+}
+
+test size-output-folder {an existing folder as the output path is refused at once} -setup {
+    file delete -force build/tests/cli/bad
+    file mkdir build/tests/cli/bad/adir
+} -body {
+    timed size build/tests/cli/bad/adir
+} -result {1 {kilda size: the sizes build/tests/cli/bad/adir is a folder, not a file} 1}
+
+test size-read-only {a read-only output folder is refused at once} -setup {
+    file delete -force build/tests/cli/locked
+    file mkdir build/tests/cli/locked
+    file attributes build/tests/cli/locked -permissions 0555
+    if {[exec id -u] == 0} { exec chattr +i build/tests/cli/locked }
+} -body {
+    timed size build/tests/cli/locked/ldo.sizes.tcl
+} -cleanup {
+    if {[exec id -u] == 0} { exec chattr -i build/tests/cli/locked }
+    file attributes build/tests/cli/locked -permissions 0755
+} -result {1 {kilda size: the sizes build/tests/cli/locked/ldo.sizes.tcl cannot be written: the folder build/tests/cli/locked is read-only} 1}
+
+test size-missing-choices {a missing choices file is called a choices file} -body {
+    timed size --choices build/tests/cli/absent.tcl build/tests/cli/absent/sizes.tcl
+} -result {1 {kilda size: choices file build/tests/cli/absent.tcl does not exist} 1}
+
+test size-spec-folder {a folder as the specification is named as one, not with Python's error} -body {
+    timed size --spec tests/cases build/tests/cli/folder/sizes.tcl
+} -result {1 {kilda size: specification tests/cases is a folder, not a file} 1}
+
+test size-at-key {a misspelt at key is refused at once} -body {
+    timed size --spec tests/cases/spec/cuot.limits.toml build/tests/cli/cuot/sizes.tcl
+} -result {1 {kilda size: specification tests/cases/spec/cuot.limits.toml: row phase_margin has at key 'cuot', not iload or cout} 1}
+
+# QUIESCENT AGAINST THE DC BENCH
+test quiescent-ok {a prediction within 2 % exits 0} -setup {
+    file mkdir build/tests/cli
+    set channel [open build/tests/cli/iq_sizes.tcl w]
+    puts $channel "set predict(ff_cold,0.001,1e-06,iq_ua) 42.06"
+    close $channel
+} -body {
+    kilda quiescent build/tests/cli/iq_sizes.tcl tests/cases/quiescent/log_bench.txt ff_cold 1m
+} -result {0 {kilda quiescent: ok: quiescent current at ff_cold, 1 mA: predicted 42.06 uA, dc bench 42.07 uA, -0.03 %, within 2 %}}
+
+test quiescent-fail {the branch model's 39.50 uA exits 1} -setup {
+    set channel [open build/tests/cli/iq_low.tcl w]
+    puts $channel "set predict(ff_cold,0.001,1e-06,iq_ua) 39.50"
+    close $channel
+} -body {
+    lindex [kilda quiescent build/tests/cli/iq_low.tcl tests/cases/quiescent/log_bench.txt ff_cold 1m] 0
+} -result 1
+
+test quiescent-garbled-load {a load that is not a number is refused} -body {
+    lassign [kilda quiescent build/tests/cli/iq_sizes.tcl tests/cases/quiescent/log_bench.txt ff_cold lots] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {kilda quiescent: 'lots' is not a number}}
 
 test size-same-file {the sizes and the report may not be one file} -body {
     lindex [kilda size build/tests/cli/same.txt build/tests/cli/same.txt] 0

@@ -43,6 +43,22 @@ proc ngspice_figures {{deck network_check.sp}} {
     return $figures
 }
 
+# The sweep is read only up to the first crossing of |T| = 1: the review's
+# loop crosses at 1.2 MHz, 244 points in, then come 40 bisection steps, the
+# phase at the crossing and three solutions each at 10 kHz and 1 MHz.
+test figures-solves {the review's figures take 291 network solutions, not the 408 of a whole sweep} -body {
+    rename kilda::network::solve kilda::network::solve_counted
+    proc kilda::network::solve {args} {
+        incr ::solves
+        kilda::network::solve_counted {*}$args
+    }
+    set ::solves 0
+    kilda::network::figures $review
+    rename kilda::network::solve {}
+    rename kilda::network::solve_counted kilda::network::solve
+    set ::solves
+} -result 291
+
 set simulated [ngspice_figures]
 set model [kilda::network::figures $review]
 

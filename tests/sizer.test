@@ -85,6 +85,16 @@ test judge-undershoot-printed {an undershoot past the row is printed, not an err
     errors_for undershoot_mv 80.0
 } -result {}
 
+test worst-lines-undershoot-bound {the undershoot past its row is printed as a bound, never as MISSED} -body {
+    set line [lsearch -inline -regexp [kilda::sizer::worst_lines [list [record load 0.001 undershoot_mv 80.0]] $::spec] {^\s+undershoot }]
+    list [string match "*bound*80.00*upper bound only, judged by the loadstep bench" $line] [string match *MISSED* $line]
+} -result {1 0}
+
+test worst-lines-missed-row {a binding row past its limit still reads MISSED} -body {
+    set line [lsearch -inline -regexp [kilda::sizer::worst_lines [list [record load 0.001 pm_deg 44.0]] $::spec] {^\s+phase_margin }]
+    string match "*worst*44.00*MISSED" $line
+} -result 1
+
 test judge-garbled-figure {a figure that is not a number is an error} -body {
     errors_for pm_deg nan
 } -returnCodes error -match glob -result {sizer: pm_deg at tt 10 mA 1 uF is 'nan'}
@@ -159,6 +169,12 @@ test choice-unknown {a choice the sizer does not read is refused, so a misspelt 
     kilda::sizer::check_choices [changed pass w_mu 200]
 } -returnCodes error -result {design choice pass(w_mu) is not one the sizer reads}
 
+test choice-misspelt-names-both {a misspelt choice is named with the one it stands for, which is missing} -body {
+    set copy [dict remove [changed buffer ration 3.0] buffer]
+    dict set copy buffer [dict remove [dict get [changed buffer ration 3.0] buffer] ratio]
+    kilda::sizer::check_choices $copy
+} -returnCodes error -result {design choice buffer(ration) is not one the sizer reads, and buffer(ratio) is missing}
+
 test choice-vout {vout is no longer a choice} -body {
     kilda::sizer::check_choices [changed ref vout 1.2]
 } -returnCodes error -result {design choice ref(vout) is not read: vout is the middle of the specification's vout row}
@@ -175,6 +191,96 @@ test choice-pair {an overdrive window must be a low and a high number} -body {
 test choice-vref-above-vout {a reference above the target output is refused} -body {
     kilda::sizer::size $spec [changed ref vref 1.3] $tables
 } -returnCodes error -result {design choice ref(vref) is 1.3 V, not below the 1.2 V that the specification's vout row centres on}
+
+# OUTPUTS
+# Every refusal below comes before the gm/ID tables are read, so before the
+# first operating point: the table reader is counted.
+rename kilda::gmid::load_table kilda::gmid::load_table_counted
+proc kilda::gmid::load_table {path} {
+    incr ::tables_read
+    kilda::gmid::load_table_counted $path
+}
+
+proc refused {sizes_path {report_path ""} {spec_path signoff/ldo.limits.toml} {choices_path design/ldo.choices.tcl}} {
+    set ::tables_read 0
+    if {$report_path eq ""} { set report_path [file join [file dirname $sizes_path] sizer_report.txt] }
+    set status [catch {kilda::sizer::run $spec_path $choices_path tests/cases/gmid $sizes_path $report_path} message]
+    list $status $message $::tables_read
+}
+
+test output-folder {a folder as the sizes is refused before any table is read, and the report beside it is kept} -setup {
+    file delete -force build/tests/sizer/folder
+    file mkdir build/tests/sizer/folder/adir
+    set channel [open build/tests/sizer/folder/sizer_report.txt w]
+    puts -nonewline $channel "earlier report"
+    close $channel
+} -body {
+    list {*}[refused build/tests/sizer/folder/adir] [glob -nocomplain -tails -directory build/tests/sizer/folder/adir *] \
+        [string equal [exec cat build/tests/sizer/folder/sizer_report.txt] "earlier report"]
+} -result {1 {the sizes build/tests/sizer/folder/adir is a folder, not a file} 0 {} 1}
+
+test output-report-folder {a folder as the report is refused as well} -setup {
+    file delete -force build/tests/sizer/folder
+    file mkdir build/tests/sizer/folder/report
+} -body {
+    refused build/tests/sizer/folder/ldo.sizes.tcl build/tests/sizer/folder/report
+} -result {1 {the report build/tests/sizer/folder/report is a folder, not a file} 0}
+
+test output-under-file {an output under a path that is a file is refused} -setup {
+    file delete -force build/tests/sizer/folder
+    file mkdir build/tests/sizer/folder
+    close [open build/tests/sizer/folder/plain w]
+} -body {
+    refused build/tests/sizer/folder/plain/sub/ldo.sizes.tcl
+} -result {1 {the sizes build/tests/sizer/folder/plain/sub/ldo.sizes.tcl cannot be written: build/tests/sizer/folder/plain is a file, not a folder} 0}
+
+# root writes into a folder of mode 555, so the folder is made immutable too
+proc lock_folder {path locked} {
+    if {$locked} {
+        file attributes $path -permissions 0555
+        if {[exec id -u] == 0} { exec chattr +i $path }
+    } else {
+        if {[exec id -u] == 0} { exec chattr -i $path }
+        file attributes $path -permissions 0755
+    }
+}
+
+test output-read-only {a read-only output folder is refused before any table is read} -setup {
+    file delete -force build/tests/sizer/locked
+    file mkdir build/tests/sizer/locked
+    lock_folder build/tests/sizer/locked 1
+} -body {
+    refused build/tests/sizer/locked/ldo.sizes.tcl
+} -cleanup {
+    lock_folder build/tests/sizer/locked 0
+} -result {1 {the sizes build/tests/sizer/locked/ldo.sizes.tcl cannot be written: the folder build/tests/sizer/locked is read-only} 0}
+
+test output-new-folder {an output in a folder not made yet passes the check and makes nothing} -setup {
+    file delete -force build/tests/sizer/fresh
+} -body {
+    kilda::sizer::check_output build/tests/sizer/fresh/deeper/ldo.sizes.tcl sizes
+    file exists build/tests/sizer/fresh
+} -result 0
+
+test output-failed-beside {a failed run's report goes beside the report asked for} -body {
+    list [kilda::sizer::failed_path build/mine/sizer_report.txt] [kilda::sizer::failed_path build/mine/report]
+} -result {build/mine/sizer_report.failed.txt build/mine/report.failed}
+
+test write-file-folder {the file writer refuses a folder rather than moving the file into it} -setup {
+    file delete -force build/tests/sizer/writer
+    file mkdir build/tests/sizer/writer/target
+} -body {
+    list [catch {kilda::sizer::write_file build/tests/sizer/writer/target text} message] $message \
+        [glob -nocomplain -directory build/tests/sizer/writer/target *] [glob -nocomplain -directory build/tests/sizer/writer *.tmp]
+} -result {1 {cannot write build/tests/sizer/writer/target: it is a folder} {} {}}
+
+test choices-missing-file {a missing choices file is called one} -body {
+    refused build/tests/sizer/none/ldo.sizes.tcl "" signoff/ldo.limits.toml build/tests/sizer/absent_choices.tcl
+} -result {1 {choices file build/tests/sizer/absent_choices.tcl does not exist} 0}
+
+test at-key-refused-early {a misspelt at key is refused before any table is read} -body {
+    lrange [refused build/tests/sizer/none/ldo.sizes.tcl "" tests/cases/spec/cuot.limits.toml] 0 2
+} -result {1 {specification tests/cases/spec/cuot.limits.toml: row phase_margin has at key 'cuot', not iload or cout} 0}
 
 # DIVIDER
 test divider-equal {1.2 V from 0.6 V: equal strings, 12 units of 10.3 kOhm at 5 uA} -body {
@@ -259,14 +365,29 @@ test rated-garbled {a length that is not a number is refused} -body {
 } -returnCodes error -result {design choice x(l) is 'short', not a number}
 
 # CHECKS AGAINST HAND CALCULATION AND NGSPICE
+# SIZING PATH
+# The sizes, every prediction and the rules of the committed specification,
+# without the report's studies, on one core. The run of 9633aa6 took 28 s
+# here and 207 s on a loaded machine; this one takes about 14 s.
+set started [clock milliseconds]
+set sized [kilda::sizer::size $spec $choices $tables]
+set quiescent [kilda::sizer::quiescent_records $sized $spec $choices $tables]
+set records [kilda::sizer::evaluate $sized $spec $choices $tables]
+set judged [kilda::sizer::judge [concat $quiescent $records] $spec]
+set sizing_s [expr {([clock milliseconds] - $started) / 1000.0}]
+
+test sizing-path-time {the sizing path of the committed specification meets every rule in under 60 s} -body {
+    list $judged [expr {$sizing_s < 60.0 ? "in time" : "$sizing_s s"}]
+} -result {{} {in time}}
+
 test pass-fingers-hand {the pass count is within 1 % of the sweep of doc/pass_sizing.rst: 60 mA over 212.9 uA a finger at L = 0.5 um} -body {
-    set sizes [kilda::sizer::size $spec $choices $tables]
+    set sizes $sized
     set hand [expr {60e-3 / 212.9e-6}]
     expr {abs([dict get $sizes pass fingers] / $hand - 1.0) < 0.01 ? "agree" : "sizer [dict get $sizes pass fingers] hand $hand"}
 } -result agree
 
 test design-lines {the design table has one line a device group, with the pass array's fingers and the tail's 8 units at tt} -body {
-    set sizes [kilda::sizer::size $spec $choices $tables]
+    set sizes $sized
     set lines [kilda::sizer::design_lines $sizes $choices $tables $spec]
     set pass [lsearch -inline -regexp $lines {^\s+pass\s}]
     set tail [lsearch -inline -regexp $lines {^\s+tail\s}]
@@ -274,7 +395,7 @@ test design-lines {the design table has one line a device group, with the pass a
 } -result {280 8.0 8.0 1}
 
 test loop-gain-hand {the DC loop gain at tt, 10 mA is the product of the stage gains, the adaptive pull-up loading the follower, within 0.5 dB} -body {
-    set sizes [kilda::sizer::size $spec $choices $tables]
+    set sizes $sized
     set corner [lindex [kilda::spec::corners $spec] 0]
     set params [kilda::sizer::network_params $sizes $spec $choices $tables $corner 0.01 1e-6]
     dict with params {}

@@ -34,6 +34,18 @@ test no-corner {a specification without corners is an error} -body {
     kilda::spec::load $cases/no_corner.toml
 } -returnCodes error -match glob -result {*has no corner}
 
+test corner-no-temp {a corner without temp is named} -body {
+    kilda::spec::load $cases/no_temp.limits.toml
+} -returnCodes error -result {specification tests/cases/spec/no_temp.limits.toml: corner ss_hot has no temp}
+
+test folder-as-spec {a folder given as the specification is named as one} -body {
+    kilda::spec::load $cases
+} -returnCodes error -result {specification tests/cases/spec is a folder, not a file}
+
+test empty-spec {an empty specification is called empty} -body {
+    kilda::spec::load $cases/empty.toml
+} -returnCodes error -result {specification tests/cases/spec/empty.toml is empty: it holds no kit, corner or row}
+
 # ROWS
 test limit-read {a row's limit is read as a number} -body {
     kilda::spec::limit [kilda::spec::load signoff/ldo.limits.toml] phase_margin min
@@ -95,6 +107,14 @@ test load-vout-open {a vout row with no max gives no middle and is refused} -bod
 test load-one-load {a single load above zero leaves no load step and is refused} -body {
     kilda::spec::load $cases/one_load.toml
 } -returnCodes error -result {specification tests/cases/spec/one_load.toml: rows give 1 load above zero, and the load step needs two}
+
+test load-at-key-misspelt {cuot for cout in an at list is refused naming the row and the key} -body {
+    kilda::spec::load $cases/cuot.limits.toml
+} -returnCodes error -result {specification tests/cases/spec/cuot.limits.toml: row phase_margin has at key 'cuot', not iload or cout}
+
+test load-cout-off-loop {a C_out that the loop_gain row lacks is refused, since the sizer predicts only there} -body {
+    kilda::spec::load $cases/cout_off_loop.limits.toml
+} -returnCodes error -result {specification tests/cases/spec/cout_off_loop.limits.toml: row psrr_1m has cout 2.2u, but the sizer predicts only at the cout values of the loop_gain row}
 
 # TARGETS
 test targets-vout-middle {vout is the middle of the vout row} -body {
