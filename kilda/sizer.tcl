@@ -1148,6 +1148,7 @@ proc kilda::sizer::run {spec_path choices_path tables_dir sizes_path report_path
         if {[llength $open]} { lappend report "" "Listed misses" {*}[lmap line $open { string cat "  " $line }] }
         fail $failed_path $report $errors
     }
+    variable checked_at [clock milliseconds]
     lappend report {*}[studies $sizes $spec $choices $tables]
     lappend report "" "Design (currents at tt from the sizer's branch model)" {*}[design_lines $sizes $choices $tables $spec] \
         "" "Predicted worst figures" {*}[worst_lines $records $spec]
