@@ -122,3 +122,18 @@ report fails such a point unless it is listed and keeps it open when listed,
 so neither run decides it by chance. ``compare-*-edges``,
 ``compare-edge-listed`` and ``compare-edge-listed-inside`` in
 ``tests/compare.test`` hold each band just inside and just past.
+
+Quiescent current
+-----------------
+
+``make quiescent`` runs the dc bench on the committed schematic at ff_cold,
+1 mA, where the predicted quiescent current is highest, and ``bin/kilda
+quiescent`` holds the sizer's ``predict(ff_cold,0.001,...,iq_ua)`` to the
+bench's ``iq_ua`` within 2 %. The sizer that took every mirror ratio as exact
+read 6.1 % low there (39.50 uA against 42.07 uA), and the one that reads each
+copy at its own drain voltage reads 42.06 uA (``doc/sizer.rst``). A run log
+without ``iq_ua`` or with it twice, a value that is not a number, a point the
+sizes do not predict and two unequal predictions of one point stop the
+comparison with an error (``tests/quiescent.test``). ``make check`` runs it
+after ``make compare``, on the schematic, which is the netlist the sizer's
+model describes.

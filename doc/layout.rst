@@ -229,25 +229,41 @@ the top cell draws no device of its own. The block is 859.20 by 233.00 um
 .. list-table::
    :header-rows: 1
 
-   * - port
+   * - pin
+     - direction
+     - use
      - layer
      - place
    * - vin
+     - supply
+     - 3.0 V to 3.6 V, carrying the load current and the quiescent current
      - TopMetal2
      - top edge, in the gate channel
    * - vss
+     - ground
+     - the star point of the two vss straps
      - TopMetal2
      - left edge
    * - vout
+     - output
+     - the regulated output, 1 mA to 50 mA into the load and C_out
      - TopMetal2
      - bottom edge
    * - vsense
+     - input
+     - Kelvin sense, the top of the divider (4.4 uA to 5.4 uA over the
+       corners). Tie it to vout at the load.
      - Metal2
-     - bottom edge, left of vout
+     - bottom edge, 3.25 um left of vout
    * - vref
+     - input
+     - the 0.6 V reference, on the gate of the input pair (no DC current)
      - Metal4
      - left edge
    * - ibias
+     - input
+     - bias current: an external sink must draw 2 uA from this pin, which
+       sits on the reference diode below vin (0.80 V below at ff_cold, 1 mA)
      - Metal4
      - left edge
 

@@ -155,10 +155,36 @@ Sizing rules
 
 The sizer stops with an error naming the block when a buffer or R_z·C_a pole
 is below twice the unity-gain frequency at 1, 10 or 50 mA, when the quiescent
-current at 0 or 1 mA is above the specification's 50 uA, and when the
+current at 0 or 1 mA is above the quiescent row's max, and when the
 predicted loop gain, phase margin or PSRR at 10 kHz or 1 MHz misses its row.
-The predicted undershoot is printed, not enforced, because the loadstep bench
-decides that row.
+The quiescent current is judged first, as soon as the sizes are known, and
+every rule before the report's studies run. The predicted undershoot is
+printed as an upper bound, not enforced, because the loadstep bench decides
+that row.
+
+Quiescent current
+-----------------
+
+The quiescent current is the vin current less the load, summed over the
+branches of ``kilda::sizer::supply``. Each copy of the bias network is read
+at its own drain voltage: its ID/W at the VGS of the diode it copies, over
+the diode's own, from the gm/ID tables. Past the tables' 0.3 V to 2.4 V the
+two nearest VDS points are carried on in log, as the tables blend them,
+because the bias sources and the pa sink sit at up to 3 V and the fold nodes
+and the ns diode just under 0.3 V. The sense device is read against the pass
+device at the pass current (load and divider), and the keeper bias leg is
+left out, since its current returns through vout into the load.
+
+Until issue 24 the sizer took each mirror ratio as exact and read 39.50 uA
+at ff_cold, 1 mA against 42.07 uA on the dc bench. Most of the gap was the
+pa sink, which copies the ns diode at 0.6 V from about 2.9 V and carries a
+fifth more (1.65 uA against 1.34 uA in the bench), and with it the adaptive
+pull-up (9.66 uA against 7.3 uA). The sinks of the amplifier, at 0.25 V, carry
+5 % less. These device currents were printed by ngspice from the dc bench's
+deck of ``signoff sim`` at ff_cold, 1 mA, in issue 24. The loop network still reads the branch model with exact ratios,
+so no size changed with the new quiescent model. ``make quiescent`` and
+``tests/quiescent.test`` hold the prediction at ff_cold, 1 mA to the dc bench
+within 2 %.
 
 Predicted figures
 -----------------
@@ -187,7 +213,7 @@ Predicted figures
      - ss_hot, 10 mA, 1 uF
      - 30 dB min
    * - quiescent
-     - 39.5 uA
+     - 42.1 uA
      - ff_cold, 1 mA
      - 50 uA max
    * - undershoot
@@ -197,8 +223,9 @@ Predicted figures
 
 The least pole ratios are 4.03 for the buffer and 2.67 for R_z·C_a, both at
 ff_cold with 50 mA and 1 uF. The largest branches at 1 mA are the amplifier
-(10 uA), the buffer floor (8 uA), the adaptive copy to the buffer (7.3 uA), the divider (4.4 uA to 5.4 uA) and the
-sense device (2.5 uA). ``make compare`` holds these predictions against the
+(9.7 uA to 9.8 uA), the adaptive copy to the buffer (8.4 uA to 9.4 uA), the
+buffer floor (8 uA), the divider (4.4 uA to 5.4 uA) and the sense device with
+the pa sink (2.8 uA to 3.0 uA). ``make compare`` holds these predictions against the
 benches (``doc/compare.rst``); the rejection at 10 kHz is a lower bound there
 (``doc/reference_vin.rst``).
 

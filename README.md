@@ -9,6 +9,33 @@ next release adds the npn13G2 bandgap that feeds its reference.
 The specification is `signoff/ldo.limits.toml`, a locked copy that is never
 edited here. What is not built or not met yet is listed in `signoff/pending`.
 
+## Quick start
+
+With the PDK under `$PDK_ROOT` and a Python with KLayout's module in
+`$PYTHON_EXE`, two commands build and check the design from a clean clone:
+
+    export PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk PYTHON_EXE=/opt/eda/bin/python3
+    make                   # gm/ID tables, sizes, layouts and schematics into build/
+    tclsh tests/run.tcl    # the unit tests, on what make built
+
+`make` prints each step and ends with one line:
+
+    make views: 14 cells drawn in build/layout and build/gds, schematics in build/cells, build/design/ldo.sizes.tcl holds the committed sizes
+
+The tests print the cases that fail, if any, and end with
+`768 passed, 0 failed`. `make test` runs both in turn.
+
+| command | wall time | what runs |
+|---|---|---|
+| `make` | 74 s | gm/ID tables (24 s), sizer (45 s, rules checked after 14 s), tilers and netlists |
+| `tclsh tests/run.tcl` | 99 s | 27 test files, each in its own tclsh |
+
+The times are from a clean clone of eabf10d on the 8-core machine, with an
+empty HOME, run as `taskset -c 0,1 make` and then
+`taskset -c 0,1 tclsh tests/run.tcl`, that is, on two cores as CI runs. Both
+are serial, so one core was busy at a time. `signoff run signoff/ldo.toml`
+and `make check` take far longer (the CI budget is at the end).
+
 ## Status
 
 The pass device is drawn and signed off for DRC, LVS and extraction:
@@ -22,7 +49,7 @@ input pair, the four capacitor arrays and the three resistor strings, and the
 analog core (bias, adaptive bias, amplifier, gate buffer with clamp and
 keeper) is drawn from the sizes by our own MOS script, each sub-block in the
 guard rings that `signoff/guard_rings.txt` lists. drc, lvs and pex pass on all
-13 cells (`doc/layout.rst`). `layout/ldo.tcl` places and routes them into the
+14 cells, the 13 sub-blocks and the top cell (`doc/layout.rst`). `layout/ldo.tcl` places and routes them into the
 top cell `ldo`, which signoff checks with drc, lvs and pex and extracts with
 wire resistance; from issue 15 on every bench runs on that extracted netlist
 at the three corners (`doc/extracted.rst`). The sizer sizes the rest of the
@@ -55,9 +82,9 @@ gm/ID, ID/W, gm/gds, Cgg/W, Cgs/W and Cgd/W at its VGS, with the overlap
 capacitances (PSP's cgsol and cgdol) added to the gate capacitances.
 
 The six tables are in `tests/cases/gmid/`, 1,608 rows each and 673 kB in all.
-`make gmid` took 17 s for the three corners in series, one ngspice process at
-a time (timed with `time make gmid-update` on this machine in issue 11, when
-the PMOS length of 0.45 um gave way to 0.50 um).
+`make gmid` took 24 s for the three corners in series, one ngspice process at
+a time (8.4 s, 7.9 s and 7.5 s as `bin/kilda gmid` printed them in the
+clean-clone run of the quick start).
 `kilda::gmid::lookup` interpolates a table at an L, a VDS and a gm/ID, and
 `tests/gmid.test` checks one point of every column against a separate ngspice
 operating point at half the table's width, and Cgg against an AC run.
@@ -83,24 +110,59 @@ tt at the light and heavy load) and the predicted worst figures.
 `bin/kilda size` writes into `build/design/` unless it is given a path; `make`
 rebuilds there, `make sizes` copies the sizes and the report into the
 repository, and signoff's rebuilt check holds the committed files to the
-rebuilt ones. A failed run writes neither file and leaves its report in
-`build/failed/`. Every input is checked before the first operating point is
+rebuilt ones. Every input is checked before the first operating point is
 computed: a TOML error is reported with tomllib's line and column, and a
 limit or load that is not a number, a negative load, no load in a row whose
-bench needs one, a vout row without both limits, and a choice that is
-misspelt, not a number or out of its range are each refused naming the row
-or the choice (`tests/spec.test`, `tests/sizer.test`, `tests/cli.test`).
-Every command answers `-h` and `--help` with its usage and does no work.
+bench needs one, an `at` key other than iload and cout, a phase margin,
+rejection or undershoot point that the loop_gain row lacks, a vout row
+without both limits, a corner without its temperature, and a choice that is
+misspelt, not a number or out of its range are each refused naming the row,
+the corner or the choice. So are an output that is a folder, lies under a
+file or sits in a read-only folder (`tests/spec.test`, `tests/sizer.test`,
+`tests/cli.test`). Every command answers `-h` and `--help` with its usage and
+does no work.
+
 The sizer stops with an error naming the block or row when a length choice
 is below the process specification's rating, when a pole is below twice the
 unity-gain frequency, when the follower has less than 0.3 V across it, when
-the quiescent current is above the specification's 50 uA, or when a predicted
+the quiescent current is above the quiescent row's max, or when a predicted
 loop gain, phase margin or PSRR misses its row, unless `--listed PENDING
 NAME` is given and PENDING lists the row as `NAME:sizer:ROW` (used by
-`make retarget` below). One run took 73 s on one core
-(`bin/kilda size` timed with `/usr/bin/time` in issue 11; the report's
-studies take most of it). The design and its figures are described in
-`doc/sizer.rst`, `doc/lag_return.rst` and `doc/reference_vin.rst`.
+`make retarget` below). The quiescent current is judged as soon as the sizes
+are known, and every rule before the report's studies run, so a failed run
+stops early. It writes neither output and leaves what it found in a report
+beside the one asked for (`sizer_report.failed.txt` beside
+`sizer_report.txt`). The undershoot is an upper bound and is printed as one,
+since the loadstep bench decides its row.
+
+The quiescent current is the vin current less the load, branch by branch,
+with every copy of the bias network read at its own drain voltage from the
+gm/ID tables (`kilda::sizer::supply`). Until issue 24 the sizer took each
+mirror ratio as exact and read 6 % low at ff_cold, 1 mA. The pa sink, for
+instance, copies the ns diode at 0.6 V from about 2.9 V and carries a fifth
+more. The loop network still takes the exact ratios, so the sizes did not
+change. `make quiescent` holds the prediction at ff_cold, 1 mA to the dc
+bench on the committed schematic within 2 %, and `tests/quiescent.test`
+runs the same point with ngspice.
+
+| dc bench on the schematic | 0 mA | 1 mA | 10 mA | 50 mA |
+|---|---|---|---|---|
+| tt | 28.69 uA (+1.0 %) | 40.45 uA (+0.3 %) | | |
+| ss_hot | 28.11 uA (+1.1 %) | 39.38 uA (+0.5 %) | | |
+| ff_cold | 29.41 uA (+1.0 %) | 42.07 uA (−0.0 %) | 142.5 uA (−0.9 %) | 553.7 uA (−0.8 %) |
+
+The bracket is the prediction's difference from the bench. The figures are
+from `signoff sim signoff/ldo.toml dc --corner CORNER --schematic --samples
+0 --at iload=...` on the working tree of issue 24 (the sizes of 51c4cd0).
+
+One run of `bin/kilda size` on eabf10d takes 45 s on one core, and the rules
+are checked after 14 s. The report's studies take the rest. The same run on
+9633aa6 took 91 s (both timed with `/usr/bin/time bin/kilda size` on the
+8-core machine, one after the other, in issue 24). The network model now solves
+its matrix on real and imaginary arrays and stops its frequency sweep at the
+first crossing of the unity loop gain, which give the same figures to the
+last bit. The design and its figures are described in `doc/sizer.rst`,
+`doc/lag_return.rst` and `doc/reference_vin.rst`.
 
 ## Sizing a design of your own
 
@@ -112,11 +174,100 @@ studies take most of it). The design and its figures are described in
 3. Run `bin/kilda size --spec SPEC --choices CHOICES build/mine/ldo.sizes.tcl`.
    The report beside it names every row the sizes miss, and ends with the
    design and the predicted worst figures.
-4. Run `tclsh cells/ldo_pass.tcl SIZES OUT`, `bin/kilda netlist SIZES OUT` and
-   `bin/kilda params SIZES OUT` for the pass array, the schematic and the
-   benches' parameters, and point a copy of `tests/cases/spec/ldo_1v8.toml`
-   at your specification and those three files to run the benches with
-   `signoff sim`.
+4. Write the pass array, the schematic and the benches' parameters:
+
+       tclsh cells/ldo_pass.tcl build/mine/ldo.sizes.tcl build/mine/ldo_pass.spice
+       bin/kilda netlist build/mine/ldo.sizes.tcl build/mine/ldo.spice
+       bin/kilda params build/mine/ldo.sizes.tcl build/mine/ldo_params.spice
+
+5. Draw the layout. Every tiler and `layout/ldo.tcl` read the sizes from
+   `KILDA_SIZES` and write into `KILDA_LAYOUT`, and the input pair must be
+   drawn before the amplifier, which places it:
+
+       export KILDA_SIZES=build/mine/ldo.sizes.tcl KILDA_LAYOUT=build/mine/layout
+       MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc"
+       mkdir -p build/mine/layout build/mine/gds
+       for tiler in pass_array input_pair bias adapt amp buffer; do $MAGIC layout/$tiler.tcl < /dev/null; done
+       for cell in ldo_cc ldo_cff ldo_cfilter ldo_cbypass; do KILDA_CELL=$cell $MAGIC layout/cap_array.tcl < /dev/null; done
+       for cell in ldo_rz ldo_rfilter ldo_divider; do KILDA_CELL=$cell $MAGIC layout/resistor_string.tcl < /dev/null; done
+       $MAGIC layout/ldo.tcl < /dev/null
+       for cell in ldo_rz ldo_rfilter ldo_divider ldo; do
+           $PYTHON_EXE layout/gds.py build/mine/layout/$cell.gds build/mine/gds/$cell.gds
+       done
+
+   Each tool's last line names its cell and size. `build/mine/gds/ldo.gds`
+   is the block with EXTBlock over its rppd bodies.
+6. Run the benches with `signoff sim` on a configuration such as this
+   `build/mine/ldo.toml`, with your specification copied to
+   `build/mine/ldo.limits.toml`:
+
+       include = "build/mine/ldo.limits.toml"
+
+       [library]
+       cells = ["ldo_pass", "ldo"]
+       mag_path = ["layout/leaf", "build/mine/layout"]
+
+       [[cell]]
+       name = "ldo_pass"
+       layout = "build/mine/layout/ldo_pass.mag"
+       schematic = "build/mine/ldo_pass.spice"
+       ports = "vin gate vout vss"
+
+       [[cell]]
+       name = "ldo"
+       layout = "build/mine/gds/ldo.gds"
+       schematic = "build/mine/ldo.spice"
+       ports = "vin vss vout vsense vref ibias"
+       parasitics = "rc"
+
+       [spice]
+       include = ["build/mine/ldo_params.spice"]
+
+       [[bench]]
+       name = "loop"
+       deck = "benches/loop.sp"
+       post = "bin/kilda nodeset-guard"
+
+       [[bench]]
+       name = "psrr"
+       deck = "benches/psrr.sp"
+       post = "bin/kilda nodeset-guard"
+
+       [[bench]]
+       name = "dc"
+       deck = "benches/dc.sp"
+       post = "bin/kilda nodeset-guard"
+
+       [[bench]]
+       name = "loadstep"
+       deck = "benches/loadstep.sp"
+       post = "bin/kilda stress"
+       minutes = 2
+
+       [[bench]]
+       name = "linestep"
+       deck = "benches/linestep.sp"
+       post = "bin/kilda stress"
+       minutes = 2
+
+       [[bench]]
+       name = "startup"
+       deck = "benches/startup.sp"
+       post = "bin/kilda stress"
+       minutes = 5
+
+   For example, `signoff sim build/mine/ldo.toml dc --corner ff_cold
+   --schematic --samples 0 --at iload=1m` runs one point on the schematic in
+   a few seconds, and `bin/kilda quiescent build/mine/ldo.sizes.tcl
+   build/mine/sim/spec/dc/ff_cold_iload_1m/run.log ff_cold 1m` (with `--out
+   build/mine/sim`) holds the sizer's quiescent current to it. Without
+   `--schematic`, signoff extracts `ldo` from its GDS with wire resistance
+   first, which takes minutes.
+
+We ran steps 4 to 6 in issue 24 with the sizes of `make retarget`: every
+tool finished, `signoff validate build/mine/ldo.toml` accepted the
+configuration, and the dc point on the schematic gave 40.40 uA against the
+sizer's 40.52 uA. We did not run the extracted benches on that layout.
 
 `make retarget` does exactly this for the second specification in
 `tests/cases/spec/ldo_1v8.limits.toml`, which has every row of ours but vout
@@ -141,7 +292,7 @@ met there. `.ci/run` runs it as part of `make check`.
 | unity-gain frequency at 50 mA, 1 uF | 864 kHz | (stretch, 3 MHz) |
 
 The figures are from `make retarget` on the working tree of issue 13 before
-its commit.
+its commit, and `make retarget` on the working tree of issue 24 gave the same.
 
 ## Layout
 
@@ -152,9 +303,10 @@ its commit.
 | ldo_cc, ldo_cff, ldo_cfilter, ldo_cbypass | `layout/cap_array.tcl` (`KILDA_CELL`) | `cmim_unit.mag` | `build/layout/CELL.mag` |
 | ldo_rz, ldo_rfilter, ldo_divider | `layout/resistor_string.tcl` (`KILDA_CELL`) | `rppd_unit.mag`, `rppd_dummy.mag` | `build/gds/CELL.gds`, from `layout/gds.py` |
 | ldo_bias, ldo_adapt, ldo_amp, ldo_buffer | `layout/bias.tcl`, `adapt.tcl`, `amp.tcl`, `buffer.tcl` | `mos_device` of `layout/mos.tcl` (ldo_amp also places ldo_input_pair) | `build/layout/CELL.mag` |
-| ldo (not yet in signoff) | `layout/ldo.tcl` | the sub-block cells | `build/gds/ldo.gds`, from `layout/gds.py` |
+| ldo | `layout/ldo.tcl` | the sub-block cells | `build/gds/ldo.gds`, from `layout/gds.py` |
 
-Each tiler reads its counts from `design/ldo.sizes.tcl` and its rings from
+Each tiler reads its counts from `design/ldo.sizes.tcl` (or `KILDA_SIZES`),
+writes into `build/layout/` (or `KILDA_LAYOUT`) and reads its rings from
 `signoff/guard_rings.txt`, and refuses a missing, zero, negative or non-whole
 count, a leaf whose drawn size differs from the sizes and a ring table that
 lacks a ring its cell needs. `layout/lib.tcl` holds the procs they share (rings of well and
@@ -164,11 +316,12 @@ module), adds it over every rppd body of the strings' GDS and fails unless
 every body is covered. Each sub-block's schematic comes from `bin/kilda block`
 with the device lines of the flat `cells/ldo.spice`.
 
-On a run of issue 14 the drc, lvs and pex groups of `signoff run` took 47 s,
-148 s and 144 s for all 13 cells on six cores, most of it `ldo_pass`. One cell
-at a time (a configuration each, two cores), every new cell took 6.8 s to
-11.5 s of drc and under 2 s of lvs and of pex; the table is in
-`doc/layout.rst`.
+In the CI run of 0051e54 (issue 15, two cores) the drc, lvs and pex groups of
+`signoff run` took 240 s, 247 s and 501 s for all 14 cells, most of the pex
+time in the top cell with wire resistance. One cell at a time (a
+configuration each, two cores), every sub-block drawn in issues 13 and 14
+took 6.8 s to 11.5 s of drc and under 2 s of lvs and of pex; the table is in
+`doc/layout.rst`. The pins of the block are listed there too.
 
 ## Schematic and benches
 
@@ -271,6 +424,11 @@ Before issue 11 the network model left out five capacitances of the
 schematic, and 19 of the 72 points missed. `doc/compare.rst` has the details
 and the planted fault that doubles the predicted unity-gain frequency.
 
+`make quiescent` (`bin/kilda quiescent`) runs the dc bench on the committed
+schematic at ff_cold, 1 mA, where the predicted quiescent current is
+highest, and fails when the prediction is more than 2 % from it (42.06 uA
+against 42.07 uA now). It runs in `make check` after `make compare`.
+
 ## Tools
 
 | tool | use |
@@ -288,11 +446,11 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 ## Commands
 
-    make          build the views: gm/ID tables, sizes, the layouts and schematics of ldo_pass and the sub-blocks, the ldo schematic and bench parameters
+    make          build the views: gm/ID tables, sizes, the layouts and schematics of ldo_pass, the sub-blocks and ldo, and the bench parameters
     make sizes    run the sizer and copy the sizes and its report into the repository
     make gmid     rebuild the gm/ID tables into build/gmid/tables/
     make gmid-update  copy the rebuilt tables over the committed ones
-    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot compare retarget
+    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot compare quiescent retarget
     make test     build the views, then the tcltest files under tests/, ending with "N passed, N failed"
     make cells    refresh the committed schematics, the sub-blocks' and cells/ldo_params.spice
     make retarget size the 1.8 V specification with the committed choices and run dc and loop at tt
@@ -302,13 +460,14 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make stress-check  hold the transient benches' device stress to the rating (after signoff)
     make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
     make compare  the sizer's loop predictions against the signoff run (after signoff)
+    make quiescent  the sizer's quiescent current against the dc bench at ff_cold, 1 mA, on the schematic
     make lock     copy the locked specification from the shared lock
     make extract  signoff extract of ldo_pass into build/extracted/
     make pass-tran  time a 30 us transient of the extracted pass array
 
 `bin/kilda --help` lists the tool's own commands (gmid, size, netlist,
 params, block, points, rows, nodeset-guard, stress, stress-check, undershoot,
-compare), and `bin/kilda COMMAND --help` gives each one's usage.
+compare, quiescent), and `bin/kilda COMMAND --help` gives each one's usage.
 
 CI runs `.ci/run`, which installs missing tools, calls `make check` and prints
 `signoff/pending`.
