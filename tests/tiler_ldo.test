@@ -90,4 +90,45 @@ test ldo-ports {the six ports are labelled in the schematic's order} -body {
     list $names $order
 } -result {{vin vss vout vsense vref ibias} {1 2 3 4 5 6}}
 
+# The pin table of doc/layout.rst: one row a port, with its direction, its
+# use, and the layer of the label that the top cell carries.
+proc pin_table {} {
+    set channel [open doc/layout.rst r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set start [lsearch -exact $lines "   * - pin"]
+    if {$start < 0} { error "doc/layout.rst has no pin table" }
+    set rows {}
+    foreach line [lrange $lines $start end] {
+        if {[regexp {^   \* - (.*)$} $line -> text]} {
+            lappend rows [list $text]
+        } elseif {[regexp {^     - (.*)$} $line -> text]} {
+            lset rows end [concat [lindex $rows end] [list $text]]
+        } elseif {[regexp {^       (\S.*)$} $line -> text]} {
+            set row [lindex $rows end]
+            lset rows end end "[lindex $row end] $text"
+        } elseif {[string trim $line] ne ""} {
+            break
+        }
+    }
+    return [lrange $rows 1 end]
+}
+
+test ldo-pin-table {the pin table gives every port a direction, a use and the layer of its label} -body {
+    set layers {metal2 Metal2 metal3 Metal3 metal4 Metal4 metal5 Metal5 metal6 TopMetal1 metal7 TopMetal2}
+    set labelled {}
+    foreach {line layer name} [regexp -all -inline -line {^rlabel (\S+) [-\d ]+ (\S+)$} [layout_text good]] {
+        dict set labelled $name [dict get $layers $layer]
+    }
+    set wrong {}
+    foreach row [pin_table] {
+        lassign $row pin direction use layer
+        if {[llength $row] != 5 || $direction ni {supply ground input output} || $use eq ""} { lappend wrong "$pin: row '$row'" }
+        if {![dict exists $labelled $pin]} { lappend wrong "$pin: no label" } elseif {[dict get $labelled $pin] ne $layer} {
+            lappend wrong "$pin: table $layer, label [dict get $labelled $pin]"
+        }
+    }
+    list [lmap row [pin_table] { lindex $row 0 }] $wrong
+} -result {{vin vss vout vsense vref ibias} {}}
+
 cleanupTests
