@@ -574,30 +574,28 @@ proc kilda::sizer::supply {sizes choices tables corner load} {
     set branch [branches $sizes $choices $tables $corner $load]
     set divider [dict get $branch divider]
 
-    # ibias diode and its PMOS copies: two bias sources, the pull-up
+    # ibias diode and its PMOS copies: the nb and ncas sources, the pull-up
     set reference [dict get $sizes target ibias_a]
     set reference_units [dict get $sizes bias reference_units]
     set vgs_ref [diode_vgs $tables $process pmos $bias_l $reference [expr {$reference_units * $unit_p}]]
     set per_unit [expr {$reference / $reference_units}]
-    set copy_p {{vds} { upvar tables tables process process bias_l bias_l vgs_ref vgs_ref
-        kilda::sizer::mirror $tables $process pmos $bias_l $vgs_ref $vgs_ref $vds }}
 
-    # nb diode and its NMOS copies
-    set nb_current [expr {$per_unit * [apply $copy_p [expr {$vdd - 0.75}]]}]
+    # nb diode and its NMOS copies; 0.75 V is only the first guess of its VGS
+    set nb_current [expr {$per_unit * [mirror $tables $process pmos $bias_l $vgs_ref $vgs_ref [expr {$vdd - 0.75}]]}]
     set vgs_nb [diode_vgs $tables $process nmos $bias_l $nb_current $unit_n]
-    set nb_current [expr {$per_unit * [apply $copy_p [expr {$vdd - $vgs_nb}]]}]
-    set copy_n {{vds} { upvar tables tables process process bias_l bias_l vgs_nb vgs_nb
-        kilda::sizer::mirror $tables $process nmos $bias_l $vgs_nb $vgs_nb $vds }}
+    set nb_current [expr {$per_unit * [mirror $tables $process pmos $bias_l $vgs_ref $vgs_ref [expr {$vdd - $vgs_nb}]]}]
 
+    # cascode bias diodes
     set cascode_l [dict get $sizes amp bias_cascode_l_um]
     set vgs_ncas [diode_vgs $tables $process nmos $cascode_l $per_unit [dict get $sizes amp ncas_diode_w_um]]
-    set ncas_current [expr {$per_unit * [apply $copy_p [expr {$vdd - $vgs_ncas}]]}]
-    set pcas_current [expr {$nb_current * [apply $copy_n [expr {$vdd - [diode_vgs $tables $process pmos $cascode_l $nb_current [dict get $sizes amp pcas_diode_w_um]]}]]}]
+    set ncas_current [expr {$per_unit * [mirror $tables $process pmos $bias_l $vgs_ref $vgs_ref [expr {$vdd - $vgs_ncas}]]}]
+    set vgs_pcas [diode_vgs $tables $process pmos $cascode_l $nb_current [dict get $sizes amp pcas_diode_w_um]]
+    set pcas_current [expr {$nb_current * [mirror $tables $process nmos $bias_l $vgs_nb $vgs_nb [expr {$vdd - $vgs_pcas}]]}]
 
     # follower cascode bias: the diode stack from vin into its sink
     set stack [dict get $sizes clamp cascode_bias_stack]
     set vgs_stack [diode_vgs $tables $process pmos [dict get $sizes clamp cascode_bias_l_um] $nb_current [dict get $sizes clamp cascode_bias_w_um]]
-    set cascode_bias [expr {$nb_current * [apply $copy_n [expr {$vdd - $stack * $vgs_stack}]]}]
+    set cascode_bias [expr {$nb_current * [mirror $tables $process nmos $bias_l $vgs_nb $vgs_nb [expr {$vdd - $stack * $vgs_stack}]]}]
 
     # pass gate, and the sense copy at the ns diode
     set pass_w [expr {[dict get $sizes pass fingers] * [dict get $sizes pass w_um]}]
@@ -611,21 +609,22 @@ proc kilda::sizer::supply {sizes choices tables corner load} {
     set sense [expr {$sense * [mirror $tables $process pmos $pass_l $pass_vgs [expr {$vdd - $vout}] [expr {$vdd - $vgs_ns}]]}]
     set vgs_ns [diode_vgs $tables $process nmos $bias_l $sense [expr {$units * $unit_n}]]
 
-    # pa sink into the pa diode, and the adaptive pull-up on the pass gate
+    # pa sink into the pa diode, and the adaptive pull-up on the pass gate;
+    # 0.7 V is the first guess of the pa diode's VGS
     set pa [expr {$sense * [mirror $tables $process nmos $bias_l $vgs_ns $vgs_ns [expr {$vdd - 0.7}]]}]
     set vgs_pa [diode_vgs $tables $process pmos $bias_l $pa [expr {$units * $unit_p}]]
     set pa [expr {$sense * [mirror $tables $process nmos $bias_l $vgs_ns $vgs_ns [expr {$vdd - $vgs_pa}]]}]
     set vgs_pa [diode_vgs $tables $process pmos $bias_l $pa [expr {$units * $unit_p}]]
     set adaptive_units [dict get $sizes buffer adaptive_units]
     set buffer_adaptive [expr {double($adaptive_units) / $units * $pa * [mirror $tables $process pmos $bias_l $vgs_pa $vgs_pa $pass_vgs]}]
-    set buffer_floor [expr {[dict get $sizes buffer floor_units] * $per_unit * [apply $copy_p $pass_vgs]}]
+    set buffer_floor [expr {[dict get $sizes buffer floor_units] * $per_unit * [mirror $tables $process pmos $bias_l $vgs_ref $vgs_ref $pass_vgs]}]
 
     # The amplifier draws from vin what its sinks take to vss: the tail
     # splits into the fold nodes, and the mirror tops carry the rest of each
     # sink. The fold nodes sit a cascode VGS under ncas.
     set fold [expr {[dict get $sizes amp fold_units] * $unit}]
     set fold_v [expr {$vgs_ncas - [dict get [op $tables $process nmos [dict get $sizes amp cascode_l_um] 0.9 $fold [dict get $sizes amp ncas_w_um]] vgs]}]
-    set sinks [expr {2.0 * [dict get $sizes amp sink_units] * $nb_current * [apply $copy_n $fold_v]}]
+    set sinks [expr {2.0 * [dict get $sizes amp sink_units] * $nb_current * [mirror $tables $process nmos $bias_l $vgs_nb $vgs_nb $fold_v]}]
     set tail_copies [dict get $sizes adapt tail_units]
     set adaptive_sinks [expr {double($tail_copies) / $units * $sense * [mirror $tables $process nmos $bias_l $vgs_ns $vgs_ns $fold_v]}]
 

@@ -22,8 +22,8 @@ With the PDK under `$PDK_ROOT` and a Python with KLayout's module in
 
     make views: 14 cells drawn in build/layout and build/gds, schematics in build/cells, build/design/ldo.sizes.tcl holds the committed sizes
 
-The tests print the cases that fail, if any, and end with
-`768 passed, 0 failed`. `make test` runs both in turn.
+The tests print the cases that fail, if any, and end with a line such as
+`769 passed, 0 failed`. `make test` runs both in turn.
 
 | command | wall time | what runs |
 |---|---|---|
