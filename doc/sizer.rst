@@ -256,3 +256,42 @@ Planted compensation faults
 - Cff removed with the buffer floor halved: the worst PSRR at 1 MHz is 49.3
   dB at ss_hot, 10 mA, 1 uF, 19.3 dB above the row, so the fault is predicted
   not to be caught by ``psrr_1m``. The design is not changed to catch it.
+
+Run time
+--------
+
+In issue 24 we timed each step of the sizer with ``clock milliseconds`` in
+one tclsh, on the 8-core machine with one core in use. Nearly all the time
+went into ``kilda::network::figures``, 125 ms a call on 9633aa6, and the
+sizing alone called it 168 times: the bisection for the buffer's adaptive copy
+asks for the least pole ratio over 18 points at each of its 9 steps. Each
+call solved the network at 407 frequencies, most of them past the unity-gain
+crossing, where nothing reads them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 9633aa6
+     - 3815f0e
+   * - ``kilda::sizer::size``
+     - 24.4 s
+     - 11.9 s
+   * - ``kilda::sizer::evaluate`` (18 loop points)
+     - 3.3 s
+     - 1.6 s
+   * - one ``kilda::network::figures``
+     - 125 ms
+     - 55 ms
+   * - ``bin/kilda size``, whole run
+     - 91 s
+     - 44 s
+
+From 3815f0e the network's matrix is held as real and imaginary arrays and
+the sweep stops at the first crossing, and the figures are the same to the
+last bit (``make views`` rebuilt the committed sizes and report unchanged).
+From 51c4cd0 ``bin/kilda size`` judges every rule before the report's studies
+run, and from eabf10d it prints when it did so: after 14 s of 45 s. ``tests/network.test`` counts
+the solutions of one ``figures`` call (291 for the review's loop, against 408
+for the whole sweep), and ``tests/sizer.test`` holds the sizing of the
+committed specification, with every prediction and rule, under 60 s.
