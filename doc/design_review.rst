@@ -61,12 +61,12 @@ The review of the plan found 14 faults by working cases of the specification by 
      - A single planted fault that removes both the guard ring and the Kelvin sense route is caught by the guard-ring message alone. A broken Kelvin check would then pass unseen.
      - degrades the layout check
      - Two fault entries, each with its own ``says`` message.
-     - not run yet: both entries in the faults check (faults)
+     - not run yet: both entries in the faults check (faults). ``bin/kilda layout-check`` already prints the rings and the sense route on lines of their own, and a broken route fails its own line while every ring passes (``layout-check-sense-open``, ``layout-check-sense-touch`` and ``layout-check-sense-via`` in ``tests/layout_check.test``).
    * - 11
      - Magic writes rppd without EXTBlock (111/0), so DRC and LVS fail on every resistor.
      - breaks sign-off
      - The GDS step adds 111/0 over each rppd body, and resistors are drawn with ``bar 0``.
-     - ``layout/gds.py`` adds 111/0 over every rppd body of Magic's GDS and fails unless every body of the flattened top cell lies inside it. ``signoff run`` reads that GDS for ``ldo_rz``, ``ldo_rfilter`` and ``ldo_divider``, and drc and lvs pass on all three (``doc/layout.rst``). ``tests/gds.test`` holds the step to a case whose bodies all come out marked and, through its ``--check`` mode, to a case with one body left unmarked, which fails, as do a missing and a garbled GDS. No run of the kit deck on a string without 111/0 is kept as a test.
+     - ``layout/gds.py`` adds 111/0 over every rppd body of Magic's GDS and fails unless every body of the flattened top cell lies inside it. ``signoff run`` reads that GDS for ``ldo_rz``, ``ldo_rfilter`` and ``ldo_divider``, and drc and lvs pass on all three (``doc/layout.rst``). ``tests/gds.test`` holds the step to a case whose bodies all come out marked and, through its ``--check`` mode, to a case with one body left unmarked, which fails, as do a missing and a garbled GDS. No run of the kit deck on a string without 111/0 is kept as a test. ``bin/kilda layout-check`` holds the built ``ldo`` to the same rule, and ``layout-check-no-extblock`` in ``tests/layout_check.test`` fails a case whose rppd body has no 111/0.
    * - 12
      - The undershoot rule ΔI/(A_mid·β·gm_pass) uses the gm at 1 mA for a 49 mA step. The gate moves only about 0.23 V, and the droop is set by loop delay and gate slew instead.
      - degrades the prediction
@@ -101,7 +101,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - The expected guard rings come from a table in the tiler that the fault patches, so removing a ring row removes the expectation with it; an n-well sub-block passes with only its inner well-tie ring when the outer ring is removed.
      - breaks the guard-ring fault
      - The expected-ring table lives outside layout/ and names each ring kind; the fault patches the drawing.
-     - The table is ``signoff/guard_rings.txt``, outside layout/, and names the ring kinds of every laid-out cell (``rings-every-cell`` in ``tests/rings.test`` holds it to the cells of ``signoff/ldo.toml``; the input pair needs both its rings). Every tiler reads it before drawing and refuses a table that lacks a ring its cell needs (``tests/tiler*.test``). The layout check that judges the drawing against the table, its GDS case with only the outer ring removed and the guard_ring fault are not written yet (``brief:layout_check``, ``brief:fault:guard_ring``).
+     - The table is ``signoff/guard_rings.txt``, outside layout/, and names the ring kinds of every laid-out cell (``rings-every-cell`` in ``tests/rings.test`` holds it to the cells of ``signoff/ldo.toml``; the input pair needs both its rings). Every tiler reads it before drawing and refuses a table that lacks a ring its cell needs (``tests/tiler*.test``). ``bin/kilda layout-check`` judges the drawing against the table, each sub-block on its own cell's shapes (``doc/layout.rst``). ``layout-check-pair-no-outer`` in ``tests/layout_check.test`` fails the input pair with its well-tie ring in place and its outer ring removed, although it still sits inside the amplifier's ring, and ``layout-check-well-only-listed`` fails a table that lists only the pair's well ring. The guard_ring fault is not in ``signoff/ldo.toml`` yet (``brief:fault:guard_ring``).
    * - 19
      - The benches' ``.nodeset`` lines name flat inner nets (xdut.tail); under hierarchy or after extraction the names change, ngspice drops the nodeset with a warning, and at −40 C the operating point lands at 1.162 V. signoff voids a run only on an IC, not a nodeset, on a missing node.
      - blocks ``vout`` at −40 C, or gives wrong figures silently

@@ -489,6 +489,75 @@ ldo_bias and ldo_adapt (marked *) together in one configuration.
 signoff reports lvs and pex of one cell with the same time, so it seems to
 time them as one step.
 
+Layout check
+------------
+
+The kit deck judges spacing and latch-up distances but not whether a guard
+ring is closed or where the sense pin is. ``bin/kilda layout-check [GDS
+[RINGS]]`` does that on the built block. It runs ``tools/layout_check.py``
+with ``$PYTHON_EXE``, reads ``build/gds/ldo.gds`` and
+``signoff/guard_rings.txt`` by default, and prints one line a check and a
+summary. It exits 0 only when every line passes.
+
+We judge each listed sub-block on its own cell's shapes, carried into the
+top cell's coordinates for every placement, so that a ring of the parent
+never stands in for a missing ring of the child. The input pair inside
+``ldo_amp`` is the case that matters (review finding 18). The taps are
+derived as the kit's LVS derives them:
+
+- a substrate tie is Activ (1/0) and pSD (14/0) outside NWell (31/0), not
+  under GatPoly (5/0);
+- a well tie is Activ without pSD inside NWell, not under GatPoly;
+- the devices are the gates (GatPoly over Activ, less PolyRes), the rppd
+  bodies (PolyRes, 128/0) and the MIM plates (36/0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - passes when
+   * - ``ring CELL substrate``
+     - one merged polygon of substrate ties has a hole that holds every
+       device and every n-well of the cell, and a contact (6/0) lies on it
+   * - ``ring CELL well``
+     - in each n-well of the cell, one polygon of well ties has a hole that
+       holds every device and every p+ area of that well, with a contact on it
+   * - ``extblock``
+     - every rppd body of the flattened top cell lies inside EXTBlock (111/0)
+   * - ``vsense pin``
+     - a ``vsense`` label sits on metal in ``ldo``, its pin is within 1 um
+       of the same side of the cell's box as the ``vout`` pin, and the two
+       pin shapes are at most 10 um apart, edge to edge
+   * - ``vsense net``, twice
+     - vsense's net reaches the ``top`` label of ``ldo_divider``, and it is
+       not vout's net
+
+A table row with no substrate ring, a cell with an n-well whose row has no
+well ring, and a row whose cell is not placed each fail their line. When a
+ring is open, the tie pieces clear of the devices are closed with a growing
+reach (0.5 um to 50 um) until they enclose the devices, and what that adds
+is printed as the gap's place. The nets come from KLayout's
+``LayoutToNetlist`` over Metal1 to TopMetal2 and Via1 to TopVia2, flat, so
+two shapes that touch on one metal are one net. Contacts and GatPoly are
+left out, so the divider's string does not join its top to its tap. A
+missing, garbled or cut-short GDS, a GDS without ``ldo``, and a missing or
+garbled ring table stop the check with one message and exit 1.
+
+On ``build/gds/ldo.gds`` of this branch all 24 lines pass: 20 ring lines,
+89 rppd bodies inside EXTBlock, vsense on the south edge 3.25 um from vout,
+and its net reaching the divider's top at (455.17, 17.12) um. The run took
+3.1 s on two cores (``time taskset -c 6,7``). ``tests/layout_check.test``
+runs it on that GDS and on 21 small cases that
+``tests/cases/layout_check/cases.py`` writes (a closed ring, a ring with a
+1 um gap, a missing ring, a device outside a closed ring, the input pair
+without its outer or its inner ring and with a gap in its well ring, vsense
+9.8 um and 10.2 um from vout, 0.8 um and 1.2 um inside the cell's side, on
+another edge, unlabelled, labelled off metal, touching vout on Metal2,
+joined to it through a via stack and stopping short of the divider, a body
+without EXTBlock, and a GDS without ``ldo``), and on a missing, a garbled
+and a cut-short GDS. The test also regenerates the cases and holds the
+committed files to them.
+
 Open points
 -----------
 

@@ -18,7 +18,7 @@ proc digest {path} {
     return $text
 }
 
-set commands {gmid size netlist params points rows nodeset-guard stress stress-check undershoot compare quiescent}
+set commands {gmid size netlist params points rows nodeset-guard stress stress-check undershoot compare quiescent layout-check}
 
 # HELP
 foreach command $commands {

@@ -469,7 +469,9 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 `bin/kilda --help` lists the tool's own commands (gmid, size, netlist,
 params, block, points, rows, nodeset-guard, stress, stress-check, undershoot,
-compare, regulation, quiescent), and `bin/kilda COMMAND --help` gives each one's usage.
+compare, regulation, quiescent, layout-check), and `bin/kilda COMMAND --help` gives each one's usage.
+
+    bin/kilda layout-check [GDS [RINGS]]  the guard rings of signoff/guard_rings.txt, the rppd bodies' EXTBlock and the vsense pin and route, judged on build/gds/ldo.gds (after make; doc/layout.rst)
 
 CI runs `.ci/run`, which installs missing tools, calls `make check` and prints
 `signoff/pending`.
