@@ -437,7 +437,7 @@ against 42.07 uA now). It runs in `make check` after `make compare`.
 | signoff | the project's sign-off (DRC, LVS, extraction, specification, faults) |
 | Magic 8.3 | leaf cells, tiling, extraction |
 | ngspice 45 | sizing sweeps and benches |
-| KLayout, Netgen | run by signoff for DRC and LVS; KLayout's Python module (`$PYTHON_EXE`) for the GDS step |
+| KLayout, Netgen | run by signoff for DRC and LVS; KLayout's Python module (`$PYTHON_EXE`) for the GDS step and the layout check |
 | Tcl 8.6 with tcllib | KILDA itself and its tests (tcltest) |
 | Python 3, GNU make, rsync | build and lock |
 | IHP SG13G2 PDK | under `$PDK_ROOT`, with `PDK=ihp-sg13g2` |
