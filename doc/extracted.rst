@@ -498,4 +498,9 @@ Continuous integration
 A clean-clone ``.ci/run`` on two cores took 2043 s on 63b21a5 and 2235 s on
 0051e54 (group times in ``README.md``). On 0051e54 the signoff run's pex took
 501 s and its spec group 1632 s, with every bench on the extracted block.
+Three clean clones of 9715774, run at once on disjoint pairs of cores, each
+with an empty HOME, passed in 2082 s, 2094 s and 2160 s. Their own
+extractions gave three more netlists (8,251, 8,254 and 8,254 wire
+resistors; 1,566, 1,672 and 1,568 capacitors; no two equal), and the 12
+start-up points finished on each, in 46 s to 64 s a point.
 

@@ -496,6 +496,18 @@ Each figure below comes from a clean clone run with
 | 9afd098 | as above, with the vss straps of the top cell | 86 s | 124 s | 124 s | 822 s | 1258 s |
 | 63b21a5 | issue 15: `ldo` on its layout with wire resistance, every bench on the extracted block, start-up in order 0, the divider_short fault; failed at `make compare` (one point at the edge of its tolerance, mended in the next commit) | 225 s | 231 s | 452 s | 1574 s | 2043 s |
 | 0051e54 | as above, with compare's edge band and three edge points listed | 240 s | 247 s | 501 s | 1632 s | 2235 s |
+| 9715774 | issues 23 and 24: 1 fS shunt in the op benches, trtol 1 in the start-up deck, the quiescent check and the faster sizer; three clean clones run at once on cores 0-1, 2-3 and 4-5 | 244 s, 216 s, 194 s | 253 s, 223 s, 199 s | 441 s, 464 s, 496 s | 1621 s, 1652 s, 1700 s | 2082 s, 2094 s, 2160 s |
+
+The three runs of 9715774 each extracted a netlist of their own (three
+variants, none equal to another, `doc/extracted.rst`), and every start-up
+point finished on each. Their slowest point of each bench, from the run
+folders' file times (`run.sp` written to `run.log` last written), was:
+dc 11 s, loop 25 s, psrr 27 s, loadstep 27 s, linestep 30 s and startup
+64 s. The transient benches' `minutes` in `signoff/ldo.toml` are hang
+guards of at least five times the slowest point seen on two cores in CI so
+far, which for the start-up deck is 124 s (a run of 9633aa6, issue 23), so
+loadstep has 4 minutes, linestep 5 and startup 12; the op and ac benches
+keep signoff's own limit.
 
 On 63b21a5 the spec group ran every bench on the extracted block; its pex
 took 452 s (the top cell with wire resistance), and signoff's faults check
