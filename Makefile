@@ -18,7 +18,7 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture quiescent retarget mc-op clean
+.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent retarget mc-op clean
 
 # MAIN JOB
 all: views
@@ -130,6 +130,11 @@ signoff: views
 stress-check:
 	bin/kilda stress-check build/signoff/ldo signoff/pending loadstep linestep startup
 
+# guard rings and the Kelvin sense route of the built top cell; a failing
+# line passes only while signoff/pending lists it as layout:KEY
+layout-check: build/gds/ldo.gds
+	bin/kilda layout-check --listed signoff/pending build/gds/ldo.gds signoff/guard_rings.txt
+
 undershoot:
 	bin/kilda undershoot $(SIZES) build/signoff/ldo/spec/loadstep/ss_hot_cout_1u/run.log signoff/pending
 
@@ -158,7 +163,7 @@ compare-fixture:
 	bin/kilda compare build/compare_fixture/ldo.sizes.tcl tests/cases/compare/values_10m.csv tests/cases/compare/pending_fixture.txt
 
 check: test signoff
-	$(MAKE) stress-check undershoot compare quiescent retarget
+	$(MAKE) stress-check layout-check undershoot compare quiescent retarget
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -36,7 +36,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - The planted faults may not fail. With Cff removed and the bias floor halved, PSRR at 1 MHz stays at 30.4 to 32 dB, because the loop still gives 8 dB at 1 MHz and the floor is under 5 % of the buffer current at 50 mA. With C_C cut to a quarter, PM stays near 59 degrees at 1 mA with 4.7 uF and is unchanged at 10 mA and 50 mA.
      - breaks sign-off (faults check)
      - The sizer predicts both faults before any layout. A fault that a sound design cannot catch stays listed with its measured margin, and the design is not weakened to catch it.
-     - The sizer reports both faults at every corner (``doc/sizer_report.txt`` of issue 13). C_C cut to a quarter gives a worst PM of 26.7 degrees (ss_hot, 1 mA, 4.7 uF), so it is predicted to be caught with 18.3 degrees to spare. Cff removed with the buffer floor halved leaves a worst PSRR at 1 MHz of 49.3 dB (ss_hot, 10 mA, 1 uF), 19.3 dB above the row, so it is predicted not to be caught. ``signoff run --only faults`` on the first layout is not run yet (faults).
+     - The sizer reports both faults at every corner (``doc/sizer_report.txt`` of issue 13). C_C cut to a quarter gives a worst PM of 26.7 degrees (ss_hot, 1 mA, 4.7 uF), so it is predicted to be caught with 18.3 degrees to spare. Cff removed with the buffer floor halved leaves a worst PSRR at 1 MHz of 49.3 dB (ss_hot, 10 mA, 1 uF), 19.3 dB above the row, so it is predicted not to be caught. On the laid-out LDO (issue 16, runs by hand): C_C cut to a quarter failed spec:phase_margin with 26.80 degrees at ss_hot, 1 mA, 4.7 uF, as the sizer predicted (26.71), and is a ``[[fault]]`` of ``signoff/ldo.toml`` run only with ``--release``, since its two extractions take about 20 minutes of CI's hour. The Cff and bias-floor fault is not an entry: the sizer predicts it is not caught, and its run on the layout gave no figure, because the planted copy's extracted netlist lost its inner net names (``fault:cff_floor`` in ``signoff/pending``).
    * - 6
      - Quiescent current taken as vin current less load current reaches 73 to 223 uA at 50 mA with the adaptive copy. A 1.2/0 resistor load at 0 mA crashes ngspice, and a nominal load current turns a 2 mV offset into 83 uA at 50 mA.
      - blocks ``quiescent``, breaks sign-off
@@ -61,7 +61,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - A single planted fault that removes both the guard ring and the Kelvin sense route is caught by the guard-ring message alone. A broken Kelvin check would then pass unseen.
      - degrades the layout check
      - Two fault entries, each with its own ``says`` message.
-     - not run yet: both entries in the faults check (faults). ``bin/kilda layout-check`` already prints the rings and the sense route on lines of their own, and a broken route fails its own line while every ring passes (``layout-check-sense-open``, ``layout-check-sense-touch`` and ``layout-check-sense-via`` in ``tests/layout_check.test``).
+     - ``guard_ring`` and ``kelvin_route`` are two ``[[fault]]`` entries of ``signoff/ldo.toml``, each a patch of the drawing with its own ``says`` (``ring ldo_input_pair substrate: MISSING`` and ``vsense net: DOES NOT REACH``); both were caught in ``signoff run signoff/ldo.toml --only faults`` by hand in issue 16 (5 of 5 faults, 430 s on two cores) and run in every CI sign-off (faults). ``bin/kilda layout-check`` prints the rings and the sense route on lines of their own, and a broken route fails its own line while every ring passes (``layout-check-sense-open``, ``layout-check-sense-touch`` and ``layout-check-sense-via`` in ``tests/layout_check.test``).
    * - 11
      - Magic writes rppd without EXTBlock (111/0), so DRC and LVS fail on every resistor.
      - breaks sign-off
@@ -101,7 +101,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - The expected guard rings come from a table in the tiler that the fault patches, so removing a ring row removes the expectation with it; an n-well sub-block passes with only its inner well-tie ring when the outer ring is removed.
      - breaks the guard-ring fault
      - The expected-ring table lives outside layout/ and names each ring kind; the fault patches the drawing.
-     - The table is ``signoff/guard_rings.txt``, outside layout/, and names the ring kinds of every laid-out cell (``rings-every-cell`` in ``tests/rings.test`` holds it to the cells of ``signoff/ldo.toml``; the input pair needs both its rings). Every tiler reads it before drawing and refuses a table that lacks a ring its cell needs (``tests/tiler*.test``). ``bin/kilda layout-check`` judges the drawing against the table, each sub-block on its own cell's shapes (``doc/layout.rst``). ``layout-check-pair-no-outer`` in ``tests/layout_check.test`` fails the input pair with its well-tie ring in place and its outer ring removed, although it still sits inside the amplifier's ring, and ``layout-check-well-only-listed`` fails a table that lists only the pair's well ring. The guard_ring fault is not in ``signoff/ldo.toml`` yet (``brief:fault:guard_ring``).
+     - The table is ``signoff/guard_rings.txt``, outside layout/, and names the ring kinds of every laid-out cell (``rings-every-cell`` in ``tests/rings.test`` holds it to the cells of ``signoff/ldo.toml``; the input pair needs both its rings). Every tiler reads it before drawing and refuses a table that lacks a ring its cell needs (``tests/tiler*.test``). ``bin/kilda layout-check`` judges the drawing against the table, each sub-block on its own cell's shapes (``doc/layout.rst``). ``layout-check-pair-no-outer`` in ``tests/layout_check.test`` fails the input pair with its well-tie ring in place and its outer ring removed, although it still sits inside the amplifier's ring, and ``layout-check-well-only-listed`` fails a table that lists only the pair's well ring. The guard_ring fault patches ``layout/input_pair.tcl``, not the table, and the check then fails the pair's substrate line (faults).
    * - 19
      - The benches' ``.nodeset`` lines name flat inner nets (xdut.tail); under hierarchy or after extraction the names change, ngspice drops the nodeset with a warning, and at −40 C the operating point lands at 1.162 V. signoff voids a run only on an IC, not a nodeset, on a missing node.
      - blocks ``vout`` at −40 C, or gives wrong figures silently

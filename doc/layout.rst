@@ -558,6 +558,47 @@ without EXTBlock, and a GDS without ``ldo``), and on a missing, a garbled
 and a cut-short GDS. The test also regenerates the cases and holds the
 committed files to them.
 
+``make check`` runs the check after sign-off as ``bin/kilda layout-check
+--listed signoff/pending``. A failing line then passes only while a row
+``layout:KEY`` lists it, where KEY is the line's name with its words joined
+by colons (``layout:ring:ldo_input_pair:substrate``). A listed key under
+which no line fails fails the run, so a mended miss can't stay listed.
+None is listed now.
+
+Two planted faults patch the drawing, never the table, and each must make
+the check print its own line (review finding 10):
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - line the check must print
+   * - ``guard_ring``
+     - ``layout/input_pair.tcl`` draws no substrate ring around the pair
+     - ``ring ldo_input_pair substrate: MISSING``
+   * - ``kelvin_route``
+     - ``layout/ldo.tcl`` leaves out the vsense track, keeps a stub under
+       the pin and ties the divider's top terminal to the vout strap
+     - ``vsense net: DOES NOT REACH``
+
+Built by hand in copies of the tree (``make build/gds/ldo.gds`` after the
+patch), the guard_ring copy failed only its pair's substrate line and the
+kelvin_route copy only the ``vsense net`` reach line; the vout-apart line
+still passes there, because the stub under the pin is joined to nothing.
+
+The two spec faults of the plan are patches of the sizes and the drawing
+(``tests/faults/cc_quarter.patch``, ``tests/faults/cff_floor.patch``). Each
+needs a new extraction of the planted copy and one of a clean copy, so
+``cc_quarter`` runs only with ``signoff run --release``. Run by hand
+(``signoff run --only faults`` on a configuration holding that fault alone,
+two cores), it failed spec:phase_margin in 592 s for the planted copy, with
+26.80 degrees at ss_hot, 1 mA, 4.7 uF against min 45. The cff_floor copy
+(Cff's top plate left open, the buffer's floor halved to 4 units) came out
+107.7 um wider (857.94 um), and its extracted netlist held none of the inner
+net names, so every psrr run stopped on the bench's ``.nodeset``; that
+fault gave no figure and is listed in ``signoff/pending``.
+
 Open points
 -----------
 

@@ -229,4 +229,47 @@ test layout-check-usage {three arguments are a usage error} -body {
     lindex [check {a b c}] 0
 } -result 2
 
+# LISTED MISSES
+proc pending_file {name text} {
+    global out
+    set path $out/$name.pending
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+proc listed_case {name pending} {
+    global cases
+    return [check [list --listed $pending $cases/$name.gds $cases/rings.txt]]
+}
+
+test layout-check-listed-miss {a failing line whose key is listed passes, marked as listed} -body {
+    lassign [listed_case pair_no_outer [pending_file listed "layout:ring:ldo_input_pair:substrate  the outer ring left out"]] code lines
+    list $code [lsearch -glob $lines "ring ldo_input_pair substrate: MISSING*(listed as layout:ring:ldo_input_pair:substrate)"] [lindex $lines end]
+} -match glob -result {0 [0-9]* {layout-check: *, 0 FAILED, 1 listed}}
+
+test layout-check-listed-other {a row of another key does not list the miss} -body {
+    lassign [listed_case pair_no_outer [pending_file other "layout:ring:ldo_input_pair:well  the inner ring"]] code lines
+    list $code [lindex $lines end]
+} -match glob -result {1 {layout-check: *, 2 FAILED}}
+
+test layout-check-listed-stale {a listed key whose lines all pass fails the run} -body {
+    lassign [listed_case good [pending_file stale "layout:vsense:pin  too far"]] code lines
+    list $code [expr {"layout:vsense:pin: listed, but no line of that name fails; remove the row" in $lines}]
+} -result {1 1}
+
+test layout-check-listed-none {a pending list without layout rows changes nothing} -body {
+    lassign [listed_case good [pending_file none "stress:late_orders  not a layout row"]] code lines
+    list $code [lindex $lines end]
+} -match glob -result {0 {layout-check: *, all passed}}
+
+test layout-check-listed-missing {a missing pending list fails} -body {
+    refused [check [list --listed $out/absent.pending $cases/good.gds $cases/rings.txt]] "layout-check: can't read the pending list*"
+} -result {1 1 1}
+
+test layout-check-listed-no-file {--listed without a file is a usage error} -body {
+    lindex [check {--listed}] 0
+} -result 2
+
 cleanupTests

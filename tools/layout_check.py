@@ -26,7 +26,7 @@ EDGE_UM = 1.0           # a pin this close to a side of the cell is on that side
 CLOSING_UM = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0)
 GDS_HEADER = b"\x00\x06\x00\x02"
 
-USAGE = "usage: tools/layout_check.py GDS RINGS"
+USAGE = "usage: tools/layout_check.py [--listed PENDING] GDS RINGS"
 
 
 class CheckError(Exception):
@@ -426,7 +426,28 @@ def sense_lines(layout, top, found):
     return lines
 
 
+# A pending row layout:KEY lists the misses of the lines named KEY, the text
+# before the line's first colon with its words joined by colons.
+def line_key(text):
+    return ":".join(text.split(":", 1)[0].split())
+
+
+def read_listed(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise CheckError(f"can't read the pending list {path}: {error.strerror}")
+    return {match.group(1) for match in re.finditer(r"^layout:(\S+)", text, re.M)}
+
+
 def main(arguments):
+    listed = None
+    if arguments[:1] == ["--listed"]:
+        if len(arguments) < 2:
+            raise CheckError(USAGE)
+        listed = read_listed(arguments[1])
+        arguments = arguments[2:]
     if len(arguments) != 2 or any(argument.startswith("-") for argument in arguments):
         raise CheckError(USAGE)
     gds_path, rings_path = arguments
@@ -438,10 +459,21 @@ def main(arguments):
     lines.append(extblock_line(layout, top))
     lines += sense_lines(layout, top, found)
 
+    failed = open_misses = 0
     for ok, text in lines:
+        if not ok and listed is not None and line_key(text) in listed:
+            open_misses += 1
+            text += f" (listed as layout:{line_key(text)})"
+        elif not ok:
+            failed += 1
         print(text)
-    failed = sum(1 for ok, _ in lines if not ok)
-    verdict = "all passed" if not failed else f"{failed} FAILED"
+    stale = sorted(key for key in (listed or ()) if not any(not ok and line_key(text) == key for ok, text in lines))
+    for key in stale:
+        print(f"layout:{key}: listed, but no line of that name fails; remove the row")
+    failed += len(stale)
+    verdict = "all passed" if not failed and not open_misses else f"{failed} FAILED"
+    if open_misses:
+        verdict += f", {open_misses} listed"
     print(f"layout-check: {gds_path}, {len(lines)} checks, {verdict}")
     return 1 if failed else 0
 

@@ -62,9 +62,11 @@ specification is met after extraction: the worst phase margin is
 rejection at 10 kHz 69.2 dB (signoff run of issue 15; the schematic's
 figures beside them are in `doc/extracted.rst`). From issue 15 `signoff run`
 ends SIGNOFF PASS: every check it makes passes on the extracted block. The
-project's own open rows in `signoff/pending` (the layout check, four planted
-faults, the hand-over views, the bandgap and the studies) still stand, so no
-release is cut. The pass device is described in
+project's own open rows in `signoff/pending` (the two spec faults, the
+hand-over views, the bandgap and the studies) still stand, so no release is
+cut. `make check` also runs the layout check (`bin/kilda layout-check`,
+`doc/layout.rst`), and signoff's faults check holds the guard_ring and
+kelvin_route faults to it on every run. The pass device is described in
 `doc/pass_sizing.rst`, the sizer in `doc/sizer.rst`, the choice to reference
 the amplifier output and the follower's drain to vin in
 `doc/reference_vin.rst`, and the review findings of the plan are tracked in
