@@ -3,6 +3,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK PDK_ROOT
 
 COMMA = ,
+EMPTY =
+SPACE = $(EMPTY) $(EMPTY)
 
 PYTHON_EXE ?= python3
 MAGIC_RC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -18,7 +20,7 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture quiescent retarget mc-op clean
+.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check undershoot compare compare-fixture quiescent retarget mc-op mc crossings clean
 
 # MAIN JOB
 all: views
@@ -228,6 +230,68 @@ mc-op: views
 	  bin/kilda regulation $(MC_OP)/$$bench/spec $(MC_OP_SEED) signoff/ldo.limits.toml signoff/pending $$bench > $(MC_OP)/$$bench.count || exit 1; \
 	  cat $(MC_OP)/$$bench.count; \
 	done
+
+# MONTE CARLO
+# the mismatch rows (those with samples, vout_mismatch on the dc bench) at tt
+# for N samples of the draw SEED, on the netlist of one signoff extract, or
+# on the schematic with MC_ON=schematic; bin/kilda mc prints each figure's
+# least, greatest, mean and sigma and fails on a missed sample that
+# signoff/pending does not list. signoff draws with SEED modulo 100000, so
+# seeds that differ by a multiple of 100000 give the same samples.
+N = 300
+SEED = 31847
+JOBS = 2
+MC_BENCHES = dc
+MC_ON = extracted
+MC_DIR = build/mc/$(MC_ON)
+ifeq ($(MC_ON),schematic)
+MC_NETLIST = --schematic
+MC_NEEDS = views
+else ifeq ($(MC_ON),extracted)
+MC_NETLIST = -D extracted=build/extracted/ldo.spice
+MC_NEEDS = build/extracted/ldo.spice
+else
+$(error MC_ON is '$(MC_ON)', not extracted or schematic)
+endif
+mc: $(MC_NEEDS)
+	@rm -rf $(MC_DIR) && mkdir -p $(MC_DIR)
+	signoff sim signoff/ldo.toml $(MC_BENCHES) --corner tt $(MC_NETLIST) --samples $(N) --seed $(SEED) -j $(JOBS) \
+	  --out $(MC_DIR)/sim > $(MC_DIR)/sim.txt; rc=$$?; cat $(MC_DIR)/sim.txt; test $$rc -le 1
+	bin/kilda mc $(MC_DIR)/sim/spec/values.csv signoff/ldo.limits.toml signoff/pending > $(MC_DIR)/mc.txt; \
+	  rc=$$?; cat $(MC_DIR)/mc.txt; exit $$rc
+
+# CROSSINGS
+# loop, psrr and dc at their rows' own points at the four crossing corners
+# of signoff/ldo_crossings.corners.toml, added to a copy of signoff/ldo.toml,
+# on the netlist of one signoff extract (CROSSINGS_ON=schematic for the
+# schematic); bin/kilda crossings writes the table and fails on a missed row
+# that signoff/pending does not list. CROSSINGS_CORNERS cuts the run down
+# for a quick look, and CROSSINGS_TABLE then keeps its table out of doc/.
+# There is no --at: one --at reaches every bench, and the dc deck refuses
+# a cout.
+CROSSINGS_CORNERS = ss_cold,ff_hot,ss_bcs,ff_wcs
+CROSSINGS_BENCHES = loop psrr dc
+CROSSINGS_ON = extracted
+CROSSINGS_TABLE = doc/crossings.rst
+CROSSINGS = build/crossings/$(CROSSINGS_ON)
+ifeq ($(CROSSINGS_ON),schematic)
+CROSSINGS_NETLIST = --schematic
+CROSSINGS_NEEDS = views
+else ifeq ($(CROSSINGS_ON),extracted)
+CROSSINGS_NETLIST = -D extracted=build/extracted/ldo.spice
+CROSSINGS_NEEDS = build/extracted/ldo.spice
+else
+$(error CROSSINGS_ON is '$(CROSSINGS_ON)', not extracted or schematic)
+endif
+CROSSINGS_SIM = $(strip signoff sim $(CROSSINGS)/ldo.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) $(CROSSINGS_NETLIST) --samples 0 -j $(JOBS) --out $(CROSSINGS)/sim)
+crossings: $(CROSSINGS_NEEDS)
+	@rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
+	cat signoff/ldo.toml signoff/ldo_crossings.corners.toml > $(CROSSINGS)/ldo.toml
+	$(CROSSINGS_SIM) > $(CROSSINGS)/sim.txt; rc=$$?; cat $(CROSSINGS)/sim.txt; test $$rc -le 1
+	commit=$$(git rev-parse --short HEAD); git diff --quiet HEAD || commit="$$commit with changes not committed"; \
+	  bin/kilda crossings --corners $(CROSSINGS_CORNERS) --benches $(subst $(SPACE),$(COMMA),$(strip $(CROSSINGS_BENCHES))) \
+	    $(CROSSINGS)/sim/spec/values.csv signoff/ldo.limits.toml signoff/ldo_crossings.corners.toml signoff/pending $(CROSSINGS_TABLE) \
+	    "commit $$commit, make crossings CROSSINGS_ON=$(CROSSINGS_ON), that is $(CROSSINGS_SIM)"
 
 # the second specification, vout 1.8 V, sized with the committed choices: its
 # schematic, dc at the light and heavy load and loop at the heavy load with

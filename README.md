@@ -393,6 +393,49 @@ block of issue 15, which took 74 min 40 s on six cores and stopped on 3 of
 its 162 start-up runs. Those three finish with the start-up deck of issue 23
 on four extractions; the whole sweep has not been rerun (`doc/extracted.rst`).
 
+## Monte Carlo and crossing corners
+
+`make mc` runs the rows of the specification that carry `samples` (now
+vout_mismatch, dc at 1 mA and 50 mA) at tt for `N` samples (300 by default)
+of the draw `SEED` (31847, not signoff's own), with `JOBS` ngspice runs at
+a time (2). Like `make sweep`, it runs on the netlist of one `signoff
+extract` (`build/extracted/ldo.spice`), and `MC_ON=schematic` runs the
+schematic. `bin/kilda mc` then reads the run's `spec/values.csv` and prints
+for every figure (row and point) the sample count, least, greatest, mean and
+sigma, where sigma is the sample standard deviation (n − 1), as in
+signoff's own spread. It prints every sample that misses its row or gives no
+value, and fails on one that `signoff/pending` does not list as
+`mc:ROW:POINT:SAMPLE`. signoff writes no line of a row into `values.csv`
+once one of its runs gives no value, so such a row is read sample by sample
+from the run folders.
+
+`make crossings` adds the four crossing corners of
+`signoff/ldo_crossings.corners.toml` to a copy of `signoff/ldo.toml` in
+`build/crossings/` and runs the loop, psrr and dc benches at their rows' own
+points there, on the extracted netlist (`CROSSINGS_ON=schematic` for the
+schematic). They stay out of `signoff/ldo.toml` because CI would run every
+row at them.
+
+| corner | process | vin | temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold | ss | 3.0 V | −40 C | wcs |
+| ff_hot | ff | 3.0 V | 85 C | bcs |
+| ss_bcs | ss | 3.0 V | 85 C | bcs |
+| ff_wcs | ff | 3.6 V | −40 C | wcs |
+
+ss_cold and ff_hot are ss_hot and ff_cold with the temperatures swapped
+(ff_hot at 3.0 V). ss_bcs and ff_wcs keep the temperature and supply of ss_hot
+and ff_cold and swap their passives. `bin/kilda crossings` writes
+`doc/crossings.rst` with every binding row's worst figure at each corner,
+the commit and the command, and fails on a miss that `signoff/pending` does
+not list as `crossing:CORNER:ROW`. `CROSSINGS_CORNERS` and `CROSSINGS_TABLE`
+cut the run down to some of the corners and keep its table out of `doc/`.
+
+Neither full run has been made. In issue 18 we ran `make mc N=4
+MC_ON=schematic` and a cut-down `make crossings` on the schematic to check
+the plumbing, so `doc/crossings.rst` does not exist yet and both runs are
+listed in `signoff/pending`.
+
 ## Predictions against the benches
 
 `make compare` (`bin/kilda compare`) holds the sizer's predicted loop gain
@@ -459,6 +502,8 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make review   the design review's loop, psrr and dc runs (doc/design_review.rst)
     make reference-study  the psrr bench with the R_z body and the follower's drain on vss (doc/reference_vin.rst)
     make stress-check  hold the transient benches' device stress to the rating (after signoff)
+    make mc       the mismatch rows at tt for N samples (300) of the draw SEED (31847), on the extracted block (MC_ON=schematic for the schematic), printing least, greatest, mean and sigma of each figure and every sample that misses its row; the full run is not made yet
+    make crossings  loop, psrr and dc at their rows' points at ss_cold, ff_hot, ss_bcs and ff_wcs on the extracted block (CROSSINGS_ON=schematic for the schematic), with the table in doc/crossings.rst; the full run is not made yet
     make mc-op    dc and loop over 200 mismatch samples of a seed other than signoff's at tt on the schematic, counting the samples off the regulation point (13 min 11 s with -j 3 beside other runs, issue 23; doc/extracted.rst)
     make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
     make compare  the sizer's loop predictions against the signoff run (after signoff)
