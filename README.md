@@ -431,10 +431,17 @@ the commit and the command, and fails on a miss that `signoff/pending` does
 not list as `crossing:CORNER:ROW`. `CROSSINGS_CORNERS` and `CROSSINGS_TABLE`
 cut the run down to some of the corners and keep its table out of `doc/`.
 
-Neither full run has been made. In issue 18 we ran `make mc N=4
-MC_ON=schematic` and a cut-down `make crossings` on the schematic to check
-the plumbing, so `doc/crossings.rst` does not exist yet and both runs are
-listed in `signoff/pending`.
+Neither full run has been made, so `doc/crossings.rst` does not exist yet
+and both runs are listed in `signoff/pending`. In issue 18 we ran two short
+runs on the schematic to check the plumbing:
+
+- `make mc N=4 MC_ON=schematic` printed vout 1.19751 V to 1.20484 V at 1 mA
+  (sigma 3.09 mV) and 1.19744 V to 1.20478 V at 50 mA, with no miss.
+- `make crossings CROSSINGS_ON=schematic CROSSINGS_CORNERS=ss_cold,ff_wcs
+  CROSSINGS_TABLE=build/crossings/schematic/crossings.rst` met every binding
+  row except the phase margin at 50 mA, 1 uF, which fell to 14.96 degrees at
+  ss_cold and 1.59 degrees at ff_wcs. Both misses are listed in
+  `signoff/pending` and are not traced yet. ss_bcs and ff_hot were not run.
 
 ## Predictions against the benches
 
