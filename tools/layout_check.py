@@ -1,8 +1,12 @@
 import math
+import os
 import re
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
+import gds  # noqa: E402  the GDS reader of layout/gds.py
 
 # IHP SG13G2 LAYERS
 ACTIV = (1, 0)
@@ -24,7 +28,6 @@ KINDS = ("well", "substrate")
 SENSE_REACH_UM = 10.0   # vsense pin to vout pin, edge to edge
 EDGE_UM = 1.0           # a pin this close to a side of the cell is on that side
 CLOSING_UM = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0)
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 USAGE = "usage: tools/layout_check.py [--listed PENDING] GDS RINGS"
 
@@ -33,8 +36,7 @@ class CheckError(Exception):
     pass
 
 
-def counted(count, one, many):
-    return f"{count} {one if count == 1 else many}"
+counted = gds.counted
 
 
 def um(value):
@@ -52,17 +54,9 @@ def box_text(box):
 # READING
 def read_gds(path):
     try:
-        with open(path, "rb") as stream:
-            start = stream.read(4)
-    except OSError as error:
-        raise CheckError(f"{path}: cannot be read ({error.strerror.lower()})")
-    if start != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})")
+        layout, _ = gds.read(path)
+    except gds.StepError as error:
+        raise CheckError(str(error))
     if not layout.has_cell(TOP):
         raise CheckError(f"{path}: no cell {TOP}")
     return layout, layout.cell(TOP)
