@@ -36,7 +36,7 @@ The review of the plan found 14 faults by working cases of the specification by 
      - The planted faults may not fail. With Cff removed and the bias floor halved, PSRR at 1 MHz stays at 30.4 to 32 dB, because the loop still gives 8 dB at 1 MHz and the floor is under 5 % of the buffer current at 50 mA. With C_C cut to a quarter, PM stays near 59 degrees at 1 mA with 4.7 uF and is unchanged at 10 mA and 50 mA.
      - breaks sign-off (faults check)
      - The sizer predicts both faults before any layout. A fault that a sound design cannot catch stays listed with its measured margin, and the design is not weakened to catch it.
-     - The sizer reports both faults at every corner (``doc/sizer_report.txt`` of issue 13). C_C cut to a quarter gives a worst PM of 26.7 degrees (ss_hot, 1 mA, 4.7 uF), so it is predicted to be caught with 18.3 degrees to spare. Cff removed with the buffer floor halved leaves a worst PSRR at 1 MHz of 49.3 dB (ss_hot, 10 mA, 1 uF), 19.3 dB above the row, so it is predicted not to be caught. On the laid-out LDO (issue 16, runs by hand): C_C cut to a quarter failed spec:phase_margin with 26.80 degrees at ss_hot, 1 mA, 4.7 uF, as the sizer predicted (26.71), and is a ``[[fault]]`` of ``signoff/ldo.toml`` run only with ``--release``, since its two extractions take about 20 minutes of CI's hour. The Cff and bias-floor fault is not an entry: the sizer predicts it is not caught, and its run on the layout gave no figure, because the planted copy's extracted netlist lost its inner net names (``fault:cff_floor`` in ``signoff/pending``).
+     - The sizer reports both faults at every corner (``doc/sizer_report.txt`` of issue 13). C_C cut to a quarter gives a worst PM of 26.7 degrees (ss_hot, 1 mA, 4.7 uF), so it is predicted to be caught with 18.3 degrees to spare. Cff removed with the buffer floor halved leaves a worst PSRR at 1 MHz of 49.3 dB (ss_hot, 10 mA, 1 uF), 19.3 dB above the row, so it is predicted not to be caught. On the laid-out LDO (issue 16, runs by hand): C_C cut to a quarter failed spec:phase_margin with 26.80 degrees at ss_hot, 1 mA, 4.7 uF, as the sizer predicted (26.71), and is a ``[[fault]]`` of ``signoff/ldo.toml`` run only with ``--release``, since its two extractions take about 20 minutes of CI's hour. Cff removed with the floor halved left the worst PSRR at 1 MHz at 51.29 dB (ss_hot, 50 mA, 1 uF), 21.29 dB above the row, so it is not caught, as predicted; it is listed with that margin (``fault:cff_floor`` in ``signoff/pending``) and is not an entry, since an uncaught entry fails the faults check.
    * - 6
      - Quiescent current taken as vin current less load current reaches 73 to 223 uA at 50 mA with the adaptive copy. A 1.2/0 resistor load at 0 mA crashes ngspice, and a nominal load current turns a 2 mV offset into 83 uA at 50 mA.
      - blocks ``quiescent``, breaks sign-off

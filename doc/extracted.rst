@@ -492,6 +492,38 @@ every load and C_out, and all nine start-up orders:
      - 33.85 mV
      - ss_hot, 1 mA, 4.7 uF, order 7
 
+Monte Carlo
+-----------
+
+``make mc JOBS=6`` ran the dc bench at tt over 300 mismatch samples of seed
+31847 on the extracted netlist (commit 0507963, 15 min 40 s on six cores,
+issue 18). No sample left the vout_mismatch row (1.164 V to 1.236 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - samples
+     - least
+     - greatest
+     - mean
+     - sigma (n - 1)
+   * - 1 mA
+     - 300
+     - 1.18589 V
+     - 1.20913 V
+     - 1.19985 V
+     - 3.94 mV
+   * - 50 mA
+     - 300
+     - 1.18579 V
+     - 1.20899 V
+     - 1.19973 V
+     - 3.94 mV
+
+The nearest limit lies about 9 sigma from the mean. The crossing corners are
+in ``doc/crossings.rst``.
+
 Continuous integration
 ----------------------
 

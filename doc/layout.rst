@@ -593,11 +593,16 @@ needs a new extraction of the planted copy and one of a clean copy, so
 ``cc_quarter`` runs only with ``signoff run --release``. Run by hand
 (``signoff run --only faults`` on a configuration holding that fault alone,
 two cores), it failed spec:phase_margin in 592 s for the planted copy, with
-26.80 degrees at ss_hot, 1 mA, 4.7 uF against min 45. The cff_floor copy
-(Cff's top plate left open, the buffer's floor halved to 4 units) came out
-107.7 um wider (857.94 um), and its extracted netlist held none of the inner
-net names, so every psrr run stopped on the bench's ``.nodeset``; that
-fault gave no figure and is listed in ``signoff/pending``.
+26.80 degrees at ss_hot, 1 mA, 4.7 uF against min 45. The first cff_floor patch changed only the drawing, so LVS no longer
+matched the committed schematic and the planted copy's extracted netlist
+held none of the inner net names; every psrr run then stopped on the
+bench's ``.nodeset``. The patch now changes the schematic alike (Cff's top
+plate on a net of its own, the pull-up floor at 4 units). Run by hand in
+the same way, the planted copy met spec:psrr_1m: its worst rejection at
+1 MHz is 51.29 dB (ss_hot, 50 mA, 1 uF) against min 30, so the fault is
+not caught, as the sizer predicts (49.26 dB). It is listed in
+``signoff/pending`` with that margin and is not a ``[[fault]]`` entry,
+because an uncaught entry fails signoff's faults check.
 
 Open points
 -----------

@@ -433,17 +433,22 @@ the commit and the command, and fails on a miss that `signoff/pending` does
 not list as `crossing:CORNER:ROW`. `CROSSINGS_CORNERS` and `CROSSINGS_TABLE`
 cut the run down to some of the corners and keep its table out of `doc/`.
 
-Neither full run has been made, so `doc/crossings.rst` does not exist yet
-and both runs are listed in `signoff/pending`. In issue 18 we ran two short
-runs on the schematic to check the plumbing:
+`make crossings` on the extracted block (commit 0507963, 9 min 11 s on two
+cores, issue 18) met every binding row at the four crossings except the
+phase margin, which fell to 37.66 degrees (ss_cold, 50 mA, 1 uF), 39.11
+(ff_hot, 1 mA, 4.7 uF), 38.27 (ss_bcs, 1 mA, 4.7 uF) and 26.02 (ff_wcs,
+50 mA, 1 uF) against min 45. The table is `doc/crossings.rst`, and the four
+misses are listed in `signoff/pending`; the loop is not yet designed for
+these corners. The short schematic run of the same target gave 14.96 and
+1.59 degrees at ss_cold and ff_wcs, 50 mA, 1 uF, far from the extracted
+figures, which is not traced yet.
 
-- `make mc N=4 MC_ON=schematic` printed vout 1.19751 V to 1.20484 V at 1 mA
-  (sigma 3.09 mV) and 1.19744 V to 1.20478 V at 50 mA, with no miss.
-- `make crossings CROSSINGS_ON=schematic CROSSINGS_CORNERS=ss_cold,ff_wcs
-  CROSSINGS_TABLE=build/crossings/schematic/crossings.rst` met every binding
-  row except the phase margin at 50 mA, 1 uF, which fell to 14.96 degrees at
-  ss_cold and 1.59 degrees at ff_wcs. Both misses are listed in
-  `signoff/pending` and are not traced yet. ss_bcs and ff_hot were not run.
+`make mc JOBS=6` on the extracted block (N = 300, SEED = 31847, commit
+0507963, 15 min 40 s on six cores, issue 18) put none of the 600 runs off
+the vout_mismatch row: vout spans 1.18589 V to 1.20913 V at 1 mA (mean
+1.19985 V, sigma 3.94 mV) and 1.18579 V to 1.20899 V at 50 mA (mean
+1.19973 V, sigma 3.94 mV), against 1.164 V to 1.236 V
+(`doc/extracted.rst`).
 
 ## Predictions against the benches
 
@@ -511,8 +516,8 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make review   the design review's loop, psrr and dc runs (doc/design_review.rst)
     make reference-study  the psrr bench with the R_z body and the follower's drain on vss (doc/reference_vin.rst)
     make stress-check  hold the transient benches' device stress to the rating (after signoff)
-    make mc       the mismatch rows at tt for N samples (300) of the draw SEED (31847), on the extracted block (MC_ON=schematic for the schematic), printing least, greatest, mean and sigma of each figure and every sample that misses its row; the full run is not made yet
-    make crossings  loop, psrr and dc at their rows' points at ss_cold, ff_hot, ss_bcs and ff_wcs on the extracted block (CROSSINGS_ON=schematic for the schematic), with the table in doc/crossings.rst; the full run is not made yet
+    make mc       the mismatch rows at tt for N samples (300) of the draw SEED (31847), on the extracted block (MC_ON=schematic for the schematic), printing least, greatest, mean and sigma of each figure and every sample that misses its row (15 min 40 s with JOBS=6, issue 18)
+    make crossings  loop, psrr and dc at their rows' points at ss_cold, ff_hot, ss_bcs and ff_wcs on the extracted block (CROSSINGS_ON=schematic for the schematic), with the table in doc/crossings.rst (9 min 11 s with JOBS=2, issue 18)
     make mc-op    dc and loop over 200 mismatch samples of a seed other than signoff's at tt on the schematic, counting the samples off the regulation point (13 min 11 s with -j 3 beside other runs, issue 23; doc/extracted.rst)
     make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
     make compare  the sizer's loop predictions against the signoff run (after signoff)
@@ -551,6 +556,7 @@ Each figure below comes from a clean clone run with
 | 63b21a5 | issue 15: `ldo` on its layout with wire resistance, every bench on the extracted block, start-up in order 0, the divider_short fault; failed at `make compare` (one point at the edge of its tolerance, mended in the next commit) | 225 s | 231 s | 452 s | 1574 s | 2043 s |
 | 0051e54 | as above, with compare's edge band and three edge points listed | 240 s | 247 s | 501 s | 1632 s | 2235 s |
 | 9715774 | issues 23 and 24: 1 fS shunt in the op benches, trtol 1 in the start-up deck, the quiescent check and the faster sizer; three clean clones run at once on cores 0-1, 2-3 and 4-5 | 244 s, 216 s, 194 s | 253 s, 223 s, 199 s | 441 s, 464 s, 496 s | 1621 s, 1652 s, 1700 s | 2082 s, 2094 s, 2160 s |
+| 7a6ca29 | as above, plus issue 16's layout check in make check and the guard_ring and kelvin_route faults (five faults, cc_quarter only at a release), and issue 18's targets; two clean clones at once on cores 0-1 and 2-3, with studies running on the other cores | 208 s, 211 s | 214 s, 218 s | 483 s, 489 s | 1863 s, 1825 s | 2451 s, 2415 s |
 
 The three runs of 9715774 each extracted a netlist of their own (three
 variants, none equal to another, `doc/extracted.rst`), and every start-up
