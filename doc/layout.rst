@@ -555,8 +555,10 @@ without its outer or its inner ring and with a gap in its well ring, vsense
 another edge, unlabelled, labelled off metal, touching vout on Metal2,
 joined to it through a via stack and stopping short of the divider, a body
 without EXTBlock, and a GDS without ``ldo``), and on a missing, a garbled
-and a cut-short GDS. The test also regenerates the cases and holds the
-committed files to them.
+and a cut-short GDS. The test writes the cases into
+``build/tests/layout_check/cases`` on every run, since a GDS is build output
+and is not kept in git, and holds a second run of the generator to the same
+bytes.
 
 ``make check`` runs the check after sign-off as ``bin/kilda layout-check
 --listed signoff/pending``. A failing line then passes only while a row

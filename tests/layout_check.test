@@ -3,10 +3,17 @@ namespace import ::tcltest::*
 
 # A missing PYTHON_EXE fails every test below rather than skipping it.
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : ""}]
-set cases tests/cases/layout_check
+set source tests/cases/layout_check
 set out build/tests/layout_check
 file delete -force $out
 file mkdir $out
+
+# The GDS cases are written here by the committed generator, never kept in
+# git; the ring tables beside them are copied from the source folder.
+set cases $out/cases
+file mkdir $cases
+exec $python $source/cases.py $cases
+foreach table [glob -directory $source *.txt] { file copy $table $cases }
 
 # bin/kilda layout-check with ARGS, as its exit code and its lines, stderr
 # merged; ENVIRONMENT replaces PYTHON_EXE when given
@@ -49,15 +56,15 @@ test layout-check-python {PYTHON_EXE names a Python with the klayout module} -bo
     exec $python -c "import klayout.db"
 } -result {}
 
-test layout-check-cases-generated {the committed cases are what the generator writes} -body {
-    exec $python $cases/cases.py $out
-    set written [lsort [lmap path [glob -directory $out *.gds] { file tail $path }]]
-    set committed [lsort [lmap path [glob -directory $cases *.gds] { file tail $path }]]
+test layout-check-cases-generated {the generator writes the 21 cases, the same bytes on a second run} -body {
+    exec $python $source/cases.py $out/again
+    set first [lsort [lmap path [glob -directory $cases *.gds] { file tail $path }]]
+    set second [lsort [lmap path [glob -directory $out/again *.gds] { file tail $path }]]
     set differ {}
-    foreach name $written {
-        if {[catch { exec cmp -s $out/$name $cases/$name }]} { lappend differ $name }
+    foreach name $first {
+        if {[catch { exec cmp -s $cases/$name $out/again/$name }]} { lappend differ $name }
     }
-    list [expr {$written eq $committed}] [llength $written] $differ
+    list [expr {$first eq $second}] [llength $first] $differ
 } -result {1 21 {}}
 
 # THE BUILT BLOCK
@@ -98,7 +105,7 @@ test layout-check-defaults {with no arguments the check reads build/gds/ldo.gds 
 test layout-check-good {a block whose rings and sense route are all as drawn by the tilers passes} -body {
     lassign [case good] code lines
     list $code [llength [lsearch -all -glob $lines "ring * closed"]] [lindex $lines end]
-} -result {0 6 {layout-check: tests/cases/layout_check/good.gds, 10 checks, all passed}}
+} -result {0 6 {layout-check: build/tests/layout_check/cases/good.gds, 10 checks, all passed}}
 
 test layout-check-ring-gap {a 1 um gap in a substrate ring fails and names its place} -body {
     verdict [case ring_gap] "ring ldo_block substrate: GAP near (36.50, 21.00) um; ldo_block is at (26.80, 16.80)-(37.20, 25.20) um"
@@ -186,7 +193,7 @@ test layout-check-no-extblock {an rppd body outside EXTBlock fails} -body {
 
 # REFUSALS
 foreach {name arguments message} {
-    missing-gds {nothing_here.gds rings.txt} "layout-check: tests/cases/layout_check/nothing_here.gds: cannot be read*"
+    missing-gds {nothing_here.gds rings.txt} "layout-check: build/tests/layout_check/cases/nothing_here.gds: cannot be read*"
     garbled-gds {garbled.gds rings.txt} "layout-check: *garbled.gds: not a GDS file"
     cut-short-gds {cut_short.gds rings.txt} "layout-check: *cut_short.gds: not a readable GDS file*"
     no-ldo {no_ldo.gds rings.txt} "layout-check: *no_ldo.gds: no cell ldo"

@@ -205,7 +205,9 @@ CASES = {
     "no_ldo": {"top_name": "chip"},
 }
 
-folder = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+if len(sys.argv) != 2:
+    sys.exit("usage: tests/cases/layout_check/cases.py FOLDER")
+folder = sys.argv[1]
 os.makedirs(folder, exist_ok=True)
 for name, options in CASES.items():
     ldo(**options).write(os.path.join(folder, f"{name}.gds"))
