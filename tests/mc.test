@@ -78,8 +78,33 @@ test listed-met {a listed sample that meets its row is stale} -body {
 } -result {{mc:vout_mismatch:tt_iload_1m:318470001: 1.19 V, met}}
 
 # RUN FOLDERS
+# A signoff sim folder whose row has one sample without a value, written here
+# as build output: the values file and one run.log a sample.
+proc run_folders {} {
+    global cases
+    set dir build/tests/mc/runs
+    file delete -force $dir
+    file mkdir $dir/spec
+    file copy $cases/runs_values.csv $dir/spec/values.csv
+    foreach {point log} {
+        tt_iload_1m_sample_318470001 "vout_v = 1.201"
+        tt_iload_1m_sample_318470002 "Error: Transient op failed, timestep too small\nvout_v = "
+        tt_iload_1m_sample_318470003 "vout_v = 1.203"
+        tt_iload_50m_sample_318470001 "vout_v = 1.201"
+        tt_iload_50m_sample_318470002 "vout_v = 1.202"
+        tt_iload_50m_sample_318470003 "vout_v = 1.203"
+    } {
+        file mkdir $dir/spec/dc/$point
+        set channel [open $dir/spec/dc/$point/run.log w]
+        puts $channel [subst -nocommands -novariables $log]
+        close $channel
+    }
+    return $dir/spec/values.csv
+}
+
 test no-value {a sample without a value is a miss, read from its run folder} -body {
-    set result [judge runs/spec/values.csv]
+    set path [run_folders]
+    set result [kilda::mc::judge [kilda::compare::values $path] $spec [kilda::stress::read_file $cases/pending_none.txt] [file dirname $path]]
     list [dict get $result miss] [rounded [figure $result tt_iload_1m]] [dict get [figure $result tt_iload_1m] empty]
 } -result {{{mc:vout_mismatch:tt_iload_1m:318470002: no value (vout_v printed as '')}} {2 1.201 1.203 1.202 0.001414214} 1}
 
