@@ -78,20 +78,7 @@ proc kilda::mc::from_runs {spec_dir row} {
     foreach run [lsort -dictionary [glob -nocomplain -type d [file join $spec_dir $bench *_sample_*]]] {
         if {![regexp {^(.+)_sample_(\d+)$} [file tail $run] -> point sample]} { error "unread run folder [file tail $run]" }
         if {$point ni $asked} { continue }
-        set log [file join $run run.log]
-        set value ""
-        set reason "no run.log"
-        if {[file readable $log]} {
-            set text [kilda::stress::read_file $log]
-            set printed [lmap {line word} [regexp -all -inline -line "^[string map {. \\.} $quantity]\\s*=\\s*(\\S*)\\s*\$" $text] { set word }]
-            if {[llength $printed] == 1 && [kilda::compare::finite [lindex $printed 0]]} {
-                set value [lindex $printed 0]
-            } elseif {[llength $printed] > 1} {
-                set reason "$quantity printed [llength $printed] times"
-            } else {
-                set reason [expr {[llength $printed] ? "$quantity printed as '[lindex $printed 0]'" : "no $quantity in run.log"}]
-            }
-        }
+        lassign [kilda::regulation::printed [file join $run run.log] $quantity] value reason
         lappend samples [list $point $sample $value $reason]
     }
     return $samples

@@ -9,25 +9,33 @@ proc kilda::regulation::index {tag} {
     return [expr {$tag % 10000}]
 }
 
-# {value reason} of the one vout_v a run printed; value is "" when the run
-# printed none or a line without a number, and reason says why
-proc kilda::regulation::vout {log} {
-    if {![file readable $log]} { return [list "" "no run.log"] }
+# {value reason error} of the one QUANTITY a run's log printed: value is ""
+# when the log printed none, printed it more than once or without a number,
+# and reason says which; error is the log's first "Error:" line, if any
+proc kilda::regulation::printed {log quantity} {
+    if {![file readable $log]} { return [list "" "no run.log" ""] }
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    set values [regexp -all -inline -line {^vout_v\s*=\s*(\S*)\s*$} $text]
-    set values [lmap {line value} $values { set value }]
-    if {[llength $values] > 1} { return [list "" "vout_v printed [llength $values] times"] }
-    set value [lindex $values 0]
-    if {[llength $values] == 1 && [string is double -strict $value] && $value == $value} {
-        return [list $value ""]
-    }
+    set pattern "^[string map {. \\.} $quantity]\\s*=\\s*(\\S*)\\s*\$"
+    set values [lmap {line value} [regexp -all -inline -line $pattern $text] { set value }]
     set error ""
     regexp -line {^Error: .*$} $text error
-    set reason [expr {[llength $values] ? "vout_v printed as '$value', not a number" : "no vout_v"}]
-    if {$error ne ""} { append reason " ($error)" }
-    return [list "" $reason]
+    if {[llength $values] > 1} { return [list "" "$quantity printed [llength $values] times" $error] }
+    set value [lindex $values 0]
+    if {[llength $values] == 1 && [string is double -strict $value] && $value == $value} {
+        return [list $value "" $error]
+    }
+    set reason [expr {[llength $values] ? "$quantity printed as '$value', not a number" : "no $quantity"}]
+    return [list "" $reason $error]
+}
+
+# {value reason} of the one vout_v a run printed, the log's error line added
+# to the reason
+proc kilda::regulation::vout {log} {
+    lassign [printed $log vout_v] value reason error
+    if {$error ne "" && ([string match "no vout_v" $reason] || [string match "* not a number" $reason])} { append reason " ($error)" }
+    return [list $value $reason]
 }
 
 # Listed samples are pending rows mc_op:SEED:BENCH:POINT:INDEX.

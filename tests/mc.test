@@ -1,6 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-foreach name {spec stress compare mc} { source [file join [pwd] kilda $name.tcl] }
+foreach name {spec stress compare regulation mc} { source [file join [pwd] kilda $name.tcl] }
 
 set cases tests/cases/mc
 set spec [kilda::spec::load signoff/ldo.limits.toml]
@@ -106,7 +106,7 @@ test no-value {a sample without a value is a miss, read from its run folder} -bo
     set path [run_folders]
     set result [kilda::mc::judge [kilda::compare::values $path] $spec [kilda::stress::read_file $cases/pending_none.txt] [file dirname $path]]
     list [dict get $result miss] [rounded [figure $result tt_iload_1m]] [dict get [figure $result tt_iload_1m] empty]
-} -result {{{mc:vout_mismatch:tt_iload_1m:318470002: no value (vout_v printed as '')}} {2 1.201 1.203 1.202 0.001414214} 1}
+} -result {{{mc:vout_mismatch:tt_iload_1m:318470002: no value (vout_v printed as '', not a number)}} {2 1.201 1.203 1.202 0.001414214} 1}
 
 # BAD INPUT
 test missing-file {a missing values file fails} -body {
