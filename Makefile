@@ -20,7 +20,7 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent retarget mc-op mc crossings clean
+.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent retarget view-tb mc-op mc crossings clean
 
 # MAIN JOB
 all: views
@@ -158,6 +158,25 @@ quiescent:
 	  rc=$$?; cat build/quiescent/dc.txt; test $$rc -le 1 && bin/kilda points build/quiescent/dc.txt 1 dc
 	bin/kilda quiescent $(SIZES) build/quiescent/sim/spec/dc/$(QUIESCENT_CORNER)_iload_$(QUIESCENT_LOAD)/run.log $(QUIESCENT_CORNER) $(QUIESCENT_LOAD)
 
+# the xschem testbench of the symbol: xschem netlists views/ldo_tb.sch into
+# build/views, ngspice runs its operating point at tt, and vout must sit in
+# the vout row. xschem sometimes exits 1 without a netlist when HOME has no
+# .xschem folder, so it runs with a HOME of its own. The kit's xschemrc adds
+# XSCHEM_USER_LIBRARY_PATH to the symbol path, which is how ldo.sym is found.
+# xschem exits 0 on a symbol it can't find, so the instance line is checked.
+XSCHEM_RC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+VIEWS = build/views
+VIEW_INSTANCE = x1 vin GND vout vout vref ibias ldo
+view-tb:
+	@rm -rf $(VIEWS) && mkdir -p $(VIEWS)/home/.xschem
+	HOME=$(CURDIR)/$(VIEWS)/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/views xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	  --tcl 'set undo_type memory' -o $(VIEWS) views/ldo_tb.sch > $(VIEWS)/xschem.out 2>&1 || { cat $(VIEWS)/xschem.out; exit 1; }
+	@grep -qx '$(VIEW_INSTANCE)' $(VIEWS)/ldo_tb.spice 2> /dev/null || { cat $(VIEWS)/xschem.out; \
+	  echo "make view-tb: $(VIEWS)/ldo_tb.spice lacks the line '$(VIEW_INSTANCE)'"; exit 1; }
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(VIEWS)/
+	cd $(VIEWS) && ngspice -b ldo_tb.spice > ldo_tb.out 2>&1 || { cat ldo_tb.out; exit 1; }
+	bin/kilda vout-check $(VIEWS)/ldo_tb.out signoff/ldo.limits.toml || { cat $(VIEWS)/ldo_tb.out; exit 1; }
+
 # the same against a committed values file, for the ugf_double fault
 compare-fixture:
 	@mkdir -p build/compare_fixture
@@ -165,7 +184,7 @@ compare-fixture:
 	bin/kilda compare build/compare_fixture/ldo.sizes.tcl tests/cases/compare/values_10m.csv tests/cases/compare/pending_fixture.txt
 
 check: test signoff
-	$(MAKE) stress-check layout-check undershoot compare quiescent retarget
+	$(MAKE) stress-check layout-check undershoot compare quiescent retarget view-tb
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
