@@ -169,6 +169,7 @@ VIEWS = build/views
 VIEW_INSTANCE = x1 vin GND vout vout vref ibias ldo
 view-tb:
 	@rm -rf $(VIEWS) && mkdir -p $(VIEWS)/home/.xschem
+	bin/kilda symbol-check views/ldo.sym cells/ldo.spice
 	HOME=$(CURDIR)/$(VIEWS)/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/views xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
 	  --tcl 'set undo_type memory' -o $(VIEWS) views/ldo_tb.sch > $(VIEWS)/xschem.out 2>&1 || { cat $(VIEWS)/xschem.out; exit 1; }
 	@grep -qx '$(VIEW_INSTANCE)' $(VIEWS)/ldo_tb.spice 2> /dev/null || { cat $(VIEWS)/xschem.out; \

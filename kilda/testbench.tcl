@@ -29,3 +29,36 @@ proc kilda::testbench::vout {log min max} {
     if {$value < $min || $value > $max} { error "vout $value V is outside the vout row, $min V to $max V" }
     return $value
 }
+
+# The ports of the subcircuit that the format line of the xschem SYMBOL
+# instantiates, in the order of its .subckt line in NETLIST. Errors unless
+# the format names every pin box of the symbol once, as @@PIN, in that order.
+proc kilda::testbench::symbol_ports {symbol netlist} {
+    foreach path [list $symbol $netlist] {
+        if {![file isfile $path] || ![file readable $path]} { error "no file $path" }
+    }
+    set channel [open $symbol r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^format="([^"]*)"$} $text -> format]} { error "$symbol has no format line" }
+    set words [regexp -all -inline {\S+} $format]
+    set name [lindex $words end]
+    set pins {}
+    foreach word [lrange $words 1 end-1] {
+        if {![regexp {^@@(\w+)$} $word -> pin]} { error "$symbol: unread word '$word' in its format line" }
+        lappend pins $pin
+    }
+    set boxes [lmap {line pin} [regexp -all -inline -line {^B 5 [^\{]*\{name=(\w+)\M} $text] { set pin }]
+    if {[lsort $boxes] ne [lsort $pins] || [llength [lsort -unique $pins]] != [llength $pins]} {
+        error "$symbol: its format line names the pins {$pins}, its pin boxes are {$boxes}"
+    }
+
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set lines [regexp -all -inline -line -nocase "^\\.subckt [string map {. \\.} $name]( .*)?\$" $text]
+    if {[llength $lines] != 2} { error "$netlist holds [expr {[llength $lines] / 2}] .subckt lines of $name, not one" }
+    set ports [regexp -all -inline {\S+} [lindex $lines 1]]
+    if {$pins ne $ports} { error "$symbol instantiates $name with the pins {$pins}, $netlist has the ports {$ports}" }
+    return $ports
+}

@@ -18,7 +18,7 @@ proc digest {path} {
     return $text
 }
 
-set commands {gmid size netlist params points rows nodeset-guard stress stress-check undershoot compare quiescent vout-check layout-check mc crossings}
+set commands {gmid size netlist params points rows nodeset-guard stress stress-check undershoot compare quiescent symbol-check vout-check layout-check mc crossings}
 
 # HELP
 foreach command $commands {

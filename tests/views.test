@@ -2,11 +2,11 @@ package require tcltest
 namespace import ::tcltest::*
 
 source [file join [pwd] kilda testbench.tcl]
-set cases tests/cases/vout_check
+set cases tests/cases/views
 
-# STATUS and the first line that bin/kilda vout-check printed on a case
-proc check {log {spec signoff/ldo.limits.toml}} {
-    set status [catch {exec tclsh bin/kilda vout-check $log $spec 2>@1} output options]
+# STATUS and the first line that bin/kilda printed
+proc kilda {args} {
+    set status [catch {exec tclsh bin/kilda {*}$args 2>@1} output options]
     if {$status} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
@@ -14,7 +14,39 @@ proc check {log {spec signoff/ldo.limits.toml}} {
     return [list $status [lindex [split $output \n] 0]]
 }
 
-# ON THE ROW
+proc check {log {spec signoff/ldo.limits.toml}} { kilda vout-check $log $spec }
+
+# SYMBOL
+test symbol-ports {the committed symbol names the ports of cells/ldo.spice in order} -body {
+    kilda symbol-check views/ldo.sym cells/ldo.spice
+} -result {0 {kilda symbol-check: views/ldo.sym follows the port order of cells/ldo.spice, vin vss vout vsense vref ibias}}
+
+test symbol-swapped {vout and vsense swapped in the format line fail} -body {
+    kilda symbol-check $cases/swapped.sym cells/ldo.spice
+} -result [list 1 "kilda symbol-check: $cases/swapped.sym instantiates ldo with the pins {vin vss vsense vout vref ibias}, cells/ldo.spice has the ports {vin vss vout vsense vref ibias}"]
+
+test symbol-renamed-box {a pin box whose name the format line lacks fails} -body {
+    kilda symbol-check $cases/renamed_box.sym cells/ldo.spice
+} -result [list 1 "kilda symbol-check: $cases/renamed_box.sym: its format line names the pins {vin vss vout vsense vref ibias}, its pin boxes are {vin vss vout sense vref ibias}"]
+
+test symbol-pin-twice {a pin named twice in the format line fails} -body {
+    lindex [kilda symbol-check $cases/twice.sym cells/ldo.spice] 0
+} -result 1
+
+test symbol-no-format {a symbol without a format line fails} -body {
+    kilda symbol-check $cases/no_format.sym cells/ldo.spice
+} -result [list 1 "kilda symbol-check: $cases/no_format.sym has no format line"]
+
+test symbol-no-subckt {a netlist without the subcircuit fails} -body {
+    kilda symbol-check views/ldo.sym $cases/on.out
+} -result [list 1 "kilda symbol-check: $cases/on.out holds 0 .subckt lines of ldo, not one"]
+
+test symbol-no-file {a missing symbol fails} -body {
+    kilda symbol-check $cases/absent.sym cells/ldo.spice
+} -result [list 1 "kilda symbol-check: no file $cases/absent.sym"]
+
+# VOUT
+
 test on-row {the testbench's vout inside the vout row passes} -body {
     check $cases/on.out
 } -result {0 {kilda vout-check: vout_v = 1.1999 V, inside the vout row (1.164 V to 1.236 V) of signoff/ldo.limits.toml}}
