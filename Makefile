@@ -158,12 +158,11 @@ quiescent:
 	  rc=$$?; cat build/quiescent/dc.txt; test $$rc -le 1 && bin/kilda points build/quiescent/dc.txt 1 dc
 	bin/kilda quiescent $(SIZES) build/quiescent/sim/spec/dc/$(QUIESCENT_CORNER)_iload_$(QUIESCENT_LOAD)/run.log $(QUIESCENT_CORNER) $(QUIESCENT_LOAD)
 
-# the xschem testbench of the symbol: xschem netlists views/ldo_tb.sch into
-# build/views, ngspice runs its operating point at tt, and vout must sit in
-# the vout row. xschem sometimes exits 1 without a netlist when HOME has no
-# .xschem folder, so it runs with a HOME of its own. The kit's xschemrc adds
-# XSCHEM_USER_LIBRARY_PATH to the symbol path, which is how ldo.sym is found.
-# xschem exits 0 on a symbol it can't find, so the instance line is checked.
+# the symbol's xschem testbench: netlist, operating point at tt, and vout
+# against the vout row. xschem gets a HOME of its own with a .xschem folder,
+# because it has been reported to exit 1 without a netlist where HOME lacks
+# one. It exits 0 on a symbol it can't find, so the instance line is checked.
+# The kit's xschemrc adds XSCHEM_USER_LIBRARY_PATH to the symbol path.
 XSCHEM_RC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 VIEWS = build/views
 VIEW_INSTANCE = x1 vin GND vout vout vref ibias ldo

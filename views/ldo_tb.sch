@@ -68,6 +68,7 @@ value="
 C {devices/code_shown.sym} 220 240 0 0 {name=NGSPICE only_toplevel=true
 value="
 .temp 25
+* KLU, because Sparse needs 40 s of gmin stepping on this netlist
 .options klu
 .control
 set num_threads=1
