@@ -20,14 +20,14 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent retarget mc-op mc crossings clean
+.PHONY: all views gmid gmid-update sizes cells lef test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent retarget mc-op mc crossings clean
 
 # MAIN JOB
 all: views
 
 views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice \
 	$(BLOCK_SCHEMATICS) build/layout/$(INPUT_PAIR).mag $(addprefix build/layout/,$(addsuffix .mag,$(CAP_ARRAYS))) \
-	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS))) $(addprefix build/layout/,$(addsuffix .mag,$(CORE))) build/gds/ldo.gds
+	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS))) $(addprefix build/layout/,$(addsuffix .mag,$(CORE))) build/gds/ldo.gds build/views/ldo.lef
 	@if cmp -s build/design/ldo.sizes.tcl $(SIZES); then sizes="the committed sizes"; else sizes="sizes that differ from $(SIZES)"; fi; \
 	  echo "make views: $(words ldo_pass $(BLOCKS) ldo) cells drawn in build/layout and build/gds, schematics in build/cells, build/design/ldo.sizes.tcl holds $$sizes"
 
@@ -98,6 +98,16 @@ build/layout/ldo.mag: layout/ldo.tcl layout/lib.tcl build/layout/ldo_pass.mag bu
 build/gds/ldo.gds: build/layout/ldo.mag layout/gds.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/gds.py build/layout/ldo.gds $@
+
+# the top cell's LEF abstract, held to views/ldo.lef by rebuilt
+build/views/ldo.lef: layout/lef.tcl layout/lib.tcl build/layout/ldo.mag
+	@mkdir -p build/views
+	$(MAGIC) layout/lef.tcl < /dev/null > build/views/lef.out 2>&1 || { cat build/views/lef.out; exit 1; }
+	@tail -n 1 build/views/lef.out
+
+lef: build/views/ldo.lef
+	@mkdir -p views
+	cp build/views/ldo.lef views/ldo.lef
 
 build/cells/ldo_pass.spice: cells/ldo_pass.tcl $(SIZES) kilda/sizes.tcl
 	tclsh cells/ldo_pass.tcl $(SIZES) $@
