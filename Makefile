@@ -20,14 +20,15 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent retarget mc-op mc crossings clean
+.PHONY: all views gmid gmid-update sizes cells model-update test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent model retarget mc-op mc crossings clean
 
 # MAIN JOB
 all: views
 
 views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice \
 	$(BLOCK_SCHEMATICS) build/layout/$(INPUT_PAIR).mag $(addprefix build/layout/,$(addsuffix .mag,$(CAP_ARRAYS))) \
-	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS))) $(addprefix build/layout/,$(addsuffix .mag,$(CORE))) build/gds/ldo.gds
+	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS))) $(addprefix build/layout/,$(addsuffix .mag,$(CORE))) build/gds/ldo.gds \
+	build/views/ldo.va
 	@if cmp -s build/design/ldo.sizes.tcl $(SIZES); then sizes="the committed sizes"; else sizes="sizes that differ from $(SIZES)"; fi; \
 	  echo "make views: $(words ldo_pass $(BLOCKS) ldo) cells drawn in build/layout and build/gds, schematics in build/cells, build/design/ldo.sizes.tcl holds $$sizes"
 
@@ -111,6 +112,14 @@ build/cells/ldo_params.spice: bin/kilda kilda/params.tcl kilda/sizes.tcl $(SIZES
 $(BLOCK_SCHEMATICS): build/cells/%.spice: bin/kilda kilda/netlist.tcl kilda/sizes.tcl $(SIZES)
 	bin/kilda block $* $(SIZES) $@
 
+# the Verilog-A model from the sizer's network at tt, held to the committed
+# views/ldo.va by signoff's rebuilt check
+build/views/ldo.va: bin/kilda kilda/model.tcl kilda/sizes.tcl $(SIZES)
+	bin/kilda model $(SIZES) $@
+
+model-update: build/views/ldo.va
+	cp build/views/ldo.va views/ldo.va
+
 # committed schematics, held to the built ones by signoff's rebuilt check
 cells: build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice $(BLOCK_SCHEMATICS)
 	cp build/cells/ldo_pass.spice cells/ldo_pass.spice
@@ -148,6 +157,12 @@ compare:
 	bin/kilda compare $(SIZES) build/signoff/ldo/spec/values.csv signoff/pending >> build/compare/table.txt; \
 	  status=$$?; cat build/compare/table.txt; exit $$status
 
+# the committed Verilog-A model, compiled by openvaf into build/views/, on
+# the loop, psrr, dc and loadstep benches at tt, against the signoff run's
+# values at one point a figure
+model:
+	bin/kilda model-check $(SIZES) views/ldo.va build/signoff/ldo/spec/values.csv signoff/pending build/views/model
+
 # the sizer's quiescent current against the dc bench on the committed
 # schematic, at the corner and load of its highest prediction
 QUIESCENT_CORNER = ff_cold
@@ -165,7 +180,7 @@ compare-fixture:
 	bin/kilda compare build/compare_fixture/ldo.sizes.tcl tests/cases/compare/values_10m.csv tests/cases/compare/pending_fixture.txt
 
 check: test signoff
-	$(MAKE) stress-check layout-check undershoot compare quiescent retarget
+	$(MAKE) stress-check layout-check undershoot compare model quiescent retarget
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -18,7 +18,7 @@ proc digest {path} {
     return $text
 }
 
-set commands {gmid size netlist params points rows nodeset-guard stress stress-check undershoot compare quiescent layout-check mc crossings}
+set commands {gmid size netlist params model points rows nodeset-guard stress stress-check undershoot compare model-check quiescent layout-check mc crossings}
 
 # HELP
 foreach command $commands {
