@@ -47,7 +47,6 @@ proc kilda::model::shape {q} { expr {(1.0 - exp(-$q)) / $q} }
 
 proc kilda::model::fit {points ut what} {
     variable fit_tolerance
-    set points [lsort -real -index 0 $points]
     foreach point $points {
         lassign $point current gm vsg
         foreach number $point {
@@ -55,6 +54,7 @@ proc kilda::model::fit {points ut what} {
         }
         if {$current <= 0 || $gm <= 0} { error "$what: current [format %g $current] A with gm [format %g $gm] S is not a point of a conducting device" }
     }
+    set points [lsort -real -index 0 $points]
     lassign [lindex $points 0] low_current low_gm
     lassign [lindex $points end] high_current high_gm
     if {$high_current <= $low_current} { error "$what: the fit needs two different currents" }
@@ -313,16 +313,19 @@ proc kilda::model::text {sizes sizes_path} {
 # MODEL RUNS
 # Each figure is compared at one point: the row of signoff's spec/values.csv
 # it is read from, the bench that prints it, the load and C_out at tt, and
-# its tolerance. A share is a relative difference, db a difference and ratio
-# the larger over the smaller.
+# its tolerance. A share is a relative difference, db and deg a difference
+# and ratio the larger over the smaller. The phase margin is there because
+# a feedback of the wrong sign leaves every magnitude of the AC benches and
+# the operating point in place; of the others only the undershoot sees it.
 namespace eval kilda::model {
     variable points {
-        vout_v        dc       vout        {iload 10m}           share 0.02
-        gain_db       loop     loop_gain   {cout 1u iload 1m}    db    3.0
-        ugf_hz        loop     ugf_3m      {cout 1u iload 50m}   ratio 1.4
-        psrr10k_db    psrr     psrr_10k    {cout 4.7u iload 50m} db    3.0
-        psrr1m_db     psrr     psrr_1m     {cout 4.7u iload 50m} db    3.0
-        undershoot_mv loadstep undershoot  {cout 1u}             ratio 1.4
+        vout_v        dc       vout         {iload 10m}           share 0.02
+        gain_db       loop     loop_gain    {cout 1u iload 1m}    db    3.0
+        ugf_hz        loop     ugf_3m       {cout 1u iload 50m}   ratio 1.4
+        pm_deg        loop     phase_margin {cout 4.7u iload 1m}  deg   10.0
+        psrr10k_db    psrr     psrr_10k     {cout 4.7u iload 50m} db    3.0
+        psrr1m_db     psrr     psrr_1m      {cout 4.7u iload 50m} db    3.0
+        undershoot_mv loadstep undershoot   {cout 1u}             ratio 1.4
     }
 }
 
@@ -410,10 +413,14 @@ proc kilda::model::simulate {dir name bench_path header_path vin temp at} {
     file delete -force $run
     file mkdir $run
     kilda::sizer::write_file $run/deck.sp [deck [read_file $bench_path bench] $header_path $vin $temp $at]
+    foreach name {PDK_ROOT PDK} {
+        if {![info exists ::env($name)]} { error "$name is not set, so the kit's ngspice init file can't be found" }
+    }
     set init [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice .spiceinit]
     if {![file readable $init]} { error "no ngspice init file $init of the kit" }
     file copy -force $init $run/.spiceinit
-    set status [catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp > run.log 2>&1} sh $run} message]
+    # a hang guard: each run takes well under a second
+    set status [catch {exec sh -c {cd "$1" && exec timeout 60 ngspice -b deck.sp > run.log 2>&1} sh $run} message]
     set log [read_file $run/run.log "run log"]
     if {$status} {
         error "ngspice stopped on $run/deck.sp: [join [lrange [split [string trim $log] \n] end-5 end] { / }]"
@@ -481,9 +488,9 @@ proc kilda::model::judge {kind limit model bench} {
             set measure [expr {$model / $bench - 1.0}]
             return [dict create measure $measure within [expr {abs($measure) <= $limit}] shown [format "%+.2f %%" [expr {$measure * 100.0}]]]
         }
-        db {
+        db - deg {
             set measure [expr {$model - $bench}]
-            return [dict create measure $measure within [expr {abs($measure) <= $limit}] shown [format "%+.2f dB" $measure]]
+            return [dict create measure $measure within [expr {abs($measure) <= $limit}] shown [format "%+.2f %s" $measure [dict get {db dB deg deg} $kind]]]
         }
         ratio {
             if {$model <= 0 || $bench <= 0} {
@@ -500,6 +507,7 @@ proc kilda::model::tolerance_text {kind limit} {
     switch -- $kind {
         share { return "[format %g [expr {$limit * 100.0}]] %" }
         db { return "[format %g $limit] dB" }
+        deg { return "[format %g $limit] deg" }
         ratio { return "x[format %g $limit]" }
     }
 }
