@@ -12,6 +12,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 SIZES = design/ldo.sizes.tcl
 
 GMID_TABLES = $(foreach device,sg13_hv_pmos sg13_hv_nmos,$(foreach corner,tt ss ff,$(device).$(corner).tsv))
+HBT_TABLES = $(foreach corner,typ wcs bcs,npn13G2.$(corner).tsv)
 SWEEP_CORNERS = tt ss_hot ff_cold
 INPUT_PAIR = ldo_input_pair
 CAP_ARRAYS = ldo_cc ldo_cff ldo_cfilter ldo_cbypass
@@ -20,12 +21,12 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent retarget mc-op mc crossings clean
+.PHONY: all views gmid gmid-update hbt hbt-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent retarget mc-op mc crossings clean
 
 # MAIN JOB
 all: views
 
-views: gmid build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice \
+views: gmid hbt build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice \
 	$(BLOCK_SCHEMATICS) build/layout/$(INPUT_PAIR).mag $(addprefix build/layout/,$(addsuffix .mag,$(CAP_ARRAYS))) \
 	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS))) $(addprefix build/layout/,$(addsuffix .mag,$(CORE))) build/gds/ldo.gds
 	@if cmp -s build/design/ldo.sizes.tcl $(SIZES); then sizes="the committed sizes"; else sizes="sizes that differ from $(SIZES)"; fi; \
@@ -39,6 +40,15 @@ build/gmid/tables/sg13_hv_pmos.%.tsv build/gmid/tables/sg13_hv_nmos.%.tsv: kilda
 
 gmid-update: gmid
 	cp $(addprefix build/gmid/tables/,$(GMID_TABLES)) tests/cases/gmid/
+
+# VBE against IC of an npn13G2 diode for the bandgap, one ngspice run per corner
+hbt: $(addprefix build/hbt/tables/,$(HBT_TABLES))
+
+build/hbt/tables/npn13G2.%.tsv: kilda/hbt.tcl bin/kilda
+	KILDA_HBT=build/hbt/tables bin/kilda hbt $*
+
+hbt-update: hbt
+	cp $(addprefix build/hbt/tables/,$(HBT_TABLES)) tests/cases/hbt/
 
 # sizes and the sizer's report from the specification, the choices and the
 # committed tables, held to the committed ones by rebuilt

@@ -18,7 +18,7 @@ proc digest {path} {
     return $text
 }
 
-set commands {gmid size netlist params points rows nodeset-guard stress stress-check undershoot compare quiescent layout-check mc crossings}
+set commands {gmid hbt size netlist params points rows nodeset-guard stress stress-check undershoot compare quiescent layout-check mc crossings}
 
 # HELP
 foreach command $commands {
@@ -67,6 +67,16 @@ test gmid-unknown-corner {a corner gmid has no table for is refused before any s
     lassign [kilda gmid sf] status output
     list $status [lindex [split $output \n] 0]
 } -result {2 {kilda gmid: unknown corner 'sf'}}
+
+test hbt-unknown-corner {a corner hbt has no section for is refused before any sweep} -setup {
+    file delete -force build/tests/cli/hbt
+    set env(KILDA_HBT) build/tests/cli/hbt
+} -body {
+    lassign [kilda hbt typ nocorner] status output
+    list $status [lindex [split $output \n] 0] [file exists build/tests/cli/hbt]
+} -cleanup {
+    unset env(KILDA_HBT)
+} -result {2 {kilda hbt: unknown corner 'nocorner'} 0}
 
 test netlist-too-many {netlist with three paths is refused} -body {
     lindex [kilda netlist a b c] 0

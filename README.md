@@ -91,6 +91,34 @@ clean-clone run of the quick start).
 `tests/gmid.test` checks one point of every column against a separate ngspice
 operating point at half the table's width, and Cgg against an AC run.
 
+## HBT tables
+
+The bandgap's sizer will read VBE against collector current of one npn13G2
+unit (Nx = 1) with collector and base at the same voltage and emitter and bn
+on ground. `bin/kilda hbt` (kilda/hbt.tcl) writes one ngspice control script
+per corner, which reads `cornerHBT.lib` once (section hbt_typ, hbt_wcs or
+hbt_bcs) and steps the temperature from −40 C to 85 C in 5 C steps and IC
+from 1 nA to 10 uA at ten points a decade. A unity buffer drives the base from
+the collector, so the collector carries exactly the current of the row. Each
+row holds VBE, the small-signal resistance dVBE/dIC from an AC run at 1 Hz
+(r_ohm) and the base current (ib_a).
+
+The three tables are in `tests/cases/hbt/`, 1,066 rows and 47 kB each. VBE of
+wcs is above typ at every row (by 6.1 to 9.7 mV) and bcs below it (by 4.7 to
+7.4 mV). The model card states VBE 0.65 to 0.96 V as its valid range, and 637
+to 695 rows of each table lie below 0.65 V, the low currents at every
+temperature (below 0.5 uA at 25 C in typ) and nearly every current at 85 C.
+The second line of each table gives its count.
+
+`make hbt` is part of `make`. It took 2.3 s for the three corners as
+`taskset -c 0,1 make hbt` on the change that added the tables (0.74 s, 0.71 s
+and 0.68 s as `bin/kilda hbt` printed them). `kilda::hbt::vbe` interpolates a
+table linearly in temperature and in log(IC), and `kilda::hbt::ic` is its
+inverse. `tests/hbt.test` checks one point of each table, off its grid, against
+a separate ngspice run of a diode with collector and base shorted
+(`tests/cases/hbt_check.sp`) to within 0.2 mV on VBE. On that change the three
+points agreed within 4.2 uV.
+
 ## Sizer
 
 `bin/kilda size` reads the specification through Python's `tomllib`, the
