@@ -21,7 +21,7 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update hbt hbt-update sizes cells lef model-update test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent model retarget view-tb mc-op mc crossings clean
+.PHONY: all views gmid gmid-update hbt hbt-update sizes bandgap-sizes bandgap-cells cells lef model-update test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent model retarget view-tb mc-op mc crossings clean
 
 # MAIN JOB
 all: views
@@ -29,7 +29,7 @@ all: views
 views: gmid hbt build/design/ldo.sizes.tcl build/layout/ldo_pass.mag build/cells/ldo_pass.spice build/cells/ldo.spice build/cells/ldo_params.spice \
 	$(BLOCK_SCHEMATICS) build/layout/$(INPUT_PAIR).mag $(addprefix build/layout/,$(addsuffix .mag,$(CAP_ARRAYS))) \
 	$(addprefix build/gds/,$(addsuffix .gds,$(STRINGS))) $(addprefix build/layout/,$(addsuffix .mag,$(CORE))) build/gds/ldo.gds build/views/ldo.lef \
-	build/views/ldo.va
+	build/views/ldo.va build/design/bandgap.sizes.tcl build/cells/bandgap.spice
 	@if cmp -s build/design/ldo.sizes.tcl $(SIZES); then sizes="the committed sizes"; else sizes="sizes that differ from $(SIZES)"; fi; \
 	  echo "make views: $(words ldo_pass $(BLOCKS) ldo) cells drawn in build/layout and build/gds, schematics in build/cells, build/design/ldo.sizes.tcl holds $$sizes"
 
@@ -62,6 +62,26 @@ build/design/ldo.sizes.tcl: $(SIZER) design/ldo.choices.tcl signoff/ldo.limits.t
 sizes: build/design/ldo.sizes.tcl
 	cp build/design/ldo.sizes.tcl $(SIZES)
 	cp build/design/sizer_report.txt doc/sizer_report.txt
+
+# the bandgap's sizes from its own specification and choices; the joint
+# quiescent sum reads the LDO's committed sizes
+BANDGAP_SIZES = design/bandgap.sizes.tcl
+BANDGAP_SIZER = bin/kilda kilda/bandgap.tcl kilda/sizer.tcl kilda/spec.tcl kilda/gmid.tcl kilda/hbt.tcl kilda/sizes.tcl
+build/design/bandgap.sizes.tcl: $(BANDGAP_SIZER) design/bandgap.choices.tcl signoff/bandgap.limits.toml signoff/ldo.limits.toml \
+	$(SIZES) design/ldo.choices.tcl $(addprefix tests/cases/gmid/,$(GMID_TABLES)) $(addprefix tests/cases/hbt/,$(HBT_TABLES))
+	@mkdir -p build/design
+	bin/kilda size --spec signoff/bandgap.limits.toml $@ build/design/bandgap_sizer_report.txt > build/design/bandgap_size.out || { cat build/design/bandgap_size.out; exit 1; }
+	@tail -n 1 build/design/bandgap_size.out
+
+bandgap-sizes: build/design/bandgap.sizes.tcl
+	cp build/design/bandgap.sizes.tcl $(BANDGAP_SIZES)
+	cp build/design/bandgap_sizer_report.txt doc/bandgap_sizer_report.txt
+
+build/cells/bandgap.spice: bin/kilda kilda/bandgap.tcl kilda/sizes.tcl $(BANDGAP_SIZES)
+	bin/kilda netlist $(BANDGAP_SIZES) $@
+
+bandgap-cells: build/cells/bandgap.spice
+	cp build/cells/bandgap.spice cells/bandgap.spice
 
 build/layout/ldo_pass.mag: layout/pass_array.tcl layout/lib.tcl layout/leaf/pass_finger.mag $(SIZES) kilda/sizes.tcl signoff/guard_rings.txt
 	@mkdir -p build/layout

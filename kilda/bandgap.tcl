@@ -395,6 +395,7 @@ proc kilda::bandgap::check_spec {spec path} {
         }
     }
     foreach {name side} $needed {
+        if {[catch {kilda::spec::row $spec $name}]} { error "specification $path has no row $name" }
         if {[catch {kilda::spec::limit $spec $name $side} message]} { error "specification $path: [regsub {^specification } $message {}]" }
     }
     if {[catch {kilda::spec::row $spec vref_mismatch} row]} { error "specification $path has no row vref_mismatch" }
@@ -441,7 +442,7 @@ proc kilda::bandgap::mos_sigmas {mos kit} {
     set copy_area [expr {[dict get $mos mirror w_um] * [dict get $mos mirror l_um]}]
     set pair_gm_id [dict get $mos pair gm_id]
     set load_gm_id [dict get $mos load gm_id]
-    set ratio [expr {$load_gm_id / $pair_gm_id}]
+    set ratio [expr {double($load_gm_id) / $pair_gm_id}]
     set pair_vt [expr {sqrt(2.0) * [dict get $kit pmos_vt] / sqrt($pair_area)}]
     set pair_beta [expr {sqrt(2.0) * [dict get $kit pmos_beta] / sqrt($pair_area) / $pair_gm_id}]
     set load_vt [expr {sqrt(2.0) * [dict get $kit nmos_vt] / sqrt($load_area) * $ratio}]
