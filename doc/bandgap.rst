@@ -1,0 +1,296 @@
+Bandgap
+=======
+
+The bandgap supplies the LDO's 0.6 V reference and its 2 uA bias. It is a
+voltage-mode npn13G2 core whose amplifier holds two diode branches at equal
+voltage, with an rppd divider that takes vref from a node near 0.81 V. Its
+sizes come from ``bin/kilda size --spec signoff/bandgap.limits.toml``
+(``kilda/bandgap.tcl``), which writes ``design/bandgap.sizes.tcl`` and
+``doc/bandgap_sizer_report.txt``, and ``bin/kilda netlist
+design/bandgap.sizes.tcl`` types ``cells/bandgap.spice`` from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - use
+   * - vin
+     - supply, 3.0 V to 3.6 V
+   * - vss
+     - ground, emitters and bn of every HBT
+   * - vref
+     - 0.6 V, the divider tap itself (no filter yet)
+   * - ibias
+     - sinks vref / Ri from the LDO's ibias pin
+
+Circuit
+-------
+
+- The reference branch is an NMOS driver (gate o1) under two stacked PMOS
+  diodes from vin (pgate, pcas). Every current source is a cascoded copy of
+  that pair.
+- Branch A feeds M diode-connected units at node a. Branch B feeds R1 and
+  N times M units (b, bq). The OTA (PMOS pair, gates a and b, NMOS mirror
+  load, Cc1 at o1) drives the NMOS, so the branch current is VT ln(N) / R1.
+- Branch C takes three copies into vbg, which feeds R2 and M3 units (cq)
+  and the divider RT over RB. vref is the tap.
+- A second OTA forces xi to vref across Ri, through a PMOS from the ibias
+  pin, so ibias is vref / Ri and does not come from vin.
+- The start-up node x is pulled up by a stack of long PMOS and a cmim from
+  vin and pulled down by a detector on the OTA's load diode. x turns on a
+  switch that pulls pcas down. The stack keeps a DC pull-up on purpose,
+  because without it the block has a zero-current operating point.
+
+Every npn13G2 is diode-connected (collector on base, so VCE equals VBE) and
+carries ``selft=0``. With self-heating on, the model's temperature limiter
+was handed NaN during gmin stepping in the prototype's runs, and at these
+currents the heating is far below a millikelvin. Whether LVS accepts the
+extra parameter has not been checked.
+
+Sizing
+------
+
+The sizer solves the loop at each corner and temperature from the HBT
+tables (``kilda::hbt``) and the kit's rppd card. The sheet resistance per
+cornerRES section and the card's tc1, tc2, tc1rc, width offsets and contact
+resistance are read from the kit's files at run time. One unit of
+w = 0.5 um, l = 20 um is 10,293.1 Ohm at tt, 25 C in this model and
+10,293.13 Ohm in ngspice.
+
+- R1 gives the chosen branch current at tt, 25 C (0.42 uA).
+- M3 and R2 give the least worst box TC over the five corners, each R2
+  found by a search over whole units.
+- The divider takes half of branch C's current, and RT and RB centre vref
+  at tt, 25 C in whole units.
+- M is the least unit count whose error budget meets the sigma target.
+- Ri is the unit count with the widest margin to the bias_current row and
+  to the joint quiescent sum.
+
+The error budget takes vref's sensitivity to each error from the solved
+loop by central differences at tt, 25 C. The errors are the HBT area (10 %
+per instance from the agauss line of ``sg13g2_hbt_mod_mismatch.lib``), the
+OTA's offset (threshold and current-factor coefficients of
+``sg13g2_moshv_mismatch.lib``, for the pair and the load) and the mirror
+copies into branches A, B and C. The sigma target is half the vref_mismatch
+row, less the widest spread of vref at tt over its temperatures, divided by
+k = 3. For 40 samples all inside the row with 90 % probability, each must
+be inside with 0.9974, which is 3 sigma two-sided. Resistor mismatch and the
+OTA's systematic offset are left out. The gm/ID tables end at L = 4 um, so a
+longer device is read at 4 um with ID/W scaled by L / 4 um.
+
+The joint quiescent sum calls the LDO sizer's own supply model
+(``kilda::sizer::supply``) with the committed LDO sizes and the bandgap's
+ibias at tt, ss_hot and ff_cold. The crossing corners have no LDO corner and
+are not judged. At ff_cold, 1 mA the model gives 42.07 uA at 2.0 uA of
+ibias and 11.9 uA more per uA (``tests/bandgap.test``).
+
+The design as sized has M = 11 (176 units in branch B), M3 = 8, R1 = 17,
+R2 = 32, RT = 32, RB = 93 and Ri = 29 units. Its budget is 3.52 mV (HBT
+3.05 mV, OTA 1.42 mV, copies 1.03 mV) against a target of 3.62 mV. The
+lowest VBE at 85 C is 0.384 V (branch B at about 2 nA a unit, ff_hot_highres),
+well below the model card's valid range of 0.65 V to 0.96 V.
+
+Check against simulation
+------------------------
+
+We ran ``doc/bandgap/op_check.sp`` on ``cells/bandgap.spice`` at every corner
+and temperature of the specification, one ngspice run per point with the
+default sparse solver, the kit's ``.spiceinit`` beside it and the ibias pin
+held at vin - 1 V. The runs were made in ``build/bandgap_check`` on the working
+tree of d239aeb, with the sizes and schematic that this note is committed with,
+two at a time, and took 8.1 s for the 15 points. Every run converged from the
+nodesets. The predictions are those of ``design/bandgap.sizes.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - C
+     - vref predicted (V)
+     - vref simulated (V)
+     - difference (%)
+     - ibias predicted (uA)
+     - ibias simulated (uA)
+     - iq predicted (uA)
+     - iq simulated (uA)
+   * - tt
+     - -40
+     - 0.5991
+     - 0.5991
+     - -0.010
+     - 2.024
+     - 2.027
+     - 2.188
+     - 2.244
+   * - tt
+     - 25
+     - 0.5999
+     - 0.5999
+     - -0.012
+     - 2.010
+     - 2.013
+     - 2.784
+     - 2.813
+   * - tt
+     - 85
+     - 0.5989
+     - 0.5990
+     - -0.016
+     - 1.985
+     - 1.990
+     - 3.328
+     - 3.338
+   * - ss_hot
+     - -40
+     - 0.6015
+     - 0.6015
+     - -0.009
+     - 1.850
+     - 1.849
+     - 1.972
+     - 2.023
+   * - ss_hot
+     - 25
+     - 0.6030
+     - 0.6031
+     - -0.012
+     - 1.839
+     - 1.839
+     - 2.514
+     - 2.544
+   * - ss_hot
+     - 85
+     - 0.6027
+     - 0.6028
+     - -0.016
+     - 1.818
+     - 1.820
+     - 3.009
+     - 3.025
+   * - ff_cold
+     - -40
+     - 0.5976
+     - 0.5976
+     - -0.010
+     - 2.239
+     - 2.246
+     - 2.440
+     - 2.510
+   * - ff_cold
+     - 25
+     - 0.5979
+     - 0.5980
+     - -0.014
+     - 2.222
+     - 2.230
+     - 3.101
+     - 3.138
+   * - ff_cold
+     - 85
+     - 0.5965
+     - 0.5966
+     - -0.017
+     - 2.194
+     - 2.202
+     - 3.704
+     - 3.717
+   * - ss_cold_lowres
+     - -40
+     - 0.6038
+     - 0.6038
+     - -0.010
+     - 2.263
+     - 2.262
+     - 2.392
+     - 2.445
+   * - ss_cold_lowres
+     - 25
+     - 0.6060
+     - 0.6061
+     - -0.013
+     - 2.252
+     - 2.252
+     - 3.053
+     - 3.085
+   * - ss_cold_lowres
+     - 85
+     - 0.6063
+     - 0.6064
+     - -0.018
+     - 2.230
+     - 2.231
+     - 3.657
+     - 3.674
+   * - ff_hot_highres
+     - -40
+     - 0.5953
+     - 0.5953
+     - -0.009
+     - 1.831
+     - 1.832
+     - 2.001
+     - 2.038
+   * - ff_hot_highres
+     - 25
+     - 0.5949
+     - 0.5950
+     - -0.013
+     - 1.814
+     - 1.816
+     - 2.543
+     - 2.556
+   * - ff_hot_highres
+     - 85
+     - 0.5929
+     - 0.5930
+     - -0.018
+     - 1.789
+     - 1.792
+     - 3.038
+     - 3.034
+
+The signed slope of vref from -40 C to 85 C has the predicted sign at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - box TC predicted (ppm/C)
+     - slope predicted (ppm/C)
+     - slope simulated, 3 points (ppm/C)
+   * - tt
+     - 13.8
+     - -2.6
+     - -2.0
+   * - ss_hot
+     - 20.9
+     - 16.3
+     - 17.0
+   * - ff_cold
+     - 21.3
+     - -14.3
+     - -13.7
+   * - ss_cold_lowres
+     - 34.2
+     - 34.1
+     - 35.1
+   * - ff_hot_highres
+     - 35.2
+     - -32.6
+     - -31.7
+
+The box TC itself was not simulated here. It is the tc bench's figure.
+
+Notes
+-----
+
+- The prototype's deck stepped the temperature inside one run with
+  ``option temp``. Its op failed at tt, -40 C and the next ``print`` then
+  gave the previous point's figures, so the prototype's tt column is shifted
+  by one temperature. A run per point with ``.temp`` converged everywhere.
+- vref is the divider tap and the port itself, so the node vcore of the
+  prototype is gone. A nodeset on ``xbg.vcore`` must become one on the
+  bench's vref net.
+- The compensation caps are the chosen capacitances rounded up to whole
+  cmim tiles. No loop analysis of either OTA is made by the sizer.

@@ -119,6 +119,17 @@ a separate ngspice run of a diode with collector and base shorted
 (`tests/cases/hbt_check.sp`) to within 0.2 mV on VBE. On that change the three
 points agreed within 4.2 uV.
 
+## Bandgap
+
+`bin/kilda size --spec signoff/bandgap.limits.toml` sizes the npn13G2
+bandgap (`kilda/bandgap.tcl`) from its specification, `design/bandgap.choices.tcl`,
+the HBT and gm/ID tables and the kit's rppd and mismatch files, and holds the
+LDO's quiescent current at the bandgap's ibias plus the bandgap's own to 50 uA.
+`make bandgap-sizes` copies its sizes and `doc/bandgap_sizer_report.txt` into
+the repository, and `bin/kilda netlist design/bandgap.sizes.tcl` writes
+`cells/bandgap.spice`. One sizing run takes about 39 s. The design, its error
+budget and the predictions beside ngspice are in `doc/bandgap.rst`.
+
 ## Sizer
 
 `bin/kilda size` reads the specification through Python's `tomllib`, the
