@@ -44,5 +44,10 @@ let undershoot = (before - low) * 1e3
 let overshoot = (high - before) * 1e3
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
+
+* vout for the datasheet (bin/kilda datasheet), every time step
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.dat v(vout)
 .endc
 .end

@@ -44,5 +44,10 @@ meas ac ugf_hz when tdb=0 fall=1
 meas ac phase_ugf find tph at=ugf_hz
 let pm = 180 + phase_ugf
 echo "pm_deg = $&pm"
+
+* loop gain and phase for the datasheet (bin/kilda datasheet)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat tdb tph
 .endc
 .end

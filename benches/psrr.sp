@@ -58,5 +58,10 @@ if dip < 0
   let dip = 0
 end
 echo "dip_db = $&dip"
+
+* rejection for the datasheet (bin/kilda datasheet)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rejection
 .endc
 .end
