@@ -20,7 +20,7 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent retarget mc-op mc crossings clean
+.PHONY: all views gmid gmid-update sizes cells test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent retarget mc-op mc crossings datasheet datasheet-update clean
 
 # MAIN JOB
 all: views
@@ -165,7 +165,26 @@ compare-fixture:
 	bin/kilda compare build/compare_fixture/ldo.sizes.tcl tests/cases/compare/values_10m.csv tests/cases/compare/pending_fixture.txt
 
 check: test signoff
-	$(MAKE) stress-check layout-check undershoot compare quiescent retarget
+	$(MAKE) stress-check layout-check undershoot compare quiescent retarget datasheet
+
+# the datasheet from the signoff run's spec folder, named by the commit
+# unless DATASHEET_NAME is given; datasheet-update copies it into doc/
+DATASHEET_SPEC = build/signoff/ldo/spec
+DATASHEET_NAME =
+datasheet:
+	@rm -rf build/datasheet && mkdir -p build/datasheet
+	name="$(DATASHEET_NAME)"; \
+	  if [ -z "$$name" ]; then \
+	    commit=$$(git rev-parse --short HEAD) || exit 1; git diff --quiet HEAD || commit="$$commit with changes not committed"; \
+	    name="the signoff run of commit $$commit"; \
+	  fi; \
+	  bin/kilda datasheet $(DATASHEET_SPEC) signoff/ldo.limits.toml cells/ldo_params.spice "$$name" build/datasheet/datasheet.md
+
+datasheet-update:
+	test -f build/datasheet/datasheet.md
+	mkdir -p doc/datasheet
+	cp build/datasheet/datasheet.md doc/datasheet.md
+	cp build/datasheet/datasheet/*.svg doc/datasheet/
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
