@@ -16,7 +16,7 @@ namespace eval kilda::datasheet {
         loop_gain  "Loop gain at tt, for each load and C_out"
         loop_phase "Loop phase at tt, for each load and C_out"
         psrr       "Rejection of vin ripple at vout at tt, for each load and C_out"
-        loadstep   "vout over the load step at each corner and C_out"
+        loadstep   "vout at each corner and C_out while the load steps from the lightest to the heaviest load and back"
     }
     variable pins {
         vin    supply "supply, {vin}; source of the pass device"
@@ -372,14 +372,21 @@ proc kilda::datasheet::draw {plotted folder run} {
         foreach path [dict values $outputs] { file delete $path }
         error "gnuplot failed on $plots: [string trim $output]"
     }
+    set texts [dict create]
+    dict for {figure path} $outputs {
+        if {[file exists $path]} {
+            dict set texts $figure [kilda::compare::read_text $path "plot"]
+            file delete $path
+        }
+    }
+
     # gnuplot wraps every element in a group of its own and leaves many of
     # them empty, and gives coordinates to 0.01 px; dropping the empty groups
     # and the second decimal makes the files about a third smaller
     set written {}
-    dict for {figure path} $outputs {
-        if {![file exists $path]} { error "gnuplot wrote no $figure.svg" }
-        set text [kilda::compare::read_text $path "plot"]
-        file delete $path
+    foreach {figure caption} $figures {
+        if {![dict exists $texts $figure]} { error "gnuplot wrote no $figure.svg" }
+        set text [dict get $texts $figure]
         if {![string match "*</svg>*" $text]} { error "gnuplot left $figure.svg without its end" }
         regsub -all {<g [^>]*>\s*</g>\s*} $text {} text
         regsub -all {(\d\.\d)\d(?!\d)} $text {\1} text
@@ -395,7 +402,7 @@ proc kilda::datasheet::draw {plotted folder run} {
 }
 
 # MARKDOWN
-proc kilda::datasheet::conditions {spec params} {
+proc kilda::datasheet::conditions {spec} {
     set lines [list "| corner | process | vin | temperature | resistors | capacitors |" "|---|---|---|---|---|---|"]
     foreach corner [dict get $spec corner] {
         set passives [lmap key {res cap} { expr {[dict exists $corner $key] ? [dict get $corner $key] : "typical"} }]
@@ -491,8 +498,8 @@ proc kilda::datasheet::markdown {spec picks table params run sources folder} {
     lappend lines "# KILDA LDO" ""
     lappend lines {*}[wrap "Every figure below is from $run[expr {$date eq "" ? "" : ", as signoff wrote it on $date"}],\
         on [netlist_text $netlists]."]
-    lappend lines {*}[wrap "The KILDA LDO is a PMOS low-dropout regulator on IHP SG13G2, built from thick-oxide\
-        devices only. It holds vout at [dict get $fill vout] from a vin of [dict get $fill vin], for loads from\
+    lappend lines {*}[wrap "The KILDA LDO is a PMOS low-dropout regulator on IHP SG13G2, with thick-oxide (3.3 V)\
+        MOS devices only. It holds vout at [dict get $fill vout] from a vin of [dict get $fill vin], for loads from\
         [lindex $loads 0] to [lindex $loads end] and from [lindex $temperatures 0] C to [lindex $temperatures end] C,\
         with [series $capacitors] on vout. A PMOS-input folded-cascode amplifier compares the divided output with\
         vref and drives the gate of the pass device (sg13_hv_pmos) through a PMOS source follower. An adaptive\
@@ -513,7 +520,7 @@ proc kilda::datasheet::markdown {spec picks table params run sources folder} {
     lappend lines {*}[wrap "Each row must hold at every corner below and at every load and C_out that it lists.\
         A corner sets the MOS process, vin and temperature, and the kit's corners of the rppd resistors and the\
         MIM capacitors."]
-    lappend lines {*}[conditions $spec $params] ""
+    lappend lines {*}[conditions $spec] ""
     lappend lines {*}[wrap "The benches feed vref and ibias from ideal sources and draw the DC load through a\
         resistor. The rows list loads of [series [at_values $spec iload A]], and C_out of [series $capacitors] with\
         an ESR of [format %g [dict get $params cout_esr]] Ohm and an ESL of\

@@ -5,8 +5,8 @@
 Every figure below is from signoff run signoff/ldo.toml -j 2 of commit 713afa6
 (branch view-datasheet), on the extracted block.
 
-The KILDA LDO is a PMOS low-dropout regulator on IHP SG13G2, built from
-thick-oxide devices only. It holds vout at 1.2 V from a vin of 3.0 V to 3.6 V,
+The KILDA LDO is a PMOS low-dropout regulator on IHP SG13G2, with thick-oxide
+(3.3 V) MOS devices only. It holds vout at 1.2 V from a vin of 3.0 V to 3.6 V,
 for loads from 1 mA to 50 mA and from -40 C to 85 C, with 1 uF and 4.7 uF on
 vout. A PMOS-input folded-cascode amplifier compares the divided output with
 vref and drives the gate of the pass device (sg13_hv_pmos) through a PMOS
@@ -91,6 +91,6 @@ Loop phase at tt, for each load and C_out.
 
 Rejection of vin ripple at vout at tt, for each load and C_out.
 
-![vout over the load step at each corner and C_out](datasheet/loadstep.svg)
+![vout at each corner and C_out while the load steps from the lightest to the heaviest load and back](datasheet/loadstep.svg)
 
-vout over the load step at each corner and C_out.
+vout at each corner and C_out while the load steps from the lightest to the heaviest load and back.
