@@ -526,6 +526,18 @@ schematic at ff_cold, 1 mA, where the predicted quiescent current is
 highest, and fails when the prediction is more than 2 % from it (42.06 uA
 against 42.07 uA now). It runs in `make check` after `make compare`.
 
+## Hand-over views
+
+A team that takes the LDO into a larger design gets four views, each built
+or checked in `make check`:
+
+| view | file | made by | checked by |
+|---|---|---|---|
+| xschem symbol and testbench | `views/ldo.sym`, `views/ldo_tb.sch` | drawn by hand | `make view-tb`: `bin/kilda symbol-check` holds the symbol's pin order to `cells/ldo.spice`, xschem netlists the testbench and ngspice's vout at tt must lie in the vout row (1.1999 V, doc/views.rst) |
+| LEF | `views/ldo.lef` | `layout/lef.tcl` in Magic, in `make views` | signoff's lef check, and rebuilt against `build/views/ldo.lef` (doc/lef.rst) |
+| Verilog-A model | `views/ldo.va` | `bin/kilda model` from the sizer's network at tt | OpenVAF compiles it and `make model` holds vout, loop gain, unity-gain frequency, phase margin, rejection at 10 kHz and 1 MHz and the undershoot to the signoff run's benches at tt (doc/model.rst) |
+| datasheet | `doc/datasheet.md`, `doc/datasheet/*.svg` | `bin/kilda datasheet` and gnuplot from a signoff run's `spec/table.md`, `spec/values.csv` and the curves that the loop, psrr and loadstep benches write into each run folder | `make datasheet` rebuilds it into `build/datasheet/` on every CI run; the committed copy names its run |
+
 ## Tools
 
 | tool | use |
@@ -536,6 +548,9 @@ against 42.07 uA now). It runs in `make check` after `make compare`.
 | KLayout, Netgen | run by signoff for DRC and LVS; KLayout's Python module (`$PYTHON_EXE`) for the GDS step and the layout check |
 | Tcl 8.6 with tcllib | KILDA itself and its tests (tcltest) |
 | Python 3, GNU make, rsync | build and lock |
+| xschem 3.4 | the symbol's testbench (`make view-tb`) |
+| OpenVAF | compiles the Verilog-A model (`make model`); not a Debian package, so `.ci/run` only checks that it is on PATH |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plots |
 | IHP SG13G2 PDK | under `$PDK_ROOT`, with `PDK=ihp-sg13g2` |
 
 Only a last line of SIGNOFF PASS from `signoff run signoff/ldo.toml` is signed
@@ -547,7 +562,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make sizes    run the sizer and copy the sizes and its report into the repository
     make gmid     rebuild the gm/ID tables into build/gmid/tables/
     make gmid-update  copy the rebuilt tables over the committed ones
-    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check undershoot compare quiescent retarget
+    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check layout-check undershoot compare model quiescent retarget view-tb datasheet
     make test     build the views, then the tcltest files under tests/, ending with "N passed, N failed"
     make cells    refresh the committed schematics, the sub-blocks' and cells/ldo_params.spice
     make retarget size the 1.8 V specification with the committed choices and run dc and loop at tt
@@ -561,13 +576,22 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
     make compare  the sizer's loop predictions against the signoff run (after signoff)
     make quiescent  the sizer's quiescent current against the dc bench at ff_cold, 1 mA, on the schematic
+    make view-tb  netlist views/ldo_tb.sch with xschem, run its operating point at tt and hold vout to the vout row (doc/views.rst)
+    make lef      copy the LEF that make writes (build/views/ldo.lef) over views/ldo.lef (doc/lef.rst)
+    make model    the Verilog-A model views/ldo.va, compiled by OpenVAF, on the loop, psrr, dc and loadstep benches at tt, one point a figure against the signoff run (after signoff; doc/model.rst)
+    make model-update  copy the rebuilt model over views/ldo.va
+    make datasheet  the datasheet and its plots into build/datasheet/ from the signoff run (after signoff)
+    make datasheet-update  copy build/datasheet/ into doc/ (doc/datasheet.md, doc/datasheet/)
+    make hbt      rebuild the HBT tables into build/hbt/tables/ (make hbt-update copies them over the committed ones)
+    make bandgap-sizes  run the bandgap's sizer and copy its sizes and report into the repository (make bandgap-cells copies its schematic)
     make lock     copy the locked specification from the shared lock
     make extract  signoff extract of ldo_pass into build/extracted/
     make pass-tran  time a 30 us transient of the extracted pass array
 
-`bin/kilda --help` lists the tool's own commands (gmid, size, netlist,
-params, block, points, rows, nodeset-guard, stress, stress-check, undershoot,
-compare, regulation, quiescent, layout-check), and `bin/kilda COMMAND --help` gives each one's usage.
+`bin/kilda --help` lists the tool's own commands (gmid, hbt, size, netlist,
+params, model, block, points, rows, nodeset-guard, stress, stress-check,
+undershoot, compare, model-check, regulation, quiescent, mc, crossings,
+symbol-check, vout-check, layout-check, datasheet), and `bin/kilda COMMAND --help` gives each one's usage.
 
     bin/kilda layout-check [GDS [RINGS]]  the guard rings of signoff/guard_rings.txt, the rppd bodies' EXTBlock and the vsense pin and route, judged on build/gds/ldo.gds (after make; doc/layout.rst)
 
