@@ -108,6 +108,51 @@ The review of the plan found 14 faults by working cases of the specification by 
      - Nodesets written by the netlist generator with the names in use; a post step fails a run whose log holds "Nodeset on non-existent node".
      - Every bench has ``bin/kilda nodeset-guard`` as its post step (the transient benches' ``bin/kilda stress`` runs it first), which fails a run whose ``run.log`` holds ngspice's "Nodeset on non-existent node" warning; signoff then keeps no figure of the run. ``tests/nodeset.test`` runs a deck whose nodeset names a missing net (``tests/cases/nodeset/missing.sp``), which must fail, the same deck with the net present, which must pass, and a missing log, which must fail. The nodesets are still written in the decks by hand, because the schematic has no hierarchy yet; the generator takes them over with the sub-blocks.
 
+Third round: the bandgap plan
+-----------------------------
+
+A third round read the plan's bandgap section and its specification against
+the signed-off LDO and found five more faults. Each is fixed in the plan or the
+locked specification; the table names the test or run that holds it. The
+bandgap exists as a sized schematic (``doc/bandgap.rst``); its layout, its
+psrr, startup and noise benches and the join with the LDO come later, so
+those checks are marked "not run yet", with the issue that brings them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - 24 uA of the LDO's quiescent current are copies of ibias, which rises by about 11.9 uA per uA of ibias (42.07 uA at 2.0 uA, ff_cold, 1 mA). A VBG/R ibias of 2.00 uA at tt is about 2.24 uA at ff_cold, so an 8 uA bandgap and the LDO would draw about 52.9 uA against 50.
+     - blocks ``quiescent`` once joined
+     - The bandgap's supply row is 5 uA (stretch 3 uA). The sizer holds the joint sum, the LDO's quiescent current at the bandgap's ibias of each corner plus the bandgap's own current, to 50 uA, with the LDO sizer's own quiescent model.
+     - ``joint-over`` and ``joint-under`` in ``tests/bandgap.test`` (50.01 uA fails naming the corner, 49.99 uA passes), ``joint-order`` (the record over the limit found first or last) and ``ldo-quiescent`` (the LDO model's slope). The sized design's worst joint sum is 47.37 uA at ff_cold, 1 mA (``doc/bandgap_sizer_report.txt``). The join study's dc bench at ff_cold, 1 mA: not run yet (issue 26).
+   * - 21
+     - The gain from vref to vout at 10 kHz is 2.3 (+7.2 dB) at ss_hot, 1 mA, 1 uF, so a 60 dB reference leaves the pair at about 51.5 dB against the LDO's 60 dB row.
+     - blocks ``psrr_10k`` once joined
+     - The bandgap's psrr_10k row is 72 dB at vref, loaded by the LDO's input gate; vref may be low-passed inside the block.
+     - The bandgap's psrr bench at every corner and the join study's psrr bench: not run yet (issue 26); the rows are listed in ``signoff/pending``.
+   * - 22
+     - A current-mode core whose start-up releases at a fifth of its current can stall, because both diodes are then off and its amplifier sees microvolts.
+     - blocks ``startup``
+     - A voltage-mode core: the amplifier holds the two diode nodes, so it sees tens of millivolts at a fraction of the current. The start-up senses the amplifier's own current (a detector on its load diode) and has a weak DC pull-up, so the block has no zero-current DC state.
+     - The core is voltage-mode (``doc/bandgap.rst``). The startup bench from the zero-current state at every corner and both ramps, with its 40-sample run: not run yet (issue 26).
+   * - 23
+     - Magic's npn13G2 generator gives GDS that the kit's DRC deck refuses.
+     - blocks ``drc``
+     - The HBT array instances the kit's own npn13G2 cell, read after ``gds readonly true``.
+     - drc and lvs of the HBT array: not run yet (issue 27).
+   * - 24
+     - The join as planned breaks every LDO row at once (six-port decks driving vref against the bandgap, nodesets on moved nets, two more corners past CI's hour).
+     - breaks CI at the join
+     - The lock's extreme corners gain ``hbt`` with the join, the decks' instance and nodeset lines are written from the netlist in use, the monitor pin is left open.
+     - The join's clean-clone CI: not run yet (after issue 27).
+
 Model diagnosis
 ---------------
 

@@ -311,3 +311,125 @@ proc kilda::compare::quiescent {sizes log corner load} {
     if {abs($deviation) <= $quiescent_tolerance} { return [list ok "$text, within $limit %"] }
     return [list fail "$text, beyond $limit %"]
 }
+
+# THE BANDGAP'S PREDICTIONS AGAINST ITS BENCHES
+# Rows of the bandgap's spec/values.csv, the prediction each is held to and
+# the tolerance. vref within 1 %, so a 2 % error is caught; the box TC, near
+# zero, by a difference of 10 ppm/C, which a slope of the wrong sign or twice
+# its size exceeds at the corners where it is 15 ppm/C or more; the currents
+# by ratio.
+namespace eval kilda::compare {
+    variable bandgap_figures {
+        vref                    vref_v   percent 1.0
+        temperature_coefficient tc_ppm   ppm     10.0
+        supply_current          iq_ua    ratio   1.25
+        bias_current            ibias_ua ratio   1.1
+    }
+    variable bandgap_corners {tt ss_hot ff_cold}
+}
+
+# one bandgap comparison: {measure M within 0|1}
+proc kilda::compare::bandgap_judge {kind limit predicted simulated} {
+    foreach value [list $predicted $simulated] {
+        if {![finite $value]} { error "'$value' is not a number" }
+    }
+    switch -- $kind {
+        percent {
+            if {$predicted <= 0} { error "'$predicted' is not a positive figure" }
+            set measure [expr {($simulated / $predicted - 1.0) * 100.0}]
+            return [dict create measure $measure within [expr {abs($measure) <= $limit}]]
+        }
+        ppm {
+            set measure [expr {$simulated - $predicted}]
+            return [dict create measure $measure within [expr {abs($measure) <= $limit}]]
+        }
+        ratio {
+            set result [ratio $predicted $simulated $limit]
+            return [dict create measure [dict get $result ratio] within [dict get $result within]]
+        }
+    }
+    error "unknown kind of comparison '$kind'"
+}
+
+# every point of the bandgap's rows at the compared corners:
+# {figure corner temp predicted simulated measure within key}
+proc kilda::compare::bandgap_table {sizes rows} {
+    variable bandgap_figures
+    variable bandgap_corners
+    if {![dict exists $sizes predict]} { error "the sizes hold no predictions" }
+    set predictions [dict get $sizes predict]
+    set table {}
+    foreach {row figure kind limit} $bandgap_figures {
+        set seen {}
+        foreach entry $rows {
+            if {[dict get $entry row] ne $row} { continue }
+            set at [where [dict get $entry where]]
+            set corner [dict get $at corner]
+            if {$corner ni $bandgap_corners} { continue }
+            if {[dict exists $at temp]} {
+                set temp [format %g [dict get $at temp]]
+                set key "$corner,$temp,$figure"
+                set name "compare:bandgap:$figure:${corner}_temp_$temp"
+            } elseif {$figure eq "tc_ppm"} {
+                set temp -
+                set key "$corner,$figure"
+                set name "compare:bandgap:$figure:$corner"
+            } else {
+                error "$row at [dict get $entry where] has no temperature"
+            }
+            if {![dict exists $predictions $key]} { error "the sizes hold no prediction $key for $row" }
+            set predicted [dict get $predictions $key]
+            set simulated [dict get $entry value]
+            set result [bandgap_judge $kind $limit $predicted $simulated]
+            lappend table [list $figure $corner $temp $predicted $simulated [dict get $result measure] [dict get $result within] $name]
+            lappend seen $corner
+        }
+        foreach corner $bandgap_corners {
+            if {$corner ni $seen} { error "no $row value at corner $corner" }
+        }
+    }
+    return $table
+}
+
+# the printed table and its verdict against PENDING: {lines fail open}
+proc kilda::compare::bandgap_report {table pending_text} {
+    variable bandgap_figures
+    set kinds [dict create]
+    foreach {row figure kind limit} $bandgap_figures { dict set kinds $figure $kind }
+    set listed {}
+    foreach line [split $pending_text \n] {
+        if {[regexp {^(compare:bandgap:\S+)} $line -> key]} { lappend listed $key }
+    }
+    set lines [list [format "%-9s %-8s %5s %11s %11s %9s  %s" figure corner temp predicted bench diff verdict]]
+    set fail {}
+    set open {}
+    set seen {}
+    foreach entry $table {
+        lassign $entry figure corner temp predicted simulated measure within key
+        if {![dict exists $kinds $figure]} { error "unknown figure $figure" }
+        switch -- [dict get $kinds $figure] {
+            percent { set shown [format "%+.2f %%" $measure] }
+            ppm { set shown [format "%+.1f" $measure] }
+            ratio { set shown [format "x%.3f" $measure] }
+        }
+        set is_listed [expr {$key in $listed}]
+        if {$is_listed} { lappend seen $key }
+        if {$within && !$is_listed} {
+            set verdict within
+        } elseif {$within} {
+            set verdict "within, but listed"
+            lappend fail "$key: within the tolerance but listed in pending: remove the row"
+        } elseif {$is_listed} {
+            set verdict "MISS (listed)"
+            lappend open $key
+        } else {
+            set verdict MISS
+            lappend fail "$key: predicted $predicted, bench $simulated, not listed in pending"
+        }
+        lappend lines [format "%-9s %-8s %5s %11.5g %11.5g %9s  %s" $figure $corner $temp $predicted $simulated $shown $verdict]
+    }
+    foreach key $listed {
+        if {$key ni $seen} { lappend fail "$key: listed in pending, but the table has no such point" }
+    }
+    return [dict create lines $lines fail $fail open $open]
+}
