@@ -10,6 +10,35 @@ namespace eval kilda::stress {
     variable min_length {sg13_hv_pmos 0.5e-6 sg13_hv_nmos 0.6e-6}   ;# metres
     # VDB and VSB are not held, since their limit is junction breakdown and not the oxide rating.
     variable kinds {vds vgs vgd vgb}
+
+    # npn13G2 limits (SG13G2 process specification, section 3.1): BVEBO is
+    # 1.0 V and BVCBO 3.8 V at least. BVCEO is 1.4 V at least, and the
+    # project holds |VCE| to 1.0 V below it. VCB and VEB are signed, the
+    # junction reverse biased when positive.
+    variable hbt_model npn13g2
+    variable hbt_limits {vce 1.0 vcb 3.8 veb 1.0}
+
+    # the device groups that every run of a cell must hold
+    variable groups {ldo {other pass} bandgap {other hbt}}
+}
+
+# figure prefix, pending key suffix, kinds and label of each device group
+proc kilda::stress::group {name} {
+    variable kinds
+    variable hbt_limits
+    switch -- $name {
+        other { return [list "" "" $kinds ""] }
+        pass { return [list pass_ :pass $kinds "pass device "] }
+        hbt { return [list "" :hbt [dict keys $hbt_limits] "npn13G2 "] }
+    }
+    error "unknown device group $name"
+}
+
+# how a figure is named in a line: |VDS|, |VCE|, VCB
+proc kilda::stress::label {kind} {
+    set name [string toupper $kind]
+    if {$kind in {vcb veb}} { return $name }
+    return "|$name|"
 }
 
 proc kilda::stress::read_file {path} {
@@ -70,9 +99,10 @@ proc kilda::stress::instance_words {words} {
     return [list [lrange $nets 0 end-1] [lindex $nets end]]
 }
 
-# hv MOS devices of subcircuit TOP, flattened, as {path d g s b role}, with
-# nets named as ngspice names them inside instance PREFIX and the top's ports
-# mapped through PORTMAP (port -> outside net)
+# hv MOS devices and npn13G2 of subcircuit TOP, flattened, as
+# {path d g s b role} and {path c b e bn hbt}, with nets named as ngspice
+# names them inside instance PREFIX and the top's ports mapped through
+# PORTMAP (port -> outside net)
 proc kilda::stress::devices {text top prefix portmap} {
     set cells [subckts $text]
     if {![dict exists $cells $top]} { error "the netlist has no subcircuit $top" }
@@ -80,7 +110,7 @@ proc kilda::stress::devices {text top prefix portmap} {
     foreach port [dict get $cells $top ports] { dict set names $port [string tolower $port] }
     set found {}
     walk $cells $top $prefix "" $portmap $names found
-    if {[llength $found] == 0} { error "subcircuit $top holds no hv MOS device" }
+    if {[llength $found] == 0} { error "subcircuit $top holds no hv MOS device or npn13G2" }
     return $found
 }
 
@@ -88,6 +118,7 @@ proc kilda::stress::devices {text top prefix portmap} {
 # subcircuit, which decide the role; RELATIVE is the instance path below the top
 proc kilda::stress::walk {cells name prefix relative portmap names found_var} {
     variable models
+    variable hbt_model
     upvar $found_var found
     foreach words [dict get $cells $name body] {
         set instance [string tolower [lindex $words 0]]
@@ -111,6 +142,9 @@ proc kilda::stress::walk {cells name prefix relative portmap names found_var} {
         if {[string tolower $model] in $models} {
             if {[llength $outside] != 4} { error "device $instance has [llength $outside] nets, not 4" }
             lappend found [list $path {*}$outside [role $local]]
+        } elseif {[string tolower $model] eq $hbt_model} {
+            if {[llength $outside] != 4} { error "npn13G2 $instance has [llength $outside] nets, not 4" }
+            lappend found [list $path {*}$outside hbt]
         } elseif {[dict exists $cells $model]} {
             set ports [dict get $cells $model ports]
             if {[llength $ports] != [llength $outside]} { error "instance $instance of $model has [llength $outside] nets for [llength $ports] ports" }
@@ -131,6 +165,15 @@ proc kilda::stress::role {nets} {
     lassign [lmap net $nets { regsub {__.*$} $net "" }] d g s
     if {$g eq "gate" && [lsort [list $d $s]] eq {vin vout}} { return pass }
     return other
+}
+
+# the cell of the deck's instance xdut
+proc kilda::stress::cell_of {deck} {
+    foreach line [lines $deck] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] xdut] && [llength $words] > 2} { return [lindex $words end] }
+    }
+    error "the deck has no instance xdut"
 }
 
 # the outside nets of instance INSTANCE of TOP in a deck
@@ -160,7 +203,7 @@ proc kilda::stress::raw {path} {
     if {![regexp {No\. Variables:\s*(\d+)} $header -> count] || ![regexp {No\. Points:\s*(\d+)} $header -> points]} {
         error "$path has no variable or point count"
     }
-    if {[string first "Flags: real" $header] < 0} { error "$path is not a real (transient) raw file" }
+    if {[string first "Flags: real" $header] < 0} { error "$path is not a real raw file (transient, dc or op)" }
     set names {}
     set block [lindex [regexp -inline {Variables:\n(.*)$} $header] 1]
     foreach line [split $block \n] {
@@ -173,11 +216,12 @@ proc kilda::stress::raw {path} {
     return [dict create names $names count $count points $points values $values]
 }
 
-# the largest |VDS|, |VGS|, |VGD| and |VGB| over the run, of the pass device
-# (figures pass_vds ...) and of the other devices (vds ...), each as
-# {value device time}
+# the largest figure of each kind over the run, each as {value device at}:
+# |VDS|, |VGS|, |VGD| and |VGB| of the pass device (pass_vds ...) and of
+# the other MOS devices (vds ...), and |VCE|, VCB and VEB of the npn13G2
+# (vce ...). AT is the time or swept value of the point, or "" in an
+# operating point.
 proc kilda::stress::maxima {raw devices} {
-    variable kinds
     set names [dict get $raw names]
     set count [dict get $raw count]
     set points [dict get $raw points]
@@ -188,12 +232,19 @@ proc kilda::stress::maxima {raw devices} {
         if {[regexp {^v\((.*)\)$} $name -> net]} { dict set column $net $i }
         incr i
     }
-    set time_column [lsearch -exact $names time]
-    if {$time_column < 0} { error "the raw file has no time vector" }
     if {$points == 0} { error "the raw file holds no points" }
+    set scale [lindex $names 0]
+    if {$scale eq "time" || [string match *-sweep $scale]} {
+        set scale_column 0
+    } elseif {$points == 1} {
+        set scale_column ""
+    } else {
+        error "the raw file holds $points points and no time or sweep vector"
+    }
 
-    # columns of d, g, s and b, with ground as one more column after the
-    # last; devices on the same four nets (the pass fingers) are measured once
+    # columns of the four nets, with ground as one more column after the
+    # last; devices on the same four nets (the pass fingers, the HBT units
+    # of one branch) are measured once
     set measured {}
     foreach device $devices {
         lassign $device path d g s b role
@@ -207,10 +258,10 @@ proc kilda::stress::maxima {raw devices} {
                 error "the raw file has no voltage of net $net of $path"
             }
         }
-        set prefix [expr {$role eq "pass" ? "pass_" : ""}]
-        if {![dict exists $measured "$prefix $columns"]} { dict set measured "$prefix $columns" [list $path $prefix {*}$columns] }
+        lassign [group $role] prefix - kinds
+        if {![dict exists $measured "$role $columns"]} { dict set measured "$role $columns" [list $path $prefix $role {*}$columns] }
         foreach kind $kinds {
-            set top($prefix$kind) -1.0
+            set top($prefix$kind) -Inf
             set where($prefix$kind) {}
         }
     }
@@ -219,17 +270,23 @@ proc kilda::stress::maxima {raw devices} {
     for {set p 0} {$p < $points} {incr p} {
         set row [lrange $values [expr {$p * $count}] [expr {($p + 1) * $count - 1}]]
         lappend row 0.0
-        set t [lindex $row $time_column]
+        set at [expr {$scale_column eq "" ? "" : [lindex $row $scale_column]}]
         foreach device $measured {
-            lassign $device path prefix d g s b
+            lassign $device path prefix role d g s b
             set vd [lindex $row $d]
             set vg [lindex $row $g]
             set vs [lindex $row $s]
             set vb [lindex $row $b]
-            foreach kind $kinds value [list [expr {abs($vd - $vs)}] [expr {abs($vg - $vs)}] [expr {abs($vg - $vd)}] [expr {abs($vg - $vb)}]] {
+            if {$role eq "hbt"} {
+                # collector, base, emitter and substrate in the places of d, g, s and b
+                set pairs [list vce [expr {abs($vd - $vs)}] vcb [expr {$vd - $vg}] veb [expr {$vs - $vg}]]
+            } else {
+                set pairs [list vds [expr {abs($vd - $vs)}] vgs [expr {abs($vg - $vs)}] vgd [expr {abs($vg - $vd)}] vgb [expr {abs($vg - $vb)}]]
+            }
+            foreach {kind value} $pairs {
                 if {$value > $top($prefix$kind)} {
                     set top($prefix$kind) $value
-                    set where($prefix$kind) [list $path $t]
+                    set where($prefix$kind) [list $path $at]
                 }
             }
         }
@@ -239,27 +296,39 @@ proc kilda::stress::maxima {raw devices} {
     return $best
 }
 
-# the post step of a transient bench: reads run.sp, cells.spice and
-# stress.raw in DIR and returns the lines to print
+# the post step of a bench: reads run.sp, cells.spice and stress.raw (or
+# stress0, stress1 ...) in DIR and returns the lines to print
 proc kilda::stress::post {dir} {
-    variable kinds
+    variable groups
     set deck [read_file [file join $dir run.sp]]
     set netlist [read_file [file join $dir cells.spice]]
     set cells [subckts $netlist]
-    if {![dict exists $cells ldo]} { error "[file join $dir cells.spice] has no subcircuit ldo" }
-    set portmap [instance_nets $deck xdut ldo [dict get $cells ldo ports]]
-    set devices [devices $netlist ldo xdut $portmap]
-    set count [dict create pass 0 other 0]
+    set cell [cell_of $deck]
+    if {![dict exists $cells $cell]} { error "[file join $dir cells.spice] has no subcircuit $cell" }
+    if {![dict exists $groups $cell]} { error "no device groups are known for cell $cell" }
+    set portmap [instance_nets $deck xdut $cell [dict get $cells $cell ports]]
+    set devices [devices $netlist $cell xdut $portmap]
+    set count [dict create pass 0 other 0 hbt 0]
     foreach device $devices { dict incr count [lindex $device end] }
-    if {[dict get $count pass] == 0} { error "subcircuit ldo has no pass device (gate on net gate, drain and source on vin and vout)" }
-    if {[dict get $count other] == 0} { error "subcircuit ldo has no hv MOS device besides the pass device" }
+    set required [dict get $groups $cell]
+    foreach name $required {
+        if {[dict get $count $name] > 0} { continue }
+        switch -- $name {
+            pass { error "subcircuit $cell has no pass device (gate on net gate, drain and source on vin and vout)" }
+            other { error "subcircuit $cell has no hv MOS device[expr {"pass" in $required ? " besides the pass device" : ""}]" }
+            hbt { error "subcircuit $cell has no npn13G2" }
+        }
+    }
 
-    # one raw file for each transient of the deck: stress.raw, or stress0, stress1 ...
+    # one raw file for each analysis of the deck: stress.raw, or stress0, stress1 ...
     set files [lsort -dictionary [glob -nocomplain -directory $dir stress.raw {stress[0-9]*}]]
     if {[llength $files] == 0} { error "no stress.raw or stressN in $dir" }
     set best {}
+    set scales {}
     foreach file $files {
-        dict for {figure record} [maxima [raw $file] $devices] {
+        set data [raw $file]
+        dict set scales [file tail $file] [lindex [dict get $data names] 0]
+        dict for {figure record} [maxima $data $devices] {
             if {![dict exists $best $figure] || [lindex $record 0] > [lindex [dict get $best $figure] 0]} {
                 dict set best $figure [list {*}$record [file tail $file]]
             }
@@ -269,16 +338,29 @@ proc kilda::stress::post {dir} {
     file delete {*}$files
 
     set lines {}
-    foreach prefix {"" pass_} role {other pass} {
+    foreach name {other pass hbt} {
+        if {[dict get $count $name] == 0} { continue }
+        lassign [group $name] prefix - kinds
+        switch -- $name {
+            other { set text [format "%d devices besides the pass device" [dict get $count other]] }
+            pass { set text [format "pass device, %d fingers" [dict get $count pass]] }
+            hbt { set text [format "%d npn13G2" [dict get $count hbt]] }
+        }
+        if {$name eq "other" && "pass" ni $required} { set text [format "%d hv MOS devices" [dict get $count other]] }
         foreach kind $kinds {
-            lassign [dict get $best $prefix$kind] value device t file
-            lappend lines [format "%s%s_max_v = %.4f" $prefix $kind $value]
-            if {$role eq "pass"} {
-                set group [format "pass device, %d fingers" [dict get $count pass]]
+            lassign [dict get $best $prefix$kind] value device at file
+            set scale [dict get $scales $file]
+            if {$at eq ""} {
+                set point "in the operating point"
+            } elseif {$scale eq "time"} {
+                set point [format "at %.2f us" [expr {$at * 1e6}]]
+            } elseif {$scale eq "temp-sweep"} {
+                set point [format "at %g C" $at]
             } else {
-                set group [format "%d devices besides the pass device" [dict get $count other]]
+                set point [format "at %s %g" $scale $at]
             }
-            lappend lines [format "stress: largest |%s| %.3f V on %s at %.2f us in %s, %s" [string toupper $kind] $value $device [expr {$t * 1e6}] $file $group]
+            lappend lines [format "%s%s_max_v = %.4f" $prefix $kind $value]
+            lappend lines [format "stress: largest %s %.3f V on %s %s in %s, %s" [label $kind] $value $device $point $file $text]
         }
     }
     return $lines
@@ -365,24 +447,30 @@ proc kilda::stress::gate_lengths {text} {
 proc kilda::stress::figures {log} {
     set figures {}
     foreach line [split [read_file $log] \n] {
-        if {![regexp {^((?:pass_)?v(?:ds|gs|gd|gb))_max_v\s*=\s*(.*)$} $line -> figure value]} { continue }
+        if {![regexp {^((?:pass_)?v(?:ds|gs|gd|gb)|v(?:ce|cb|eb))_max_v\s*=\s*(.*)$} $line -> figure value]} { continue }
         set value [string trim $value]
-        if {![regexp {^(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} { error "$log: garbled line '$line'" }
+        # only the signed VCB and VEB may be negative
+        set sign [expr {$figure in {vcb veb} ? "-?" : ""}]
+        if {![regexp "^$sign\(\\d+\\.?\\d*|\\.\\d+\)(\[eE\]\[-+\]?\\d+)?\$" $value]} { error "$log: garbled line '$line'" }
         if {[dict exists $figures $figure]} { error "$log: ${figure}_max_v printed twice" }
         dict set figures $figure $value
     }
     return $figures
 }
 
-# Reads DIR/spec/BENCH/POINT/post.log and cells.spice for each transient
-# bench. The figures of the other devices go under the key stress:BENCH:POINT
-# and those of the pass device under stress:BENCH:POINT:pass; a key over the
-# rating is open when PENDING lists it and fails when not, and a listed key
-# within the rating or with no run fails. A device shorter than its rated L
-# fails, and no pending row covers it. Returns {ok {...} open {...} fail {...}}.
+# Reads DIR/spec/BENCH/POINT/post.log, run.sp and cells.spice for each
+# bench. The figures of the hv MOS devices go under the key
+# stress:BENCH:POINT, those of the pass device under stress:BENCH:POINT:pass
+# and those of the npn13G2 under stress:BENCH:POINT:hbt; the cell that run.sp
+# instances as xdut decides which groups a run must hold. A key over its
+# limit is open when PENDING lists it and fails when not, and a listed key
+# within its limits or with no run fails. A device shorter than its rated L
+# fails, and no pending row covers it. LIMIT replaces the MOS rating.
+# Returns {ok {...} open {...} fail {...}}.
 proc kilda::stress::check {dir benches pending_text {limit ""}} {
     variable rating
-    variable kinds
+    variable groups
+    variable hbt_limits
     if {$limit eq ""} { set limit $rating }
     if {![string is double -strict $limit] || $limit <= 0} { error "rating '$limit' is not a positive number" }
     set listed {}
@@ -408,6 +496,19 @@ proc kilda::stress::check {dir benches pending_text {limit ""}} {
             } else {
                 dict lappend result fail "$run: no cells.spice, so the gate lengths of the run are not known"
             }
+            set deck [file join $folder run.sp]
+            if {![file exists $deck]} {
+                dict lappend result fail "$run: no run.sp, so the cell of the run is not known"
+                continue
+            }
+            if {[catch {cell_of [read_file $deck]} cell]} {
+                dict lappend result fail "$run: $cell"
+                continue
+            }
+            if {![dict exists $groups $cell]} {
+                dict lappend result fail "$run: no device groups are known for cell $cell"
+                continue
+            }
             set log [file join $folder post.log]
             if {![file exists $log]} {
                 dict lappend result fail "$run: no post.log, the run or its post step did not finish"
@@ -415,7 +516,8 @@ proc kilda::stress::check {dir benches pending_text {limit ""}} {
             }
             set figures [figures $log]
 
-            foreach prefix {"" pass_} suffix {"" :pass} label {"" "pass device "} {
+            foreach name [dict get $groups $cell] {
+                lassign [group $name] prefix suffix kinds label
                 set key $run$suffix
                 set is_listed [expr {$key in $listed}]
                 if {$is_listed} { lappend seen $key }
@@ -428,20 +530,31 @@ proc kilda::stress::check {dir benches pending_text {limit ""}} {
                         continue
                     }
                     set value [dict get $figures $prefix$kind]
-                    lappend parts [format "|%s| %.3f V" [string toupper $kind] $value]
-                    if {$value > $limit} { set over 1 }
+                    set most [expr {$name eq "hbt" ? [dict get $hbt_limits $kind] : $limit}]
+                    if {$name eq "hbt"} {
+                        lappend parts [format "%s %.3f V of %.2f V" [label $kind] $value $most]
+                    } else {
+                        lappend parts [format "%s %.3f V" [label $kind] $value]
+                    }
+                    if {$value > $most} { set over 1 }
                 }
                 if {[llength $missing] > 0} {
                     dict lappend result fail "$key: no [join $missing {, }] in $log"
                     continue
                 }
-                set text [format "%s: %s%s, rating %.2f V" $key $label [join $parts ", "] $limit]
+                if {$name eq "hbt"} {
+                    set text [format "%s: %s%s" $key $label [join $parts ", "]]
+                    set bound limit
+                } else {
+                    set text [format "%s: %s%s, rating %.2f V" $key $label [join $parts ", "] $limit]
+                    set bound rating
+                }
                 if {$over && $is_listed} {
-                    dict lappend result open "$text, over the rating (listed)"
+                    dict lappend result open "$text, over the $bound (listed)"
                 } elseif {$over} {
-                    dict lappend result fail "$text, over the rating"
+                    dict lappend result fail "$text, over the $bound"
                 } elseif {$is_listed} {
-                    dict lappend result fail "$text, listed in pending but within the rating: remove the row"
+                    dict lappend result fail "$text, listed in pending but within the $bound: remove the row"
                 } else {
                     dict lappend result ok $text
                 }

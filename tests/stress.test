@@ -175,15 +175,17 @@ test stress-length-none {a netlist with no hv device fails} -body {
 } -result {{no hv MOS device}}
 
 # THE CHECK
-# run folders POINT with post log LOG and the netlist NETLIST ("" for none)
-proc check_dir {name logs {netlist length_rated.spice}} {
+# run folders POINT of BENCH with post log LOG, the netlist NETLIST and the
+# deck DECK ("" for none)
+proc check_dir {name logs {netlist length_rated.spice} {deck run.sp} {bench loadstep}} {
     global work cases
     set dir $work/$name
     file delete -force $dir
     foreach {point log} $logs {
-        file mkdir $dir/spec/loadstep/$point
-        file copy $cases/$log $dir/spec/loadstep/$point/post.log
-        if {$netlist ne ""} { file copy $cases/$netlist $dir/spec/loadstep/$point/cells.spice }
+        file mkdir $dir/spec/$bench/$point
+        file copy $cases/$log $dir/spec/$bench/$point/post.log
+        if {$netlist ne ""} { file copy $cases/$netlist $dir/spec/$bench/$point/cells.spice }
+        if {$deck ne ""} { file copy $cases/$deck $dir/spec/$bench/$point/run.sp }
     }
     return $dir
 }
@@ -270,6 +272,7 @@ test stress-check-no-post {a run folder without a post log fails} -body {
     set dir [check_dir nopost {tt_cout_1u post_at_rating.txt}]
     file mkdir $dir/spec/loadstep/ss_hot_cout_1u
     file copy $cases/length_rated.spice $dir/spec/loadstep/ss_hot_cout_1u/cells.spice
+    file copy $cases/run.sp $dir/spec/loadstep/ss_hot_cout_1u/run.sp
     dict get [kilda::stress::check $dir loadstep ""] fail
 } -match glob -result {*ss_hot_cout_1u: no post.log*}
 
@@ -298,5 +301,156 @@ test stress-check-no-netlist {a run folder without cells.spice fails} -body {
 test stress-check-length-garbled {an unreadable length fails the check} -body {
     dict get [kilda::stress::check [check_dir length_garbled {tt_cout_1u post_at_rating.txt} length_garbled.spice] loadstep ""] fail
 } -match glob -result {{*gate length: Xfollower in ldo: sg13_hv_pmos with l=0.5x is not a length}}
+
+# NPN13G2
+set bandgap_map [kilda::stress::instance_nets [read_case bandgap_run.sp] xdut bandgap {vin vss vref ibias}]
+set bandgap_devices [kilda::stress::devices [read_case bandgap_cells.spice] bandgap xdut $bandgap_map]
+set bandgap_names {time v(vin) v(vref) v(ibias) v(xdut.a) v(xdut.bq) v(xdut.b) v(xdut.pgate) v(xdut.xi) v(xdut.o2) v(xdut.x)}
+
+# Each HBT figure's largest at A or at B, |VCE| moving from xq1 (A) to xqo (B):
+#   A: vin 3.3, vref 0.6, ibias 2.3, a 1.2, bq 0.6, b 1.0, pgate 2.0, xi 1.6, o2 1.0, x 0.5
+#   B: vin 3.6, vref 0.2, ibias 2.6, a 0.65, bq 0.55, b 1.2, pgate 2.5, xi 0.9, o2 0.8, x 3.9
+# xqo (c x, b vref, e xi): |VCE| 1.1 and 3.0, VCB -0.1 and 3.7, VEB 1.0 and 0.7
+set bandgap_a {3.3 0.6 2.3 1.2 0.6 1.0 2.0 1.6 1.0 0.5}
+set bandgap_b {3.6 0.2 2.6 0.65 0.55 1.2 2.5 0.9 0.8 3.9}
+set bandgap_largest [list \
+    vcb {3.7 xdut.xqo B} vce {3 xdut.xqo B} vds {2.4 xdut.xpb B} veb {1 xdut.xqo A} \
+    vgb {2.8 xdut.xmi B} vgd {1.3 xdut.xpb B} vgs {1.8 xdut.xmi B}]
+
+proc bandgap_maxima {path times} {
+    global bandgap_devices
+    set best [kilda::stress::maxima [kilda::stress::raw $path] $bandgap_devices]
+    dict map {figure record} $best {
+        lassign $record value device t
+        list [format %.4g $value] $device [dict get $times $t]
+    }
+}
+
+test stress-hbt-devices {npn13G2 units are found in sub-cells with collector, base, emitter and substrate, the resistor is not} -body {
+    set bandgap_devices
+} -result {{xdut.xcore.xq1 xdut.a xdut.a 0 0 hbt} {xdut.xcore.xq2 xdut.bq xdut.bq 0 0 hbt} {xdut.xpb xdut.b xdut.pgate vin vin other} {xdut.xmi xdut.xi xdut.o2 ibias vin other} {xdut.xqo xdut.x vref xdut.xi 0 hbt}}
+
+test stress-hbt-later {each npn13G2 and MOS figure's largest is found, B after A} -body {
+    write_raw $work/hbt_later.raw $bandgap_names [list [list 0.0 {*}$bandgap_a] [list 1e-6 {*}$bandgap_b]]
+    bandgap_maxima $work/hbt_later.raw {0.0 A 1e-6 B}
+} -result $bandgap_largest
+
+test stress-hbt-earlier {each npn13G2 and MOS figure's largest is found, B before A} -body {
+    write_raw $work/hbt_earlier.raw $bandgap_names [list [list 0.0 {*}$bandgap_b] [list 1e-6 {*}$bandgap_a]]
+    bandgap_maxima $work/hbt_earlier.raw {0.0 B 1e-6 A}
+} -result $bandgap_largest
+
+test stress-hbt-vce-device {at A alone the largest |VCE| is on the diode xq1, not on xqo} -body {
+    write_raw $work/hbt_a.raw $bandgap_names [list [list 0.0 {*}$bandgap_a]]
+    lrange [dict get [kilda::stress::maxima [kilda::stress::raw $work/hbt_a.raw] $bandgap_devices] vce] 0 1
+} -result {1.2 xdut.xcore.xq1}
+
+test stress-hbt-reverse-sign {VEB of a diode is negative, -VBE, when nothing is reverse biased} -body {
+    set diodes [lrange $bandgap_devices 0 1]
+    write_raw $work/hbt_diodes.raw $bandgap_names [list [list 0.0 {*}$bandgap_a]]
+    format %.4g [lindex [dict get [kilda::stress::maxima [kilda::stress::raw $work/hbt_diodes.raw] $diodes] veb] 0]
+} -result -0.6
+
+# the operating point (one point, no scale) and a dc sweep of temperature
+test stress-op-raw {a raw file of one operating point has no scale, and its point is ""} -body {
+    write_raw $work/op.raw [lrange $bandgap_names 1 end] [list $bandgap_b]
+    lrange [dict get [kilda::stress::maxima [kilda::stress::raw $work/op.raw] $bandgap_devices] vcb] 1 2
+} -result {xdut.xqo {}}
+
+test stress-op-raw-two-points {two points with no time or sweep vector fail} -body {
+    write_raw $work/op2.raw [lrange $bandgap_names 1 end] [list $bandgap_a $bandgap_b]
+    kilda::stress::maxima [kilda::stress::raw $work/op2.raw] $bandgap_devices
+} -returnCodes error -result {the raw file holds 2 points and no time or sweep vector}
+
+proc bandgap_post_dir {name netlist} {
+    global work cases
+    set dir $work/$name
+    file delete -force $dir
+    file mkdir $dir
+    file copy $cases/bandgap_run.sp $dir/run.sp
+    file copy $cases/$netlist $dir/cells.spice
+    return $dir
+}
+
+test stress-post-bandgap {the bandgap's post step prints the MOS and npn13G2 figures of a dc sweep at their temperatures} -body {
+    set dir [bandgap_post_dir post_bandgap bandgap_cells.spice]
+    write_raw $dir/stress.raw [lreplace $bandgap_names 0 0 temp-sweep] [list [list 85.0 {*}$bandgap_a] [list -40.0 {*}$bandgap_b]]
+    set lines [kilda::stress::post $dir]
+    list [lsearch -all -inline -regexp $lines {_max_v = }] [lsearch -inline -glob $lines {*VEB*}] [lsearch -inline -glob $lines {*|VDS|*}]
+} -result {{{vds_max_v = 2.4000} {vgs_max_v = 1.8000} {vgd_max_v = 1.3000} {vgb_max_v = 2.8000} {vce_max_v = 3.0000} {vcb_max_v = 3.7000} {veb_max_v = 1.0000}} {stress: largest VEB 1.000 V on xdut.xqo at 85 C in stress.raw, 3 npn13G2} {stress: largest |VDS| 2.400 V on xdut.xpb at -40 C in stress.raw, 2 hv MOS devices}}
+
+test stress-post-bandgap-op {an operating point's figures are printed as such} -body {
+    set dir [bandgap_post_dir post_bandgap_op bandgap_cells.spice]
+    write_raw $dir/stress.raw [lrange $bandgap_names 1 end] [list $bandgap_a]
+    lsearch -inline -glob [kilda::stress::post $dir] {*|VCE|*}
+} -result {stress: largest |VCE| 1.200 V on xdut.xcore.xq1 in the operating point in stress.raw, 3 npn13G2}
+
+test stress-post-bandgap-no-hbt {a bandgap without an npn13G2 fails} -body {
+    set dir [bandgap_post_dir post_bandgap_no_hbt bandgap_no_hbt.spice]
+    write_raw $dir/stress.raw {v(vin) v(vref) v(xdut.pgate)} {{3.3 0.6 2.0}}
+    kilda::stress::post $dir
+} -returnCodes error -result {subcircuit bandgap has no npn13G2}
+
+test stress-post-unknown-cell {a cell with no device groups fails} -body {
+    set dir [bandgap_post_dir post_unknown bandgap_cells.spice]
+    set channel [open $dir/cells.spice a]
+    puts $channel ".subckt other vin vss vref ibias\nXq vin vref vss vss npn13G2\n.ends other"
+    close $channel
+    set channel [open $dir/run.sp w]
+    puts $channel "title\nxdut vin 0 vref ibias other\n.end"
+    close $channel
+    kilda::stress::post $dir
+} -returnCodes error -result {no device groups are known for cell other}
+
+# the check on the bandgap's op runs
+test stress-check-hbt-at-limits {|VCE| 1.0 V, VCB 3.8 V and VEB 1.0 V are within the npn13G2 limits} -body {
+    set result [kilda::stress::check [check_dir hbt_at {tt_temp_25 post_bandgap_at_limits.txt} bandgap_cells.spice bandgap_run.sp op] op ""]
+    list [counts $result] [lsearch -inline -glob [dict get $result ok] *:hbt:*]
+} -result {{3 0 0} {stress:op:tt_temp_25:hbt: npn13G2 |VCE| 1.000 V of 1.00 V, VCB 3.800 V of 3.80 V, VEB 1.000 V of 1.00 V}}
+
+# each figure just past its limit in turn
+foreach {figure at past} {vce 1.0000 1.0100 vcb 3.8000 3.8100 veb 1.0000 1.0100} {
+    test stress-check-hbt-over-$figure "${figure}_max_v at $past V fails under stress:op:tt_temp_25:hbt" -body {
+        set dir [check_dir hbt_over_$figure {tt_temp_25 post_bandgap_at_limits.txt} bandgap_cells.spice bandgap_run.sp op]
+        set log $dir/spec/op/tt_temp_25/post.log
+        set text [kilda::stress::read_file $log]
+        regsub -line "^${figure}_max_v = $at\$" $text "${figure}_max_v = $past" text
+        set channel [open $log w]
+        puts -nonewline $channel $text
+        close $channel
+        set result [kilda::stress::check $dir op ""]
+        list [counts $result] [string match "stress:op:tt_temp_25:hbt: *over the limit" [lindex [dict get $result fail] 0]]
+    } -result {{2 0 1} 1}
+}
+
+test stress-check-hbt-listed {an npn13G2 over its limit and listed as :hbt is open, and the MOS key does not cover it} -body {
+    set dir [check_dir hbt_listed {ff_cold_temp_85 post_bandgap_at_limits.txt} bandgap_cells.spice bandgap_run.sp op]
+    set text [string map {"vce_max_v = 1.0000" "vce_max_v = 1.2000"} [kilda::stress::read_file $cases/post_bandgap_at_limits.txt]]
+    set channel [open $dir/spec/op/ff_cold_temp_85/post.log w]
+    puts -nonewline $channel $text
+    close $channel
+    list [counts [kilda::stress::check $dir op "stress:op:ff_cold_temp_85:hbt   over"]] \
+        [dict get [kilda::stress::check $dir op "stress:op:ff_cold_temp_85   over"] fail]
+} -result {{2 1 0} {{stress:op:ff_cold_temp_85: |VDS| 3.300 V, |VGS| 3.300 V, |VGD| 3.300 V, |VGB| 3.300 V, rating 3.30 V, listed in pending but within the rating: remove the row} {stress:op:ff_cold_temp_85:hbt: npn13G2 |VCE| 1.200 V of 1.00 V, VCB 3.800 V of 3.80 V, VEB 1.000 V of 1.00 V, over the limit}}}
+
+test stress-check-hbt-reverse {negative VCB and VEB are read} -body {
+    counts [kilda::stress::check [check_dir hbt_reverse {tt_temp_25 post_bandgap_reverse.txt} bandgap_cells.spice bandgap_run.sp op] op ""]
+} -result {3 0 0}
+
+test stress-check-hbt-garbled {a garbled VEB fails} -body {
+    kilda::stress::check [check_dir hbt_garbled {tt_temp_25 post_bandgap_garbled.txt} bandgap_cells.spice bandgap_run.sp op] op ""
+} -returnCodes error -match glob -result {*garbled line 'veb_max_v = -0.38o'}
+
+test stress-check-hbt-negative-vce {a negative |VCE| is garbled} -body {
+    kilda::stress::check [check_dir hbt_negative {tt_temp_25 post_bandgap_negative_vce.txt} bandgap_cells.spice bandgap_run.sp op] op ""
+} -returnCodes error -match glob -result {*garbled line 'vce_max_v = -0.5000'}
+
+test stress-check-hbt-missing {a bandgap run whose post log has no npn13G2 figures fails} -body {
+    dict get [kilda::stress::check [check_dir hbt_missing {tt_temp_25 post_at_rating.txt} bandgap_cells.spice bandgap_run.sp op] op ""] fail
+} -result {{stress:op:tt_temp_25:hbt: no vce_max_v, vcb_max_v, veb_max_v in build/tests/stress/hbt_missing/spec/op/tt_temp_25/post.log}}
+
+test stress-check-no-deck {a run folder without run.sp fails} -body {
+    dict get [kilda::stress::check [check_dir nodeck {tt_temp_25 post_bandgap_at_limits.txt} bandgap_cells.spice "" op] op ""] fail
+} -result {{stress:op:tt_temp_25: no run.sp, so the cell of the run is not known}}
 
 cleanupTests

@@ -1,0 +1,3 @@
+bandgap stress test deck (never simulated; tests/stress.test reads its xdut line)
+xdut vin 0 vref ibias bandgap
+.end
