@@ -21,7 +21,7 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update hbt hbt-update sizes cells lef model-update test signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent model retarget view-tb mc-op mc crossings clean
+.PHONY: all views gmid gmid-update hbt hbt-update sizes cells lef model-update test signoff bandgap-signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent model retarget view-tb mc-op mc crossings clean
 
 # MAIN JOB
 all: views
@@ -161,6 +161,13 @@ signoff: views
 stress-check:
 	bin/kilda stress-check build/signoff/ldo signoff/pending loadstep linestep startup
 
+# the bandgap, signed off alone on its schematic until it is laid out, then
+# the DC device voltages of its op runs against the MOS rating and the
+# npn13G2 limits; a miss fails unless signoff/pending lists it
+bandgap-signoff: hbt
+	signoff run signoff/bandgap.toml
+	bin/kilda stress-check build/signoff/bandgap signoff/pending op
+
 # guard rings and the Kelvin sense route of the built top cell; a failing
 # line passes only while signoff/pending lists it as layout:KEY
 layout-check: build/gds/ldo.gds
@@ -220,6 +227,7 @@ compare-fixture:
 
 check: test signoff
 	$(MAKE) stress-check layout-check undershoot compare model quiescent retarget view-tb
+	$(MAKE) bandgap-signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -7,9 +7,9 @@ xdut vin 0 vref ibias bandgap
 .nodeset v(xdut.vbg)=0.8 v(xdut.a)=0.6 v(xdut.b)=0.6 v(xdut.bq)=0.55 v(xdut.cq)=0.6 v(vref)=0.6
 + v(xdut.pgate)={vdd-1.1} v(xdut.pcas)={vdd-2.0} v(xdut.o1)=0.7 v(xdut.o2)=1.0 v(xdut.xi)=0.6 v(xdut.x)=0
 
-* sparse solver and noopiter as in the op bench; reltol 1e-4, because at the
-* default the swept vref scattered by 60 uV from point to point
-.options rshunt=1e15 reltol=1e-4 noopiter
+* solver and tolerances as in the op bench; at the default reltol the swept
+* vref scattered by 60 uV from point to point
+.options rshunt=1e15 reltol=1e-6 noopiter
 
 .control
 set num_threads=1
