@@ -18,7 +18,7 @@ proc write {path text} {
 
 # the committed tt sweep with each line passed through SCRIPT (a body of
 # lmap over line), as DIR/tc_sweep.txt, with a run log of the deck's FIGURE
-proc run_dir {name {figure 11.7995} {script {set line}}} {
+proc run_dir {name {figure 11.7915} {script {set line}}} {
     global work cases
     set dir $work/$name
     file delete -force $dir
@@ -49,11 +49,11 @@ test tc-box-extremes-swapped {the greatest first and the least last, then the ot
     list [format %.6g [dict get [kilda::tc::box $points] tc_ppm]] [format %.6g [dict get [kilda::tc::box [lreverse $points]] tc_ppm]]
 } -result {50.1 50.1}
 
-# (0.6009860369115 - 0.6000996326867) V / (0.6009751919159 V * 125 C), the
+# (0.6009860215906 - 0.6001002208340) V / (0.6009751835816 V * 125 C), the
 # greatest at 15 C, the least at -40 C and vref at 25 C read off the file
-test tc-box-tt {the committed tt sweep gives the hand figure, 11.79954 ppm/C} -body {
+test tc-box-tt {the committed tt sweep gives the hand figure, 11.79151 ppm/C} -body {
     format %.7g [dict get [kilda::tc::box [kilda::tc::sweep $cases/tc_tt_sweep.txt]] tc_ppm]
-} -result 11.79954
+} -result 11.79151
 
 test tc-box-no-nominal {a sweep without a point at 25 C fails} -body {
     kilda::tc::box {{-40 0.6} {85 0.601}}
@@ -74,19 +74,19 @@ test tc-sweep-missing {a missing sweep file fails} -body {
 } -returnCodes error -result {no sweep file build/tests/bandgap_benches/none.txt}
 
 test tc-sweep-garbled {a garbled value fails, naming its line} -body {
-    set dir [run_dir garbled 11.7995 {string map {6.009751919159e-01 6.0o9751919159e-01} $line}]
+    set dir [run_dir garbled 11.7915 {string map {6.009751835816e-01 6.0o9751835816e-01} $line}]
     kilda::tc::sweep $dir/tc_sweep.txt
-} -returnCodes error -match glob -result {*line 15 is garbled: '2.500000000000e+01  6.0o9751919159e-01'}
+} -returnCodes error -match glob -result {*line 15 is garbled: '2.500000000000e+01  6.0o9751835816e-01'}
 
 test tc-sweep-nan {a nan fails} -body {
-    set dir [run_dir nan 11.7995 {string map {6.009751919159e-01 nan} $line}]
+    set dir [run_dir nan 11.7915 {string map {6.009751835816e-01 nan} $line}]
     kilda::tc::sweep $dir/tc_sweep.txt
 } -returnCodes error -match glob -result {*line 15 is garbled*}
 
 test tc-sweep-no-header {a sweep without the header fails} -body {
-    set dir [run_dir noheader 11.7995 {expr {[string match *temp-sweep* $line] ? "" : $line}}]
+    set dir [run_dir noheader 11.7915 {expr {[string match *temp-sweep* $line] ? "" : $line}}]
     kilda::tc::sweep $dir/tc_sweep.txt
-} -returnCodes error -match glob -result {*line 3 is '8.500000000000e+01  6.002149794140e-01', not the header 'temp-sweep v(vref)'}
+} -returnCodes error -match glob -result {*line 3 is '8.500000000000e+01  6.002149798421e-01', not the header 'temp-sweep v(vref)'}
 
 test tc-sweep-empty {a header alone fails} -body {
     write $work/header_only.txt " temp-sweep          v(vref)\n"
@@ -94,13 +94,13 @@ test tc-sweep-empty {a header alone fails} -body {
 } -returnCodes error -result {build/tests/bandgap_benches/header_only.txt holds 0 points, fewer than two}
 
 # THE POST STEP
-test tc-post-tt {the recomputed figure agrees with the deck's 11.7995} -body {
+test tc-post-tt {the recomputed figure agrees with the deck's 11.7915} -body {
     kilda::tc::post [run_dir post]
-} -result {{tc: box method over -40 C to 85 C from tc_sweep.txt (26 points): vref 0.600100 V to 0.600986 V, 0.600975 V at 25 C, 11.7995 ppm/C, as the deck printed}}
+} -result {{tc: box method over -40 C to 85 C from tc_sweep.txt (26 points): vref 0.600100 V to 0.600986 V, 0.600975 V at 25 C, 11.7915 ppm/C, as the deck printed}}
 
 test tc-post-disagrees {a deck figure 0.002 ppm/C away from the sweep fails} -body {
-    kilda::tc::post [run_dir disagrees 11.8015]
-} -returnCodes error -match glob -result {*11.7995 ppm/C, but the deck printed tc_ppm 11.8015}
+    kilda::tc::post [run_dir disagrees 11.7935]
+} -returnCodes error -match glob -result {*11.7915 ppm/C, but the deck printed tc_ppm 11.7935}
 
 test tc-post-no-sweep {a run without its sweep file fails} -body {
     set dir [run_dir nosweep]
@@ -119,11 +119,11 @@ test tc-post-no-log {a run without a log fails} -body {
 } -returnCodes error -match glob -result {no ngspice log */nolog/run.log}
 
 test tc-post-short-range {a sweep that stops at 80 C fails} -body {
-    kilda::tc::post [run_dir to80 11.7995 {expr {[string match " 8.5*" $line] ? "" : $line}}]
+    kilda::tc::post [run_dir to80 11.7915 {expr {[string match " 8.5*" $line] ? "" : $line}}]
 } -returnCodes error -match glob -result {*the sweep ends at 80 C, below 85 C}
 
 test tc-post-coarse {a sweep in 10 C steps from -40 C to 80 C, then 85 C, fails} -body {
-    kilda::tc::post [run_dir coarse 11.7995 {expr {[scan $line %g temp] == 1 && fmod($temp + 40, 10) != 0 && $temp != 85 ? "" : $line}}]
+    kilda::tc::post [run_dir coarse 11.7915 {expr {[scan $line %g temp] == 1 && fmod($temp + 40, 10) != 0 && $temp != 85 ? "" : $line}}]
 } -returnCodes error -match glob -result {*/coarse/tc_sweep.txt: a step of 10 C from -40 C, over 5 C; a step of 10 C from -30 C, over 5 C; *; a step of 10 C from 70 C, over 5 C}
 
 # THE COMMAND
