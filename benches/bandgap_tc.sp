@@ -25,7 +25,8 @@ set wr_vecnames
 set numdgt=12
 wrdata tc_sweep.txt v(vref)
 
-* box method: the spread of vref over the sweep, over vref at 25 C and the span
+* box method in its datasheet form, with vref at 25 C as the nominal:
+* (max - min) / (vref(25 C) * 125 C)
 meas dc vref25_v find v(vref) at=25
 let tc_ppm = (vecmax(v(vref)) - vecmin(v(vref))) / (vref25_v * (high - low)) * 1e6
 echo "tc_ppm = $&tc_ppm"
