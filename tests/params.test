@@ -24,12 +24,17 @@ test params-targets {vout, the load step and the reference come from the sizes' 
 
 test params-every-bench-name {every parameter a bench reads is written} -body {
     set missing {}
+    set scanned 0
     foreach deck [glob benches/*.sp] {
+        # the LDO's decks; the bandgap's print figures such as vref_v and read no sizes
+        if {![regexp -line {^xdut .* ldo$} [read_file $deck]]} { continue }
+        incr scanned
         foreach {match name} [regexp -all -inline {\m((?:ns|vout|iload|vref|ibias|cout|vin)_[a-z_]+)\M} [read_file $deck]] {
             if {$name in {vout_meter vout_v}} { continue }
             if {![regexp -line "^\\.param $name=" $text]} { lappend missing "$deck $name" }
         }
     }
+    if {$scanned == 0} { lappend missing "no deck instances ldo" }
     lsort -unique $missing
 } -result {}
 
