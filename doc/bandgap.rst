@@ -39,7 +39,11 @@ Circuit
 - The start-up node x is pulled up by a stack of long PMOS and a cmim from
   vin and pulled down by a detector on the OTA's load diode. x turns on a
   switch that pulls pcas down. The stack keeps a DC pull-up on purpose,
-  because without it the block has a zero-current operating point.
+  because without it the block has a zero-current operating point. Its
+  gates sit on vbg, so its top device has vin less about 0.8 V across gate
+  and body while the core runs (2.8 V at 3.6 V). With the gates on vss, as
+  first drawn, the op runs at ff_cold put 3.6 V on that device, over the
+  3.3 V rating.
 
 Every npn13G2 is diode-connected (collector on base, so VCE equals VBE) and
 carries ``selft=0``. With self-heating on, the model's temperature limiter
@@ -92,6 +96,11 @@ well below the model card's valid range of 0.65 V to 0.96 V.
 
 Check against simulation
 ------------------------
+
+The table below is from the schematic of d239aeb, before the start-up
+stack's gates moved from vss to vbg; the move changed the predicted supply
+current by less than 0.1 uA and vref not at all to the digits shown. The
+sign-off run below is of the schematic as committed.
 
 We ran ``doc/bandgap/op_check.sp`` on ``cells/bandgap.spice`` at every corner
 and temperature of the specification, one ngspice run per point with the
@@ -294,3 +303,76 @@ Notes
   bench's vref net.
 - The compensation caps are the chosen capacitances rounded up to whole
   cmim tiles. No loop analysis of either OTA is made by the sizer.
+
+Sign-off on the schematic
+-------------------------
+
+``signoff/bandgap.toml`` lists the cell with no layout yet, so signoff holds
+every row to the schematic and each row stays in ``signoff/pending`` until
+the laid-out block meets it. Two benches run at the five corners of the
+specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - deck
+     - prints
+   * - op
+     - ``benches/bandgap_op.sp``: the ibias pin held at vin - 1 V by a source
+       to ground, each temperature reached by a dc sweep down from 85 C
+     - ``vref_v``, ``ibias_ua`` (the current the block sinks from the pin),
+       ``iq_ua`` (the vin source's current only)
+   * - tc
+     - ``benches/bandgap_tc.sp``: a dc sweep of temperature from 85 C down to
+       -40 C in 5 C steps, written to ``tc_sweep.txt``
+     - ``tc_ppm``, the box method with vref at 25 C as the nominal
+
+Both decks use the sparse solver at reltol 1e-6 with nodesets on the core's
+nodes away from the zero-current state. A fresh op at -40 C failed in 9 of
+40 mismatch samples in the bench's first form, hence the sweep down from
+85 C. The op bench's post step (``bin/kilda stress``) reads every MOS device
+and every npn13G2, and the tc bench's post step (``bin/kilda tc``)
+recomputes the box TC from the sweep and holds the deck's figure to it.
+
+``make bandgap-signoff`` of the commit that brings this section (issue 25,
+on the 8-core machine) ended SIGNOFF OPEN with every failing item listed.
+The worst figures on the schematic, against the rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst on the schematic
+     - limit
+   * - vref
+     - 0.5930 V (ff_hot_highres, 85 C) to 0.6065 V
+     - 0.588 V to 0.612 V
+   * - vref_mismatch, 40 samples at tt
+     - 0.5921 V to 0.6051 V, sigma 2.99 mV at 25 C
+     - 0.588 V to 0.612 V
+   * - temperature_coefficient
+     - 34.71 ppm/C (ss_cold_lowres); 13.43 ppm/C at tt
+     - at most 50 ppm/C
+   * - bias_current
+     - 1.792 uA to 2.262 uA (ss_cold_lowres, -40 C)
+     - 1.6 uA to 2.4 uA
+   * - supply_current
+     - 3.674 uA (ff_cold, 85 C)
+     - at most 5 uA
+
+The 40-sample sigma of 2.99 mV is within the sizer's budget of 3.52 mV.
+``bin/kilda compare design/bandgap.sizes.tcl`` then held the predictions to
+the benches at tt, ss_hot and ff_cold: vref within 0.02 %, the box TC within
+0.4 ppm/C, the supply current within a ratio of 1.016 and ibias within
+1.004, so no point missed its tolerance (1 %, 10 ppm/C, 1.25 and 1.1). The
+stress check found every device of the op runs within its rating, and every
+npn13G2 with VCE equal to its VBE (at most 0.69 V).
+
+The planted fault ``emitter_ratio_one`` (``tests/faults/emitter_ratio_one.patch``)
+sets N to one in the sizes and types the schematic again. Its tc bench gave
+1394.5 ppm/C to 1462.5 ppm/C over the five corners, so
+``temperature_coefficient`` fails on the schematic and signoff's faults
+check passes. The psrr, startup and noise benches, the vref filter,
+the layout and the join with the LDO come in the next issues.
+

@@ -276,13 +276,12 @@ proc kilda::bandgap::mos_width {tables process device l_um vds current gm_id} {
     return [expr {$current / [dict get $row id_w] * $l_um / $read_l * 1e6}]
 }
 
-# The start-up stack is taken as one device of the stack's whole length at
-# the full supply on its gate; its body effect is left out, so the figure
-# is high.
-proc kilda::bandgap::startup_current {tables process vdd startup} {
+# The start-up stack is taken as one device of the stack's whole length,
+# its gates on vbg; its body effect is left out, so the figure is high.
+proc kilda::bandgap::startup_current {tables process vdd startup vbg} {
     variable longest_table_l
     set length [expr {[dict get $startup stack] * [dict get $startup l_um]}]
-    set row [kilda::gmid::lookup_by [dict get $tables $process pmos] $longest_table_l 2.4 vgs [expr {min($vdd, 3.3)}]]
+    set row [kilda::gmid::lookup_by [dict get $tables $process pmos] $longest_table_l 2.4 vgs [expr {min($vdd - $vbg, 3.3)}]]
     return [expr {[dict get $row id_w] * [dict get $startup w_um] * 1e-6 * $longest_table_l / $length}]
 }
 
@@ -505,7 +504,7 @@ proc kilda::bandgap::joint_misses {records limit} {
 # SIZING
 proc kilda::bandgap::supply_current {design corner temp point tables} {
     set ratio [expr {3 + [dict get $design copies] + [dict get $design ota_tail] + [dict get $design bias_tail]}]
-    return [expr {$ratio * [dict get $point current] + [startup_current $tables [dict get $corner process] [dict get $corner vdd] [dict get $design startup]]}]
+    return [expr {$ratio * [dict get $point current] + [startup_current $tables [dict get $corner process] [dict get $corner vdd] [dict get $design startup] [dict get $point vbg]]}]
 }
 
 proc kilda::bandgap::corner_named {corners name} {
@@ -1120,12 +1119,14 @@ proc kilda::bandgap::netlist {sizes path} {
 
     # The stack keeps a DC pull-up on x: without one the block has a
     # zero-current operating point, and ngspice's op did not converge at
-    # ss, -40 C, 3.0 V.
+    # ss, -40 C, 3.0 V. Its gates sit on vbg, not vss, so that the top
+    # device has vin less vbg across gate and body once the core runs
+    # (2.8 V at 3.6 V), inside the 3.3 V rating; at vss it had all of vin.
     lappend lines "* START-UP"
     for {set i 0} {$i < $stack} {incr i} {
         set top [expr {$i == 0 ? "vin" : "w$i"}]
         set bottom [expr {$i == $stack - 1 ? "x" : "w[expr {$i + 1}]"}]
-        lappend lines [mos pw$i $top vss $bottom vin pmos $d(startup_w_um) $d(startup_l_um)]
+        lappend lines [mos pw$i $top vbg $bottom vin pmos $d(startup_w_um) $d(startup_l_um)]
     }
     lappend lines [mos mdet x l1 vss vss nmos $d(detect_w_um) $d(detect_l_um)]
     lappend lines [mos ms pcas x vss vss nmos $d(switch_w_um) $d(switch_l_um)]

@@ -4,8 +4,17 @@ namespace eval kilda::tc {
     variable high 85.0
     variable step 5.0
     variable nominal 25.0
-    # the deck echoes six digits
+    # The deck echoes six significant digits, so a figure of 1450.7465
+    # prints as 1450.75: the tolerance is relative above 100 ppm/C.
     variable tolerance 0.001   ;# ppm/C
+    variable relative 1e-5
+}
+
+# the recomputed figure against the deck's printed one: 1 when they agree
+proc kilda::tc::agrees {hand deck} {
+    variable tolerance
+    variable relative
+    return [expr {abs($hand - $deck) <= max($tolerance, $relative * abs($hand))}]
 }
 
 proc kilda::tc::read_file {path} {
@@ -107,7 +116,6 @@ proc kilda::tc::deck_figure {log} {
 # The post step of the tc bench: the box TC recomputed from DIR/tc_sweep.txt
 # and held to the deck's tc_ppm in DIR/run.log. Returns the lines to print.
 proc kilda::tc::post {dir} {
-    variable tolerance
     set path [file join $dir tc_sweep.txt]
     set points [sweep $path]
     set findings [coverage $points]
@@ -118,7 +126,7 @@ proc kilda::tc::post {dir} {
     set line [format "tc: box method over %g C to %g C from %s (%d points): vref %.6f V to %.6f V, %.6f V at 25 C, %.4f ppm/C" \
         [dict get $box coldest_c] [dict get $box hottest_c] [file tail $path] [llength $points] \
         [dict get $box least_v] [dict get $box greatest_v] [dict get $box nominal_v] $hand]
-    if {abs($hand - $deck) > $tolerance} {
+    if {![agrees $hand $deck]} {
         error "$line, but the deck printed tc_ppm $deck"
     }
     return [list "$line, as the deck printed"]

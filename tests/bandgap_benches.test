@@ -102,6 +102,18 @@ test tc-post-disagrees {a deck figure 0.002 ppm/C away from the sweep fails} -bo
     kilda::tc::post [run_dir disagrees 11.7935]
 } -returnCodes error -match glob -result {*11.7915 ppm/C, but the deck printed tc_ppm 11.7935}
 
+test tc-agrees-large {a large figure printed to six digits agrees: 1450.7465 as 1450.75} -body {
+    kilda::tc::agrees 1450.7465 1450.75
+} -result 1
+
+test tc-agrees-large-off {a large figure 0.02 ppm/C off, past 1e-5 of it, does not} -body {
+    list [kilda::tc::agrees 1450.7465 1450.7665] [kilda::tc::agrees 1450.7665 1450.7465]
+} -result {0 0}
+
+test tc-agrees-small {below 100 ppm/C the 0.001 ppm/C floor holds, in both orders} -body {
+    list [kilda::tc::agrees 11.7915 11.7924] [kilda::tc::agrees 11.7915 11.7926] [kilda::tc::agrees 11.7926 11.7915]
+} -result {1 0 0}
+
 test tc-post-no-sweep {a run without its sweep file fails} -body {
     set dir [run_dir nosweep]
     file delete $dir/tc_sweep.txt

@@ -130,6 +130,16 @@ the repository, and `bin/kilda netlist design/bandgap.sizes.tcl` writes
 `cells/bandgap.spice`. One sizing run takes about 39 s. The design, its error
 budget and the predictions beside ngspice are in `doc/bandgap.rst`.
 
+`make bandgap-signoff` runs `signoff run signoff/bandgap.toml`, whose op and
+tc benches (`benches/bandgap_op.sp`, `benches/bandgap_tc.sp`) judge the
+schematic at the five corners of the specification until the block is laid
+out, then the stress check of the op runs (every MOS device and every
+npn13G2, against |VCE| 1.0 V, VCB 3.8 V and VEB 1.0 V) and `bin/kilda compare`
+of the bandgap's predictions at tt, ss_hot and ff_cold. `make check` runs it
+after the LDO's checks; it ends SIGNOFF OPEN, with every row of the bandgap
+listed in `signoff/pending` as not yet met on a layout. Its faults check
+plants `emitter_ratio_one`, which the tc bench catches.
+
 ## Sizer
 
 `bin/kilda size` reads the specification through Python's `tomllib`, the
@@ -562,7 +572,8 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make sizes    run the sizer and copy the sizes and its report into the repository
     make gmid     rebuild the gm/ID tables into build/gmid/tables/
     make gmid-update  copy the rebuilt tables over the committed ones
-    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check layout-check undershoot compare model quiescent retarget view-tb datasheet
+    make check    run the tests, signoff run signoff/ldo.toml, then make stress-check layout-check undershoot compare model quiescent retarget view-tb datasheet, then make bandgap-signoff
+    make bandgap-signoff  signoff run signoff/bandgap.toml, the stress check of its op runs and the compare of its predictions (doc/bandgap.rst)
     make test     build the views, then the tcltest files under tests/, ending with "N passed, N failed"
     make cells    refresh the committed schematics, the sub-blocks' and cells/ldo_params.spice
     make retarget size the 1.8 V specification with the committed choices and run dc and loop at tt
