@@ -35,7 +35,10 @@ Circuit
 - Branch C takes three copies into vbg, which feeds R2 and M3 units (cq)
   and the divider RT over RB. vref is the tap.
 - A second OTA forces xi to vref across Ri, through a PMOS from the ibias
-  pin, so ibias is vref / Ri and does not come from vin.
+  pin, so ibias is vref / Ri and does not come from vin. A mirror of the
+  core's own current would be PTAT, about 1.5 times larger at 85 C than at
+  -40 C, which the bias_current row (1.6 uA to 2.4 uA) cannot hold on top
+  of rppd's 10 % corners, so ibias is copied from vref instead.
 - The start-up node x is pulled up by a stack of long PMOS and a cmim from
   vin and pulled down by a detector on the OTA's load diode. x turns on a
   switch that pulls pcas down. The stack keeps a DC pull-up on purpose,

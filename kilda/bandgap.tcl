@@ -356,17 +356,7 @@ proc kilda::bandgap::check_spec {spec path} {
     set number 0
     foreach corner [dict get $spec corner] {
         incr number
-        if {![dict exists $corner name]} { error "specification $path: corner $number has no name" }
-        set name [dict get $corner name]
-        foreach key {process vdd temp} {
-            if {![dict exists $corner $key]} { error "specification $path: corner $name has no $key" }
-        }
-        foreach key {vdd temp} {
-            if {![string is double -strict [dict get $corner $key]]} {
-                error "specification $path: corner $name has $key '[dict get $corner $key]', not a number"
-            }
-        }
-        if {[dict get $corner vdd] <= 0} { error "specification $path: corner $name has vdd [dict get $corner vdd], not above zero" }
+        set name [kilda::spec::check_corner $corner $number $path]
         check_temp [dict get $corner temp] "corner $name" $path
         if {[dict get $corner process] ni $processes} { error "specification $path: corner $name has unknown process '[dict get $corner process]'" }
         foreach key {res cap hbt} {

@@ -72,22 +72,28 @@ proc kilda::gmid::deck {corner} {
 
 # RUN
 
-proc kilda::gmid::simulate {corner work_dir} {
+# a deck written into WORK_DIR with the kit's .spiceinit beside it, and
+# PDK set for ngspice; returns the deck's path (also for kilda::hbt)
+proc kilda::gmid::prepare {work_dir name text} {
     global env
     file mkdir $work_dir
-    set deck [file join $work_dir gmid_$corner.sp]
+    set deck [file join $work_dir $name]
     set channel [open $deck w]
-    puts -nonewline $channel [deck $corner]
+    puts -nonewline $channel $text
     close $channel
 
     if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
     set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file exists $init]} { error "the kit's .spiceinit is missing at $init" }
     file copy -force $init [file join $work_dir .spiceinit]
+    set env(PDK) ihp-sg13g2
+    return $deck
+}
 
+proc kilda::gmid::simulate {corner work_dir} {
+    set deck [prepare $work_dir gmid_$corner.sp [deck $corner]]
     set here [pwd]
     cd $work_dir
-    set env(PDK) ihp-sg13g2
     set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
     cd $here
     if {$status} {

@@ -83,21 +83,9 @@ proc kilda::hbt::deck {corner} {
 # RUN
 
 proc kilda::hbt::simulate {corner work_dir} {
-    global env
-    file mkdir $work_dir
-    set deck [file join $work_dir hbt_$corner.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [deck $corner]
-    close $channel
-
-    if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file exists $init]} { error "the kit's .spiceinit is missing at $init" }
-    file copy -force $init [file join $work_dir .spiceinit]
-
+    set deck [kilda::gmid::prepare $work_dir hbt_$corner.sp [deck $corner]]
     set here [pwd]
     cd $work_dir
-    set env(PDK) ihp-sg13g2
     # ngspice's notes on stderr (gmin stepping) would split the rows, so
     # they go to a file of their own
     set status [catch {exec ngspice -b [file tail $deck] 2> hbt_$corner.err} output]

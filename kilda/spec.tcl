@@ -49,6 +49,23 @@ proc kilda::spec::load {path} {
     return $spec
 }
 
+# a corner's name, process, supply and temperature, shared with the
+# bandgap's sizer; returns the corner's name
+proc kilda::spec::check_corner {corner number path} {
+    if {![dict exists $corner name]} { error "specification $path: corner $number has no name" }
+    set name [dict get $corner name]
+    foreach key {process vdd temp} {
+        if {![dict exists $corner $key]} { error "specification $path: corner $name has no $key" }
+    }
+    foreach key {vdd temp} {
+        if {![string is double -strict [dict get $corner $key]]} {
+            error "specification $path: corner $name has $key '[dict get $corner $key]', not a number"
+        }
+    }
+    if {[dict get $corner vdd] <= 0} { error "specification $path: corner $name has vdd [dict get $corner vdd], not above zero" }
+    return $name
+}
+
 # Every value the sizer and the benches use is checked here, before the
 # first operating point is computed.
 proc kilda::spec::check {spec path} {
@@ -66,17 +83,7 @@ proc kilda::spec::check {spec path} {
     set number 0
     foreach corner [dict get $spec corner] {
         incr number
-        if {![dict exists $corner name]} { error "specification $path: corner $number has no name" }
-        set name [dict get $corner name]
-        foreach key {process vdd temp} {
-            if {![dict exists $corner $key]} { error "specification $path: corner $name has no $key" }
-        }
-        foreach key {vdd temp} {
-            if {![string is double -strict [dict get $corner $key]]} {
-                error "specification $path: corner $name has $key '[dict get $corner $key]', not a number"
-            }
-        }
-        if {[dict get $corner vdd] <= 0} { error "specification $path: corner $name has vdd [dict get $corner vdd], not above zero" }
+        set name [kilda::spec::check_corner $corner $number $path]
         set process [dict get $corner process]
         if {![dict exists $tables $process]} { error "specification $path: corner $name has unknown process '$process'" }
         if {[dict get $corner temp] != [dict get $tables $process]} {
