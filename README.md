@@ -632,6 +632,8 @@ Each figure below comes from a clean clone run with
 | 9715774 | issues 23 and 24: 1 fS shunt in the op benches, trtol 1 in the start-up deck, the quiescent check and the faster sizer; three clean clones run at once on cores 0-1, 2-3 and 4-5 | 244 s, 216 s, 194 s | 253 s, 223 s, 199 s | 441 s, 464 s, 496 s | 1621 s, 1652 s, 1700 s | 2082 s, 2094 s, 2160 s |
 | 7a6ca29 | as above, plus issue 16's layout check in make check and the guard_ring and kelvin_route faults (five faults, cc_quarter only at a release), and issue 18's targets; two clean clones at once on cores 0-1 and 2-3, with studies running on the other cores | 208 s, 211 s | 214 s, 218 s | 483 s, 489 s | 1863 s, 1825 s | 2451 s, 2415 s |
 | 0237a7d | as above, with make mc and make crossings run and their results written; two clean clones at once on cores 0-1 and 2-3, nothing else running | 243 s, 266 s | 253 s, 272 s | 541 s, 512 s | 1896 s, 1799 s | 2448 s, 2332 s |
+| e349744 | issue 17: the hand-over views (lef check, xschem testbench, Verilog-A model, datasheet) and the bandgap's sizer in make views; one clean clone on cores 0-1 while helpers ran simulations on the other six | 226 s | 233 s | 505 s | 2273 s | 2807 s |
+| b8b1683 | issue 25: as above, plus `make bandgap-signoff` after the LDO's checks (the bandgap's op and tc benches on its schematic, spec 125 s, faults 5 s, about 2.5 minutes with its stress check and compare); one clean clone on cores 0-1 with other work on the other six | 246 s | 255 s | 549 s | 1901 s | 2600 s |
 
 The three runs of 9715774 each extracted a netlist of their own (three
 variants, none equal to another, `doc/extracted.rst`), and every start-up
