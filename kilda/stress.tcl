@@ -191,7 +191,10 @@ proc kilda::stress::instance_nets {deck instance top ports} {
     error "the deck has no instance $instance of $top"
 }
 
-# a binary ngspice raw file of real vectors: {names {...} columns {...}}
+# a binary ngspice raw file of real vectors: {names {...} count N points N
+# data BYTES start OFFSET}, the values left in the file's bytes from OFFSET
+# on, since a transient of the whole bandgap holds over 2,000 vectors and
+# only the devices' nets are read
 proc kilda::stress::raw {path} {
     if {![file readable $path]} { error "no raw file $path" }
     set channel [open $path rb]
@@ -210,10 +213,25 @@ proc kilda::stress::raw {path} {
         if {[regexp {^\s*(\d+)\s+(\S+)\s+\S+} $line -> index name]} { lappend names [string tolower $name] }
     }
     if {[llength $names] != $count} { error "$path lists [llength $names] variables, not $count" }
-    set body [string range $data [expr {$marker + 8}] end]
-    if {[string length $body] < $count * $points * 8} { error "$path is cut short: [string length $body] bytes for $points points" }
-    binary scan $body q[expr {$count * $points}] values
-    return [dict create names $names count $count points $points values $values]
+    set start [expr {$marker + 8}]
+    set length [expr {[string length $data] - $start}]
+    if {$length < $count * $points * 8} { error "$path is cut short: $length bytes for $points points" }
+    return [dict create names $names count $count points $points data $data start $start]
+}
+
+# the values of the columns COLUMNS (indices, in any order) at point P of RAW
+proc kilda::stress::row {raw columns p} {
+    set offset [expr {[dict get $raw start] + $p * [dict get $raw count] * 8}]
+    set format ""
+    set names {}
+    set i 0
+    foreach column $columns {
+        append format "@[expr {$offset + $column * 8}]q "
+        lappend names value$i
+        incr i
+    }
+    binary scan [dict get $raw data] $format {*}$names
+    return [lmap name $names { set $name }]
 }
 
 # the largest figure of each kind over the run, each as {value device at}:
@@ -225,7 +243,6 @@ proc kilda::stress::maxima {raw devices} {
     set names [dict get $raw names]
     set count [dict get $raw count]
     set points [dict get $raw points]
-    set values [dict get $raw values]
     set column {}
     set i 0
     foreach name $names {
@@ -266,11 +283,30 @@ proc kilda::stress::maxima {raw devices} {
         }
     }
 
-    set measured [dict values $measured]
+    # only the columns in use are read, renumbered in the order of USED, with
+    # ground after them
+    set used {}
+    foreach device [dict values $measured] {
+        foreach column [lrange $device 3 end] {
+            if {$column != $count && $column ni $used} { lappend used $column }
+        }
+    }
+    if {$scale_column ne "" && $scale_column ni $used} { lappend used $scale_column }
+    set place [dict create $count [llength $used]]
+    set i 0
+    foreach column $used {
+        dict set place $column $i
+        incr i
+    }
+    set measured [lmap device [dict values $measured] {
+        list {*}[lrange $device 0 2] {*}[lmap column [lrange $device 3 end] { dict get $place $column }]
+    }]
+    set at_column [expr {$scale_column eq "" ? "" : [dict get $place $scale_column]}]
+
     for {set p 0} {$p < $points} {incr p} {
-        set row [lrange $values [expr {$p * $count}] [expr {($p + 1) * $count - 1}]]
+        set row [row $raw $used $p]
         lappend row 0.0
-        set at [expr {$scale_column eq "" ? "" : [lindex $row $scale_column]}]
+        set at [expr {$at_column eq "" ? "" : [lindex $row $at_column]}]
         foreach device $measured {
             lassign $device path prefix role d g s b
             set vd [lindex $row $d]

@@ -84,6 +84,17 @@ test stress-largest-earlier {each figure's largest is found, B before A} -body {
     named_maxima $work/earlier.raw {0.0 B 1e-6 A}
 } -result $largest
 
+test stress-unused-vectors {vectors of no device's net, and the nets in another order, leave the figures as they were} -body {
+    set shuffled {time v(xdut.ncas) i(vin) v(xdut.gate) v(xdut.xpass.xf1.di) v(vout) v(xdut.nb) v(vin)}
+    set rows {}
+    foreach t {0.0 1e-6} row [list $row_a $row_b] {
+        lassign $row vin vout gate nb ncas
+        lappend rows [list $t $ncas 9.0 $gate 7.0 $vout $nb $vin]
+    }
+    write_raw $work/shuffled.raw $shuffled $rows
+    named_maxima $work/shuffled.raw {0.0 A 1e-6 B}
+} -result $largest
+
 test stress-sign {|VGS| of a PMOS counts its negative VGS} -body {
     write_raw $work/pmos.raw $names {{0 3.25 1.25 0.0 0.75 1.0}}
     lrange [dict get [kilda::stress::maxima [kilda::stress::raw $work/pmos.raw] $devices] pass_vgs] 0 1
