@@ -19,11 +19,13 @@ xdut vin 0 vref ibias bandgap
 * oxide capacitance hangs on vref and none of the ramp couples into it
 xload 0 vref 0 0 sg13_hv_pmos w=120u l=2u ng=12
 
-* Gear integration, because the trapezoidal rule stopped on "timestep too
-* small" in an npn13G2 at 2.8 us of the 10 us ramp at tt. reltol 1e-5, not
-* the 1e-6 of the op bench: the band is 1 percent of vref (6 mV), the final
-* value comes from the same run, and 1e-6 made the run about twice as long.
-.options rshunt=1e15 reltol=1e-5 method=gear
+* Gear integration with trtol 1 in place of 7: the trapezoidal rule
+* stopped on "timestep too small" in an npn13G2 at 2.8 us of the fast ramp
+* at tt, and Gear with the default trtol at 4.6 us at ff_cold (itl4, gmin
+* and reltol did not help). reltol 1e-4, not the op bench's 1e-6: the band
+* is 1 percent of vref (6 mV), the final value comes from the same run, and
+* the 40 samples must fit the sign-off's time.
+.options rshunt=1e15 reltol=1e-4 method=gear trtol=1
 
 .control
 set num_threads=1
@@ -39,9 +41,19 @@ let step = 1u
 if ramp / 20 < step
   let step = ramp / 20
 end
+* Only the nets of the devices are saved, so that the raw file holds 37
+* vectors and not the 2,300 of every inner node of the models (60 MB and
+* 2 s of the post step a run). ngspice drops a net that does not exist
+* without a word, so the list names the stack's nets up to w40 whatever its
+* length; a device net left out fails the post step.
+save v(vin) v(vref) v(ibias) v(xdut.pgate) v(xdut.pcas) v(xdut.o1) v(xdut.na) v(xdut.a) v(xdut.nb) v(xdut.b)
+save v(xdut.nc) v(xdut.vbg) v(xdut.bq) v(xdut.cq) v(xdut.t1) v(xdut.l1) v(xdut.t2) v(xdut.l2) v(xdut.xi) v(xdut.o2) v(xdut.x)
+save v(xdut.w1) v(xdut.w2) v(xdut.w3) v(xdut.w4) v(xdut.w5) v(xdut.w6) v(xdut.w7) v(xdut.w8) v(xdut.w9) v(xdut.w10) v(xdut.w11) v(xdut.w12) v(xdut.w13) v(xdut.w14) v(xdut.w15) v(xdut.w16) v(xdut.w17) v(xdut.w18) v(xdut.w19) v(xdut.w20)
+save v(xdut.w21) v(xdut.w22) v(xdut.w23) v(xdut.w24) v(xdut.w25) v(xdut.w26) v(xdut.w27) v(xdut.w28) v(xdut.w29) v(xdut.w30) v(xdut.w31) v(xdut.w32) v(xdut.w33) v(xdut.w34) v(xdut.w35) v(xdut.w36) v(xdut.w37) v(xdut.w38) v(xdut.w39) v(xdut.w40)
 tran $&step $&stop 0 $&step
 
-* node voltages for the stress figures, and vin and vref for the settling time
+* the nets of every device for the stress figures, and vin and vref for the
+* settling time
 set filetype=binary
 write stress.raw
 set wr_singlescale

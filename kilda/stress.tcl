@@ -501,19 +501,24 @@ proc kilda::stress::figures {log} {
 # instances as xdut decides which groups a run must hold. A key over its
 # limit is open when PENDING lists it and fails when not, and a listed key
 # within its limits or with no run fails. A device shorter than its rated L
-# fails, and no pending row covers it. LIMIT replaces the MOS rating.
+# fails, and no pending row covers it. LIMIT replaces the MOS rating. With
+# BLOCK every key starts stress:BLOCK: in place of stress:, since the LDO
+# and the bandgap both have a startup bench and their rows must not meet.
 # Returns {ok {...} open {...} fail {...}}.
-proc kilda::stress::check {dir benches pending_text {limit ""}} {
+proc kilda::stress::check {dir benches pending_text {limit ""} {block ""}} {
     variable rating
     variable groups
     variable hbt_limits
     if {$limit eq ""} { set limit $rating }
     if {![string is double -strict $limit] || $limit <= 0} { error "rating '$limit' is not a positive number" }
+    set head [expr {$block eq "" ? "stress" : "stress:$block"}]
     set listed {}
     # rows of the benches checked here; other stress: rows (stress:gate_length)
     # are the project's own notes
     foreach line [split $pending_text \n] {
-        if {[regexp {^(stress:([^:\s]+):\S+)} $line -> key bench] && $bench in $benches} { lappend listed $key }
+        if {[string first "$head:" $line] != 0} { continue }
+        set rest [string range $line [string length "$head:"] end]
+        if {[regexp {^(([^:\s]+):\S+)} $rest -> key bench] && $bench in $benches} { lappend listed $head:$key }
     }
     set result [dict create ok {} open {} fail {}]
     set seen {}
@@ -521,11 +526,11 @@ proc kilda::stress::check {dir benches pending_text {limit ""}} {
     foreach bench $benches {
         set points [lsort [glob -nocomplain -type d -directory [file join $dir spec $bench] *]]
         if {[llength $points] == 0} {
-            dict lappend result fail "stress:$bench: no runs in [file join $dir spec $bench]"
+            dict lappend result fail "$head:$bench: no runs in [file join $dir spec $bench]"
             continue
         }
         foreach folder $points {
-            set run stress:$bench:[file tail $folder]
+            set run $head:$bench:[file tail $folder]
             set netlist [file join $folder cells.spice]
             if {[file exists $netlist]} {
                 dict lappend netlists [read_file $netlist] $run

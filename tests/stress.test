@@ -444,6 +444,38 @@ test stress-check-hbt-listed {an npn13G2 over its limit and listed as :hbt is op
         [dict get [kilda::stress::check $dir op "stress:op:ff_cold_temp_85   over"] fail]
 } -result {{2 1 0} {{stress:op:ff_cold_temp_85: |VDS| 3.300 V, |VGS| 3.300 V, |VGD| 3.300 V, |VGB| 3.300 V, rating 3.30 V, listed in pending but within the rating: remove the row} {stress:op:ff_cold_temp_85:hbt: npn13G2 |VCE| 1.200 V of 1.00 V, VCB 3.800 V of 3.80 V, VEB 1.000 V of 1.00 V, over the limit}}}
 
+# two blocks with a startup bench each: the bandgap's keys carry its name
+proc startup_dir {name vgd} {
+    global cases
+    set dir [check_dir $name {ff_cold_ramp_10u post_bandgap_at_limits.txt ff_cold_ramp_1m post_bandgap_at_limits.txt} bandgap_cells.spice bandgap_run.sp startup]
+    set text [string map [list "vgd_max_v = 3.3000" "vgd_max_v = $vgd"] [kilda::stress::read_file $cases/post_bandgap_at_limits.txt]]
+    foreach point {ff_cold_ramp_10u ff_cold_ramp_1m} {
+        set channel [open $dir/spec/startup/$point/post.log w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $dir
+}
+set ldo_startup_rows "stress:startup:ff_cold_cout_1u_iload_1m:pass   the LDO's own row"
+
+test stress-check-block-listed {with a block, listed stress:bandgap:startup rows are open and the LDO's startup rows are not read} -body {
+    set rows "$ldo_startup_rows\nstress:bandgap:startup:ff_cold_ramp_10u   over\nstress:bandgap:startup:ff_cold_ramp_1m   over"
+    set result [kilda::stress::check [startup_dir block_listed 3.6000] startup $rows "" bandgap]
+    list [counts $result] [dict get $result open]
+} -result {{3 2 0} {{stress:bandgap:startup:ff_cold_ramp_10u: |VDS| 3.300 V, |VGS| 3.300 V, |VGD| 3.600 V, |VGB| 3.300 V, rating 3.30 V, over the rating (listed)} {stress:bandgap:startup:ff_cold_ramp_1m: |VDS| 3.300 V, |VGS| 3.300 V, |VGD| 3.600 V, |VGB| 3.300 V, rating 3.30 V, over the rating (listed)}}}
+
+test stress-check-block-unlisted {with a block, the row without the block's name does not cover the run} -body {
+    dict get [kilda::stress::check [startup_dir block_unlisted 3.6000] startup "stress:startup:ff_cold_ramp_1m   over" "" bandgap] fail
+} -match glob -result {{stress:bandgap:startup:ff_cold_ramp_10u: *|VGD| 3.600 V*over the rating} {stress:bandgap:startup:ff_cold_ramp_1m: *|VGD| 3.600 V*over the rating}}
+
+test stress-check-block-stale {with a block, its listed row without a run fails} -body {
+    dict get [kilda::stress::check [startup_dir block_stale 3.3000] startup "stress:bandgap:startup:tt_ramp_10u   over" "" bandgap] fail
+} -result {{stress:bandgap:startup:tt_ramp_10u: listed in pending, but no such run}}
+
+test stress-check-no-block-ignores-block-rows {without a block, rows of stress:bandgap: are not read} -body {
+    counts [kilda::stress::check [check_dir ldo_side {tt_cout_1u post_at_rating.txt}] loadstep "stress:bandgap:loadstep:tt_cout_1u   a bandgap row"]
+} -result {3 0 0}
+
 test stress-check-hbt-reverse {negative VCB and VEB are read} -body {
     counts [kilda::stress::check [check_dir hbt_reverse {tt_temp_25 post_bandgap_reverse.txt} bandgap_cells.spice bandgap_run.sp op] op ""]
 } -result {3 0 0}
