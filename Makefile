@@ -182,11 +182,12 @@ stress-check:
 	bin/kilda stress-check build/signoff/ldo signoff/pending loadstep linestep startup
 
 # the bandgap, signed off alone on its schematic until it is laid out, then
-# the DC device voltages of its op runs against the MOS rating and the
-# npn13G2 limits; a miss fails unless signoff/pending lists it
+# the device voltages of its op and startup runs against the MOS rating and
+# the npn13G2 limits; a miss fails unless signoff/pending lists it as
+# stress:bandgap:BENCH:POINT
 bandgap-signoff: views
 	signoff run signoff/bandgap.toml
-	bin/kilda stress-check build/signoff/bandgap signoff/pending op
+	bin/kilda stress-check --block bandgap build/signoff/bandgap signoff/pending op startup
 	bin/kilda compare $(BANDGAP_SIZES) build/signoff/bandgap/spec/values.csv signoff/pending
 
 # guard rings and the Kelvin sense route of the built top cell; a failing

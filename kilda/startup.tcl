@@ -152,24 +152,31 @@ proc kilda::startup::has_switch {netlist} {
     return 0
 }
 
-# The post step of the startup bench, without the stress figures: the
-# settling time from DIR/startup_wave.txt and the switch's current from
-# DIR/run.log. Returns the lines to print.
-proc kilda::startup::post {dir} {
-    set points [wave [file join $dir startup_wave.txt]]
-    set result [settle $points]
-    set lines {}
-    lappend lines [format "startup: vin reaches 3.0 V at %.2f us, vref ends at %.5f V (%.3f mV at most off it in the last %g us), last enters the 1 %% band at %.2f us" \
-        [dict get $result start_us] [dict get $result final_v] [dict get $result moved_mv] [expr {$kilda::startup::window * 1e6}] [dict get $result entered_us]]
-    lappend lines [format "settle_us = %.3f" [dict get $result settle_us]]
-
+# the switch's current at the end of the run in DIR, or a note when the
+# netlist has no switch: the lines to print
+proc kilda::startup::switch_lines {dir} {
     set current [switch_current [file join $dir run.log]]
     set netlist [read_file [file join $dir cells.spice]]
     if {$current eq ""} {
         if {[has_switch $netlist]} { error "the netlist holds xms, but ngspice found no device n.xdut.xms.nsg13_hv_nmos" }
-        lappend lines "startup: the netlist has no start-up switch xms, so no switch current"
-    } else {
-        lappend lines [format "switch_end_na = %.6g" [expr {$current * 1e9}]]
+        return [list "startup: the netlist has no start-up switch xms, so no switch current"]
     }
-    return $lines
+    return [list [format "switch_end_na = %.6g" [expr {$current * 1e9}]]]
+}
+
+# the settling time from DIR/startup_wave.txt: the lines to print
+proc kilda::startup::settle_lines {dir} {
+    variable window
+    set result [settle [wave [file join $dir startup_wave.txt]]]
+    return [list \
+        [format "startup: vin reaches 3.0 V at %.2f us, vref ends at %.5f V (%.3f mV at most off it in the last %g us), last enters the 1 %% band at %.2f us" \
+            [dict get $result start_us] [dict get $result final_v] [dict get $result moved_mv] [expr {$window * 1e6}] [dict get $result entered_us]] \
+        [format "settle_us = %.3f" [dict get $result settle_us]]]
+}
+
+# The post step of the startup bench, without the stress figures: the
+# switch's current from DIR/run.log, then the settling time. Returns the
+# lines to print.
+proc kilda::startup::post {dir} {
+    return [concat [switch_lines $dir] [settle_lines $dir]]
 }

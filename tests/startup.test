@@ -146,15 +146,15 @@ test startup-has-switch {the switch is found in the bandgap's subcircuit only} -
 } -result {1 0}
 
 # THE POST STEP
-test startup-post {the post step prints the settling time and the switch's current} -body {
+test startup-post {the post step prints the switch's current and the settling time} -body {
     kilda::startup::post [run_dir post settle_inside.txt $show]
-} -result {{startup: vin reaches 3.0 V at 10.00 us, vref ends at 0.60000 V (0.100 mV at most off it in the last 100 us), last enters the 1 % band at 109.50 us} {settle_us = 99.500} {switch_end_na = 7.65705e-06}}
+} -result {{switch_end_na = 7.65705e-06} {startup: vin reaches 3.0 V at 10.00 us, vref ends at 0.60000 V (0.100 mV at most off it in the last 100 us), last enters the 1 % band at 109.50 us} {settle_us = 99.500}}
 
 test startup-post-no-switch {a netlist without xms gives a note in place of the current} -body {
     write $work/no_switch.spice ".subckt bandgap vin vss vref ibias\nXmn pcas o1 vss vss sg13_hv_nmos w=2u l=4u\n.ends bandgap\n"
     set dir [run_dir post_no_switch settle_inside.txt $no_device]
     file copy -force $work/no_switch.spice $dir/cells.spice
-    lindex [kilda::startup::post $dir] end
+    lindex [kilda::startup::post $dir] 0
 } -result {startup: the netlist has no start-up switch xms, so no switch current}
 
 test startup-post-lost-switch {a netlist with xms that ngspice did not find fails} -body {
@@ -203,17 +203,17 @@ proc command_dir {name log} {
 test startup-command {bin/kilda startup prints the nodeset guard, the stress figures, then the settling time} -body {
     lassign [kilda startup [command_dir command $no_device]] status output
     set lines [split $output \n]
-    list $status [llength $lines] [lindex $lines 0] [lsearch -all -inline -regexp $lines {^(vds_max_v|vce_max_v|settle_us) =}] [lindex $lines end] \
+    list $status [llength $lines] [lindex $lines 0] [lsearch -all -inline -regexp $lines {^(vds_max_v|vce_max_v|settle_us) =}] [lindex $lines end-2] \
         [file exists build/tests/startup/command/stress.raw]
 } -result {0 18 {nodeset-guard: every nodeset in build/tests/startup/command/run.log names a node of the circuit} {{vds_max_v = 2.6500} {vce_max_v = 0.7000} {settle_us = 99.500}} {startup: the netlist has no start-up switch xms, so no switch current} 0}
 
-test startup-command-stress-first {a run that did not settle still prints its stress figures, then fails} -body {
-    set dir [command_dir command_ringing $no_device]
+test startup-command-stress-first {a run that did not settle still prints its stress figures and the switch's current, then fails} -body {
+    set dir [command_dir command_ringing $show]
     file copy -force tests/cases/startup/ringing.txt $dir/startup_wave.txt
     lassign [kilda startup $dir] status output
     set lines [split $output \n]
-    list $status [llength [lsearch -all -regexp $lines {_max_v = }]] [lsearch -inline $lines "kilda startup:*"]
-} -result {1 7 {kilda startup: vref is not settled at the end of the run: it is 10.000 mV off its last point (0.6000 V) in the last 100 us, over 0.600 mV}}
+    list $status [llength [lsearch -all -regexp $lines {_max_v = }]] [lsearch -inline $lines "switch_end_na = *"] [lsearch -inline $lines "kilda startup:*"]
+} -result {1 7 {switch_end_na = 7.65705e-06} {kilda startup: vref is not settled at the end of the run: it is 10.000 mV off its last point (0.6000 V) in the last 100 us, over 0.600 mV}}
 
 test startup-command-no-raw {bin/kilda startup fails when the stress raw file is missing} -body {
     set dir [command_dir command_no_raw $show]
