@@ -376,3 +376,182 @@ sets N to one in the sizes and types the schematic again. Its tc bench gave
 check passes. The psrr, startup and noise benches, the vref filter,
 the layout and the join with the LDO come in the next issues.
 
+
+Start-up
+--------
+
+The startup bench (``benches/bandgap_startup.sp``) ramps vin from 0 V to
+the corner's supply in ``ramp`` (10 us and 1 ms) and holds it for 300 us
+more. The operating point at t = 0 has vin and the ibias pin at 0 V, so every
+node of the core starts at 0 V, the zero-current state, with no nodeset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - bench
+   * - vin
+     - PWL from 0 V to {vdd} in ``ramp``
+   * - ibias pin
+     - max(vin - 1 V, 0 V), the LDO's pin about 1 V under vin
+   * - vref load
+     - the LDO's input gate, sg13_hv_pmos 120 um by 2 um in 12 fingers, with
+       source, drain and body on vss
+   * - integration
+     - Gear, reltol 1e-4, trtol 1, steps of at most 1 us (ramp / 20 for the
+       fast ramp)
+
+The trapezoidal rule stopped on "timestep too small" in an npn13G2 during
+the fast ramp at tt, and Gear with the default trtol did the same at
+ff_cold, so the deck uses Gear with trtol 1. On a copy of the schematic
+that starts (below), the time at which vref enters its band moved by 1.2 us
+between the deck's settings and reltol 1e-6 with 0.2 us steps, which took
+four times as long.
+
+The post step (``bin/kilda startup``) prints the stress figures as the op
+bench does, then the start-up switch's current at the end of the run
+(``switch_end_na``, the drain current of Ms from ngspice's ``show``), then
+``settle_us``. The final value is vref at the last point of the run, and
+settle_us counts from vin reaching 3.0 V to vref entering 1 % of that value
+for good, or is zero when vref entered first. The post step prints no
+settle_us, and the row fails, in these cases:
+
+- vin never reaches 3.0 V,
+- vref ends under 0.3 V, since a core held at the zero-current state ends
+  flat near 0 V,
+- vref moves by more than 0.1 % of its final value in the last 100 us, so
+  the last point is not a final value.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+No run of the committed schematic settles. ``make bandgap-signoff`` of
+fbf4eea (on two cores of the 8-core machine) gave these ends of run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ramp
+     - end of the run
+     - switch_end_na
+   * - tt
+     - 10 us
+     - vref at 2.8 mV
+     - 0.0002
+   * - tt
+     - 1 ms
+     - vref at 27.8 mV
+     - 354
+   * - ss_hot
+     - 10 us
+     - vref at 4.4 mV
+     - 0.13
+   * - ss_hot
+     - 1 ms
+     - vref swings by 0.47 V
+     - 1.4
+   * - ff_cold
+     - 10 us
+     - vref at 2.3 mV
+     - 2.0e-6
+   * - ff_cold
+     - 1 ms
+     - vref at 2.2 mV
+     - 4.0e-6
+   * - ss_cold_lowres
+     - 10 us
+     - vref at 2.6 mV
+     - 5.4e-9
+   * - ss_cold_lowres
+     - 1 ms
+     - vref at 5.2 mV
+     - 3.0e-9
+   * - ff_hot_highres
+     - 10 us
+     - vref swings by 1.0 V
+     - 0.0018
+   * - ff_hot_highres
+     - 1 ms
+     - vref swings by 0.78 V
+     - 0.0017
+
+None of the 40 mismatch samples at tt with the 1 ms ramp settles either:
+24 end under 0.3 V and 16 still swing by 0.46 V to 0.92 V. The switch
+current at the end depends on where the run stops in the cycle described
+below (8e-6 nA to 1,275 nA over the samples), so it says nothing about the
+switch being off.
+
+Two faults of the design cause this, both found on the schematic by hand
+with ngspice on copies of the deck:
+
+- The core's loop is unstable at tt, 25 C. Started from the operating
+  point, a 10 mV step of vin starts a ringing near 50 kHz that grows until
+  the core drops to the zero-current state, with Gear and with the
+  trapezoidal rule. With Cc1 at 3 tiles in place of 2 the ringing still
+  grows, at 4 it about holds and at 8 it dies out in about 60 us. The sizer
+  makes no loop analysis of the OTA.
+- The start-up releases into the zero-current state. Ms pulls pcas to 0 V,
+  every mirror conducts fully and vbg overshoots to 2.6 V, while o1 stays
+  near 0 V because only the OTA charges Cc1 and its tail comes from pgate.
+  When Mdet pulls x down, Mn is off, pcas and pgate rise to vin, the OTA
+  loses its tail current and the core stops. The stack charges x again in
+  about 90 us and the cycle repeats.
+
+With Cc1 at 8 tiles (a study copy, not committed) the 1 ms ramp starts at
+tt with settle_us 0 and Ms carries 7.7e-6 nA at the end, so the switch is
+fully off, but the 10 us ramp still cycles. The rows stay open in
+``signoff/pending`` with ``weak:bandgap_loop_stability`` and
+``weak:bandgap_startup_release``.
+
+Device stress
+~~~~~~~~~~~~~
+
+``bin/kilda stress-check --block bandgap`` holds the startup runs as it
+holds the op runs. The rows carry the block's name
+(``stress:bandgap:startup:POINT``) because the LDO has a startup bench of
+its own. Only ff_cold goes over 3.3 V, while the core sits in the
+zero-current state with vin at 3.6 V and vbg, vref and xi at 0 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - largest figure at ff_cold
+   * - the 16 stack devices
+     - |VGB| 3.60 V
+   * - pw0 to pw4
+     - |VGD| 3.30 V to 3.60 V
+   * - pw0 to pw3
+     - |VGS| 3.30 V to 3.53 V
+   * - m2r and m2x
+     - |VGB| 3.60 V and 3.48 V
+   * - pw15
+     - |VDS| 3.39 V on the fast ramp
+
+The per-device figures were read by hand from raw files of the ff_cold runs
+kept aside. Every tt run and sample stays within 3.30 V (3.298 V at most),
+and every npn13G2 within its limits (|VCE| 0.75 V at most). A core that
+starts would hold these voltages for the ramp only.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/startup_removed.patch`` leaves the stack, Mdet, Ms and the
+kick cmim out of the netlist generator, and ``make bandgap-cells`` types
+the schematic without them. On that schematic vref stays at 0.0000 V at tt
+on both ramps and the bench prints no settle_us, so the bench sees the
+fault by its measurement. The committed schematic fails the startup row
+already, so signoff's faults check can't see the row go from pass to fail.
+The fault is listed as ``fault:startup_removed`` and has no ``[[fault]]``
+entry until the design starts.
+
+Time
+~~~~
+
+The startup bench runs 10 corner points and 40 samples. In the sign-off
+run above each took 3.3 s (ss_hot, 10 us) to 9.8 s (ff_cold, 1 ms), two at
+a time, and ``minutes = 1`` is the hang guard (ff_cold with the 1 ms ramp
+took 10.3 s when run by hand). ``make bandgap-signoff`` took 5 min 28 s on
+two cores (``taskset -c 2,3``, views already built), of which signoff's
+spec check took 322 s. Before this bench it took about 2 minutes.
