@@ -3,7 +3,6 @@ KILDA bandgap start-up from the zero-current state, vin ramped from 0 V to the s
 .param hold = 300u
 .csparam ramp = {ramp}
 .csparam stop = {ramp + hold}
-.csparam vdd = {vdd}
 
 * Every node starts at 0 V: the operating point at t = 0 has vin and ibias
 * at 0 V, which is the zero-current state, with no .ic and no nodeset.
