@@ -373,6 +373,177 @@ The planted fault ``emitter_ratio_one`` (``tests/faults/emitter_ratio_one.patch`
 sets N to one in the sizes and types the schematic again. Its tc bench gave
 1394.5 ppm/C to 1462.5 ppm/C over the five corners, so
 ``temperature_coefficient`` fails on the schematic and signoff's faults
-check passes. The psrr, startup and noise benches, the vref filter,
-the layout and the join with the LDO come in the next issues.
+check passes. The startup bench, the layout and the join with the LDO
+come in the next issues.
+
+Supply rejection and noise
+--------------------------
+
+Two more benches run at the five corners, both with vref loaded by a copy
+of the LDO's reference-side input device (sg13_hv_pmos, W = 120 um,
+L = 2 um, 12 fingers, as in ``cells/ldo_input_pair.spice``). Its drain sits
+on a 0.27 V source (the sizer's guess for the LDO's fold node) and its
+source and bulk are fed by an ideal 4 uA source, the device's share of the
+LDO's tail. The tail then follows vref, as it does in the LDO while the loop
+holds fb on vref, so the gate loads vref with little more than Cgd. We chose
+this lighter load on purpose, because a gate tied to a stiff tail would add
+Cgs to vref and flatter the 1 MHz figure. The ibias pin is held at
+vin - 1 V by a source from vin, so it carries the ripple as the LDO's own
+pin does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - deck
+     - prints
+   * - psrr
+     - ``benches/bandgap_psrr.sp``: ac 1 on vin, post step
+       ``bin/kilda nodeset-guard``
+     - ``psrr10k_db``, ``psrr1m_db``, the rejection from vin to vref
+   * - noise
+     - ``benches/bandgap_noise.sp``: ``noise v(vref) vin dec 20 10 100k``,
+       the spectrum written to ``noise_spectrum.txt``
+     - ``noise_uvrms``, ngspice's own ``onoise_total``
+
+Both make their own operating point (ngspice's ac and noise analyses take
+no earlier one), on the sparse solver, because ngspice refuses ``.noise``
+under KLU. The post step of the noise bench (``bin/kilda noise``) integrates
+the spectrum again with the density squared taken as a power of frequency
+between points, as ngspice does. It fails on a missing, garbled, negative or
+zero density and on a band other than 10 Hz to 100 kHz, and holds the
+deck's figure within 0.1 %. At tt it gave 488.7247 uV against ngspice's
+488.611 uV (``tests/bandgap_noise.test`` holds both, and a short spectrum of
+50.2129 uV by hand).
+
+``signoff sim signoff/bandgap.toml psrr noise --schematic --samples 0 -j 2``
+on this commit's schematic (the same as issue 25's) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - psrr at 10 kHz (dB)
+     - psrr at 1 MHz (dB)
+     - noise (uV rms)
+   * - tt
+     - 29.81
+     - 12.72
+     - 488.6
+   * - ss_hot
+     - 28.81
+     - 11.76
+     - 594.0
+   * - ff_cold
+     - 30.65
+     - 13.71
+     - 394.0
+   * - ss_cold_lowres
+     - 30.27
+     - 13.69
+     - 395.8
+   * - ff_hot_highres
+     - 28.75
+     - 11.62
+     - 583.3
+
+Both rejection rows (72 dB and 40 dB) and both stretch rows (80 dB, 50 uV)
+are missed by a wide margin. The ripple at vref rises at 20 dB a decade from
+about 1 Hz (-105 dB at 1 Hz, -50 dB at 1 kHz), which fits a loop gain that
+falls from about 1 Hz, at the OTA's output o1 with Cc1. The loop gain itself
+was not run.
+
+Noise was checked for the trap of a fully-on device with negative thermal
+noise. We wrote every generator's density of the noise analysis (2,152 of
+them, the start-up stack's among them) at each of the five
+corners and found none negative or nan. That scan was made by hand in
+``build/noise_scan`` and is not part of the bench. Most of the noise comes
+from the OTA's pair (``Xma``, ``Xmb``) and its load (``Xla``, ``Xlb``),
+which run at 50 nA a device.
+
+Where the ripple gets in
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``doc/bandgap/psrr_paths.awk`` rewrites ``cells/bandgap.spice`` with the vin
+of each path on a port of its own, and ``doc/bandgap/psrr_paths.sp`` runs
+each alone with ac 1, so the complex sum of the paths is the whole ripple.
+The PMOS mirror bank includes both tails, because a tail's gate is pgate
+and splitting them apart gives two large terms that cancel. With
+``-v held=1.084544`` the awk script holds the driver's drain (pcas) at its
+DC level through an ideal cascode, which isolates the driver's output
+conductance. The run at tt, 25 C (``awk -f doc/bandgap/psrr_paths.awk
+cells/bandgap.spice > paths.spice``, then ``ngspice -b psrr_paths.sp`` in
+``build/psrr_paths``, 18 s) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - vin reaches
+     - at 10 kHz (dB)
+     - at 1 MHz (dB)
+   * - mirrors and tails
+     - the copies' output conductance and the driver's (its drain pcas
+       follows vin)
+     - -60.8
+     - -46.9
+   * - the same, driver's drain held
+     - the copies alone
+     - -84.3
+     - -45.2
+   * - OTA pair bulks
+     - a and b through Cgb, into about 62 kOhm and 237 kOhm, so the OTA
+       sees a difference
+     - -28.4
+     - -31.0
+   * - bias OTA bulks
+     - vref through the gate of ``Xm2r``
+     - -66.8
+     - -30.6
+   * - start-up stack
+     - vbg through the gates of the 16 triode devices
+     - -46.9
+     - -14.3
+   * - start-up cap Cx
+     - x, then l1 through the detector's Cgd
+     - -74.0
+     - -52.5
+   * - ibias pin
+     - vref through ``Xmi`` and the bias OTA
+     - -91.5
+     - -22.2
+   * - all
+     -
+     - -29.8
+     - -12.7
+
+The second column is our reading of each path, not a separate run. At
+10 kHz the OTA pair's bulks lead by 18 dB, then the start-up stack. At
+1 MHz the stack leads, then the ibias pin and the bias OTA, both of which
+reach vref itself.
+
+We tried two changes by hand on copies of the schematic at tt (in
+``build/psrr_dbg``). A fresh op of these copies needed rshunt=1e12, because
+at 1e15 the first one failed.
+
+- The OTA pair's bulks on their tail t1: -44.7 dB at 10 kHz and -11.8 dB
+  at 1 MHz, vref 0.60004 V.
+- That and the start-up stack's gates on cq (0.6 V, 41 kOhm, behind R2) in
+  place of vbg: -55.8 dB and -18.8 dB. The paths were then the mirrors
+  -60.3 dB, the bias OTA -66.8 dB, the stack -72.6 dB and Cx -73.3 dB at
+  10 kHz, and the ibias pin -21.4 dB, the bias OTA -29.9 dB and the stack
+  -32.0 dB at 1 MHz.
+- Adding the bias OTA's bulks on t2 sent the op to a low state (vref
+  0.108 V), so that run says nothing.
+
+Even with the driver cascoded and the bias OTA behind a filter, the stack
+and Cx leave about -70 dB at 10 kHz. That is short of 72 dB. A vref filter
+cannot close the 10 kHz gap alone. From 29.8 dB it would need a corner near
+80 Hz, that is 20 pF (33 cmim tiles) with 100 MOhm of rppd. A filter is the
+right fix for 1 MHz once the bias OTA reads the divider tap. For example, a
+30 kHz corner (16 tiles and 54 rppd units, 9.6 pF and 556 kOhm) gives about
+30 dB at 1 MHz and adds about 21 uV of kT/C noise. We therefore leave
+``output(filter)`` at ``none`` and the design unchanged. The causes above
+come first: the pair's bulks, the stack's gates, the driver's cascode and the
+bias OTA's input, with the op's convergence to be settled for each.
 
