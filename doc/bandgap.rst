@@ -448,7 +448,9 @@ on this commit's schematic (the same as issue 25's) gave:
      - 583.3
 
 Both rejection rows (72 dB and 40 dB) and both stretch rows (80 dB, 50 uV)
-are missed by a wide margin. The ripple at vref rises at 20 dB a decade from
+are missed by a wide margin. With both benches in, ``make bandgap-signoff``
+took 152 s on two cores (``taskset -c 2,3``, views already built), 145 s of
+it in the spec group, and ended SIGNOFF OPEN. The ripple at vref rises at 20 dB a decade from
 about 1 Hz (-105 dB at 1 Hz, -50 dB at 1 kHz), which fits a loop gain that
 falls from about 1 Hz, at the OTA's output o1 with Cc1. The loop gain itself
 was not run.
