@@ -18,7 +18,7 @@ proc digest {path} {
     return $text
 }
 
-set commands {gmid hbt size netlist params model points rows nodeset-guard stress stress-check undershoot compare model-check quiescent symbol-check vout-check layout-check mc crossings datasheet tc startup}
+set commands {gmid hbt size netlist params model points rows nodeset-guard stress stress-check undershoot compare model-check quiescent symbol-check vout-check layout-check mc crossings datasheet tc startup noise}
 
 # HELP
 foreach command $commands {
