@@ -21,7 +21,7 @@ CORE = ldo_bias ldo_adapt ldo_amp ldo_buffer
 BLOCKS = $(INPUT_PAIR) $(CAP_ARRAYS) $(STRINGS) $(CORE)
 BLOCK_SCHEMATICS = $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all views gmid gmid-update hbt hbt-update sizes bandgap-sizes bandgap-cells cells lef model-update test signoff bandgap-signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent model retarget view-tb mc-op mc crossings datasheet datasheet-update clean
+.PHONY: all views gmid gmid-update hbt hbt-update sizes bandgap-sizes bandgap-cells cells lef model-update test signoff bandgap-signoff check lock extract pass-tran sweep review reference-study stress-check layout-check undershoot compare compare-fixture quiescent model retarget view-tb mc-op mc crossings join-study datasheet datasheet-update clean
 
 # MAIN JOB
 all: views
@@ -383,6 +383,45 @@ crossings: $(CROSSINGS_NEEDS)
 	  bin/kilda crossings --corners $(CROSSINGS_CORNERS) --benches $(subst $(SPACE),$(COMMA),$(strip $(CROSSINGS_BENCHES))) \
 	    $(CROSSINGS)/sim/spec/values.csv signoff/ldo.limits.toml signoff/ldo_crossings.corners.toml signoff/pending $(CROSSINGS_TABLE) \
 	    "commit $$commit, make crossings CROSSINGS_ON=$(CROSSINGS_ON), that is $(CROSSINGS_SIM)"
+
+# JOIN
+# The LDO's loop, psrr and dc benches with the bandgap's schematic in place of
+# the ideal vref and ibias sources, beside the same benches with them, on the
+# netlist of one signoff extract (JOIN_ON=schematic for the schematic), with
+# the gain from vref to vout. The joined decks and the gain deck are written
+# from the LDO's own into build/join/decks on every run. bin/kilda join writes
+# the table and fails on a joined miss that signoff/pending does not list as
+# join:ROW. A study, not part of make check.
+JOIN_CORNERS = tt,ss_hot,ff_cold
+JOIN_LOADS = 1m,50m
+JOIN_DC_LOADS = 0,$(JOIN_LOADS)
+JOIN_COUTS = 1u,4.7u
+JOIN_ON = extracted
+JOIN_TABLE = doc/join_table.rst
+JOIN = build/join/$(JOIN_ON)
+JOIN_DECKS = build/join/decks
+JOIN_NETLIST := $(call study_netlist,JOIN_ON)
+JOIN_NEEDS := $(call study_needs,JOIN_ON)
+JOIN_COUNT = $(words $(subst $(COMMA),$(SPACE),$(1)))
+JOIN_AC = $(strip signoff sim signoff/join.toml loop psrr vref_gain join_loop join_psrr join_vref_gain --corner $(JOIN_CORNERS) \
+  $(JOIN_NETLIST) --samples 0 --at iload=$(JOIN_LOADS) --at cout=$(JOIN_COUTS) -j $(JOBS) --out $(JOIN)/ac)
+JOIN_DC = $(strip signoff sim signoff/join.toml dc join_dc --corner $(JOIN_CORNERS) $(JOIN_NETLIST) --samples 0 \
+  --at iload=$(JOIN_DC_LOADS) -j $(JOBS) --out $(JOIN)/dc)
+join-study: $(JOIN_NEEDS)
+	@rm -rf $(JOIN) $(JOIN_DECKS) && mkdir -p $(JOIN) $(JOIN_DECKS)
+	for bench in loop psrr dc; do bin/kilda join-deck benches/$$bench.sp benches/bandgap_op.sp $(JOIN_DECKS)/join_$$bench.sp || exit 1; done
+	bin/kilda gain-deck benches/psrr.sp $(JOIN_DECKS)/vref_gain.sp
+	bin/kilda join-deck $(JOIN_DECKS)/vref_gain.sp benches/bandgap_op.sp $(JOIN_DECKS)/join_vref_gain.sp
+	$(JOIN_AC) > $(JOIN)/ac.txt; rc=$$?; cat $(JOIN)/ac.txt; test $$rc -le 1 && \
+	  bin/kilda points $(JOIN)/ac.txt $$((6 * $(call JOIN_COUNT,$(JOIN_CORNERS)) * $(call JOIN_COUNT,$(JOIN_LOADS)) * $(call JOIN_COUNT,$(JOIN_COUTS)))) \
+	    loop psrr vref_gain join_loop join_psrr join_vref_gain
+	$(JOIN_DC) > $(JOIN)/dc.txt; rc=$$?; cat $(JOIN)/dc.txt; test $$rc -le 1 && \
+	  bin/kilda points $(JOIN)/dc.txt $$((2 * $(call JOIN_COUNT,$(JOIN_CORNERS)) * $(call JOIN_COUNT,$(JOIN_DC_LOADS)))) dc join_dc
+	cat $(JOIN)/ac.txt $(JOIN)/dc.txt > $(JOIN)/points.txt
+	commit=$$(git rev-parse --short HEAD); git diff --quiet HEAD || commit="$$commit with changes not committed"; \
+	  bandgap=$$(git log -1 --format=%h -- cells/bandgap.spice); git diff --quiet HEAD -- cells/bandgap.spice || bandgap="$$bandgap with changes not committed"; \
+	  bin/kilda join --corners $(JOIN_CORNERS) $(JOIN)/points.txt signoff/ldo.limits.toml signoff/pending $(JOIN_TABLE) \
+	    "commit $$commit on $$(date -u +%F), cells/bandgap.spice of commit $$bandgap, make join-study JOIN_ON=$(JOIN_ON) JOBS=$(JOBS), that is $(JOIN_AC) and then $(JOIN_DC)"
 
 # the second specification, vout 1.8 V, sized with the committed choices: its
 # schematic, dc at the light and heavy load and loop at the heavy load with
