@@ -18,7 +18,7 @@ proc digest {path} {
     return $text
 }
 
-set commands {gmid hbt size netlist params model points rows nodeset-guard stress stress-check undershoot compare model-check quiescent symbol-check vout-check layout-check mc crossings datasheet tc}
+set commands {gmid hbt size netlist params model points rows nodeset-guard stress stress-check undershoot compare model-check quiescent symbol-check vout-check layout-check mc crossings join-deck gain-deck join datasheet tc}
 
 # HELP
 foreach command $commands {

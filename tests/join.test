@@ -283,6 +283,14 @@ test command-unknown-corner {a corner the specification lacks fails} -body {
     kilda join --corners tt,nocorner $cases/met.txt signoff/ldo.limits.toml $cases/pending_none.txt build/tests/join/x.rst run
 } -match glob -result {1 {kilda join: signoff/ldo.limits.toml has no corner nocorner*}}
 
+test command-corners-no-list {--corners without a list is refused} -body {
+    kilda join $cases/met.txt signoff/ldo.limits.toml $cases/pending_none.txt build/tests/join/x.rst run --corners
+} -match glob -result {2 {kilda join: --corners needs a list*}}
+
+test command-unknown-option {an option join does not take is refused} -body {
+    kilda join --benches dc $cases/met.txt signoff/ldo.limits.toml $cases/pending_none.txt build/tests/join/x.rst run
+} -match glob -result {2 {kilda join: unknown option '--benches'*}}
+
 test command-missing-pending {a missing pending list fails} -body {
     lindex [join_table met.txt none.txt build/tests/join/x.rst] 0
 } -result 1
