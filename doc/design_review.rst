@@ -131,17 +131,17 @@ those checks are marked "not run yet", with the issue that brings them.
      - 24 uA of the LDO's quiescent current are copies of ibias, which rises by about 11.9 uA per uA of ibias (42.07 uA at 2.0 uA, ff_cold, 1 mA). A VBG/R ibias of 2.00 uA at tt is about 2.24 uA at ff_cold, so an 8 uA bandgap and the LDO would draw about 52.9 uA against 50.
      - blocks ``quiescent`` once joined
      - The bandgap's supply row is 5 uA (stretch 3 uA). The sizer holds the joint sum, the LDO's quiescent current at the bandgap's ibias of each corner plus the bandgap's own current, to 50 uA, with the LDO sizer's own quiescent model.
-     - ``joint-over`` and ``joint-under`` in ``tests/bandgap.test`` (50.01 uA fails naming the corner, 49.99 uA passes), ``joint-order`` (the record over the limit found first or last) and ``ldo-quiescent`` (the LDO model's slope). The sized design's worst joint sum is 47.37 uA at ff_cold, 1 mA (``doc/bandgap_sizer_report.txt``). The join study's dc bench at ff_cold, 1 mA: not run yet (issue 26).
+     - ``joint-over`` and ``joint-under`` in ``tests/bandgap.test`` (50.01 uA fails naming the corner, 49.99 uA passes), ``joint-order`` (the record over the limit found first or last) and ``ldo-quiescent`` (the LDO model's slope). The sized design's worst joint sum is 47.37 uA at ff_cold, 1 mA (``doc/bandgap_sizer_report.txt``). ``make join-study`` (``doc/join.rst``) measured 47.35 uA there on the extracted LDO with the bandgap's schematic (LDO 44.91 uA at ibias 2.258 uA, bandgap 2.44 uA).
    * - 21
      - The gain from vref to vout at 10 kHz is 2.3 (+7.2 dB) at ss_hot, 1 mA, 1 uF, so a 60 dB reference leaves the pair at about 51.5 dB against the LDO's 60 dB row.
      - blocks ``psrr_10k`` once joined
      - The bandgap's psrr_10k row is 72 dB at vref, loaded by the LDO's input gate; vref may be low-passed inside the block.
-     - The bandgap's psrr bench at every corner and the join study's psrr bench: not run yet (issue 26); the rows are listed in ``signoff/pending``.
+     - The bandgap's psrr bench (``benches/bandgap_psrr.sp``) runs at every corner in ``make bandgap-signoff`` and gives 28.75 dB to 30.65 dB at 10 kHz, far short of the 72 dB row; ``make join-study`` gives 21.82 dB at 10 kHz for the pair against the LDO's 60 dB row. Both misses are listed in ``signoff/pending``; the causes are traced in ``doc/bandgap.rst`` and the redesign is open (issue 26).
    * - 22
      - A current-mode core whose start-up releases at a fifth of its current can stall, because both diodes are then off and its amplifier sees microvolts.
      - blocks ``startup``
      - A voltage-mode core: the amplifier holds the two diode nodes, so it sees tens of millivolts at a fraction of the current. The start-up senses the amplifier's own current (a detector on its load diode) and has a weak DC pull-up, so the block has no zero-current DC state.
-     - The core is voltage-mode (``doc/bandgap.rst``). The startup bench from the zero-current state at every corner and both ramps, with its 40-sample run: not run yet (issue 26).
+     - The core is voltage-mode (``doc/bandgap.rst``). The startup bench (``benches/bandgap_startup.sp``) starts from the zero-current state at every corner and both ramps, with its 40-sample run, in ``make bandgap-signoff``; on the present schematic no run settles, because the core's loop rings and the start-up releases into the zero-current state. Both are listed in ``signoff/pending`` with the fix tried by hand (issue 26).
    * - 23
      - Magic's npn13G2 generator gives GDS that the kit's DRC deck refuses.
      - blocks ``drc``
