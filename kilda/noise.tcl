@@ -8,42 +8,21 @@ namespace eval kilda::noise {
 }
 
 proc kilda::noise::read_file {path} {
-    if {![file readable $path]} { error "no noise spectrum $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [kilda::tc::read_file $path "noise spectrum"]
 }
 
-# The spectrum as ngspice's wrdata writes it with wr_singlescale and
-# wr_vecnames: a header "frequency onoise_spectrum", then one line of two
-# numbers a point, in Hz and V/sqrt(Hz). Returns {frequency density} pairs in
-# ascending frequency.
+# The spectrum of the noise bench, in Hz and V/sqrt(Hz): {frequency density}
+# pairs in ascending frequency
 proc kilda::noise::spectrum {path} {
     set points {}
-    set header 0
-    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
-    set row 0
-    foreach line [split [read_file $path] \n] {
-        incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        set words [regexp -all -inline {\S+} $line]
-        if {!$header} {
-            if {$words ne {frequency onoise_spectrum}} { error "$path: line $row is '$line', not the header 'frequency onoise_spectrum'" }
-            set header 1
-            continue
-        }
-        if {[llength $words] != 2 || ![regexp $number [lindex $words 0]] || ![regexp $number [lindex $words 1]]} {
-            error "$path: line $row is garbled: '$line'"
-        }
-        lassign $words frequency density
-        if {$frequency <= 0} { error "$path: line $row has a frequency of $frequency Hz" }
-        if {$density <= 0} { error "$path: line $row has a noise density of $density V/sqrt(Hz), not above zero" }
+    foreach entry [kilda::tc::table $path "noise spectrum" {frequency onoise_spectrum}] {
+        lassign $entry row values words
+        lassign $values frequency density
+        if {$frequency <= 0} { error "$path: line $row has a frequency of [lindex $words 0] Hz" }
+        if {$density <= 0} { error "$path: line $row has a noise density of [lindex $words 1] V/sqrt(Hz), not above zero" }
         if {[llength $points] > 0 && $frequency <= [lindex $points end 0]} { error "$path: line $row is not above the frequency before it" }
-        lappend points [list [expr {double($frequency)}] [expr {double($density)}]]
+        lappend points [list $frequency $density]
     }
-    if {!$header} { error "$path has no header 'frequency onoise_spectrum'" }
     if {[llength $points] < 2} { error "$path holds [llength $points] points, fewer than two" }
     return $points
 }

@@ -12,42 +12,20 @@ namespace eval kilda::startup {
 }
 
 proc kilda::startup::read_file {path} {
-    if {![file readable $path]} { error "no file $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [kilda::tc::read_file $path file]
 }
 
-# The run as ngspice's wrdata writes it with wr_singlescale and wr_vecnames:
-# a header "time v(vin) v(vref)", then three numbers a line. Lines starting
-# with # are notes. Returns {time vin vref} triples in time order.
+# The run of the startup bench: {time vin vref} triples in time order
 proc kilda::startup::wave {path} {
-    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
     set points {}
-    set header 0
-    set row 0
-    foreach line [split [read_file $path] \n] {
-        incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        set words [regexp -all -inline {\S+} $line]
-        if {!$header} {
-            if {$words ne {time v(vin) v(vref)}} { error "$path: line $row is '$line', not the header 'time v(vin) v(vref)'" }
-            set header 1
-            continue
-        }
-        if {[llength $words] != 3} { error "$path: line $row is garbled: '$line'" }
-        foreach word $words {
-            if {![regexp $number $word]} { error "$path: line $row is garbled: '$line'" }
-        }
-        lassign [lmap word $words { expr {double($word)} }] time vin vref
+    foreach entry [kilda::tc::table $path file {time v(vin) v(vref)}] {
+        lassign $entry row values
+        lassign $values time vin vref
         if {[llength $points] > 0 && $time <= [lindex $points end 0]} {
             error "$path: line $row is at [format %g $time] s, not after the line before it"
         }
         lappend points [list $time $vin $vref]
     }
-    if {!$header} { error "$path has no header 'time v(vin) v(vref)'" }
     if {[llength $points] < 2} { error "$path holds [llength $points] points, fewer than two" }
     return $points
 }

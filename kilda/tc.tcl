@@ -17,42 +17,56 @@ proc kilda::tc::agrees {hand deck} {
     return [expr {abs($hand - $deck) <= max($tolerance, $relative * abs($hand))}]
 }
 
-proc kilda::tc::read_file {path} {
-    if {![file readable $path]} { error "no sweep file $path" }
+proc kilda::tc::read_file {path {what "sweep file"}} {
+    if {![file readable $path]} { error "no $what $path" }
     set channel [open $path r]
     set text [read $channel]
     close $channel
     return $text
 }
 
-# The sweep as ngspice's wrdata writes it with wr_singlescale and
-# wr_vecnames: a header "temp-sweep v(vref)", then one line of two numbers a
-# point. Lines starting with # are notes. Returns {temp vref} pairs.
-proc kilda::tc::sweep {path} {
-    set points {}
-    set header 0
+# A file as ngspice's wrdata writes it with wr_singlescale and wr_vecnames:
+# the header HEADER, then one line of numbers a point, as many as the
+# header's names. Lines starting with # are notes. WHAT names the file in the
+# message when it is missing. Returns {row numbers words} triples; the tc, startup
+# and noise post steps read their files through it.
+proc kilda::tc::table {path what header} {
+    set text [read_file $path $what]
+
     set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    set rows {}
+    set seen 0
     set row 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split $text \n] {
         incr row
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
         set words [regexp -all -inline {\S+} $line]
-        if {!$header} {
-            if {$words ne {temp-sweep v(vref)}} { error "$path: line $row is '$line', not the header 'temp-sweep v(vref)'" }
-            set header 1
+        if {!$seen} {
+            if {$words ne $header} { error "$path: line $row is '$line', not the header '$header'" }
+            set seen 1
             continue
         }
-        if {[llength $words] != 2 || ![regexp $number [lindex $words 0]] || ![regexp $number [lindex $words 1]]} {
-            error "$path: line $row is garbled: '$line'"
+        if {[llength $words] != [llength $header]} { error "$path: line $row is garbled: '$line'" }
+        foreach word $words {
+            if {![regexp $number $word]} { error "$path: line $row is garbled: '$line'" }
         }
-        lassign $words temp vref
-        foreach point $points {
-            if {abs([lindex $point 0] - $temp) < 1e-6} { error "$path: $temp C is swept twice" }
-        }
-        lappend points [list [expr {double($temp)}] [expr {double($vref)}]]
+        lappend rows [list $row [lmap word $words { expr {double($word)} }] $words]
     }
-    if {!$header} { error "$path has no header 'temp-sweep v(vref)'" }
+    if {!$seen} { error "$path has no header '$header'" }
+    return $rows
+}
+
+# The temperature sweep of the tc bench: {temp vref} pairs
+proc kilda::tc::sweep {path} {
+    set points {}
+    foreach entry [table $path "sweep file" {temp-sweep v(vref)}] {
+        lassign [lindex $entry 1] temp vref
+        foreach point $points {
+            if {abs([lindex $point 0] - $temp) < 1e-6} { error "$path: [lindex $entry 2 0] C is swept twice" }
+        }
+        lappend points [list $temp $vref]
+    }
     if {[llength $points] < 2} { error "$path holds [llength $points] points, fewer than two" }
     return $points
 }

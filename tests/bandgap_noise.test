@@ -1,6 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-foreach name {spec nodeset noise} { source [file join [pwd] kilda $name.tcl] }
+foreach name {spec nodeset tc noise} { source [file join [pwd] kilda $name.tcl] }
 
 set cases tests/cases/bandgap
 set work build/tests/bandgap_noise

@@ -1,6 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-foreach name {spec nodeset stress startup} { source [file join [pwd] kilda $name.tcl] }
+foreach name {spec nodeset stress tc startup} { source [file join [pwd] kilda $name.tcl] }
 
 set cases tests/cases/startup
 set work build/tests/startup
