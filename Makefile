@@ -360,7 +360,7 @@ mc: $(MC_NEEDS)
 	  rc=$$?; cat $(MC_DIR)/mc.txt; exit $$rc
 
 # CROSSINGS
-# loop, psrr and dc at their rows' own points at the four crossing corners
+# loop, psrr and dc at their rows' own points at the six crossing corners
 # of signoff/ldo_crossings.corners.toml, added to a copy of signoff/ldo.toml,
 # on the netlist of one signoff extract (CROSSINGS_ON=schematic for the
 # schematic); bin/kilda crossings writes the table and fails on a missed row
@@ -368,7 +368,7 @@ mc: $(MC_NEEDS)
 # for a quick look, and CROSSINGS_TABLE then keeps its table out of doc/.
 # There is no --at: one --at reaches every bench, and the dc deck refuses
 # a cout.
-CROSSINGS_CORNERS = ss_cold,ff_hot,ss_bcs,ff_wcs
+CROSSINGS_CORNERS = ss_cold,ff_hot,ss_bcs,ff_wcs,tt_hot_lo,tt_hot_hi
 CROSSINGS_BENCHES = loop psrr dc
 CROSSINGS_ON = extracted
 CROSSINGS_TABLE = doc/crossings.rst

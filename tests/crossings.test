@@ -28,11 +28,12 @@ proc crossings {values pending table} {
 }
 
 # CORNERS AND ROWS
-test corners-file {the committed corners file holds the four crossings} -body {
+test corners-file {the committed corners file holds the six crossings} -body {
     lmap corner [kilda::crossings::corners signoff/ldo_crossings.corners.toml] {
-        list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] [dict get $corner res] [dict get $corner cap]
+        set passives [lmap key {res cap} { expr {[dict exists $corner $key] ? [dict get $corner $key] : "typ"} }]
+        list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] {*}$passives
     }
-} -result {{ss_cold ss 3.0 -40 wcs wcs} {ff_hot ff 3.0 85 bcs bcs} {ss_bcs ss 3.0 85 bcs bcs} {ff_wcs ff 3.6 -40 wcs wcs}}
+} -result {{ss_cold ss 3.0 -40 wcs wcs} {ff_hot ff 3.0 85 bcs bcs} {ss_bcs ss 3.0 85 bcs bcs} {ff_wcs ff 3.6 -40 wcs wcs} {tt_hot_lo tt 3.0 85 typ typ} {tt_hot_hi tt 3.6 85 typ typ}}
 
 test binding-rows {the binding rows of the three benches, no stretch or mismatch row} -body {
     lmap row [kilda::crossings::binding $spec {loop psrr dc}] { dict get $row name }

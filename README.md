@@ -460,7 +460,7 @@ value, and fails on one that `signoff/pending` does not list as
 once one of its runs gives no value, so such a row is read sample by sample
 from the run folders.
 
-`make crossings` adds the four crossing corners of
+`make crossings` adds the six crossing corners of
 `signoff/ldo_crossings.corners.toml` to a copy of `signoff/ldo.toml` in
 `build/crossings/` and runs the loop, psrr and dc benches at their rows' own
 points there, on the extracted netlist (`CROSSINGS_ON=schematic` for the
@@ -473,10 +473,13 @@ row at them.
 | ff_hot | ff | 3.0 V | 85 C | bcs |
 | ss_bcs | ss | 3.0 V | 85 C | bcs |
 | ff_wcs | ff | 3.6 V | −40 C | wcs |
+| tt_hot_lo | tt | 3.0 V | 85 C | typical |
+| tt_hot_hi | tt | 3.6 V | 85 C | typical |
 
 ss_cold and ff_hot are ss_hot and ff_cold with the temperatures swapped
 (ff_hot at 3.0 V). ss_bcs and ff_wcs keep the temperature and supply of ss_hot
-and ff_cold and swap their passives. `bin/kilda crossings` writes
+and ff_cold and swap their passives. tt_hot_lo and tt_hot_hi are a typical
+chip at 85 C at both ends of vin. `bin/kilda crossings` writes
 `doc/crossings.rst` with every binding row's worst figure at each corner,
 the commit and the command, and fails on a miss that `signoff/pending` does
 not list as `crossing:CORNER:ROW`. `CROSSINGS_CORNERS` and `CROSSINGS_TABLE`
@@ -490,7 +493,10 @@ phase margin, which fell to 37.66 degrees (ss_cold, 50 mA, 1 uF), 39.11
 misses are listed in `signoff/pending`; the loop is not yet designed for
 these corners. The short schematic run of the same target gave 14.96 and
 1.59 degrees at ss_cold and ff_wcs, 50 mA, 1 uF, far from the extracted
-figures, which is not traced yet.
+figures, which is not traced yet. With the two tt_hot corners added
+(commit ed0dd41, 17 min 14 s on four cores with its extraction) the phase
+margin missed there as well, 44.33 degrees (tt_hot_lo) and 44.41 degrees
+(tt_hot_hi) at 1 mA, 4.7 uF, and both are listed.
 
 `make mc JOBS=6` on the extracted block (N = 300, SEED = 31847, commit
 0507963, 15 min 40 s on six cores, issue 18) put none of the 600 runs off
@@ -582,7 +588,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make reference-study  the psrr bench with the R_z body and the follower's drain on vss (doc/reference_vin.rst)
     make stress-check  hold the transient benches' device stress to the rating (after signoff)
     make mc       the mismatch rows at tt for N samples (300) of the draw SEED (31847), on the extracted block (MC_ON=schematic for the schematic), printing least, greatest, mean and sigma of each figure and every sample that misses its row (15 min 40 s with JOBS=6, issue 18)
-    make crossings  loop, psrr and dc at their rows' points at ss_cold, ff_hot, ss_bcs and ff_wcs on the extracted block (CROSSINGS_ON=schematic for the schematic), with the table in doc/crossings.rst (9 min 11 s with JOBS=2, issue 18)
+    make crossings  loop, psrr and dc at their rows' points at ss_cold, ff_hot, ss_bcs, ff_wcs, tt_hot_lo and tt_hot_hi on the extracted block (CROSSINGS_ON=schematic for the schematic), with the table in doc/crossings.rst (9 min 11 s with JOBS=2, issue 18)
     make join-study  loop, psrr and dc with the bandgap's schematic in place of the ideal vref and ibias sources, beside the ideal sources, on the extracted block, with the table in doc/join_table.rst (doc/join.rst; 34 min 39 s with JOBS=3, extraction included)
     make mc-op    dc and loop over 200 mismatch samples of a seed other than signoff's at tt on the schematic, counting the samples off the regulation point (13 min 11 s with -j 3 beside other runs, issue 23; doc/extracted.rst)
     make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
