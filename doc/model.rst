@@ -17,6 +17,11 @@ OpenVAF compiles it for ngspice:
    .endc
    .model ldo_va ldo
    Nldo vin vss vout vsense vref ibias ldo_va
+   .nodeset v(vout)=1.2
+
+Without the nodeset, ngspice's operating point can land at vout near 13 V,
+a second solution of the model's pass-device law, whose length-modulation
+factor changes sign at a large negative VSD.
 
 Structure
 ---------

@@ -23,8 +23,8 @@ namespace eval kilda::datasheet {
         vss    ground "return and substrate"
         vout   output "regulated output, {vout}, with C_out from vout to vss"
         vsense input  "top of the feedback divider; tie to vout at the load"
-        vref   input  "reference for the error amplifier, {vref}, into a MOS gate only"
-        ibias  input  "bias current, {ibias} drawn out of the pin to vss; the pin is a PMOS diode from vin"
+        vref   input  "reference for the error amplifier, {vref}, into a MOS gate; drive it from a low-impedance source, because vin couples into the vref net inside the block"
+        ibias  input  "bias current, {ibias} drawn out of the pin to vss; the pin is a PMOS diode from vin, and the sink must add no capacitance to vss beyond its own output device"
     }
 }
 
@@ -524,7 +524,7 @@ proc kilda::datasheet::markdown {spec picks table params run sources folder} {
     lappend lines {*}[wrap "The benches feed vref and ibias from ideal sources and draw the DC load through a\
         resistor. The rows list loads of [series [at_values $spec iload A]], and C_out of [series $capacitors] with\
         an ESR of [format %g [dict get $params cout_esr]] Ohm and an ESL of\
-        [format %g [expr {[dict get $params cout_esl] * 1e9}]] nH."]
+        [format %g [expr {[dict get $params cout_esl] * 1e9}]] nH. In the load-step bench the load rises from        1 mA to 50 mA at 5 us and falls back at 35 us, each edge in 1 us, so the overshoot row's load has been        at 50 mA for 30 us when it falls."]
 
     # ROWS
     set header [list "| parameter | limit | worst | typical | best | unit | worst at | points | verdict |" \
