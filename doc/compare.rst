@@ -10,7 +10,7 @@ compare`` (``kilda/compare.tcl``) reads them with signoff's
 and C_out, and prints one line a point with the prediction, the bench figure,
 the difference (or the ratio for the frequency) and a verdict. ``make check``
 runs it as ``make compare`` after sign-off, and ``doc/compare_table.txt`` holds
-the table of the signoff run of ``make check`` in issue 13.
+the table of the signoff run of issue 33 on the extracted block.
 
 Tolerances
 ----------
@@ -49,7 +49,9 @@ garbled result, and of equal values keep the first.
 Results
 -------
 
-On the schematic of issue 13, with the input pair in whole units of its leaf (72 points, ``doc/compare_table.txt``):
+On the schematic of issue 33 (72 points, ``bin/kilda compare`` against
+``signoff sim signoff/ldo.toml loop psrr dc loadstep --schematic``, run by
+hand):
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +72,8 @@ On the schematic of issue 13, with the input pair in whole units of its leaf (72
      - +1.4 dB (ss_hot, 50 mA, 4.7 uF)
      - none
 
-The worst phase margin is 48.9 degrees on the bench and 49.9 degrees in the
-prediction, both at ss_hot, 1 mA, 4.7 uF; the worst rejection at 1 MHz is
+The worst phase margin is 52.9 degrees on the bench and 51.3 degrees in the
+prediction, both at ff_cold, 50 mA, 1 uF; the worst rejection at 1 MHz is
 49.1 dB on the bench and 49.5 dB in the prediction, both at ss_hot, 10 mA,
 1 uF.
 

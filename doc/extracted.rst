@@ -384,11 +384,11 @@ Binding rows, schematic and extracted
 -------------------------------------
 
 Worst figure of each binding row over the three corners and every load and
-C_out of the row. Schematic: ``make sweep`` of issue 13
-(``doc/sweep_schematic.txt``), and for vout_mismatch the signoff run of
-issue 13 (40 samples at tt). Extracted: the ``signoff run
-signoff/ldo.toml`` of issue 15 on two cores (``taskset -c 0,1``), which
-passed drc, lvs and pex on all 14 cells and the three planted faults.
+C_out of the row. Schematic: ``signoff sim signoff/ldo.toml loop psrr dc
+loadstep --schematic`` on the schematic of issue 33, with 40 samples at tt
+for vout_mismatch. Extracted: the ``signoff run signoff/ldo.toml`` of issue
+33 on six cores, which passed drc, lvs and pex on all 14 cells and the
+planted faults and ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -399,24 +399,24 @@ passed drc, lvs and pex on all 14 cells and the three planted faults.
      - extracted
    * - loop_gain
      - min 70 dB
-     - 87.18 dB (ss_hot, 50 mA, 1 uF)
-     - 82.52 dB (ss_hot, 50 mA, 4.7 uF)
+     - 87.17 dB (ss_hot, 50 mA, 1 uF)
+     - 82.45 dB (ss_hot, 50 mA, 1 uF)
    * - phase_margin
      - min 45 degrees
-     - 48.94 (ss_hot, 1 mA, 4.7 uF)
-     - 49.34 (ss_hot, 1 mA, 4.7 uF)
+     - 52.92 (ff_cold, 50 mA, 1 uF)
+     - 55.84 (ss_hot, 1 mA, 4.7 uF)
    * - psrr_10k
      - min 60 dB
-     - 74.67 dB (ss_hot, 1 mA, 1 uF)
-     - 69.21 dB (ss_hot, 1 mA, 1 uF)
+     - 74.25 dB (ss_hot, 1 mA, 1 uF)
+     - 69.63 dB (ss_hot, 1 mA, 1 uF)
    * - psrr_1m
      - min 30 dB
-     - 49.14 dB (ss_hot, 10 mA, 1 uF)
-     - 50.58 dB (ss_hot, 50 mA, 1 uF)
+     - 49.13 dB (ss_hot, 10 mA, 1 uF)
+     - 50.22 dB (ss_hot, 50 mA, 1 uF)
    * - undershoot
      - max 50 mV
-     - 33.53 mV (ss_hot, 1 uF)
-     - 32.84 mV (ss_hot, 1 uF)
+     - 34.14 mV (ss_hot, 1 uF)
+     - 33.55 mV (ss_hot, 1 uF)
    * - quiescent
      - max 50 uA
      - 42.07 uA (ff_cold, 1 mA)
@@ -427,18 +427,20 @@ passed drc, lvs and pex on all 14 cells and the three planted faults.
      - 1.1995 V to 1.1997 V
    * - vout_mismatch
      - 1.164 V to 1.236 V
-     - 1.1915 V to 1.2073 V
-     - 1.1944 V to 1.2115 V
+     - 1.1904 V to 1.2048 V
+     - 1.1904 V to 1.2090 V
 
-Every binding row is met after extraction, and its ``ldo:spec:`` row has
-left ``signoff/pending``. The worst loop gain is 4.7 dB lower; at ff_cold,
-50 mA, 4.7 uF the loss was traced to the vss wiring (``doc/layout.rst``). The rejection at 10 kHz falls by 5.5 dB; at tt it is
-70.6 dB to 73.8 dB against 76.4 dB to 87.7 dB on the schematic
-(``make sweep`` on both netlists), which points to a supply path the
+Every binding row is met after extraction at the three corners. The
+phase margin misses at the crossing corners listed in ``signoff/pending``
+(``doc/crossings.rst``). The worst loop gain is 4.7 dB lower after
+extraction; at ff_cold, 50 mA, 4.7 uF the loss was traced to the vss wiring
+(``doc/layout.rst``). The rejection at 10 kHz falls by 4.6 dB; at tt it was
+70.6 dB to 73.8 dB against 76.4 dB to 87.7 dB on the schematic (``make
+sweep`` of issue 15 on both netlists), which points to a supply path the
 schematic lacks, not yet traced. The stretch rows are in ``signoff/pending``
-with their extracted figures: phase margin 60 (49.34 degrees), ugf 3 MHz
-(8.30 kHz at its worst point) and the rejection dip (9.52 dB at ff_cold,
-50 mA, 1 uF); psrr_10k_65 (69.21 dB) and overshoot (21.11 mV) are met.
+with their extracted figures: phase margin 60 (55.84 degrees), ugf 3 MHz
+(7.60 kHz at its worst point) and the rejection dip (9.64 dB at ff_cold,
+50 mA, 1 uF); psrr_10k_65 (69.63 dB) and overshoot (18.37 mV) are met.
 
 The full sweep on the extracted block
 -------------------------------------

@@ -67,8 +67,8 @@ Sub-blocks
      - fb vref fold_fb fold_ref tail vss
    * - ``ldo_cc``
      - ``layout/cap_array.tcl``
-     - 65 tiles (``comp(cc_tiles)``), 9 columns by 8 rows
-     - 199.60 by 177.80
+     - 90 tiles (``comp(cc_tiles)``), 10 columns by 9 rows
+     - 221.40 by 199.60
      - top bottom vss
    * - ``ldo_cff``, ``ldo_cfilter``, ``ldo_cbypass``
      - ``layout/cap_array.tcl``
@@ -184,8 +184,8 @@ Top cell
 --------
 
 ``layout/ldo.tcl`` places the built sub-blocks into ``ldo`` and routes them;
-the top cell draws no device of its own. The block is 859.20 by 233.00 um
-(200,319 um2 as lvs measures it).
+the top cell draws no device of its own. The block is 881.00 by 233.00 um
+(205,399 um2 as lvs measures it in the signoff run of issue 33).
 
 - The pass array stands at the right edge. vout leaves along the bottom and
   vin enters along the top, both on the array's TopMetal2 spines.
@@ -447,8 +447,8 @@ ldo_bias and ldo_adapt (marked *) together in one configuration.
      - 8.0
      - 0.8
      - 0.8
-     - 35693.0
-     - 432.0
+     - 44419 †
+     - 591.1 †
    * - ldo_cff
      - 7.4
      - 0.7
@@ -485,6 +485,9 @@ ldo_bias and ldo_adapt (marked *) together in one configuration.
      - 0.4
      - 1058.7
      - 71.4
+
+† The area and wiring of the 90-tile ``ldo_cc`` are from the signoff run of
+issue 33, and its times are from an earlier array of 65 tiles.
 
 signoff reports lvs and pex of one cell with the same time, so it seems to
 time them as one step.

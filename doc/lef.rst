@@ -2,7 +2,7 @@ LEF abstract
 ------------
 
 The top cell ``ldo`` is handed over as ``views/ldo.lef``, one ``MACRO ldo``
-of ``CLASS BLOCK`` with ``SIZE 859.200 BY 233.000`` and its origin at the
+of ``CLASS BLOCK`` with ``SIZE 881.000 BY 233.000`` and its origin at the
 lower left corner of the layout. Every pin is the label that
 ``layout/ldo.tcl`` draws, one rectangle on the block's edge where the
 extraction puts the port node.
@@ -18,37 +18,37 @@ extraction puts the port node.
      - use
    * - vin
      - TopMetal2
-     - 576.88 232.00 581.68 233.00
+     - 598.68 232.00 603.48 233.00
      - top
      - INOUT
      - POWER
    * - vss
      - TopMetal2
-     - 0.00 116.17 1.00 119.17
+     - 0.00 116.19 1.00 119.19
      - left
      - INOUT
      - GROUND
    * - vout
      - TopMetal2
-     - 458.67 0.00 462.67 1.00
+     - 480.47 0.00 484.47 1.00
      - bottom
      - OUTPUT
      - POWER
    * - vsense
      - Metal2
-     - 454.92 0.00 455.42 0.50
+     - 476.72 0.00 477.22 0.50
      - bottom
      - INPUT
      - ANALOG
    * - vref
      - Metal4
-     - 0.00 132.37 1.00 132.97
+     - 0.00 132.39 1.00 132.99
      - left
      - INPUT
      - ANALOG
    * - ibias
      - Metal4
-     - 0.00 130.77 1.00 131.37
+     - 0.00 130.79 1.00 131.39
      - left
      - INPUT
      - ANALOG
@@ -105,8 +105,8 @@ gave the same bytes, equal to the committed copy. The file carries no date.
 Sign-off
 ~~~~~~~~
 
-``signoff run signoff/ldo.toml --only lef,rebuilt`` on 7823164, run on two
-cores (``taskset -c 0,1``), took 8 s:
+In the full ``signoff run signoff/ldo.toml`` of issue 33 the lef check took
+9 s:
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ cores (``taskset -c 0,1``), took 8 s:
      - result
    * - lef
      - ldo/size
-     - pass, 859.2 by 233 um
+     - pass, 881 by 233 um
    * - lef
      - ldo/pins
      - pass, 6 pins

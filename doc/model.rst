@@ -87,7 +87,7 @@ gives at the three loads spreads by 1.1 mV.
      - 0.266 V, 0.259 V
      - ``node(fold_v)``, ``node(top_drop_v)``
    * - r_z, c_c
-     - 452 kOhm, 39.2 pF
+     - 452 kOhm, 54.3 pF
      - ``network(tt,r_z_ohm)``, ``network(tt,c_c_f)``
    * - c_ff
      - 1.81 pF
@@ -151,43 +151,42 @@ just made, on the extracted block at tt.
    * - vout
      - dc, 10 mA
      - ±2 %
-     - 1.19964 V
-     - 1.20041 V (+0.06 %)
+     - 1.1996 V
+     - 1.2004 V (+0.06 %)
    * - loop gain
      - loop, 1 mA, 1 uF
      - ±3 dB
-     - 98.57 dB
+     - 98.56 dB
      - 98.63 dB
    * - unity-gain frequency
      - loop, 50 mA, 1 uF
      - ratio 1.4
-     - 940 kHz
-     - 1118 kHz (1.19)
+     - 941 kHz
+     - 1120 kHz (1.19)
    * - phase margin
      - loop, 1 mA, 4.7 uF
      - ±10 degrees
-     - 50.56 degrees
-     - 51.77 degrees
+     - 57.08 degrees
+     - 58.32 degrees
    * - rejection at 10 kHz
      - psrr, 50 mA, 4.7 uF
      - ±3 dB
-     - 72.70 dB
-     - 71.66 dB
+     - 72.80 dB
+     - 71.24 dB
    * - rejection at 1 MHz
      - psrr, 50 mA, 4.7 uF
      - ±3 dB
-     - 64.68 dB
-     - 66.85 dB
+     - 64.38 dB
+     - 66.86 dB
    * - undershoot
      - loadstep, 1 uF
      - ratio 1.4
-     - 26.16 mV
-     - 25.43 mV (1.03)
+     - 26.78 mV
+     - 25.90 mV (1.03)
 
-The bench column is the full ``signoff run signoff/ldo.toml`` of 6f65bdd
-(the base of this branch) on the extracted block, and the model column is
-``make model`` on this branch with that run's ``values.csv``, which took
-0.46 s on two cores. Every tolerance catches a figure off by a factor of 2.
+The bench column is the full ``signoff run signoff/ldo.toml`` of issue 33
+on the extracted block, and the model column is ``make model`` with that
+run's ``values.csv``. Every tolerance catches a figure off by a factor of 2.
 The phase margin is compared too, because a loop of the wrong sign keeps
 every magnitude of the AC benches and the operating point (the divider's
 tap stays on vref at an unstable point) and turns the phase by 180 degrees.

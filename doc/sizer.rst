@@ -6,8 +6,8 @@ Python's ``tomllib``), the hand-written choices in ``design/ldo.choices.tcl`` an
 the gm/ID tables in ``tests/cases/gmid/``. It writes the sizes and a report into
 ``build/design/``, and ``make sizes`` copies both into the repository as
 ``design/ldo.sizes.tcl`` and ``doc/sizer_report.txt``. The figures below were
-taken from that report as ``make sizes`` wrote it in issue 13, with the input
-pair in whole units of its leaf.
+taken from that report as ``make sizes`` wrote it in issue 33, with the input
+pair in whole units of its leaf and the lag-lead zero at 6.5 kHz.
 
 Targets
 -------
@@ -71,7 +71,7 @@ devices are thick oxide.
      - 13 units (about 134 kOhm) and 4 tiles (2.4 pF)
    * - compensation
      - R_z of rppd units over an n-well on vin, C_C of cap_cmim tiles, returned to vin
-     - 44 units (about 452 kOhm), 65 tiles of 20 um (39.2 pF)
+     - 44 units (about 452 kOhm), 90 tiles of 20 um (54.3 pF)
    * - feed-forward
      - Cff of cap_cmim tiles from vin to the pass gate
      - 3 tiles (1.81 pF)
@@ -119,9 +119,15 @@ Sizing rules
 - The mirrors are built from 1 uA units at gm/ID = 10. The cascode diodes are
   sized so that the sinks and the top mirror keep 0.3 V across them.
 - The amplifier's mid-band gain beta·gm_EA·R_z is 16 at tt and the light
-  load (1 mA), and the
-  lag-lead zero is at 9 kHz. R_z and C_C are rounded to whole units and
-  tiles.
+  load (1 mA), and the lag-lead zero is at 6.5 kHz. At 1 mA with 4.7 uF the
+  loop crosses just above the zero, and from 25 C to 85 C the crossover
+  falls by about a fifth while the zero stays, so the zero is placed for a
+  typical chip at 85 C (``doc/crossings.rst``). A lower zero keeps the pass
+  gate high for longer while vin ramps. At ff_cold, 1 mA, 1 uF the pa sink saw
+  3.43 V in the start-up bench with 110 tiles, over the 3.3 V rating, and
+  3.11 V with 90 tiles (``signoff sim`` of the schematic with its C_C tiles
+  edited, run by hand in issue 33). R_z and C_C are rounded to whole units
+  and tiles.
 - The buffer width comes from gm/ID = 16 at the middle load (10 mA). The
   sizer then runs the
   network with an ideal buffer at every corner, load and C_out, and raises
@@ -201,11 +207,11 @@ Predicted figures
      - ss_hot, 50 mA, 4.7 uF
      - 70 dB min
    * - phase_margin
-     - 49.9 deg
-     - ss_hot, 1 mA, 4.7 uF
+     - 51.3 deg
+     - ff_cold, 50 mA, 1 uF
      - 45 deg min
    * - psrr_10k
-     - 68.3 dB
+     - 67.8 dB
      - ss_hot, 1 mA, 1 uF
      - 60 dB min
    * - psrr_1m
@@ -217,11 +223,11 @@ Predicted figures
      - ff_cold, 1 mA
      - 50 uA max
    * - undershoot
-     - 244 mV
+     - 247 mV
      - ss_hot, 1 uF
      - 50 mV max
 
-The least pole ratios are 4.03 for the buffer and 2.67 for R_z·C_a, both at
+The least pole ratios are 4.02 for the buffer and 2.66 for R_z·C_a, both at
 ff_cold with 50 mA and 1 uF. The largest branches at 1 mA are the amplifier
 (9.7 uA to 9.8 uA), the adaptive copy to the buffer (8.4 uA to 9.4 uA), the
 buffer floor (8 uA), the divider (4.4 uA to 5.4 uA) and the sense device with
@@ -244,14 +250,14 @@ The report's Cff study varies the node and the size. At the pass gate, behind
 the follower, Cff changes the worst PSRR at 1 MHz by less than 0.3 dB from
 none to 3 pF. At the amplifier output, 1.2 pF drops the worst phase margin to
 40.4 degrees. We keep 1.81 pF at the pass gate as the plan asks, where it costs
-0.02 degrees. The rejection at 1 MHz comes from the loop and from k near the
+1.5 degrees of the worst phase margin (ff_cold, 50 mA, 1 uF). The rejection at 1 MHz comes from the loop and from k near the
 output pole, not from Cff.
 
 Planted compensation faults
 ---------------------------
 
-- C_C cut to a quarter (16 tiles): the worst phase margin falls to 26.7
-  degrees at ss_hot, 1 mA, 4.7 uF, 18.3 degrees under the row, so the fault
+- C_C cut to a quarter (23 tiles): the worst phase margin falls to 31.6
+  degrees at ss_hot, 1 mA, 4.7 uF, 13.4 degrees under the row, so the fault
   is predicted to be caught by ``phase_margin``.
 - Cff removed with the buffer floor halved: the worst PSRR at 1 MHz is 49.3
   dB at ss_hot, 10 mA, 1 uF, 19.3 dB above the row, so the fault is predicted

@@ -176,6 +176,8 @@ Design changes the benches forced
   conductance lowers the follower's gain up to the crossing at 50 mA, and the
   margin there is 50.5 degrees; the lag-lead zero moved from 13 kHz to 9 kHz
   (66 tiles of C_C instead of 46) to keep the margin at 1 mA with 4.7 uF.
+  The zero is now at 6.5 kHz (90 tiles), placed for a typical chip at 85 C
+  (``doc/sizer.rst``).
 - **Keeper gates on vout.** With its gates on vss the keeper's |VGS| was vin,
   3.6 V at ff_cold in steady state, over the kit's rating. On vout it is vin
   less 1.2 V once vout is up.

@@ -56,11 +56,13 @@ at the three corners (`doc/extracted.rst`). The sizer sizes the rest of the
 LDO, with no PMOS shorter than 0.5 um and no NMOS shorter than 0.6 um, and
 `bin/kilda netlist` types its schematic `cells/ldo.spice` from the sizes. Six
 benches (loop, psrr, dc, loadstep, linestep, startup) judge the extracted
-block at the three corners in `signoff run`, and every binding row of the
-specification is met after extraction: the worst phase margin is
-49.3 degrees (ss_hot, 1 mA, 4.7 uF), the worst loop gain 82.5 dB and the worst
-rejection at 10 kHz 69.2 dB (signoff run of issue 15; the schematic's
-figures beside them are in `doc/extracted.rst`). From issue 15 `signoff run`
+block at the three corners in `signoff run`, and at the three sign-off
+corners every binding row of the specification is met after extraction: the
+worst phase margin is 55.8 degrees (ss_hot, 1 mA, 4.7 uF), the worst loop
+gain 82.4 dB and the worst rejection at 10 kHz 69.6 dB (signoff run of issue
+33; the schematic's figures beside them are in `doc/extracted.rst`). The
+phase margin misses at the crossing corners that `signoff/pending` lists
+(`doc/crossings.rst`). From issue 15 `signoff run`
 ends SIGNOFF PASS: every check it makes passes on the extracted block. The
 project's own open rows in `signoff/pending` (the two spec faults, the
 hand-over views, the bandgap and the studies) still stand, so no release is
