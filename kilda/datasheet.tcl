@@ -524,7 +524,9 @@ proc kilda::datasheet::markdown {spec picks table params run sources folder} {
     lappend lines {*}[wrap "The benches feed vref and ibias from ideal sources and draw the DC load through a\
         resistor. The rows list loads of [series [at_values $spec iload A]], and C_out of [series $capacitors] with\
         an ESR of [format %g [dict get $params cout_esr]] Ohm and an ESL of\
-        [format %g [expr {[dict get $params cout_esl] * 1e9}]] nH. In the load-step bench the load rises from        1 mA to 50 mA at 5 us and falls back at 35 us, each edge in 1 us, so the overshoot row's load has been        at 50 mA for 30 us when it falls."]
+        [format %g [expr {[dict get $params cout_esl] * 1e9}]] nH. In the load-step bench the load rises from\
+        1 mA to 50 mA between 5 us and 6 us and falls back between 35 us and 36 us, so the overshoot row's load\
+        has been at 50 mA for only 29 us when it falls."]
 
     # ROWS
     set header [list "| parameter | limit | worst | typical | best | unit | worst at | points | verdict |" \

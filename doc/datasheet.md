@@ -2,8 +2,8 @@
 
 # KILDA LDO
 
-Every figure below is from signoff run signoff/ldo.toml -j 2 of commit 713afa6
-(branch view-datasheet), on the extracted block.
+Every figure below is from the signoff run of commit fcc2734, on the extracted
+block.
 
 The KILDA LDO is a PMOS low-dropout regulator on IHP SG13G2, with thick-oxide
 (3.3 V) MOS devices only. It holds vout at 1.2 V from a vin of 3.0 V to 3.6 V,
@@ -23,8 +23,8 @@ outside the block.
 | vss | ground | return and substrate |
 | vout | output | regulated output, 1.2 V, with C_out from vout to vss |
 | vsense | input | top of the feedback divider; tie to vout at the load |
-| vref | input | reference for the error amplifier, 0.6 V, into a MOS gate only |
-| ibias | input | bias current, 2 uA drawn out of the pin to vss; the pin is a PMOS diode from vin |
+| vref | input | reference for the error amplifier, 0.6 V, into a MOS gate; drive it from a low-impedance source, because vin couples into the vref net inside the block |
+| ibias | input | bias current, 2 uA drawn out of the pin to vss; the pin is a PMOS diode from vin, and the sink must add no capacitance to vss beyond its own output device |
 
 ## Conditions
 
@@ -40,7 +40,10 @@ corners of the rppd resistors and the MIM capacitors.
 
 The benches feed vref and ibias from ideal sources and draw the DC load
 through a resistor. The rows list loads of 0 A, 1 mA, 10 mA and 50 mA, and
-C_out of 1 uF and 4.7 uF with an ESR of 0.01 Ohm and an ESL of 0.5 nH.
+C_out of 1 uF and 4.7 uF with an ESR of 0.01 Ohm and an ESL of 0.5 nH. In the
+load-step bench the load rises from 1 mA to 50 mA between 5 us and 6 us and
+falls back between 35 us and 36 us, so the overshoot row's load has been at 50
+mA for only 29 us when it falls.
 
 ## Electrical characteristics
 
@@ -51,14 +54,14 @@ are its samples.
 
 | parameter | limit | worst | typical | best | unit | worst at | points | verdict |
 |---|---|---|---|---|---|---|---|---|
-| DC loop gain (`loop_gain`) | min 70 | 82.518 | 83.719 | 99.814 | dB | ss_hot, 50 mA, 1 uF | 18 | met |
-| phase margin (`phase_margin`) | min 45 | 49.341 | 50.564 | 94.112 | deg | ss_hot, 1 mA, 4.7 uF | 18 | met |
-| supply rejection at 10 kHz (`psrr_10k`) | min 60 | 69.213 | 70.597 | 77.505 | dB | ss_hot, 1 mA, 1 uF | 18 | met |
-| supply rejection at 1 MHz (`psrr_1m`) | min 30 | 50.558 | 51.528 | 87.956 | dB | ss_hot, 50 mA, 1 uF | 18 | met |
-| undershoot for a 1 mA to 50 mA load step with a 1 us edge (`undershoot`) | max 50 | 32.843 | 26.16 | 18.62 | mV | ss_hot, 1 uF | 6 | met |
-| vin current less load current, at no load and at the lightest load (`quiescent`) | max 50 | 41.847 | 40.291 | 28.118 | uA | ff_cold, 1 mA | 6 | met |
+| DC loop gain (`loop_gain`) | min 70 | 82.447 | 83.638 | 99.797 | dB | ss_hot, 50 mA, 1 uF | 18 | met |
+| phase margin (`phase_margin`) | min 45 | 55.841 | 57.076 | 95.103 | deg | ss_hot, 1 mA, 4.7 uF | 18 | met |
+| supply rejection at 10 kHz (`psrr_10k`) | min 60 | 69.625 | 71.619 | 78.482 | dB | ss_hot, 1 mA, 1 uF | 18 | met |
+| supply rejection at 1 MHz (`psrr_1m`) | min 30 | 50.216 | 51.244 | 88.281 | dB | ss_hot, 50 mA, 1 uF | 18 | met |
+| undershoot for a 1 mA to 50 mA load step with a 1 us edge (`undershoot`) | max 50 | 33.547 | 26.775 | 19.275 | mV | ss_hot, 1 uF | 6 | met |
+| vin current less load current, at no load and at the lightest load (`quiescent`) | max 50 | 41.847 | 40.292 | 28.118 | uA | ff_cold, 1 mA | 6 | met |
 | output voltage within 3 percent of 1.2 V with an exact reference (`vout`) | 1.164 to 1.236 | 1.1995 | 1.1996 | 1.1997 | V | ff_cold, 50 mA | 9 | met |
-| output voltage over 40 mismatch samples (`vout_mismatch`) | 1.164 to 1.236 | 1.2115 | 1.2115 | 1.1999 | V | tt, 1 mA, sample 18 | 80 | met |
+| output voltage over 40 mismatch samples (`vout_mismatch`) | 1.164 to 1.236 | 1.1904 | 1.1904 | 1.1998 | V | tt, 50 mA, sample 7 | 80 | met |
 
 ### Stretch rows
 
@@ -66,16 +69,16 @@ These rows are goals and gate nothing.
 
 | parameter | limit | worst | typical | best | unit | worst at | points | verdict |
 |---|---|---|---|---|---|---|---|---|
-| `phase_margin_60` | min 60 | 49.341 | 50.564 | 94.112 | deg | ss_hot, 1 mA, 4.7 uF | 18 | missed |
-| loop unity-gain frequency (`ugf_3m`) | min 3e6 | 8297 | 10580 | 1.2015e6 | Hz | ss_hot, 1 mA, 4.7 uF | 18 | missed |
-| `psrr_10k_65` | min 65 | 69.213 | 70.597 | 77.505 | dB | ss_hot, 1 mA, 1 uF | 18 | met |
-| rejection lost to a dip between UGF/3 and 3 UGF (`psrr_dip`) | max 0 | 9.5231 | 6.8988 | 0 | dB | ff_cold, 50 mA, 1 uF | 18 | missed |
-| overshoot when the load falls from 50 mA to 1 mA in 1 us (`overshoot`) | max 50 | 21.115 | 18.589 | 12.716 | mV | ss_hot, 1 uF | 6 | met |
-| largest excursion for 0.3 V vin steps in 1 us (`line_transient`) | none | 0.207 | 0.167 | 0.043 | mV | ss_hot, 50 mA, 1 uF | 12 | no limit |
-| from the start of the vin ramp to vout within 2 percent (`startup_time`) | none | 109.17 | 89.676 | 22.541 | us | ss_hot, 1 mA, 4.7 uF | 12 | no limit |
-| `startup_overshoot` | max 60 | 33.818 | 31.345 | 0 | mV | ss_hot, 1 mA, 4.7 uF | 12 | met |
+| `phase_margin_60` | min 60 | 55.841 | 57.076 | 95.103 | deg | ss_hot, 1 mA, 4.7 uF | 18 | missed |
+| loop unity-gain frequency (`ugf_3m`) | min 3e6 | 7597.9 | 9700 | 1.2036e6 | Hz | ss_hot, 1 mA, 4.7 uF | 18 | missed |
+| `psrr_10k_65` | min 65 | 69.625 | 71.619 | 78.482 | dB | ss_hot, 1 mA, 1 uF | 18 | met |
+| rejection lost to a dip between UGF/3 and 3 UGF (`psrr_dip`) | max 0 | 9.6408 | 5.213 | 0 | dB | ff_cold, 50 mA, 1 uF | 18 | missed |
+| overshoot when the load falls from 50 mA to 1 mA in 1 us (`overshoot`) | max 50 | 18.366 | 16.562 | 11.777 | mV | ss_hot, 1 uF | 6 | met |
+| largest excursion for 0.3 V vin steps in 1 us (`line_transient`) | none | 0.202 | 0.162 | 0.038 | mV | ss_hot, 50 mA, 1 uF | 12 | no limit |
+| from the start of the vin ramp to vout within 2 percent (`startup_time`) | none | 74.683 | 53.683 | 28.184 | us | ss_hot, 1 mA, 4.7 uF | 12 | no limit |
+| `startup_overshoot` | max 60 | 24.086 | 22.847 | 0 | mV | ss_hot, 1 mA, 4.7 uF | 12 | met |
 | vin current less load current at load (`ground_current`) | none | 519.94 | 513.95 | 131.76 | uA | ff_cold, 50 mA | 6 | no limit |
-| `area` | none | 2.0032e5 | 2.0032e5 | 2.0032e5 | um2 | the bounding box of ldo | 1 | no limit |
+| `area` | none | 2.054e5 | 2.054e5 | 2.054e5 | um2 | the bounding box of ldo | 1 | no limit |
 
 ## Curves
 
