@@ -197,3 +197,17 @@ cell of ``signoff/ldo.toml``. No script of ours repeats them, and
 to fire on a test pair of Metal5 plates 0.3 um apart (M5.f, 0.6 um), so the
 capacitor tiler keeps that spacing by construction (``doc/layout.rst``); no
 rule script was written for it either.
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Issue
+     - Finding, fix and run
+   * - 33
+     - Phase margin 44.3 degrees at tt, 85 C, 1 mA, 4.7 uF, where the crossover falls towards the lag-lead zero. The zero moved from 9 kHz to 6.5 kHz; ``make crossings`` gives 50.6 degrees there.
+   * - 34
+     - The model's usage lacked a vout nodeset, the datasheet bounded neither the vref nor the ibias source nor the load step's hold, and the README claimed every row met. Words added, no run.

@@ -487,18 +487,16 @@ the commit and the command, and fails on a miss that `signoff/pending` does
 not list as `crossing:CORNER:ROW`. `CROSSINGS_CORNERS` and `CROSSINGS_TABLE`
 cut the run down to some of the corners and keep its table out of `doc/`.
 
-`make crossings` on the extracted block (commit 0507963, 9 min 11 s on two
-cores, issue 18) met every binding row at the four crossings except the
-phase margin, which fell to 37.66 degrees (ss_cold, 50 mA, 1 uF), 39.11
-(ff_hot, 1 mA, 4.7 uF), 38.27 (ss_bcs, 1 mA, 4.7 uF) and 26.02 (ff_wcs,
-50 mA, 1 uF) against min 45. The table is `doc/crossings.rst`, and the four
-misses are listed in `signoff/pending`; the loop is not yet designed for
-these corners. The short schematic run of the same target gave 14.96 and
-1.59 degrees at ss_cold and ff_wcs, 50 mA, 1 uF, far from the extracted
-figures, which is not traced yet. With the two tt_hot corners added
-(commit ed0dd41, 17 min 14 s on four cores with its extraction) the phase
-margin missed there as well, 44.33 degrees (tt_hot_lo) and 44.41 degrees
-(tt_hot_hi) at 1 mA, 4.7 uF, and both are listed.
+`make crossings` on the extracted block with the design of fcc2734 (16 min
+17 s on four cores, its extraction included, issue 33) met every binding row
+at the six crossings except the phase margin at four of them: 37.20 degrees
+(ss_cold, 50 mA, 1 uF), 44.95 (ff_hot, 1 mA, 4.7 uF), 44.09 (ss_bcs, 1 mA,
+4.7 uF) and 25.52 (ff_wcs, 50 mA, 1 uF) against min 45. tt_hot_lo and
+tt_hot_hi give 50.63 and 50.67 degrees at 1 mA, 4.7 uF. The table is
+`doc/crossings.rst`, and the four misses are listed in `signoff/pending`.
+The short schematic run of issue 18 gave 14.96 and 1.59 degrees at ss_cold
+and ff_wcs, 50 mA, 1 uF, far from the extracted figures, which is not traced
+yet.
 
 `make mc JOBS=6` on the extracted block (N = 300, SEED = 31847, commit
 0507963, 15 min 40 s on six cores, issue 18) put none of the 600 runs off
@@ -590,7 +588,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make reference-study  the psrr bench with the R_z body and the follower's drain on vss (doc/reference_vin.rst)
     make stress-check  hold the transient benches' device stress to the rating (after signoff)
     make mc       the mismatch rows at tt for N samples (300) of the draw SEED (31847), on the extracted block (MC_ON=schematic for the schematic), printing least, greatest, mean and sigma of each figure and every sample that misses its row (15 min 40 s with JOBS=6, issue 18)
-    make crossings  loop, psrr and dc at their rows' points at ss_cold, ff_hot, ss_bcs, ff_wcs, tt_hot_lo and tt_hot_hi on the extracted block (CROSSINGS_ON=schematic for the schematic), with the table in doc/crossings.rst (9 min 11 s with JOBS=2, issue 18)
+    make crossings  loop, psrr and dc at their rows' points at ss_cold, ff_hot, ss_bcs, ff_wcs, tt_hot_lo and tt_hot_hi on the extracted block (CROSSINGS_ON=schematic for the schematic), with the table in doc/crossings.rst (16 min 17 s with JOBS=4 and its extraction, issue 33)
     make join-study  loop, psrr and dc with the bandgap's schematic in place of the ideal vref and ibias sources, beside the ideal sources, on the extracted block, with the table in doc/join_table.rst (doc/join.rst; 34 min 39 s with JOBS=3, extraction included)
     make mc-op    dc and loop over 200 mismatch samples of a seed other than signoff's at tt on the schematic, counting the samples off the regulation point (13 min 11 s with -j 3 beside other runs, issue 23; doc/extracted.rst)
     make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
