@@ -136,7 +136,7 @@ those checks are marked "not run yet", with the issue that brings them.
      - The gain from vref to vout at 10 kHz is 2.3 (+7.2 dB) at ss_hot, 1 mA, 1 uF, so a 60 dB reference leaves the pair at about 51.5 dB against the LDO's 60 dB row.
      - blocks ``psrr_10k`` once joined
      - The bandgap's psrr_10k row is 72 dB at vref, loaded by the LDO's input gate; vref may be low-passed inside the block.
-     - The bandgap's psrr bench (``benches/bandgap_psrr.sp``) runs at every corner in ``make bandgap-signoff`` and gives 28.75 dB to 30.65 dB at 10 kHz, far short of the 72 dB row; ``make join-study`` gives 21.82 dB at 10 kHz for the pair against the LDO's 60 dB row. Both misses are listed in ``signoff/pending``; the causes are traced in ``doc/bandgap.rst`` and the redesign is open (issue 26).
+     - The bandgap's psrr bench (``benches/bandgap_psrr.sp``) runs at every corner in ``make bandgap-signoff`` and gives 28.75 dB to 30.65 dB at 10 kHz, far short of the 72 dB row; ``make join-study`` gives 22.23 dB at 10 kHz for the pair against the LDO's 60 dB row. Both misses are listed in ``signoff/pending``; the causes are traced in ``doc/bandgap.rst`` and the redesign is open (issue 26).
    * - 22
      - A current-mode core whose start-up releases at a fifth of its current can stall, because both diodes are then off and its amplifier sees microvolts.
      - blocks ``startup``

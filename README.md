@@ -589,7 +589,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list.
     make stress-check  hold the transient benches' device stress to the rating (after signoff)
     make mc       the mismatch rows at tt for N samples (300) of the draw SEED (31847), on the extracted block (MC_ON=schematic for the schematic), printing least, greatest, mean and sigma of each figure and every sample that misses its row (15 min 40 s with JOBS=6, issue 18)
     make crossings  loop, psrr and dc at their rows' points at ss_cold, ff_hot, ss_bcs, ff_wcs, tt_hot_lo and tt_hot_hi on the extracted block (CROSSINGS_ON=schematic for the schematic), with the table in doc/crossings.rst (16 min 17 s with JOBS=4 and its extraction, issue 33)
-    make join-study  loop, psrr and dc with the bandgap's schematic in place of the ideal vref and ibias sources, beside the ideal sources, on the extracted block, with the table in doc/join_table.rst (doc/join.rst; 34 min 39 s with JOBS=3, extraction included)
+    make join-study  loop, psrr and dc with the bandgap's schematic in place of the ideal vref and ibias sources, beside the ideal sources, on the extracted block, with the table in doc/join_table.rst (doc/join.rst; 34 min 39 s with JOBS=3, extraction included, issue 26)
     make mc-op    dc and loop over 200 mismatch samples of a seed other than signoff's at tt on the schematic, counting the samples off the regulation point (13 min 11 s with -j 3 beside other runs, issue 23; doc/extracted.rst)
     make undershoot    the sizer's undershoot prediction against the loadstep bench (after signoff)
     make compare  the sizer's loop predictions against the signoff run (after signoff)
