@@ -51,8 +51,8 @@ set comp(amid_beta) 16         ;# beta gm_EA R_z at tt, 1 mA
 # At 1 mA with 4.7 uF the loop crosses just above the zero, whose lead is most
 # of the phase margin there. The crossover falls by a fifth from 25 C to 85 C
 # and the zero does not, so it is placed for a typical chip at 85 C. A lower
-# zero keeps the pass gate high for longer while vin ramps, which puts the pa
-# sink over its rating at ff_cold.
+# zero keeps the pass gate high for longer while vin ramps, and at 5.3 kHz it
+# put the pa sink over its rating at ff_cold.
 set comp(zero_hz) 6.5e3
 set comp(return) vin           ;# vin or vout, from doc/lag_return.rst
 set comp(rz_body) vin          ;# R_z over an n-well on vin, doc/reference_vin.rst

@@ -642,6 +642,7 @@ Each figure below comes from a clean clone run with
 | 0237a7d | as above, with make mc and make crossings run and their results written; two clean clones at once on cores 0-1 and 2-3, nothing else running | 243 s, 266 s | 253 s, 272 s | 541 s, 512 s | 1896 s, 1799 s | 2448 s, 2332 s |
 | e349744 | issue 17: the hand-over views (lef check, xschem testbench, Verilog-A model, datasheet) and the bandgap's sizer in make views; one clean clone on cores 0-1 while helpers ran simulations on the other six | 226 s | 233 s | 505 s | 2273 s | 2807 s |
 | b8b1683 | issue 25: as above, plus `make bandgap-signoff` after the LDO's checks (the bandgap's op and tc benches on its schematic, spec 125 s, faults 5 s, about 2.5 minutes with its stress check and compare); one clean clone on cores 0-1 with other work on the other six | 246 s | 255 s | 549 s | 1901 s | 2600 s |
+| 60af0b7 | issue 33: C_C of 90 tiles (the block 21.8 um wider); the bandgap's sign-off with its psrr, startup and noise benches of issue 26 (spec 321 s, faults 4 s); one clean clone on cores 0-1 while make join-study and make sweep ran on cores 2-7 | 249 s | 257 s | 571 s | 1898 s | 2781 s |
 
 The three runs of 9715774 each extracted a netlist of their own (three
 variants, none equal to another, `doc/extracted.rst`), and every start-up
