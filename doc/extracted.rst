@@ -206,8 +206,8 @@ change is shown to help. The cause is not found.
 So the deck now runs one order a run, picked by the parameter ``order``, and
 each run ends 150 us after the last arrival, which holds the slowest
 start-up found on the extracted block (122 us at ss_hot, 1 mA, 4.7 uF, with
-the earlier ibias sink; 109 us after the last arrival, in order 0 and order
-6, with the mirror in the full sweep below).
+the earlier ibias sink; 74.7 us after the last arrival, in orders 0, 6 and
+8, with the mirror in the full sweep below).
 signoff runs order 0 (all three together) at the 12 points of the start-up
 rows, which are stretch rows; order 0 alone gives ``startup_us``.
 ``make sweep`` runs all nine orders at every load and C_out, each as its own
@@ -375,9 +375,10 @@ Each was a run by hand unless a make target is named.
   schematic (tt, 10 mA, 1 uF, the three arrivals 20 us apart) stopped at the
   mirror's gate (issue 15, table above).
 - **The start-up window**, 150 us past the last arrival. The slowest
-  start-up after the last arrival on the extracted block was 109 us at
-  ss_hot, 1 mA, 4.7 uF (``make sweep`` of issue 15); it was 122 us with the
-  behavioural sink and 135 us on the schematic in issue 13.
+  start-up after the last arrival on the extracted block is 74.7 us at
+  ss_hot, 1 mA, 4.7 uF (``make sweep`` of issue 33). With C_C of 65 tiles it
+  was 109 us (``make sweep`` of issue 15), 122 us with the behavioural sink
+  and 135 us on the schematic in issue 13.
 - **trtol 1** (startup, issue 23), below.
 
 Binding rows, schematic and extracted
@@ -445,17 +446,12 @@ with their extracted figures: phase margin 60 (55.84 degrees), ugf 3 MHz
 The full sweep on the extracted block
 -------------------------------------
 
-``make -o build/extracted/ldo.spice sweep`` on six cores (``taskset -c 2-7``,
-the corners one after another, on the netlist of an earlier ``signoff
-extract`` of the same GDS) took 74 min 40 s and stopped at ff_cold: 3 of its
-54 start-up runs stopped on "timestep too small" at the mirror's gate
-``ref_diode`` (4.7 uF at 1 mA, 10 mA and 50 mA, in orders 4 and 5, where
-ibias or vref arrives at 40 us, at 76 us to 78 us). Those three
-finish with the start-up deck of issue 23 (above). The other 159
-start-up runs and every point of the other benches finished;
-``doc/sweep_extracted.txt`` holds their point lines, collected by the sweep's
-own rule, run by hand after the stop. Worst figures over the three corners,
-every load and C_out, and all nine start-up orders:
+``taskset -c 2-7 make -o build/extracted/ldo.spice -o views sweep`` (the
+corners one after another, on the netlist that ``make crossings`` had just
+extracted from the same GDS) ran every point on the design of issue 33 in
+86 min 41 s, beside a CI run on cores 0 and 1. All 162 start-up runs
+finished. ``doc/sweep_extracted.txt`` holds the point lines. Worst figures
+over the three corners, every load and C_out, and all nine start-up orders:
 
 .. list-table::
    :header-rows: 1
@@ -464,22 +460,22 @@ every load and C_out, and all nine start-up orders:
      - worst
      - where
    * - loop gain
-     - 82.52 dB
+     - 82.45 dB
      - ss_hot, 50 mA, 1 uF
    * - phase margin
-     - 49.34 degrees
+     - 55.84 degrees
      - ss_hot, 1 mA, 4.7 uF
    * - rejection at 10 kHz
-     - 69.21 dB
+     - 69.63 dB
      - ss_hot, 1 mA, 1 uF
    * - rejection at 1 MHz
-     - 50.56 dB
+     - 49.98 dB
      - ss_hot, 50 mA, 1 uF
    * - undershoot, overshoot
-     - 32.84 mV, 21.11 mV
+     - 33.55 mV, 18.37 mV
      - ss_hot, 1 uF
    * - line transient
-     - 0.207 mV
+     - 0.205 mV
      - ss_hot, 50 mA, 1 uF
    * - quiescent current (0 mA and 1 mA)
      - 41.85 uA
@@ -488,11 +484,17 @@ every load and C_out, and all nine start-up orders:
      - 1.1995 V to 1.1997 V
      -
    * - start-up time (from the vin ramp)
-     - 147.7 us
+     - 113.4 us
      - ss_hot, 1 mA, 4.7 uF, order 4 (ibias 40 us late)
    * - start-up overshoot
-     - 33.85 mV
+     - 24.11 mV
      - ss_hot, 1 mA, 4.7 uF, order 7
+
+In the start-up runs at ff_cold, 36 of the 54 put a device besides the pass
+device over 3.3 V of |VDS| (3.58 V at most, 4.7 uF, 50 mA, order 4) and 24
+over 3.3 V of |VGS|; these are the late orders that ``stress:late_orders``
+in ``signoff/pending`` lists. No start-up run at tt or ss_hot goes over
+the rating.
 
 Monte Carlo
 -----------

@@ -442,9 +442,8 @@ run only when `bin/kilda points` finds every point asked for printed with
 numbers. `doc/sweep_schematic.txt` holds the points of one `make -j3 sweep`
 of issue 13 on the schematic, which took 6 min 17 s on six cores (timed with
 `time`). `doc/sweep_extracted.txt` holds those of the sweep on the extracted
-block of issue 15, which took 74 min 40 s on six cores and stopped on 3 of
-its 162 start-up runs. Those three finish with the start-up deck of issue 23
-on four extractions; the whole sweep has not been rerun (`doc/extracted.rst`).
+block of issue 33, which took 86 min 41 s on six cores beside a CI run on
+two, with all 162 start-up runs finished (`doc/extracted.rst`).
 
 ## Monte Carlo and crossing corners
 
