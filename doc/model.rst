@@ -21,7 +21,11 @@ OpenVAF compiles it for ngspice:
 
 Without the nodeset, ngspice's operating point can land at vout near 13 V,
 a second solution of the model's pass-device law, whose length-modulation
-factor changes sign at a large negative VSD.
+factor changes sign at a large negative VSD. With vin at 3.3 V, an ideal
+0.6 V vref, a 2 uA ibias sink, 1 uF on vout and resistor loads of 1 mA,
+10 mA and 50 mA, the op of ngspice 45 gave vout 13.06 V to 13.09 V without
+the nodeset and 1.2004 V with it (run by hand in issue 34 on the model
+compiled from the committed ``views/ldo.va``).
 
 Structure
 ---------

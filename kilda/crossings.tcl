@@ -18,6 +18,11 @@ proc kilda::crossings::corners {path} {
     return $corners
 }
 
+# a corner's resistor and capacitor corners, typ where the corner names none
+proc kilda::crossings::passives {corner} {
+    lmap key {res cap} { expr {[dict exists $corner $key] ? [dict get $corner $key] : "typ"} }
+}
+
 # the binding rows of BENCHES: no stretch, no samples, and a limit
 proc kilda::crossings::binding {spec benches} {
     set rows {}
@@ -115,7 +120,7 @@ proc kilda::crossings::table {result spec corners benches source run} {
     lappend lines ".. list-table::" "   :header-rows: 1" ""
     lappend lines "   * - corner" "     - process" "     - vin" "     - temperature" "     - res, cap"
     foreach corner $corners {
-        set passives [lsort -unique [lmap key {res cap} { expr {[dict exists $corner $key] ? [dict get $corner $key] : "typ"} }]]
+        set passives [lsort -unique [passives $corner]]
         lappend lines "   * - [dict get $corner name]" "     - [dict get $corner process]" "     - [dict get $corner vdd] V" \
             "     - [dict get $corner temp] C" "     - [join $passives {, }]"
     }

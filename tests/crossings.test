@@ -30,8 +30,7 @@ proc crossings {values pending table} {
 # CORNERS AND ROWS
 test corners-file {the committed corners file holds the six crossings} -body {
     lmap corner [kilda::crossings::corners signoff/ldo_crossings.corners.toml] {
-        set passives [lmap key {res cap} { expr {[dict exists $corner $key] ? [dict get $corner $key] : "typ"} }]
-        list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] {*}$passives
+        list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] {*}[kilda::crossings::passives $corner]
     }
 } -result {{ss_cold ss 3.0 -40 wcs wcs} {ff_hot ff 3.0 85 bcs bcs} {ss_bcs ss 3.0 85 bcs bcs} {ff_wcs ff 3.6 -40 wcs wcs} {tt_hot_lo tt 3.0 85 typ typ} {tt_hot_hi tt 3.6 85 typ typ}}
 
