@@ -10,7 +10,7 @@ compare`` (``kilda/compare.tcl``) reads them with signoff's
 and C_out, and prints one line a point with the prediction, the bench figure,
 the difference (or the ratio for the frequency) and a verdict. ``make check``
 runs it as ``make compare`` after sign-off, and ``doc/compare_table.txt`` holds
-the table of the signoff run of issue 33 on the extracted block.
+the table of the signoff run of issue 37 on the extracted block.
 
 Tolerances
 ----------

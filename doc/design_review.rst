@@ -190,13 +190,21 @@ Rules the kit deck holds
 
 The plan first asked for our own KLayout measurements of the latch-up rules
 and the wide-line spacing rules. The kit's deck, as ``signoff run`` runs it
-with its main and extra rules, already holds LU.a, LU.b and the wide-line
-spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), and its drc passes on every
-cell of ``signoff/ldo.toml``. No script of ours repeats them, and
-``signoff/pending`` no longer lists them. One wide-metal rule was found not
-to fire on a test pair of Metal5 plates 0.3 um apart (M5.f, 0.6 um), so the
-capacitor tiler keeps that spacing by construction (``doc/layout.rst``); no
-rule script was written for it either.
+with its main and extra rules, holds LU.a, LU.b and the wide-line spacing
+rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), and its drc passes on every cell of
+``signoff/ldo.toml``. No script of ours repeats them, and ``signoff/pending``
+no longer lists them. Two of the wide-metal rules were found not to fire on
+test layouts:
+
+- M5.f (0.6 um) on a pair of Metal5 plates 0.3 um apart.
+- TM2.bR (5 um) on two TopMetal2 lines 10 um wide, 400 um long and 3 um
+  apart, both as two shapes and joined at one end. This was run by hand on
+  the kit deck's topmetal2 table in issue 37. The rule's miss let the slot
+  between the two vss straps of the top cell stand at 3 um until the issue
+  reported it.
+
+The capacitor tiler and the top cell keep these spacings by construction
+(``doc/layout.rst``), and no rule script was written for either.
 
 Findings after sign-off
 -----------------------
@@ -211,3 +219,5 @@ Findings after sign-off
      - Phase margin 44.3 degrees at tt, 85 C, 1 mA, 4.7 uF, where the crossover falls towards the lag-lead zero. The zero moved from 9 kHz to 6.5 kHz; ``make crossings`` gives 50.6 degrees there.
    * - 34
      - The model's usage lacked a vout nodeset, the datasheet bounded neither the vref nor the ibias source nor the load step's hold, and the README claimed every row met. Words added, no run.
+   * - 37
+     - The slot between the two vss straps on TopMetal2, 10 um and 17 um wide and side by side over 483 um, was 3 um against the 5 um of TM2.bR, and signoff's drc did not report it. The buffer strap is now 15 um wide and the slot 5 um. A KLayout measurement by hand (not committed) of TopMetal2 spaces under 5 um, over more than 50 um, beside a line wider than 5 um found that slot alone before the change and none after. The signoff run of issue 37 ended SIGNOFF PASS. Loop runs of both extractions at ss_hot and tt, 50 mA, 1 uF gave 82.45 dB and 83.64 dB before and 83.09 dB and 84.38 dB after, for a cause in the vss wiring not traced, so the two ss_hot loop-gain rows left ``signoff/pending``. ``make crossings``, ``join-study``, ``sweep`` and ``mc`` were not rerun on this layout.

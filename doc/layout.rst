@@ -185,7 +185,7 @@ Top cell
 
 ``layout/ldo.tcl`` places the built sub-blocks into ``ldo`` and routes them;
 the top cell draws no device of its own. The block is 881.00 by 233.00 um
-(205,399 um2 as lvs measures it in the signoff run of issue 33).
+(205,399 um2 as lvs measures it in the signoff run of issue 37).
 
 - The pass array stands at the right edge. vout leaves along the bottom and
   vin enters along the top, both on the array's TopMetal2 spines.
@@ -216,13 +216,17 @@ the top cell draws no device of its own. The block is 881.00 by 233.00 um
   stack at every vss riser. It carries the rings of the divider, amplifier,
   bias, filter resistors, adaptive bias and capacitor arrays. The trunk
   itself no longer reaches the left edge.
-- The buffer strap, 17 um wide, runs below the quiet strap over the lower
+- The buffer strap, 15 um wide, runs below the quiet strap over the lower
   row. It takes the buffer's substrate ring through four Metal1 stubs on
   each long side, each with a 2 um via stack up to a TopMetal2 bar, and one
   more stack on the Metal1 bridge, which also carries the pass array's ring.
   The buffer's follower current returns through its cascode and clamp
   switch, so this keeps about 0.5 mA out of the wiring that the divider's
   bottom, the amplifier and the bias see.
+- The slot between the two straps is 5 um. Both are wider than 5 um and
+  run side by side for some 480 um, so TM2.bR asks for that spacing. The
+  kit deck, as signoff runs it, does not flag a narrower slot (issue 37),
+  so the script keeps it itself.
 - vss is labelled on the star point at the block's left edge, vref and ibias
   on the left ends of their trunks, vin on the top of its climb.
 

@@ -24,7 +24,7 @@ extraction puts the port node.
      - POWER
    * - vss
      - TopMetal2
-     - 0.00 116.19 1.00 119.19
+     - 0.00 114.19 1.00 119.19
      - left
      - INOUT
      - GROUND
@@ -60,7 +60,7 @@ and below the vss pin. GatPoly is obstructed over the extent of the poly. Magic 
 gate on vref, 190 um2 of gate and 3.61 um2 of diffusion on ibias.
 
 The abstract offers no other way in. vin, vss and vout are joined only at
-their pins, 4.8 um, 3 um and 4 um wide, although the vin spine behind the
+their pins, 4.8 um, 5 um and 4 um wide, although the vin spine behind the
 pin runs 277 um along the top edge and the vout strap is 8 um high along the
 bottom edge. vsense
 must be tied to vout at the load by the level above, as the benches do.
@@ -105,8 +105,8 @@ gave the same bytes, equal to the committed copy. The file carries no date.
 Sign-off
 ~~~~~~~~
 
-In the full ``signoff run signoff/ldo.toml`` of issue 33 the lef check took
-9 s:
+In the full ``signoff run signoff/ldo.toml`` of issue 37 the lef check took
+8 s:
 
 .. list-table::
    :header-rows: 1

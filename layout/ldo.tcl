@@ -460,6 +460,8 @@ draw metal4 [expr {$vin_mid - 1.2}] [expr {$vin_y - 1.2}] [expr {$vin_mid + 1.2}
 # buffer strap takes the gate buffer's ring and, over the bridge, the pass
 # array's. The buffer's follower current returns through its cascode and
 # clamp switch, and on a shared trunk its drop sat under the divider's bottom.
+# Both straps are wider than 5 um and run side by side for some 480 um, so
+# the slot between them is held at 5 um (TM2.bR).
 proc vss_stack {x y from {half 0.5}} {
     via_stack [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $from 5 [expr {$from == 4 ? 0.3 : 0.5}]
     draw via5 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -471,7 +473,7 @@ set vss_y [dict get $trunk_y vss]
 set quiet_y1 [expr {$vss_y - 5.0}]
 set quiet_y2 [expr {$vss_y + 5.0}]
 set return_y1 [expr {$quiet_y1 - 20.0}]
-set return_y2 [expr {$quiet_y1 - 3.0}]
+set return_y2 [expr {$quiet_y1 - 5.0}]
 
 # quiet strap
 set quiet_xs [lmap riser [lsearch -all -inline -exact -index 0 $risers vss] {lindex $riser 1}]

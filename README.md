@@ -59,8 +59,8 @@ benches (loop, psrr, dc, loadstep, linestep, startup) judge the extracted
 block at the three corners in `signoff run`, and at the three sign-off
 corners every binding row of the specification is met after extraction: the
 worst phase margin is 55.8 degrees (ss_hot, 1 mA, 4.7 uF), the worst loop
-gain 82.4 dB and the worst rejection at 10 kHz 69.6 dB (signoff run of issue
-33; the schematic's figures beside them are in `doc/extracted.rst`). The
+gain 83.1 dB and the worst rejection at 10 kHz 69.7 dB (signoff run of issue
+37; the schematic's figures beside them are in `doc/extracted.rst`). The
 phase margin misses at the crossing corners that `signoff/pending` lists
 (`doc/crossings.rst`). From issue 15 `signoff run`
 ends SIGNOFF PASS: every check it makes passes on the extracted block. The
@@ -512,22 +512,22 @@ and rejection at 1 MHz (±3 dB) against the signoff run's `spec/values.csv`
 at every corner, load and C_out; each tolerance catches a factor of 2. It
 prints the table, the worst phase margin and rejection of the benches and of
 the predictions, and fails on a miss that `signoff/pending` does not list.
-The last table is `doc/compare_table.txt`, from the signoff run of issue 15,
+The last table is `doc/compare_table.txt`, from the signoff run of issue 37,
 whose benches ran on the extracted block. In short:
 
 | figure | points | largest difference, bench against prediction | misses and edge points (listed in `signoff/pending`) |
 |---|---|---|---|
-| loop gain | 18 | −6.5 dB (ff_cold, 50 mA, 1 uF) | 6, and 2 at the edge |
-| unity-gain frequency | 18 | ratio 1.27 (ff_cold, 50 mA, 1 uF) | 0 |
-| phase margin | 18 | +10.0 degrees (ff_cold, 50 mA, 1 uF) | 0 |
-| rejection at 1 MHz | 18 | +14.2 dB (ff_cold, 1 mA, 4.7 uF) | 14, and 1 at the edge |
+| loop gain | 18 | −5.8 dB (ff_cold, 50 mA, 1 uF) | 4, and 2 at the edge |
+| unity-gain frequency | 18 | ratio 1.28 (ff_cold, 50 mA, 1 uF) | 0 |
+| phase margin | 18 | +10.1 degrees (ff_cold, 50 mA, 1 uF) | 0 |
+| rejection at 1 MHz | 18 | +14.5 dB (ff_cold, 1 mA, 4.7 uF) | 15 |
 
 Two signoff runs of the same layout extract slightly different netlists, so
 a point within 0.1 dB (0.2 degrees, 1 % of a ratio) of its tolerance is
 undecided: `bin/kilda compare` fails it unless it is listed, and keeps it
-open when listed (three such points now). The sizer's network model holds no wiring, so the loop gain misses where
-extraction costs 3 dB to 7 dB (at ff_cold, 50 mA, traced to the vss wiring),
-and the extracted block rejects 8 dB to 14 dB
+open when listed (two such points now). The sizer's network model holds no wiring, so the loop gain misses where
+extraction costs 2.3 dB to 5.8 dB at 50 mA (at ff_cold, traced to the vss
+wiring), and the extracted block rejects 8 dB to 15 dB
 more at 1 MHz than predicted at 1 mA and 10 mA (`doc/extracted.rst`). On the
 schematic, in issue 13, all 72 points were within their tolerances (largest
 differences +2.4 dB, ratio 1.12, −2.0 degrees and +1.4 dB).
