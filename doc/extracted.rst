@@ -440,7 +440,7 @@ extraction; at ff_cold, 50 mA, 4.7 uF the loss was traced to the vss wiring
 sweep`` of issue 15 on both netlists), which points to a supply path the
 schematic lacks, not yet traced. The stretch rows are in ``signoff/pending``
 with their extracted figures: phase margin 60 (55.84 degrees), ugf 3 MHz
-(7.60 kHz at its worst point) and the rejection dip (9.64 dB at ff_cold,
+(7.60 kHz at its worst point) and the rejection dip (9.65 dB at ff_cold,
 50 mA, 1 uF); psrr_10k_65 (69.69 dB) and overshoot (18.37 mV) are met.
 
 The full sweep on the extracted block
