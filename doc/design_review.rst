@@ -220,4 +220,4 @@ Findings after sign-off
    * - 34
      - The model's usage lacked a vout nodeset, the datasheet bounded neither the vref nor the ibias source nor the load step's hold, and the README claimed every row met. Words added, no run.
    * - 37
-     - The slot between the two vss straps on TopMetal2, 10 um and 17 um wide and side by side over 483 um, was 3 um against the 5 um of TM2.bR, and signoff's drc did not report it. The buffer strap is now 15 um wide and the slot 5 um. A KLayout measurement by hand (not committed) of TopMetal2 spaces under 5 um, over more than 50 um, beside a line wider than 5 um found that slot alone before the change and none after. The signoff run of issue 37 ended SIGNOFF PASS. Loop runs of both extractions at ss_hot and tt, 50 mA, 1 uF gave 82.45 dB and 83.64 dB before and 83.09 dB and 84.38 dB after, for a cause in the vss wiring not traced, so the two ss_hot loop-gain rows left ``signoff/pending``. ``make crossings``, ``join-study``, ``sweep`` and ``mc`` were not rerun on this layout.
+     - The slot between the two vss straps on TopMetal2, 10 um and 17 um wide and side by side over 483 um, was 3 um against the 5 um of TM2.bR, and signoff's drc did not report it. The buffer strap is now 15 um wide and the slot 5 um, and the star piece that joins the straps is 20 um wide, since at 10 um the block's resistance extraction took twice as long. A KLayout measurement by hand (not committed) of TopMetal2 spaces under 5 um, over more than 50 um, beside a line wider than 5 um found that slot alone before the change and none after. The signoff run of issue 37 ended SIGNOFF PASS. The loop gain at 50 mA rose by 0.3 dB to 0.4 dB (82.45 dB to 82.78 dB at ss_hot), so the two ss_hot loop-gain rows left ``signoff/pending``. ``make crossings``, ``join-study``, ``sweep`` and ``mc`` were not rerun on this layout.

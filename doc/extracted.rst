@@ -401,11 +401,11 @@ planted faults and ended SIGNOFF PASS.
    * - loop_gain
      - min 70 dB
      - 87.17 dB (ss_hot, 50 mA, 1 uF)
-     - 83.09 dB (ss_hot, 50 mA, 4.7 uF)
+     - 82.78 dB (ss_hot, 50 mA, 4.7 uF)
    * - phase_margin
      - min 45 degrees
      - 52.92 (ff_cold, 50 mA, 1 uF)
-     - 55.84 (ss_hot, 1 mA, 4.7 uF)
+     - 55.86 (ss_hot, 1 mA, 4.7 uF)
    * - psrr_10k
      - min 60 dB
      - 74.25 dB (ss_hot, 1 mA, 1 uF)
@@ -413,7 +413,7 @@ planted faults and ended SIGNOFF PASS.
    * - psrr_1m
      - min 30 dB
      - 49.13 dB (ss_hot, 10 mA, 1 uF)
-     - 50.22 dB (ss_hot, 50 mA, 1 uF)
+     - 50.23 dB (ss_hot, 50 mA, 1 uF)
    * - undershoot
      - max 50 mV
      - 34.14 mV (ss_hot, 1 uF)
@@ -433,14 +433,14 @@ planted faults and ended SIGNOFF PASS.
 
 Every binding row is met after extraction at the three corners. The
 phase margin misses at the crossing corners listed in ``signoff/pending``
-(``doc/crossings.rst``). The worst loop gain is 4.1 dB lower after
+(``doc/crossings.rst``). The worst loop gain is 4.4 dB lower after
 extraction; at ff_cold, 50 mA, 4.7 uF the loss was traced to the vss wiring
 (``doc/layout.rst``). The rejection at 10 kHz falls by 4.6 dB; at tt it was
 70.6 dB to 73.8 dB against 76.4 dB to 87.7 dB on the schematic (``make
 sweep`` of issue 15 on both netlists), which points to a supply path the
 schematic lacks, not yet traced. The stretch rows are in ``signoff/pending``
-with their extracted figures: phase margin 60 (55.84 degrees), ugf 3 MHz
-(7.60 kHz at its worst point) and the rejection dip (9.65 dB at ff_cold,
+with their extracted figures: phase margin 60 (55.86 degrees), ugf 3 MHz
+(7.60 kHz at its worst point) and the rejection dip (9.64 dB at ff_cold,
 50 mA, 1 uF); psrr_10k_65 (69.69 dB) and overshoot (18.37 mV) are met.
 
 The full sweep on the extracted block
@@ -451,8 +451,8 @@ corners one after another, on the netlist that ``make crossings`` had just
 extracted from the same GDS) ran every point on the design of issue 33 in
 86 min 41 s, beside a CI run on cores 0 and 1. All 162 start-up runs
 finished. ``doc/sweep_extracted.txt`` holds the point lines. The sweep was
-not rerun after the vss straps of issue 37, which moved the loop gain at
-50 mA by 0.6 dB to 0.8 dB. Worst figures over the three corners, every load
+not rerun after the vss straps of issue 37, which raised the loop gain at
+50 mA by 0.3 dB to 0.4 dB. Worst figures over the three corners, every load
 and C_out, and all nine start-up orders:
 
 .. list-table::

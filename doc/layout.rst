@@ -224,9 +224,13 @@ the top cell draws no device of its own. The block is 881.00 by 233.00 um
   switch, so this keeps about 0.5 mA out of the wiring that the divider's
   bottom, the amplifier and the bias see.
 - The slot between the two straps is 5 um. Both are wider than 5 um and
-  run side by side for some 480 um, so TM2.bR asks for that spacing. The
+  run side by side for some 470 um, so TM2.bR asks for that spacing. The
   kit deck, as signoff runs it, does not flag a narrower slot (issue 37),
   so the script keeps it itself.
+- The star piece that joins the straps at the left edge is 20 um wide. At
+  10 um with the 5 um slot, ``signoff extract signoff/ldo.toml ldo`` took
+  17 min on one core against 9 min with 20 um (issue 37), and CI on two
+  cores ran past its hour.
 - vss is labelled on the star point at the block's left edge, vref and ibias
   on the left ends of their trunks, vin on the top of its climb.
 

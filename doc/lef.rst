@@ -106,7 +106,7 @@ Sign-off
 ~~~~~~~~
 
 In the full ``signoff run signoff/ldo.toml`` of issue 37 the lef check took
-8 s:
+7 s:
 
 .. list-table::
    :header-rows: 1

@@ -160,7 +160,7 @@ just made, on the extracted block at tt.
    * - loop gain
      - loop, 1 mA, 1 uF
      - ±3 dB
-     - 98.66 dB
+     - 98.61 dB
      - 98.63 dB
    * - unity-gain frequency
      - loop, 50 mA, 1 uF
@@ -175,12 +175,12 @@ just made, on the extracted block at tt.
    * - rejection at 10 kHz
      - psrr, 50 mA, 4.7 uF
      - ±3 dB
-     - 72.89 dB
+     - 72.88 dB
      - 71.24 dB
    * - rejection at 1 MHz
      - psrr, 50 mA, 4.7 uF
      - ±3 dB
-     - 64.38 dB
+     - 64.40 dB
      - 66.86 dB
    * - undershoot
      - loadstep, 1 uF
@@ -201,7 +201,7 @@ that prints no figure each stop the check (``tests/model.test``).
 
 The points are where the sizer's network and the extracted block agree,
 since the model is that network. The network holds no wiring, and
-extraction costs the loop gain 2.3 dB to 5.8 dB at 50 mA and adds 11 dB to the
+extraction costs the loop gain 2.6 dB to 6.2 dB at 50 mA and adds 11 dB to the
 rejection at 1 MHz at 1 mA and 10 mA (``doc/extracted.rst``), so the model
 misses those points as the sizer's predictions do (``signoff/pending``,
 ``compare:``).

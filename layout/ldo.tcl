@@ -460,7 +460,7 @@ draw metal4 [expr {$vin_mid - 1.2}] [expr {$vin_y - 1.2}] [expr {$vin_mid + 1.2}
 # buffer strap takes the gate buffer's ring and, over the bridge, the pass
 # array's. The buffer's follower current returns through its cascode and
 # clamp switch, and on a shared trunk its drop sat under the divider's bottom.
-# Both straps are wider than 5 um and run side by side for some 480 um, so
+# Both straps are wider than 5 um and run side by side for some 470 um, so
 # the slot between them is held at 5 um (TM2.bR).
 proc vss_stack {x y from {half 0.5}} {
     via_stack [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $from 5 [expr {$from == 4 ? 0.3 : 0.5}]
@@ -504,8 +504,10 @@ draw metal7 $pin_x $return_y1 [expr {$right_bar_x + 4.0}] $return_y2
 
 # star point
 # The vss label sits on this piece in the slot between the straps, so the
-# extracted port node is where the two returns meet.
-draw metal7 $pin_x $return_y1 [expr {$pin_x + 10.0}] $quiet_y2
+# extracted port node is where the two returns meet. The piece is 20 um wide
+# because at 10 um, with the 5 um slot, Magic's resistance extraction of the
+# block took twice as long (17 min against 9 min on one core).
+draw metal7 $pin_x $return_y1 [expr {$pin_x + 20.0}] $quiet_y2
 
 # PORTS
 set index 0

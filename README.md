@@ -59,7 +59,7 @@ benches (loop, psrr, dc, loadstep, linestep, startup) judge the extracted
 block at the three corners in `signoff run`, and at the three sign-off
 corners every binding row of the specification is met after extraction: the
 worst phase margin is 55.8 degrees (ss_hot, 1 mA, 4.7 uF), the worst loop
-gain 83.1 dB and the worst rejection at 10 kHz 69.7 dB (signoff run of issue
+gain 82.8 dB and the worst rejection at 10 kHz 69.7 dB (signoff run of issue
 37; the schematic's figures beside them are in `doc/extracted.rst`). The
 phase margin misses at the crossing corners that `signoff/pending` lists
 (`doc/crossings.rst`). From issue 15 `signoff run`
@@ -517,7 +517,7 @@ whose benches ran on the extracted block. In short:
 
 | figure | points | largest difference, bench against prediction | misses and edge points (listed in `signoff/pending`) |
 |---|---|---|---|
-| loop gain | 18 | −5.8 dB (ff_cold, 50 mA, 1 uF) | 4, and 2 at the edge |
+| loop gain | 18 | −6.2 dB (ff_cold, 50 mA, 1 uF) | 6 |
 | unity-gain frequency | 18 | ratio 1.28 (ff_cold, 50 mA, 1 uF) | 0 |
 | phase margin | 18 | +10.1 degrees (ff_cold, 50 mA, 1 uF) | 0 |
 | rejection at 1 MHz | 18 | +14.5 dB (ff_cold, 1 mA, 4.7 uF) | 15 |
@@ -525,8 +525,8 @@ whose benches ran on the extracted block. In short:
 Two signoff runs of the same layout extract slightly different netlists, so
 a point within 0.1 dB (0.2 degrees, 1 % of a ratio) of its tolerance is
 undecided: `bin/kilda compare` fails it unless it is listed, and keeps it
-open when listed (two such points now). The sizer's network model holds no wiring, so the loop gain misses where
-extraction costs 2.3 dB to 5.8 dB at 50 mA (at ff_cold, traced to the vss
+open when listed (none now). The sizer's network model holds no wiring, so the loop gain misses where
+extraction costs 2.6 dB to 6.2 dB at 50 mA (at ff_cold, traced to the vss
 wiring), and the extracted block rejects 8 dB to 15 dB
 more at 1 MHz than predicted at 1 mA and 10 mA (`doc/extracted.rst`). On the
 schematic, in issue 13, all 72 points were within their tolerances (largest
@@ -642,6 +642,7 @@ Each figure below comes from a clean clone run with
 | e349744 | issue 17: the hand-over views (lef check, xschem testbench, Verilog-A model, datasheet) and the bandgap's sizer in make views; one clean clone on cores 0-1 while helpers ran simulations on the other six | 226 s | 233 s | 505 s | 2273 s | 2807 s |
 | b8b1683 | issue 25: as above, plus `make bandgap-signoff` after the LDO's checks (the bandgap's op and tc benches on its schematic, spec 125 s, faults 5 s, about 2.5 minutes with its stress check and compare); one clean clone on cores 0-1 with other work on the other six | 246 s | 255 s | 549 s | 1901 s | 2600 s |
 | 60af0b7 | issue 33: C_C of 90 tiles (the block 21.8 um wider); the bandgap's sign-off with its psrr, startup and noise benches of issue 26 (spec 321 s, faults 4 s); one clean clone on cores 0-1 while make join-study and make sweep ran on cores 2-7 | 249 s | 257 s | 571 s | 1898 s | 2781 s |
+| 9dff853 | issue 37: a 5 um slot between the vss straps with the 10 um star piece, which doubled Magic's resistance extraction of `ldo`; passed, but past CI's hour; one clean clone on cores 0-1 while extraction timings ran on cores 2-5 | 271 s | 279 s | 1118 s | 2797 s | 3812 s |
 
 The three runs of 9715774 each extracted a netlist of their own (three
 variants, none equal to another, `doc/extracted.rst`), and every start-up
