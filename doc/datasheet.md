@@ -2,7 +2,7 @@
 
 # KILDA LDO
 
-Every figure below is from the signoff run of commit d868169, on the extracted
+Every figure below is from the signoff run of commit 6d164e2, on the extracted
 block.
 
 The KILDA LDO is a PMOS low-dropout regulator on IHP SG13G2, with thick-oxide
@@ -54,12 +54,12 @@ are its samples.
 
 | parameter | limit | worst | typical | best | unit | worst at | points | verdict |
 |---|---|---|---|---|---|---|---|---|
-| DC loop gain (`loop_gain`) | min 70 | 83.086 | 84.377 | 99.923 | dB | ss_hot, 50 mA, 4.7 uF | 18 | met |
-| phase margin (`phase_margin`) | min 45 | 55.84 | 57.075 | 95.102 | deg | ss_hot, 1 mA, 4.7 uF | 18 | met |
-| supply rejection at 10 kHz (`psrr_10k`) | min 60 | 69.693 | 71.701 | 78.617 | dB | ss_hot, 1 mA, 1 uF | 18 | met |
-| supply rejection at 1 MHz (`psrr_1m`) | min 30 | 50.218 | 51.245 | 88.283 | dB | ss_hot, 50 mA, 1 uF | 18 | met |
-| undershoot for a 1 mA to 50 mA load step with a 1 us edge (`undershoot`) | max 50 | 33.542 | 26.765 | 19.27 | mV | ss_hot, 1 uF | 6 | met |
-| vin current less load current, at no load and at the lightest load (`quiescent`) | max 50 | 41.847 | 40.291 | 28.118 | uA | ff_cold, 1 mA | 6 | met |
+| DC loop gain (`loop_gain`) | min 70 | 82.785 | 84.027 | 99.865 | dB | ss_hot, 50 mA, 4.7 uF | 18 | met |
+| phase margin (`phase_margin`) | min 45 | 55.861 | 57.075 | 95.103 | deg | ss_hot, 1 mA, 4.7 uF | 18 | met |
+| supply rejection at 10 kHz (`psrr_10k`) | min 60 | 69.69 | 71.698 | 78.608 | dB | ss_hot, 1 mA, 1 uF | 18 | met |
+| supply rejection at 1 MHz (`psrr_1m`) | min 30 | 50.234 | 51.262 | 88.276 | dB | ss_hot, 50 mA, 1 uF | 18 | met |
+| undershoot for a 1 mA to 50 mA load step with a 1 us edge (`undershoot`) | max 50 | 33.544 | 26.77 | 19.272 | mV | ss_hot, 1 uF | 6 | met |
+| vin current less load current, at no load and at the lightest load (`quiescent`) | max 50 | 41.847 | 40.292 | 28.12 | uA | ff_cold, 1 mA | 6 | met |
 | output voltage within 3 percent of 1.2 V with an exact reference (`vout`) | 1.164 to 1.236 | 1.1995 | 1.1996 | 1.1997 | V | ff_cold, 50 mA | 9 | met |
 | output voltage over 40 mismatch samples (`vout_mismatch`) | 1.164 to 1.236 | 1.1904 | 1.1904 | 1.1998 | V | tt, 50 mA, sample 7 | 80 | met |
 
@@ -69,14 +69,14 @@ These rows are goals and gate nothing.
 
 | parameter | limit | worst | typical | best | unit | worst at | points | verdict |
 |---|---|---|---|---|---|---|---|---|
-| `phase_margin_60` | min 60 | 55.84 | 57.075 | 95.102 | deg | ss_hot, 1 mA, 4.7 uF | 18 | missed |
-| loop unity-gain frequency (`ugf_3m`) | min 3e6 | 7598.1 | 9700.4 | 1.2033e6 | Hz | ss_hot, 1 mA, 4.7 uF | 18 | missed |
-| `psrr_10k_65` | min 65 | 69.693 | 71.701 | 78.617 | dB | ss_hot, 1 mA, 1 uF | 18 | met |
-| rejection lost to a dip between UGF/3 and 3 UGF (`psrr_dip`) | max 0 | 9.6494 | 5.2103 | 0 | dB | ff_cold, 50 mA, 1 uF | 18 | missed |
-| overshoot when the load falls from 50 mA to 1 mA in 1 us (`overshoot`) | max 50 | 18.366 | 16.564 | 11.777 | mV | ss_hot, 1 uF | 6 | met |
-| largest excursion for 0.3 V vin steps in 1 us (`line_transient`) | none | 0.201 | 0.162 | 0.037 | mV | ss_hot, 50 mA, 1 uF | 12 | no limit |
-| from the start of the vin ramp to vout within 2 percent (`startup_time`) | none | 74.837 | 53.699 | 28.188 | us | ss_hot, 1 mA, 4.7 uF | 12 | no limit |
-| `startup_overshoot` | max 60 | 24.096 | 22.859 | 0 | mV | ss_hot, 1 mA, 4.7 uF | 12 | met |
+| `phase_margin_60` | min 60 | 55.861 | 57.075 | 95.103 | deg | ss_hot, 1 mA, 4.7 uF | 18 | missed |
+| loop unity-gain frequency (`ugf_3m`) | min 3e6 | 7603.3 | 9700.2 | 1.2032e6 | Hz | ss_hot, 1 mA, 4.7 uF | 18 | missed |
+| `psrr_10k_65` | min 65 | 69.69 | 71.698 | 78.608 | dB | ss_hot, 1 mA, 1 uF | 18 | met |
+| rejection lost to a dip between UGF/3 and 3 UGF (`psrr_dip`) | max 0 | 9.636 | 5.2102 | 0 | dB | ff_cold, 50 mA, 1 uF | 18 | missed |
+| overshoot when the load falls from 50 mA to 1 mA in 1 us (`overshoot`) | max 50 | 18.366 | 16.562 | 11.777 | mV | ss_hot, 1 uF | 6 | met |
+| largest excursion for 0.3 V vin steps in 1 us (`line_transient`) | none | 0.202 | 0.162 | 0.037 | mV | ss_hot, 50 mA, 1 uF | 12 | no limit |
+| from the start of the vin ramp to vout within 2 percent (`startup_time`) | none | 74.797 | 53.695 | 28.188 | us | ss_hot, 1 mA, 4.7 uF | 12 | no limit |
+| `startup_overshoot` | max 60 | 24.093 | 22.855 | 0 | mV | ss_hot, 1 mA, 4.7 uF | 12 | met |
 | vin current less load current at load (`ground_current`) | none | 519.94 | 513.95 | 131.76 | uA | ff_cold, 50 mA | 6 | no limit |
 | `area` | none | 2.054e5 | 2.054e5 | 2.054e5 | um2 | the bounding box of ldo | 1 | no limit |
 
