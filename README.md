@@ -643,6 +643,7 @@ Each figure below comes from a clean clone run with
 | b8b1683 | issue 25: as above, plus `make bandgap-signoff` after the LDO's checks (the bandgap's op and tc benches on its schematic, spec 125 s, faults 5 s, about 2.5 minutes with its stress check and compare); one clean clone on cores 0-1 with other work on the other six | 246 s | 255 s | 549 s | 1901 s | 2600 s |
 | 60af0b7 | issue 33: C_C of 90 tiles (the block 21.8 um wider); the bandgap's sign-off with its psrr, startup and noise benches of issue 26 (spec 321 s, faults 4 s); one clean clone on cores 0-1 while make join-study and make sweep ran on cores 2-7 | 249 s | 257 s | 571 s | 1898 s | 2781 s |
 | 9dff853 | issue 37: a 5 um slot between the vss straps with the 10 um star piece, which doubled Magic's resistance extraction of `ldo`; passed, but past CI's hour; one clean clone on cores 0-1 while extraction timings ran on cores 2-5 | 271 s | 279 s | 1118 s | 2797 s | 3812 s |
+| 8eed5d8 | issue 37: the star piece 20 um wide; one clean clone on cores 0-1 while another ran on cores 2-7 for its first 1996 s | 279 s | 287 s | 577 s | 2355 s | 3379 s |
 
 The three runs of 9715774 each extracted a netlist of their own (three
 variants, none equal to another, `doc/extracted.rst`), and every start-up
